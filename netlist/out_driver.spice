@@ -1,0 +1,109 @@
+.subckt out_driver in_p in_n out_en out_p out_n ib vdd vss
+
+* bias reference
+xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1.2 v gate bias for the input pair
+xrbt vdd vb vss sky130_fd_pr__res_high_po w=0.35 l=35.8
+xrbb1 vb vbm vss sky130_fd_pr__res_high_po w=0.35 l=35.8
+xrbb2 vbm vss vss sky130_fd_pr__res_high_po w=0.35 l=35.8
+* quiets vb against input feedthrough
+xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* input coupling
+* 100 ff against about 10 ff of gate
+xcinp in_p gp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn in_n gn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 150 kohm, corner near 10 mhz
+xrgp gp vb vss sky130_fd_pr__res_high_po w=0.35 l=146.9
+xrgn gn vb vss sky130_fd_pr__res_high_po w=0.35 l=146.9
+
+* input stage, always biased
+* 0.6 ma tail, 30x reference
+xmti si ib vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
+* small pair keeps the tank load low
+xmip xn gp si vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xmin xp gn si vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* 1 kohm, 0.6 v per side
+xrlp vdd xp vss sky130_fd_pr__res_high_po w=1 l=2
+xrln vdd xn vss sky130_fd_pr__res_high_po w=1 l=2
+cw_xp xp vss 5f
+cw_xn xn vss 5f
+
+* output stage
+* full steering of 4 ma at 0.3 v gate swing
+xmop out_n xp so vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
+xmon out_p xn so vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
+* 200 ohm loads
+xrop vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+xron vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+* tail and parking switches, 0.2 v drop at 4 ma
+* gated, the tail current is parked on out_n
+xmen so en tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
+xmpk out_n enb tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
+* 4.1 ma tail in operation, 185x reference
+xmto tail ib vss vss sky130_fd_pr__nfet_01v8 w=185 l=0.5 nf=37 ad=53.65 as=53.65 pd=391.46 ps=391.46
+cw_so so vss 10f
+cw_tail tail vss 10f
+
+* clock recovery from in_n
+* the switches move about 300 ps after the rising edge of in_n, early in the
+* next half-period, while the pair already steers to out_n
+xck in_n ka sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xrk ka kb vss sky130_fd_pr__res_xhigh_po w=0.35 l=20
+* self-biased, about 36 ua standing current
+xmk1n kb ka vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmk1p kb ka vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmk2n kc kb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmk2p kc kb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmk3n kd kc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmk3p kd kc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* fanout 4 into both flip-flops
+xmk4n clk kd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmk4p clk kd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cw_clk clk vss 5f
+
+* matching load on in_p
+xckd in_p ke sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xrkd ke keb vss sky130_fd_pr__res_xhigh_po w=0.35 l=20
+xmkdn keb ke vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmkdp keb ke vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_keb keb vss 3f
+
+* enable input
+xmd1n d1 out_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmd1p d1 out_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* retiming flip-flops, true single-phase, rising edge
+* one per switch so that both switches see the same delay
+xmaf1p af1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaf2p ax clk af1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaf1n ax d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmaf3p ay clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaf2n ay ax af2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaf3n af2 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaf4p qa ay vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmaf4n qa clk af3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmaf5n af3 ay vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xmbf1p bf1 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbf2p bx clk bf1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbf1n bx d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbf3p by clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbf2n by bx bf2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbf3n bf2 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbf4p qb by vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbf4n qb clk bf3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbf5n bf3 by vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* switch drivers
+* about 40 ff of switch gate each
+xmenbn enb qa vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xmenbp enb qa vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xmenn en qb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
+xmenp en qb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+cw_en en vss 5f
+cw_enb enb vss 5f
+
+.ends out_driver
