@@ -25,9 +25,9 @@ WINDOW = (0.4, 1.3)
 
 # preset codes at each corner, from the block benches at that corner
 CODES = {
-    "tt": {"band": 8, "trim": 4, "vctrl": 0.852},
-    "ss_hot": {"band": 7, "trim": 7, "vctrl": 0.81},
-    "ff_cold": {"band": 10, "trim": 0, "vctrl": 0.86},
+    "tt": {"band": 8, "trim": 4, "vctrl": 0.90},
+    "ss_hot": {"band": 7, "trim": 7, "vctrl": 0.86},
+    "ff_cold": {"band": 10, "trim": 0, "vctrl": 0.91},
 }
 TOPS = {"transistor": ["netlist/davquad.spice"],
         "behavioural": ["bench/behavioural/oscillator_chain.spice", "bench/behavioural/davquad_behavioural.spice"]}

@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Draws the datasheet plots from the runs that signoff leaves under build/.
+
+    python3 doc/plots.py lock RUN_FOLDER    lock transient of the loop bench (closed.txt in that folder)
+    python3 doc/plots.py tuning RUN_LOG     VCO tuning points printed by the vco_quick bench
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import measure  # noqa: E402
+from loop import CYCLES, VECTORS  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+
+
+def lock(folder, label):
+    waves = measure.read_wrdata(Path(folder) / "closed.txt", VECTORS)
+    times, vctrl = waves["vctrl"]
+    vdd = max(waves["ref"][1])
+    close_at = float(re.search(r"pwl\(0 \{vdd\} (\S+)", (Path(folder) / "closed.sp").read_text())[1])
+    reference = [edge for edge in measure.crossings(*waves["ref"], vdd / 2) if edge > close_at]
+    feedback = measure.crossings(*waves["fb"], vdd / 2)
+    errors = measure.phase_errors(reference[:CYCLES + 1], feedback)
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    top.plot([(edge - reference[0]) * 1e9 for edge in reference[:CYCLES + 1]], [error * 1e12 for error in errors], "o-")
+    top.set_ylabel("phase error (ps)")
+    top.axhline(0, color="grey", linewidth=0.5)
+    top.set_title(f"davquad loop, transistors, started in lock ({label})", fontsize=9)
+    bins = {}
+    for t, v in zip(times, vctrl):
+        if t >= reference[0] - 2e-9:
+            bins.setdefault(int((t - reference[0]) / 0.25e-9), []).append(v)
+    # the tank couples into vctrl through the varactor wells, so the ripple is averaged over 250 ps bins
+    bottom.plot([(key + 0.5) * 0.25 for key in sorted(bins)], [sum(bins[key]) / len(bins[key]) for key in sorted(bins)], linewidth=0.8)
+    bottom.set_ylabel("vctrl, 250 ps mean (V)")
+    bottom.set_xlabel("time from the first reference edge after closing (ns)")
+    figure.tight_layout()
+    figure.savefig(HERE / "lock_transient.png", dpi=90)
+
+
+def tuning(log, label):
+    points = {}
+    for code, millivolts, value in re.findall(r"freq_code(\d+)_mv(\d+)_ghz\s*=\s*(\S+)", Path(log).read_text()):
+        points.setdefault(int(code), []).append((int(millivolts) / 1000, float(value)))
+    if not points:
+        raise SystemExit(f"{log}: no tuning points")
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for code, pairs in sorted(points.items()):
+        pairs.sort()
+        axes.plot([v for v, _ in pairs], [f for _, f in pairs], "o-", label=f"code {code}")
+    axes.axhline(4.8, color="grey", linewidth=0.5)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"VCO tuning, transistors ({label})", fontsize=9)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(HERE / "vco_tuning.png", dpi=90)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4 or sys.argv[1] not in ("lock", "tuning"):
+        raise SystemExit(__doc__)
+    {"lock": lock, "tuning": tuning}[sys.argv[1]](sys.argv[2], sys.argv[3])
