@@ -1,16 +1,17 @@
 PYTHON ?= python3
 CONFIG := signoff/davquad.toml
 
-.PHONY: all deps loop test pytest signoff pending clean
+.PHONY: all deps loop test pytest signoff pending plots clean
 
 all: loop
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# ten reference cycles of the transistor loop at the typical corner
+# ten reference cycles of the transistor loop at the typical corner; signoff sim exits non-zero
+# while the bench's settling and model rows are unmeasured, so make goes on
 loop: deps
-	signoff sim $(CONFIG) loop --corner tt
+	-signoff sim $(CONFIG) loop --corner tt
 
 test: deps pytest signoff
 
@@ -22,6 +23,12 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# datasheet plots from the last loop and vco_quick runs of signoff sim
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py lock build/signoff/davquad.sim.loop/spec/loop/tt "loop bench, schematic, tt"
+	$(PYTHON) doc/plots.py tuning build/signoff/davquad.sim.vco_quick/spec/vco_quick/tt/run.log "vco_quick bench, schematic, tt"
 
 clean:
 	rm -rf build spec

@@ -62,8 +62,81 @@ hold those pins at preset levels.
 Blocks
 ------
 
-Figures are from the schematic at tt (1.8 V, 27 C) in the block testbenches under ``bench/``, run
-with ``signoff sim signoff/davquad.toml NAME --corner tt``. No corner sweep of a block is part of
-sign-off yet.
+Currents are from the schematic at tt (1.8 V, 27 C) in the block testbenches under ``bench/``, run
+with ``signoff sim signoff/davquad.toml NAME --corner tt``, against the budget of the plan. The whole
+loop draws 34.7 mW in the ``loop`` bench at tt, against 40 mW. No corner sweep of a block is part of
+sign-off yet, and the performance figures of each block are in the README.
 
-BLOCK_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current (mA)
+     - Budget (mA)
+     - Bench
+   * - vco
+     - 2.89
+     - 3.3
+     - vco_quick
+   * - ccmilfd with both trims
+     - 2.37
+     - 3.0
+     - ilfd_quick
+   * - cml_div2, each of two
+     - 0.64, 0.65
+     - 1.2, 0.8
+     - dividers_quick
+   * - dummy_load
+     - 0.64
+     - 0.6
+     - dividers_quick
+   * - cml2cmos
+     - 0.17
+     - 0.2
+     - dividers_quick
+   * - tspc_div2, three
+     - 0.04
+     - 0.2
+     - dividers_quick
+   * - out_driver, each of two
+     - 5.09
+     - 4.0
+     - driver_quick
+   * - xor_pd, each of two
+     - 0.56
+     - 0.6
+     - monitor_quick
+   * - quad_cmp
+     - 0.07
+     - 0.1
+     - monitor_quick
+   * - pfd and cp
+     - 0.53
+     - 0.55
+     - pump_quick
+   * - bias
+     - 0.26
+     - 0.2
+     - bias_quick
+
+Each driver draws 1.1 mA over its budget, mostly in the input stage and the retiming clock, which
+the 5 mW margin of the plan absorbs.
+
+Coils
+-----
+
+The coils are pi models with a Q of 10 at their operating frequency (``netlist/coil.spice``) and sit
+in the top netlist outside every block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tank
+     - Inductance
+     - Q at
+   * - VCO
+     - 2.6 nH
+     - 4.8 GHz
+   * - CCMILFD I and Q, each
+     - 15 nH
+     - 2.4 GHz

@@ -16,6 +16,18 @@ Feedback edge missing in a short open-loop run
    The first open-loop run stopped 6 ns after warm-up, which can hold no 150 MHz feedback edge.
    The open-loop run now lasts one reference period past warm-up plus 1 ns.
 
+VCO slower in the loop than in its bench
+   At band 8 and vctrl 0.852 V the VCO runs at 4.773 GHz in the whole loop, against 4.799 GHz in its
+   own bench, because the top adds tank wire and the CCMILFD's real injection load. The first preset
+   guess of 0.852 V left 4.80 GHz outside the three open-loop points, and the tt guess is now 0.90 V
+   (the run then found 0.898 V).
+
+Divider chain stops at ss_hot
+   In the whole loop at ss_hot (band 7, trim 7), the feedback showed one edge and then stopped in
+   every open-loop run, while the VCO ran at 4.75 GHz with a 1.2 V differential peak. The cause is not
+   isolated yet. The CCMILFD, which barely oscillates at ss when it runs free, is the first suspect.
+   The lock rows stand on the pending list for the corners.
+
 Dividers
 --------
 

@@ -25,7 +25,57 @@ PDK, simulated in ngspice 45.
 Every figure below is from the schematic (no block is drawn yet) unless it says model. The runs are
 named by their bench in `signoff/davquad.toml` and were made with `signoff sim` or `signoff run`.
 
-RESULTS_TABLE
+### Closed loop, ten reference cycles on transistors
+
+The `loop` bench (`bench/loop.py`) holds the whole top netlist (`netlist/davquad.spice`) as
+transistors, with every block and both drivers ungated into 100 ohm. Three open-loop runs of the same
+deck at 1 ps steps find the vctrl at which the VCO runs at 4.80 GHz, the closed run starts from it
+with the reference 250 ps ahead of the feedback, and the loop closes 1 ns before that reference edge.
+VCO cycles are counted between the feedback edges paired with the first and the eleventh reference
+edges after closing, and the phase error is the feedback edge time less the reference edge time at the
+PFD inputs.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| VCO cycles in ten reference periods | 320 | no lock | 320 | 320 |
+| Phase error after ten periods over the starting error | 0.346 (250.1 ps to 86.6 ps) | no lock | 0.412 (249.9 ps to 103.1 ps) | at most 0.8 |
+| Supply power, drivers ungated, monitor on | 34.7 mW | | 40.4 mW | at most 40 mW (tt) |
+| Band and trim codes, preset vctrl for 4.80 GHz | 8, 4, 0.898 V | 7, 7 | 10, 0, 0.840 V | vctrl 0.4 to 1.3 V |
+| CPU time, open-loop runs (three in parallel) and closed run | 298 s and 1315 s | | 302 s and 1411 s | |
+
+At ss_hot the feedback stops after one edge in the open-loop runs, so no closed run is made. The
+CCMILFD barely oscillates at ss. The lock rows that cover every corner stand on `signoff/pending`
+for ss_hot.
+`doc/lock_transient.png` shows the tt run. The plots in `doc/` are made by `make plots`
+(`doc/plots.py`) from the last runs of `signoff sim`.
+
+### Blocks at tt
+
+From the block testbenches under `bench/`, schematic, tt only (`signoff sim signoff/davquad.toml
+NAME --corner tt`, with NAME as in the last column).
+
+| Block | Figure | Value | Bench |
+|---|---|---|---|
+| vco | frequency at band 8, vctrl 0.85 V | 4.796 GHz | vco_quick |
+| vco | gain at the lock point | 593 MHz/V | vco_quick |
+| vco | differential peak swing | 1.28 V | vco_quick |
+| vco | span of the 16 bands over 0.4 to 1.3 V | 4.33 to 5.46 GHz | vco_quick |
+| vco | current | 2.89 mA | vco_quick |
+| ccmilfd | free-running frequency, trim 0 to 7 | 2.282 to 2.510 GHz (code 4: 2.403 GHz) | ilfd_quick |
+| ccmilfd | locked input range at 0.5 V a side, 50 MHz steps | 4.80 to 4.85 GHz | ilfd_quick |
+| ccmilfd | quadrature error, locked at 4.8 GHz | 0.003 degrees | ilfd_quick |
+| ccmilfd | differential peak swing, current | 0.71 V, 2.37 mA | ilfd_quick |
+| cp | up and down current at vcp 0.85 V | 307 and 303 uA | pump_quick |
+| cp | up to down mismatch over 0.4 to 1.3 V | 3.6% | pump_quick |
+| pfd | reset pulse | 241 ps | pump_quick |
+| dividers | division from the CCMILFD output to fb | 16 | dividers_quick |
+| dividers | delay from the 2.4 GHz input to fb | 0.60 ns | dividers_quick |
+| out_driver | far-end swing into 100 ohm | 348 mV peak-to-peak | driver_quick |
+| out_driver | shortest pulse while out_en toggles at seven phases | 49.9% of a period | driver_quick |
+| out_driver | current | 5.09 mA | driver_quick |
+| xor_pd, quad_cmp | flag at 0, +5, -5, +7, -7 degrees | 0, 0, 0, 1, 1 | monitor_quick |
+
+No figure here comes from the model, which is not written yet, and none from an extracted layout.
 
 Rows of the specification that are not met yet are listed, each with its reason, in
 `signoff/pending`, which CI prints. The design review and its coverage are in
@@ -38,9 +88,14 @@ Python 3 and `signoff`, the sign-off command, which judges the benches against t
 limits in `signoff/davquad.limits.toml`. The last line of `signoff run` is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
 
-Run the main job, ten reference cycles of the whole transistor loop at the typical corner:
+Run the main job, ten reference cycles of the whole transistor loop at the typical corner (about 30
+minutes):
 
     make loop
+
+It prints the loop's figures and the rows that they feed. `signoff sim` exits non-zero while the
+settling and model rows of the same bench are unmeasured (they stand on `signoff/pending`), and make
+reports that exit and goes on.
 
 Pass the tests (pytest on the measurement code, then `signoff run signoff/davquad.toml` whole):
 
