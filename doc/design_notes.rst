@@ -95,6 +95,18 @@ Locking range sits above the free-running frequency
    with injection off. The range at tt is still short (see the ccmilfd_tb figures), and the ss and
    ff corners are not covered by the trim yet.
 
+Corner spread of the free-running frequency (open)
+   At code 4 the CCMILFD runs free at 2.25 GHz at ss_hot and 2.61 GHz at ff_cold, against 2.40 GHz at
+   tt, and at ss it barely oscillates with injection off. Two causes were found in block runs at the
+   three corners. The diode that gives each source node its DC path carries 0.55 mA in all at ss,
+   1.1 mA at tt and 2.6 mA at ff. The fixed MIM is about 80% of the tank capacitance, so the kit's
+   capacitor corners (about 11.5%) move the frequency by about 5%. A variant with the DC path mirrored
+   from ib, MOS gate capacitors in place of the fixed MIM and weaker coupling pairs cut the ss-to-ff
+   spread at one code from about 16% to about 3% and locked at ss and ff. At tt it settled more slowly
+   and, when started from its operating point, fell into the reverse rotation (about 2.18 GHz, I and
+   Q swapped), so it was not taken. With equal core and coupling pairs the reverse mode did not
+   appear, but the ss swing fell to about 0.3 V. The block stays as it is and the corners stay open.
+
 Pump, filter and bias
 ---------------------
 
