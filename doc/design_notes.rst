@@ -7,6 +7,12 @@ Figures are from the schematic at tt (1.8 V, 27 C) unless a corner is named.
 Loop bring-up
 -------------
 
+The loop was first closed with the transistor PFD, pump and filter behind a behavioural oscillator
+chain (``bench/behavioural``, bench ``loop_behavioural``), which corrected 250 ps to 73 ps in ten
+periods at tt. The transistor VCO, CCMILFD, dividers, drivers and monitor then went in together, not
+one block at a time. The whole transistor loop locked at tt on its first run, with the preset
+found by extrapolation beyond the three open-loop points (see below).
+
 Behavioural phase node had no DC path
    The behavioural oscillator integrates its frequency into a phase node, a current into a
    capacitor. The operating point found the matrix singular and gmin and source stepping failed.
