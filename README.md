@@ -41,12 +41,12 @@ PFD inputs.
 | Phase error after ten periods over the starting error | 0.342 (250.0 ps to 85.5 ps) | no lock | 0.412 (249.9 ps to 103.1 ps) | at most 0.8 |
 | Supply power, drivers ungated, monitor on | 34.6 mW | | 40.4 mW | at most 40 mW (tt) |
 | Band and trim codes, preset vctrl for 4.80 GHz | 8, 4, 0.898 V | 7, 7 | 10, 0, 0.840 V | vctrl 0.4 to 1.3 V |
-| Wall time of the open-loop runs (three in parallel) and of the closed run, one ngspice thread each | 446 s and 1165 s | | 445 s and 1207 s | |
+| Wall time of the open-loop runs (three in parallel) and of the closed run, one ngspice thread each | 304 s and 1055 s | | 305 s and 1040 s | |
 
 At ss_hot the feedback stops after one edge in the open-loop runs, so no closed run is made. The
 CCMILFD barely oscillates at ss. The lock rows that cover every corner stand on `signoff/pending`
 for ss_hot. The figures are from the loop bench in `signoff run` by `.ci/run` on a clean clone, whose
-whole run took 1660 s on 8 cores.
+whole run took 1366 s on 8 cores.
 `doc/lock_transient.png` shows the tt run. The plots in `doc/` are made by `make plots`
 (`doc/plots.py`) from the last `signoff run` and the last `signoff sim` of vco_quick.
 
