@@ -23,7 +23,7 @@ START_ERROR = 250e-12
 CYCLES = 10
 WINDOW = (0.4, 1.3)
 
-# preset codes at each corner, from the block benches at that corner
+# band and trim codes at each corner from the block benches, and the vctrl around which the open-loop runs search
 CODES = {
     "tt": {"band": 8, "trim": 4, "vctrl": 0.90},
     "ss_hot": {"band": 7, "trim": 7, "vctrl": 0.86},

@@ -64,7 +64,7 @@ Blocks
 
 Currents are from the schematic at tt (1.8 V, 27 C) in the block testbenches under ``bench/``, run
 with ``signoff sim signoff/davquad.toml NAME --corner tt``, against the budget of the plan. The whole
-loop draws 34.6 mW in the ``loop`` bench at tt, against 40 mW. No corner sweep of a block is part of
+loop draws 34.6 mW in the ``loop`` bench of ``signoff run`` at tt, against 40 mW. No corner sweep of a block is part of
 sign-off yet, and the performance figures of each block are in the README.
 
 .. list-table::

@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while bringing up a block or the loop, its cause and the fix that went in.
-Figures are from the schematic at tt (1.8 V, 27 C) unless a corner is named.
+Figures are from the schematic at tt (1.8 V, 27 C) unless a corner is named. Block figures at ss
+(1.71 V, 125 C) and ff (1.89 V, -40 C) come from the block designers' own decks, run outside signoff
+and before the resistor change described under Simulation time. Loop figures at a corner come from
+the loop bench.
 
 Loop bring-up
 -------------

@@ -44,7 +44,8 @@ PFD inputs.
 | Wall time of the open-loop runs (three in parallel) and of the closed run, one ngspice thread each | 304 s and 1055 s | | 305 s and 1040 s | |
 
 At ss_hot the feedback stops after one edge in the open-loop runs, so no closed run is made. The
-CCMILFD barely oscillates at ss. The lock rows that cover every corner stand on `signoff/pending`
+cause is not isolated. The CCMILFD is the first suspect, because in its designer's own ss deck
+(outside signoff) it barely oscillated with injection off. The lock rows that cover every corner stand on `signoff/pending`
 for ss_hot. The figures are from the loop bench in `signoff run` by `.ci/run` on a clean clone, whose
 whole run took 1366 s on 8 cores.
 `doc/lock_transient.png` shows the tt run. The plots in `doc/` are made by `make plots`
@@ -60,7 +61,7 @@ NAME --corner tt`, with NAME as in the last column).
 | vco | frequency at band 8, vctrl 0.85 V | 4.796 GHz | vco_quick |
 | vco | gain at the lock point | 593 MHz/V | vco_quick |
 | vco | differential peak swing | 1.28 V | vco_quick |
-| vco | span of the 16 bands over 0.4 to 1.3 V | 4.33 to 5.46 GHz | vco_quick |
+| vco | band 15 at 0.4 V to band 0 at 1.3 V | 4.33 to 5.46 GHz | vco_quick |
 | vco | current | 2.89 mA | vco_quick |
 | ccmilfd | free-running frequency, trim 0 to 7 | 2.282 to 2.510 GHz (code 4: 2.403 GHz) | ilfd_quick |
 | ccmilfd | locked input range at 0.5 V a side, 50 MHz steps | 4.80 to 4.85 GHz | ilfd_quick |
