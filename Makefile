@@ -24,11 +24,11 @@ signoff:
 pending:
 	@cat signoff/pending
 
-# datasheet plots from the loop bench of the last signoff run and the last vco_quick run of signoff sim
+# datasheet plots from the loop bench of the last signoff run and the last vco run of signoff sim
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py lock build/signoff/davquad/spec/loop/tt "loop bench in signoff run, schematic, tt"
-	$(PYTHON) doc/plots.py tuning build/signoff/davquad.sim.vco_quick/spec/vco_quick/tt/run.log "vco_quick bench, schematic, tt"
+	$(PYTHON) doc/plots.py tuning build/signoff/davquad.sim.vco/spec/vco/tt/command.log "vco bench, schematic, tt"
 
 clean:
 	rm -rf build spec

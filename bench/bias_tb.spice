@@ -1,4 +1,4 @@
-bias block testbench: twelve 20 ua outputs into diode loads
+bias block testbench: thirteen 20 ua outputs into diode loads
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlist/bias.spice
 
@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 vip ip 0 {vdd}
 iref ip iref 20u
 
-xbias iref ib_vco ib_ilfd ib_div1 ib_div2 ib_dummy ib_c2c ib_drvi ib_drvq ib_xori ib_xorq ib_cmp ib_cp vdd 0 bias
+xbias iref ib_vco ib_ilfd ib_div1 ib_div2 ib_dummy ib_c2c ib_drvi ib_drvq ib_xori ib_xorq ib_cmp ib_cp ib_rot vdd 0 bias
 
 * each output into a diode-connected nmos, as in the blocks
 vm_vco ib_vco ld_vco 0
@@ -36,10 +36,12 @@ vm_cmp ib_cmp ld_cmp 0
 xld_cmp ld_cmp ld_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vm_cp ib_cp ld_cp 0
 xld_cp ld_cp ld_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vm_rot ib_rot ld_rot 0
+xld_rot ld_rot ld_rot 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 op
-let ib = vector(12)
+let ib = vector(13)
 let ib[0] = i(vm_vco)*1e6
 let ib[1] = i(vm_ilfd)*1e6
 let ib[2] = i(vm_div1)*1e6
@@ -52,6 +54,7 @@ let ib[8] = i(vm_xori)*1e6
 let ib[9] = i(vm_xorq)*1e6
 let ib[10] = i(vm_cmp)*1e6
 let ib[11] = i(vm_cp)*1e6
+let ib[12] = i(vm_rot)*1e6
 let ib_min_ua = vecmin(ib)
 let ib_max_ua = vecmax(ib)
 let ivdd_ma = -i(vdd)*1e3

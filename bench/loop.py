@@ -7,6 +7,7 @@ prints its figures as 'name = number'.
 
 import argparse
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -18,7 +19,6 @@ ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 150e6
 PERIOD = 1 / REFERENCE_HZ
 VCO_HZ = 32 * REFERENCE_HZ
-STEP = 1e-12
 START_ERROR = 250e-12
 CYCLES = 10
 WINDOW = (0.4, 1.3)
@@ -47,7 +47,7 @@ def deck(settings, vctrl, ref_delay, close_at, stop, waves):
     """The whole loop in one deck; close_at of None leaves the loop open."""
     vdd = settings["vdd"]
     levels = bits(settings["band"], 4, "band") | bits(settings["trim"], 3, "trim")
-    levels |= {"inj_en": 1, "out_en_i": 1, "out_en_q": 1}
+    levels |= {"vco_en": 1, "out_en_i": 1, "out_en_q": 1}
     lines = [
         f"* davquad loop, {settings['corner']}",
         f'.include "{settings["header"]}"',
@@ -82,11 +82,14 @@ def deck(settings, vctrl, ref_delay, close_at, stop, waves):
         "cpad_qp outq_p 0 200f",
         "cpad_qn outq_n 0 200f",
         "cload_fb fb 0 10f",
+        "cload_c600 c600 0 10f",
+        "cload_c300 c300 0 10f",
         "cload_clk75 clk75 0 20f",
         "cload_flag quad_flag 0 10f",
+        "cload_rotation rotation 0 10f",
         "",
-        f"xdut ref_in iref band0 band1 band2 band3 trim0 trim1 trim2 inj_en loop_open vpreset out_en_i out_en_q "
-        f"outi_p outi_n outq_p outq_n fb clk75 quad_flag vdd 0 {SUBCIRCUITS[settings['top']]}",
+        f"xdut ref_in iref band0 band1 band2 band3 trim0 trim1 trim2 vco_en loop_open vpreset out_en_i out_en_q "
+        f"outi_p outi_n outq_p outq_n fb c600 c300 clk75 quad_flag rotation vdd 0 {SUBCIRCUITS[settings['top']]}",
         "",
         "* filter preset, tank kick",
         f".ic v(xdut.vcp)={vctrl:.6f} v(xdut.vctrl)={vctrl:.6f} v(xdut.xlpf.nz)={vctrl:.6f}",
@@ -97,7 +100,7 @@ def deck(settings, vctrl, ref_delay, close_at, stop, waves):
         lines.append(f".ic v(xdut.tank_p)={vdd + 0.05} v(xdut.tank_n)={vdd - 0.05} v(xdut.i_p)={vdd + 0.05} v(xdut.q_n)={vdd + 0.05}")
     lines += [
         ".option method=trap",
-        f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+        f".tran {settings['step']:.3e} {stop:.6e} 0 {settings['step']:.3e}",
         ".control",
         "set wr_singlescale",
         "run",
@@ -179,6 +182,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--top", choices=sorted(TOPS), default="transistor")
     parser.add_argument("--warm", type=float, default=10e-9, help="time before the loop closes, s")
+    parser.add_argument("--step", type=float, default=1e-12, help="largest time step of every run, s")
     options = parser.parse_args()
 
     corner = os.environ.get("SIGNOFF_CORNER", "")
@@ -187,7 +191,7 @@ def main():
         raise BenchError(f"run by signoff at one of the corners {', '.join(CODES)}; missing {missing or 'corner'}")
     settings = dict(CODES[corner], corner=corner, vdd=float(os.environ["SIGNOFF_VDD"]), top=options.top,
                     header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                    folder=Path(os.environ["SIGNOFF_DIR"]), warm=options.warm)
+                    folder=Path(os.environ["SIGNOFF_DIR"]), warm=options.warm, step=options.step)
 
     vctrl, first_edge, reference, open_seconds = preset(settings)
 
@@ -219,6 +223,7 @@ def main():
     print(f"tran_power_mw = {power * 1e3:.3f}")
     print(f"tran_open_seconds = {open_seconds:.1f}")
     print(f"tran_closed_seconds = {closed_seconds:.1f}")
+    print(f"tran_cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     for index, error in enumerate(errors):
         print(f"error {index}: {error * 1e12:.2f} ps", file=sys.stderr)
 

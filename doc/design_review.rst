@@ -135,3 +135,112 @@ that the part must follow.
      - After the search, count the chosen code and both neighbours with injection on and keep the
        one closest to the target, and judge VCO coverage on the code that this selects.
      - Waiting: the logic, the model and the ``vco`` bench.
+
+Review of the first loop
+------------------------
+
+The first transistor loop, its block netlists and the quick block benches were read and rerun at
+ss_hot and ff_cold through ``signoff sim``. The cases below come from those runs (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 25 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The CCMILFD's current follows the supply and the threshold through a diode on its source
+       node (1.60 mA at ss_hot, 4.10 mA at ff_cold), so the trim reaches 2.40 GHz only at tt, and
+       the locked range at tt is 4.80 to 4.85 GHz.
+     - critical
+     - Tail sources mirrored from the ILFD bias line, injection through a MIM capacitor from a
+       device with its own load, no diode on the source node, the VCO stopped during the trim
+       search, and a trim that spans the three corners.
+     - COVER_L1
+   * - L2
+     - A CCMILFD started from its operating point ran in the reverse rotation, which the XOR
+       detectors cannot see.
+     - critical
+     - A coupling-to-core ratio that never starts the reverse mode, and rot_det, a flip-flop clocked
+       by I that samples Q.
+     - COVER_L2
+   * - L3
+     - With 0.33 V from the CCMILFD the first CML divider ran at its own 1.71 GHz and the feedback
+       stopped at ss_hot.
+     - critical
+     - The first divider divides 2.2 to 2.6 GHz from 0.25 V differential peak, and each TSPC stage
+       up to 1.5 times its input, at every corner.
+     - COVER_L3
+   * - L4
+     - Only the benches drive vpreset, so on silicon the band search and the loss-of-reference hold
+       leave vctrl undefined.
+     - major
+     - An on-chip poly divider of at most 5 kohm Thevenin holds vpreset near mid-window.
+     - COVER_L4
+   * - L5
+     - The varactor wells put 0.37 to 0.83 pF on vctrl and couple about 90 mV of tank ripple, which
+       a pump bench with a capacitor load misses.
+     - major
+     - The pump bench loads the filter with the VCO itself, and the model takes the measured well
+       capacitance.
+     - COVER_L5
+   * - L6
+     - The ten-cycle runs take 1040 to 1055 s a corner at 1 ps steps and leave no room in CI.
+     - major
+     - Heavy runs side by side, one thread each, and a larger step only where a comparison at tt
+       shows the same count and an error ratio within 0.02.
+     - COVER_L6
+   * - L7
+     - The transistor loop corrects a 250 ps error 2.4 times more slowly than an ideal pump predicts,
+       because the pump delivers less charge than I times the phase error.
+     - major
+     - The model's pump is fitted from the net charge against phase error of the transistor PFD and
+       pump, and the bandwidth and margin are reported from that fit.
+     - COVER_L7
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 25 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A square-law injection device raises its own average current when the VCO runs, so the
+       free-running frequency stored with the VCO stopped differs from the one under injection.
+     - critical
+     - The injection device has its own DC load and reaches the source node through a MIM
+       capacitor, and the offset between the free-running frequency and the centre of the locking
+       range is measured and held in the trim target register.
+     - COVER_V1
+   * - V2
+     - With the 600 MHz level in the capture and clk75 left out, off-ratio windows read four counts
+       off.
+     - critical
+     - Capture the 300 MHz stage, the 150 MHz stage and clk75 in the snapshot of the clk75 counter.
+     - COVER_V2
+   * - V3
+     - Closing with the feedback ahead keeps DN on for up to 6.7 ns and throws the VCO out of the
+       CCMILFD's range.
+     - critical
+     - The PFD's feedback input is armed by the first reference edge after closing.
+     - COVER_V3
+   * - V4
+     - A single latch clocked by I gives a 2.4 GHz wave that clk75 samples at a corner-dependent
+       phase.
+     - major
+     - A master-slave flip-flop clocked by I, with a dummy input for equal loads.
+     - COVER_V4
+   * - V5
+     - The power budget had about 0.4 mW of margin.
+     - major
+     - The budget is kept from measured currents, and every block change reports its current.
+     - COVER_V5

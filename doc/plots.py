@@ -2,7 +2,7 @@
 """Draws the datasheet plots from the runs that signoff leaves under build/.
 
     python3 doc/plots.py lock RUN_FOLDER    lock transient of the loop bench (closed.txt in that folder)
-    python3 doc/plots.py tuning RUN_LOG     VCO tuning points printed by the vco_quick bench
+    python3 doc/plots.py tuning RUN_LOG     VCO tuning points printed by the vco bench
 """
 
 import re

@@ -6,15 +6,15 @@
 * the lvt cascode shares the gate of the standard-vt source device, so the
 * vt difference sets the source device's drain near 0.14 v without a bias branch
 xmn_ref_s nrx ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ unit 20 ua, vdsat near 0.12 v
-xmn_ref_c ib ib nrx vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ wide lvt cascode, low vgs
+xmn_ref_c ib ib nrx vss sky130_fd_pr__nfet_01v8_lvt w=10.67 l=0.35 nf=2 ad=3.09 as=3.09 pd=22.5 ps=22.5 $ lvt cascode, l = 0.35 against drain-induced vt shift
 
 * pmos reference, self-biased cascode
 xmn_snk_s nsx ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ unit copy of the reference
-xmn_snk_c nsy ib nsx vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ unit copy of the reference
+xmn_snk_c nsy ib nsx vss sky130_fd_pr__nfet_01v8_lvt w=10.67 l=0.35 nf=2 ad=3.09 as=3.09 pd=22.5 ps=22.5 $ unit copy of the reference
 xmn_snk_lvl pa pa nsy vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ sink drain near 0.5 v trims the up current to the down current mid-window
 xr_ref pb pa vss sky130_fd_pr__res_high_po w=0.35 l=8 $ 9 kohm, 0.18 v between the pmos gates
 xmp_ref_s ppx pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ unit 20 ua
-xmp_ref_c pb pa ppx vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ wide unit cascode for headroom at the top
+xmp_ref_c pb pa ppx vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ unit cascode, same density as the output
 cw_pa pa vss 5f $ wire
 cw_pb pb vss 5f $ wire
 
@@ -28,35 +28,32 @@ xc_pa pa vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf
 * output path is lvt to keep vcp up to 1.3 v inside the compliance at 1.71 v
 
 * down current
+* the node between cascode and switches follows vcp through every pulse, and
+* the charge it takes is lost to the filter, so the cascodes and switches are
+* kept small (about 0.15 pf on that node) and only the source devices are large
 xmn_dn_s ndx ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=30 ad=34.8 as=34.8 pd=257.4 ps=257.4 $ 15 units, 300 ua
-xmn_dn_c ndn ib ndx vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.25 nf=60 ad=69.6 as=69.6 pd=514.8 ps=514.8 $ 15 units
-xmn_dn_out ndo dn ndn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 40 mv drop, ndn recovers within the reset pulse
-xmn_dn_dump ndd dnb ndn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ same as output switch
-xmn_dn_ser vcp close ndo vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ static, 10 mv drop
-xmn_dn_dser dump vdd ndd vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ same drop as the output side
-xmn_dn_park dump open ndn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, parks the current
+xmn_dn_c ndn ib ndx vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.35 nf=40 ad=46.4 as=46.4 pd=343.2 ps=343.2 $ 15 units
+xmn_dn_out vcp dn ndn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ about 60 mv drop at ss, small source capacitance
+xmn_dn_dump dump dnb ndn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ same as the output switch
 cw_ndn ndn vss 3f $ wire
 
 * up current
-xmp_up_s pux pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=0.5 nf=90 ad=104.4 as=104.4 pd=772.2 ps=772.2 $ 15 units, 300 ua
-xmp_up_c pup pa pux vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=120 ad=139.2 as=139.2 pd=1029.6 ps=1029.6 $ 15 units
-xmp_up_out puo upb pup vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ about 45 mv drop with vcp at 1.3 v and vdd at 1.71 v
-xmp_up_dump pud up pup vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ same as output switch
-xmp_up_ser vcp open puo vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92 $ static, 10 mv drop
-xmp_up_dser dump vss pud vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92 $ same drop as the output side
-xmp_up_park dump close pup vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ static, parks the current
+xmp_up_s pux pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=356 l=0.5 nf=89 ad=103.24 as=103.24 pd=763.62 ps=763.62 $ 15 units less 1%, centres the up and down mismatch on the window
+xmp_up_c pup pa pux vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=60 ad=69.6 as=69.6 pd=514.8 ps=514.8 $ 15 units
+xmp_up_out vcp upb pup vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ about 45 mv drop with vcp at 1.3 v and vdd at 1.71 v
+xmp_up_dump dump up pup vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ same as the output switch
 cw_pup pup vss 3f $ wire
 
 * dummy gates, so that up, upb, dn and dnb carry equal loads and the pfd
 * outputs keep equal delays
-xmn_up_dmy vss up vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ as a down switch
-xmn_upb_dmy vss upb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ as a down switch
+xmn_up_dmy vss up vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as a down switch
+xmn_upb_dmy vss upb vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as a down switch
 xmp_dn_dmy vdd dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7 ad=8.12 as=8.12 pd=60.06 ps=60.06 $ matches an up switch, whose source sits below vdd
 xmp_dnb_dmy vdd dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7 ad=8.12 as=8.12 pd=60.06 ps=60.06 $ matches an up switch, whose source sits below vdd
 
 * loop open control
-* while the loop is open both currents are parked on the dump node, so the
-* preset switch holds vcp without fighting the pump
+* the pfd holds up and dn low while the loop is open, so both currents stay
+* on the dump node and the preset switch holds vcp without fighting the pump
 xmn_inv1 close loop_open vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ control buffer
 xmp_inv1 close loop_open vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ control buffer
 xmn_inv2 open close vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ control buffer
@@ -82,7 +79,29 @@ xmp_ota_a pna vcp ptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 a
 xmp_ota_b dump dump ptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ input pair
 xmn_ota_la pna pna vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
 xmn_ota_lb dump pna vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
-xc_dump dump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf holds dump through switching
+xc_dump dump vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pf, a 1 ns single-sided pulse moves dump by about 0.1 v
 cw_dump dump vss 10f $ wire
+
+* preset divider
+* 17 equal poly units keep the ratio at 8/17 of vdd at every corner, 0.85 v at
+* 1.8 v, with a thevenin resistance near 4.2 kohm
+xr_pre_t1 vdd pt1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ 1 kohm units
+xr_pre_t2 pt1 pt2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr_pre_t3 pt2 pt3 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr_pre_t4 pt3 pt4 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr_pre_t5 pt4 pt5 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr_pre_t6 pt5 pt6 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr_pre_t7 pt6 pt7 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr_pre_t8 pt7 pt8 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr_pre_t9 pt8 vpreset vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr_pre_b1 vpreset pl1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr_pre_b2 pl1 pl2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr_pre_b3 pl2 pl3 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr_pre_b4 pl3 pl4 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr_pre_b5 pl4 pl5 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr_pre_b6 pl5 pl6 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr_pre_b7 pl6 pl7 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr_pre_b8 pl7 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+cw_vpreset vpreset vss 10f $ wire
 
 .ends cp

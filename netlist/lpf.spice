@@ -68,6 +68,6 @@ xc2_2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * third pole
 xr3 vcp vctrl vss sky130_fd_pr__res_high_po w=1.41 l=7.5 $ 2 kohm including the head
-xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, the vco control input adds 0.1 pf
+xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, the vco varactor wells add 0.37 to 0.83 pf across the window
 
 .ends lpf

@@ -30,18 +30,18 @@ cw_xp xp vss 5f
 cw_xn xn vss 5f
 
 * output stage
-* full steering of 4 ma at 0.3 v gate swing
-xmop out_n xp so vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
-xmon out_p xn so vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
+* wide pair for full steering at ss and 125 c
+xmop out_n xp so vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.6 ps=100.6
+xmon out_p xn so vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.6 ps=100.6
 * 200 ohm loads
 xrop vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 xron vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=2.25
-* tail and parking switches, 0.2 v drop at 4 ma
+* tail and parking switches, about 0.12 v drop at 3.8 ma
 * gated, the tail current is parked on out_n
-xmen so en tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
+xmen so en tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.6 ps=100.6
 xmpk out_n enb tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
-* 4.1 ma tail in operation, 185x reference
-xmto tail ib vss vss sky130_fd_pr__nfet_01v8 w=185 l=0.5 nf=37 ad=53.65 as=53.65 pd=391.46 ps=391.46
+* 3.8 ma tail ungated, 170x reference, about 3.9 ma parked
+xmto tail ib vss vss sky130_fd_pr__nfet_01v8 w=170 l=0.5 nf=34 ad=49.3 as=49.3 pd=359.7 ps=359.7
 cw_so so vss 10f
 cw_tail tail vss 10f
 
@@ -99,7 +99,7 @@ xmbf4n qb clk bf3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 xmbf5n bf3 by vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * switch drivers
-* about 40 ff of switch gate each
+* about 80 ff of switch gate on en and 40 ff on enb
 xmenbn enb qa vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
 xmenbp enb qa vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 xmenn en qb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16

@@ -1,11 +1,11 @@
 * tristate phase-frequency detector with delayed and-reset
 
-.subckt pfd ref fb up upb dn dnb vdd vss
+.subckt pfd ref fb loop_open up upb dn dnb vdd vss
 
 * up flip-flop, rising ref pulls upn low
 xmp_u1 ua ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge
-xmp_u2 xu rst ua vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge
-xmn_u3 xu rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset pull-down
+xmp_u2 xu rst_up ua vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge
+xmn_u3 xu rst_up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset pull-down
 xmp_u4 upn xu vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ clears up quickly
 xmn_u5 ub ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast set on the ref edge
 xmn_u6 upn xu ub vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast set on the ref edge
@@ -13,8 +13,8 @@ cw_upn upn vss 3f $ wire
 
 * down flip-flop, rising fb pulls dnn low
 xmp_d1 da fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge
-xmp_d2 xd rst da vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge
-xmn_d3 xd rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset pull-down
+xmp_d2 xd rst_dn da vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge
+xmn_d3 xd rst_dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset pull-down
 xmp_d4 dnn xd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ clears dn quickly
 xmn_d5 db fb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast set on the fb edge
 xmn_d6 dnn xd db vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast set on the fb edge
@@ -29,10 +29,42 @@ xmn_nor1 rst0 upn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as
 xmn_nor2 rst0 dnn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor pull-down
 xmp_dl1 rst1 rst0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay
 xmn_dl1 rst1 rst0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay
-xmp_dl2 rst rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives both flip-flops
-xmn_dl2 rst rst1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives both flip-flops
-cw_rst0 rst0 vss 2f $ wire
-cw_rst rst vss 5f $ wire
+xmp_rsu rst_up rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ half the former reset driver
+xmp_rsu_o rst_up open_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ half the former reset driver
+xmn_rsu rst_up rst1 rsu_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair as strong as one 0.5 um device
+xmn_rsu_o rsu_x open_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair as strong as one 0.5 um device
+xmp_rsd rst_dn rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ same as the up reset
+xmp_rsd_a rst_dn arm vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ same as the up reset
+xmn_rsd rst_dn rst1 rsd_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the up reset
+xmn_rsd_a rsd_x arm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the up reset
+cw_rst_up rst_up vss 3f $ wire
+cw_rst_dn rst_dn vss 3f $ wire
+
+* loop_open buffer
+xmp_lo1 open_b loop_open vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic input
+xmn_lo1 open_b loop_open vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum logic input
+xmp_lo2 open open_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the arming latch only
+xmn_lo2 open open_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ drives the arming latch only
+cw_open_b open_b vss 3f $ wire
+
+* arming latch
+* the first up pulse after the loop closes sets arm, which releases the down
+* flip-flop, so a feedback edge that comes before it is ignored and the first
+* pulse is always up. loop_open high clears arm.
+xmp_us1 up_sense upn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small tap on upn
+xmn_us1 up_sense upn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small tap on upn
+xmp_ds1 dn_sense dnn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal load on dnn
+xmn_ds1 dn_sense dnn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ equal load on dnn
+xmp_arm1 arm_x open vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ nor, arm from disarm and open
+xmp_arm2 arm disarm arm_x vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ nor, arm from disarm and open
+xmn_arm1 arm open vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor, arm from disarm and open
+xmn_arm2 arm disarm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor, arm from disarm and open
+xmp_dis1 dis_x arm vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ nor, disarm from arm and up
+xmp_dis2 disarm up_sense dis_x vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ nor, disarm from arm and up
+xmn_dis1 disarm arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor, disarm from arm and up
+xmn_dis2 disarm up_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor, disarm from arm and up
+cw_arm arm vss 2f $ wire
+cw_disarm disarm vss 2f $ wire
 
 * up outputs, three stages against two
 xmp_ua1 ua1 upn vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ taper

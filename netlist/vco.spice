@@ -1,4 +1,4 @@
-.subckt vco vctrl band0 band1 band2 band3 tank_p tank_n ib vdd vss
+.subckt vco vctrl band0 band1 band2 band3 vco_en tank_p tank_n ib vdd vss
 
 * core and tail
 * gm near 10 mS at 1.4 mA, start-up loop gain near 3.5
@@ -10,6 +10,14 @@ xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=140 ad=81.2 as=81.2 pd=641.2 ps=641.2
 xcdec_ib ib vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 cw_tail tail vss 5f
+
+* enable
+* minimum inverter, static load only
+xinv_n_en vco_en_b vco_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinv_p_en vco_en_b vco_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* holds the mirror gate below 30 mV against the 20 uA reference while vco_en is low
+xoff ib vco_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cw_vco_en_b vco_en_b vss 2f
 
 * varactors
 * each varactor is its own instance because the kit model puts a fixed body resistance in every
@@ -126,7 +134,7 @@ cw_bank3_p bank3_p vss 2f
 cw_bank3_n bank3_n vss 2f
 
 * fixed tank capacitance
-* 339 fF a side, puts code 8 at 4.80 GHz near vctrl 0.85 V with a 2.6 nH coil
+* 339 fF a side, codes 7 and 8 straddle 4.80 GHz at vctrl 0.85 V with a 2.6 nH coil and the divider load
 xcfix_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=12.82 l=12.82
 xcfix_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=12.82 l=12.82
 cw_tank_p tank_p vss 20f

@@ -1,0 +1,608 @@
+#!/usr/bin/env python3
+"""Block figures at one corner, the loop model fitted to them, and the logic run against that model."""
+
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "bench"), str(ROOT / "model")]
+
+import fit  # noqa: E402
+import measure  # noqa: E402
+import numpy  # noqa: E402
+
+REFERENCE_HZ = 150e6
+VCO_HZ = 32 * REFERENCE_HZ
+WINDOW = (0.4, 1.3)
+CENTRE = 0.85
+TUNING_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)
+TRIM_CODES = (1, 4, 7)
+# in rising order at the reference period, so that each pulse follows one of about its own size, as in the loop
+PUMP_ERRORS = (-1000e-12, -400e-12, -200e-12, -100e-12, -50e-12, -25e-12, 0, 25e-12, 50e-12, 100e-12, 200e-12,
+               400e-12, 1000e-12)
+PUMP_SPACING = 1 / REFERENCE_HZ
+VCO_STEP = 4e-12
+ILFD_STEP = 5e-12
+PUMP_STEP = 10e-12
+SMALLEST_SWING = 1.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Bench:
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+                   if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"run by signoff; missing {', '.join(missing)}")
+        self.corner = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.ports = subckt_ports(Path(self.netlist))
+        self.cpu = 0.0
+
+    # decks
+
+    def instance(self, name, cell, nets):
+        """One instance line, with every port of the cell's .subckt line connected by name."""
+        if cell not in self.ports:
+            raise BenchError(f"the netlist holds no subcircuit {cell}")
+        missing = [port for port in self.ports[cell] if port not in nets]
+        if missing:
+            raise BenchError(f"{cell} has ports this bench does not know: {', '.join(missing)}")
+        return f"x{name} " + " ".join(nets[port] for port in self.ports[cell]) + f" {cell}"
+
+    def deck(self, title, lines, analysis):
+        return "\n".join([
+            f"* {title}, {self.corner}",
+            f'.include "{self.header}"',
+            f'.include "{self.netlist}"',
+            f"vsupply vdd 0 {self.vdd}",
+            *lines,
+            ".option method=trap",
+            ".control",
+            "set num_threads=1",
+            *analysis,
+            ".endc",
+            ".end",
+        ]) + "\n"
+
+    def simulate(self, name, text):
+        """Run one deck to completion and return its log; any error voids the bench."""
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        started = time.monotonic()
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.cpu += spent
+        log = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        failed = [line for line in log.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))
+                  or "simulation(s) aborted" in line or "Timestep too small" in line or "singular matrix" in line.lower()]
+        if result.returncode != 0 or failed:
+            raise BenchError(f"ngspice failed on {name}: {failed[:3] or 'exit ' + str(result.returncode)}; see {name}.log")
+        print(f"{name}: {spent:.1f} s cpu, {time.monotonic() - started:.1f} s", file=sys.stderr)
+        return log
+
+    def bias(self, node):
+        """A 20 uA bias current into the pin, standing in for the bias block's pfet cascode."""
+        return f"i{node} vdd {node} 20u"
+
+    def level(self, name, value, resistance="1k"):
+        return [f"v{name} {name}_level 0 {value}", f"r{name} {name}_level {name} {resistance}"]
+
+    # chains of blocks shared by the decks
+
+    def vco_lines(self, band, running=True, vctrl="vctrl", tag=""):
+        """The VCO with its coil; a tag adds a second copy that shares the first one's band and enable lines."""
+        lines = []
+        if not tag:
+            for bit in range(4):
+                lines += self.level(f"band{bit}", self.vdd * ((band >> bit) & 1))
+            lines += self.level("vco_en", self.vdd if running else 0)
+        # without an enable pin the vco is stopped by taking its bias current away
+        current = "20u" if running or "vco_en" in self.ports["vco"] else "0"
+        lines.append(f"iib_vco{tag} vdd ib_vco{tag} {current}")
+        lines.append(self.instance(f"vco{tag}", "vco", {
+            "vctrl": vctrl, "band0": "band0", "band1": "band1", "band2": "band2", "band3": "band3",
+            "vco_en": "vco_en", "tank_p": f"tank{tag}_p", "tank_n": f"tank{tag}_n", "ib": f"ib_vco{tag}", "vdd": "vdd",
+            "vss": "0"}))
+        lines.append(f"xcoil_vco{tag} tank{tag}_p tank{tag}_n vdd coil l=2.6n f0=4.8g csub=30f")
+        lines += [f"cw_tank{tag}_p tank{tag}_p 0 15f", f"cw_tank{tag}_n tank{tag}_n 0 15f"]
+        return lines
+
+    def ilfd_lines(self, trim, chain=True, outputs=True):
+        """The CCMILFD with its coils and trims, loaded as in the top by the divider chain, the dummy load and, with
+        outputs, both drivers' input stages and both XOR detectors."""
+        lines = []
+        for bit in range(3):
+            lines += self.level(f"trim{bit}", self.vdd * ((trim >> bit) & 1))
+        lines += self.level("inj_en", self.vdd)
+        for node in ("ib_ilfd", "ib_div1", "ib_div2", "ib_dummy", "ib_c2c", "ib_drvi", "ib_drvq", "ib_xori", "ib_xorq"):
+            lines.append(self.bias(node))
+        lines.append(self.instance("ilfd", "ccmilfd", {
+            "tank_p": "tank_p", "tank_n": "tank_n", "inj_en": "inj_en", "i_p": "i_p", "i_n": "i_n", "q_p": "q_p",
+            "q_n": "q_n", "ib": "ib_ilfd", "vdd": "vdd", "vss": "0"}))
+        lines += ["xcoil_i i_p i_n vdd coil l=15n f0=2.4g csub=30f", "xcoil_q q_p q_n vdd coil l=15n f0=2.4g csub=30f"]
+        for side, p, n in (("i", "i_p", "i_n"), ("q", "q_p", "q_n")):
+            lines.append(self.instance(f"trim_{side}", "ilfd_trim", {
+                "trim0": "trim0", "trim1": "trim1", "trim2": "trim2", "p": p, "n": n, "vdd": "vdd", "vss": "0"}))
+        lines += [f"cw_{node} {node} 0 20f" for node in ("i_p", "i_n", "q_p", "q_n")]
+        lines.append(self.instance("dummy", "dummy_load", {"q_p": "q_p", "q_n": "q_n", "ib": "ib_dummy", "vdd": "vdd", "vss": "0"}))
+        if outputs:
+            lines += self.output_loads()
+        if chain:
+            lines.append(self.instance("div1", "cml_div2", {"in_p": "i_p", "in_n": "i_n", "out_p": "d1_p", "out_n": "d1_n",
+                                                            "ib": "ib_div1", "vdd": "vdd", "vss": "0"}))
+            lines.append(self.instance("div2", "cml_div2", {"in_p": "d1_p", "in_n": "d1_n", "out_p": "d2_p", "out_n": "d2_n",
+                                                            "ib": "ib_div2", "vdd": "vdd", "vss": "0"}))
+            lines.append(self.instance("c2c", "cml2cmos", {"in_p": "d2_p", "in_n": "d2_n", "out": "c600", "ib": "ib_c2c",
+                                                           "vdd": "vdd", "vss": "0"}))
+            for name, clock, out in (("div4a", "c600", "c300"), ("div4b", "c300", "fb"), ("div75", "fb", "clk75")):
+                lines.append(self.instance(name, "tspc_div2", {"clk": clock, "out": out, "outb": f"{out}b", "vdd": "vdd", "vss": "0"}))
+            lines += ["cload_c600 c600 0 5f", "cload_c300 c300 0 5f", "cload_fb fb 0 15f", "cload_clk75 clk75 0 10f"]
+        else:
+            lines.append(self.instance("div1", "cml_div2", {"in_p": "i_p", "in_n": "i_n", "out_p": "d1_p", "out_n": "d1_n",
+                                                            "ib": "ib_div1", "vdd": "vdd", "vss": "0"}))
+        return lines
+
+    def output_loads(self):
+        lines = self.level("out_en", 0)
+        for side, p, n in (("i", "i_p", "i_n"), ("q", "q_p", "q_n")):
+            lines.append(self.instance(f"drv_{side}", "out_driver", {
+                "in_p": p, "in_n": n, "out_en": "out_en", "out_p": f"out{side}_p", "out_n": f"out{side}_n",
+                "ib": f"ib_drv{side}", "vdd": "vdd", "vss": "0"}))
+            lines.append(f"rterm_{side} out{side}_p out{side}_n 100")
+        lines.append(self.instance("xor_i", "xor_pd", {"a_p": "i_p", "a_n": "i_n", "b_p": "q_p", "b_n": "q_n",
+                                                       "out_p": "xi_p", "out_n": "xi_n", "ib": "ib_xori", "vdd": "vdd", "vss": "0"}))
+        lines.append(self.instance("xor_q", "xor_pd", {"a_p": "q_n", "a_n": "q_p", "b_p": "i_p", "b_n": "i_n",
+                                                       "out_p": "xq_p", "out_n": "xq_n", "ib": "ib_xorq", "vdd": "vdd", "vss": "0"}))
+        lines += ["rxi xi_p xi_n 100k", "rxq xq_p xq_n 100k"]
+        return lines
+
+    def waves(self, name, vectors):
+        path = self.folder / f"{name}.txt"
+        return measure.read_wrdata(path, vectors)
+
+    # vco
+
+    def band_run(self, band, trim):
+        """VCO frequency at each tuning point of one band, each held for 2 ns after 5 ns of start-up.
+
+        Each band has its own run, because a bank bit that turns on waits for its weak pull-down before its switch
+        conducts. The step is 4 ps and each frequency is corrected for the trapezoidal rule's known lowering, which
+        holds the absolute frequency to about 1 MHz at less than half the cost of a 1 ps run.
+        """
+        name = f"vco_band{band}"
+        settle, hold = 5e-9, 2e-9
+        starts = [0.0] + [settle + index * hold for index in range(len(TUNING_POINTS) - 1)]
+        stop = settle + (len(TUNING_POINTS) - 1) * hold
+        tune = [f"0 {TUNING_POINTS[0]}"]
+        for start, before, after in zip(starts[1:], TUNING_POINTS, TUNING_POINTS[1:]):
+            tune += [f"{start:.5e} {before}", f"{start + 100e-12:.5e} {after}"]
+        lines = self.vco_lines(band)
+        lines += self.ilfd_lines(trim, chain=False, outputs=False)
+        lines += [f"vtune tune 0 pwl({' '.join(tune)})", "rtune tune vctrl 100", "cw_vctrl vctrl 0 15f"]
+        lines.append("ikick 0 tank_p pwl(0 0 20p 1m 200p 1m 220p 0)")
+        analysis = [f"tran {VCO_STEP:.1e} {stop:.4e} 0 {VCO_STEP:.1e}", "set wr_singlescale",
+                    "let tank = v(tank_p) - v(tank_n)", f"wrdata {name}.txt tank"]
+        self.simulate(name, self.deck("vco tuning with the CCMILFD as load", lines, analysis))
+        times, tank = self.waves(name, ["tank"])["tank"]
+        edges = measure.crossings(times, tank, 0.0)
+        windows = [(settle - 2e-9, settle)] + [(start + 1e-9, start + hold) for start in starts[1:]]
+        points = []
+        for vctrl, window in zip(TUNING_POINTS, windows):
+            frequency = fit.trapezoid_corrected(fit.window_frequencies(edges, [window])[0], VCO_STEP)
+            points.append((vctrl, frequency))
+            print(f"vco band {band} at {vctrl:.3f} V: {frequency / 1e9:.5f} GHz", file=sys.stderr)
+        swing = max(abs(value) for t, value in zip(times, tank) if t > windows[-1][0])
+        print(f"vco swing at band {band}: {swing:.3f} V", file=sys.stderr)
+        return points
+
+    def tuning(self, trim):
+        """Tuning curves of the band nearest 4.80 GHz and both its neighbours, found from band 8 and the
+        neighbour on the side of 4.80 GHz."""
+        measured = {8: self.band_run(8, trim)}
+        at_centre = dict(measured[8])[CENTRE]
+        first = 9 if at_centre > VCO_HZ else 7
+        measured[first] = self.band_run(first, trim)
+        step = abs(at_centre - dict(measured[first])[CENTRE])
+        if step <= 0:
+            raise BenchError("two neighbouring bands run at one frequency")
+        band = min(15, max(0, 8 + round((at_centre - VCO_HZ) / step)))
+        for code in (band - 1, band, band + 1):
+            if 0 <= code <= 15 and code not in measured:
+                measured[code] = self.band_run(code, trim)
+        table, step = fit.tuning_table(measured, CENTRE)
+        return table, step, sorted(measured)
+
+    # filter
+
+    def filter_ac(self, band, vctrl, vctrl_points):
+        """The filter's driving-point admittances alone, the VCO's well capacitance on vctrl at each point, and the
+        pump's view of the filter with the VCO on vctrl at the lock point."""
+        lines = [
+            "* filter alone, each port driven with the other grounded",
+            self.instance("lpf_a", "lpf", {"vcp": "fa", "vctrl": "0", "vss": "0"}),
+            "vfa fa 0 dc 0 ac 1",
+            self.instance("lpf_b", "lpf", {"vcp": "0", "vctrl": "fb_", "vss": "0"}),
+            "vfb fb_ 0 dc 0 ac 1",
+            "* vco control input alone",
+            "vwell well_bias 0 dc 0.85",
+            "vwell_ac well_bias vctrl dc 0 ac 1",
+            "* pump current into the filter loaded by the vco",
+            self.instance("lpf_z", "lpf", {"vcp": "zcp", "vctrl": "zctrl", "vss": "0"}),
+            "izcp 0 zcp dc 0 ac 1",
+            "rzcp zcp zbias 1g",
+            "vzbias zbias 0 dc 0.85",
+        ]
+        lines += self.vco_lines(band, running=False)
+        lines += self.vco_lines(band, running=False, vctrl="zctrl", tag="_z")
+        analysis = ["ac dec 10 1e4 1e9", "set wr_singlescale", "set wr_vecnames",
+                    "let ya = -i(vfa)", "let yb = -i(vfb)", "let z = v(zctrl)",
+                    "wrdata filter_ac.txt real(ya) imag(ya) real(yb) imag(yb) real(z) imag(z)"]
+        for point in vctrl_points:
+            analysis += [f"alter vwell dc = {point}", "ac lin 1 1e7 1e7",
+                         "let yw = -i(vwell_ac)", "let cwell = imag(yw) / (2 * pi * 1e7)", f'echo "well {point} = $&cwell"']
+        analysis = [f"alter vzbias dc = {vctrl:.4f}"] + analysis
+        log = self.simulate("filter_ac", self.deck("filter and vco control input, small signal", lines, analysis))
+        rows = read_table(self.folder / "filter_ac.txt", 7)
+        frequencies = [row[0] for row in rows]
+        vcp_admittance = [complex(row[1], row[2]) for row in rows]
+        vctrl_admittance = [complex(row[3], row[4]) for row in rows]
+        impedance = [complex(row[5], row[6]) for row in rows]
+        wells = []
+        for point in vctrl_points:
+            match = re.search(rf"^well {re.escape(str(point))} = (\S+)", log, re.MULTILINE)
+            if not match:
+                raise BenchError(f"no well capacitance at {point} V in filter_ac.log")
+            wells.append((point, float(match.group(1))))
+        return frequencies, vcp_admittance, vctrl_admittance, impedance, wells
+
+    # pump
+
+    def pump_charges(self, vctrl, band):
+        """Net charge into the filter for each phase error, with the VCO's control input on vctrl."""
+        start = 12e-9
+        lines = [self.bias("ib_cp"), f"vloop_open loop_open_level 0 pwl(0 {self.vdd} 10n {self.vdd} 10.1n 0)",
+                 "rloop_open loop_open_level loop_open 1k"]
+        lines += [f"vpre vpre_level 0 {vctrl:.4f}", "rpre vpre_level vpreset 1k"]
+        # the first pair arms the feedback input with a long up pulse, which the filter is given 15 ns to absorb
+        events = [(start, 2e-9)] + [(start + 15e-9 + index * PUMP_SPACING, error) for index, error in enumerate(PUMP_ERRORS)]
+        reference = [moment for moment, _ in events]
+        feedback = [moment + error for moment, error in events]
+        lines += [f"vref_src ref_src 0 pwl({pulse_train(reference, self.vdd)})", "rref_src ref_src ref_in 100", "cref_pad ref_in 0 0.3p",
+                  self.instance("refbuf", "refbuf", {"ref_in": "ref_in", "ref": "ref", "vdd": "vdd", "vss": "0"}),
+                  f"vfb_src fb_src 0 pwl({pulse_train(feedback, self.vdd)})", "rfb_src fb_src fb_pad 100",
+                  "xfb_1 fb_mid fb_pad vdd 0 fbdrv", "xfb_2 fb fb_mid vdd 0 fbdrv",
+                  ".subckt fbdrv out in vdd vss",
+                  "xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+                  "xmn out in vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78",
+                  ".ends fbdrv",
+                  self.instance("pfd", "pfd", {"ref": "ref", "fb": "fb", "loop_open": "loop_open", "up": "up", "upb": "upb",
+                                               "dn": "dn", "dnb": "dnb", "vdd": "vdd", "vss": "0"}),
+                  self.instance("cp", "cp", {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "vcp": "vcp_pump",
+                                             "loop_open": "loop_open", "vpreset": "vpreset", "ib": "ib_cp", "vdd": "vdd", "vss": "0"}),
+                  "vsense vcp_pump vcp 0",
+                  self.instance("lpf", "lpf", {"vcp": "vcp", "vctrl": "vctrl", "vss": "0"}),
+                  "cw_vcp vcp 0 10f", "cw_vctrl vctrl 0 15f"]
+        lines += self.vco_lines(band, running=False)
+        lines.append(f".ic v(vcp)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(xlpf.nz)={vctrl:.4f}")
+        stop = events[-1][0] + PUMP_SPACING
+        analysis = [f"tran {PUMP_STEP:.1e} {stop:.4e} 0 {PUMP_STEP:.1e}", "set wr_singlescale",
+                    "let ipump = i(vsense)", "let vfilter = v(vctrl)", "wrdata pump.txt ipump vfilter",
+                    "op", "let vpreset_open = v(vpreset)"]
+        self.simulate("pump", self.deck("pfd and pump charge against phase error", lines, analysis))
+        times, current = self.waves("pump", ["ipump", "vfilter"])["ipump"]
+        windows = [(moment + min(error, 0) - 1.5e-9, moment + min(error, 0) - 1.5e-9 + PUMP_SPACING) for moment, error in events[1:]]
+        charges = fit.pulse_charges(times, current, windows)
+        for error, charge in zip(PUMP_ERRORS, charges):
+            print(f"pump error {error * 1e12:+.0f} ps: {charge * 1e15:+.2f} fC", file=sys.stderr)
+        return list(PUMP_ERRORS), charges
+
+    def preset_source(self):
+        """vpreset of the pump's own divider and its Thevenin resistance, from two operating points."""
+        lines = [self.bias("ib_cp")]
+        lines += self.level("loop_open", self.vdd) + self.level("up", 0) + self.level("upb", self.vdd)
+        lines += self.level("dn", 0) + self.level("dnb", self.vdd)
+        lines += ["ipull vpreset 0 0", "rleak vpreset 0 1g",
+                  self.instance("cp", "cp", {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "vcp": "vcp",
+                                             "loop_open": "loop_open", "vpreset": "vpreset", "ib": "ib_cp", "vdd": "vdd", "vss": "0"}),
+                  self.instance("lpf", "lpf", {"vcp": "vcp", "vctrl": "vctrl", "vss": "0"})]
+        analysis = ["op", "let open = v(vpreset)", 'echo "open = $&open"', "alter ipull dc = 10u", "op",
+                    "let loaded = v(vpreset)", 'echo "loaded = $&loaded"']
+        log = self.simulate("preset", self.deck("preset divider", lines, analysis))
+        open_v, loaded_v = (float(re.search(rf"^{key} = (\S+)", log, re.MULTILINE).group(1)) for key in ("open", "loaded"))
+        return open_v, (open_v - loaded_v) / 10e-6
+
+    # ccmilfd
+
+    def ilfd_free(self):
+        """Free-running frequency at each trim code with the VCO stopped, and the divider chain's delays.
+
+        Each code has its own run, because a trim bit settles through its 150 kohm bias resistors far more slowly
+        than a run could afford to wait. The run at code 4 carries the whole divider chain for the delays.
+        """
+        free, delays, swing = {}, None, 0.0
+        for code in TRIM_CODES:
+            chain = code == 4
+            stop = 13e-9 if chain else 10e-9
+            lines = self.vco_lines(8, running=False)
+            lines += [f"vtune vctrl 0 {CENTRE}"]
+            lines += self.ilfd_lines(code, chain=chain)
+            lines += ["ikick_i 0 i_p pwl(0 0 20p 0.3m 200p 0.3m 220p 0)", "ikick_q 0 q_p pwl(0 0 120p 0.3m 300p 0.3m 320p 0)"]
+            vectors = ["iout", "c600", "c300", "fb", "clk75"] if chain else ["iout"]
+            analysis = [f"tran {ILFD_STEP:.1e} {stop:.4e} 0 {ILFD_STEP:.1e}", "set wr_singlescale", "let iout = v(i_p) - v(i_n)"]
+            analysis += [f"let {name} = v({name})" for name in vectors[1:]]
+            analysis.append(f"wrdata ilfd_free{code}.txt {' '.join(vectors)}")
+            self.simulate(f"ilfd_free{code}", self.deck(f"free-running CCMILFD at trim {code} with its loads", lines, analysis))
+            waves = self.waves(f"ilfd_free{code}", vectors)
+            times, iout = waves["iout"]
+            edges = measure.crossings(times, iout, 0.0)
+            free[code] = fit.trapezoid_corrected(fit.mean_frequency([e for e in edges if stop - 3e-9 <= e < stop]), ILFD_STEP)
+            print(f"ccmilfd free at trim {code}: {free[code] / 1e9:.5f} GHz", file=sys.stderr)
+            if chain:
+                swing = max(abs(v) for t, v in zip(times, iout) if t > stop - 3e-9)
+                levels = {}
+                for name in vectors[1:]:
+                    wave_times, values = waves[name]
+                    levels[name] = [(edge, 1) for edge in measure.crossings(wave_times, values, self.vdd / 2)]
+                    levels[name] += [(edge, 0) for edge in measure.crossings(wave_times, values, self.vdd / 2, rising=False)]
+                delays = fit.divider_delays(edges, levels, 6e-9, stop)
+        return free, swing, delays
+
+    def ilfd_lock(self, free_hz, trim):
+        """Locking half-widths below and above the free-running frequency at one trim code, from Adler fits of the
+        beat under an injection 6% below and then 8% above, at the VCO's smallest swing.
+
+        This deck loads the CCMILFD with the divider and the dummy load only, to keep the bench in its CPU budget.
+        The missing input stages move the free-running frequency, which this run measures for itself before the
+        injection starts, but hardly the width of the range relative to it.
+        """
+        free_stop, side = 10e-9, 18e-9
+        below, above = 2 * free_hz * 0.94, 2 * free_hz * 1.08
+        switch = free_stop + side
+        phase = (f"(time < {free_stop:.4e} ? 0 : time < {switch:.4e} ? {below:.6e}*(time-{free_stop:.4e}) : "
+                 f"{below * side:.6e} + {above:.6e}*(time-{switch:.4e}))")
+        amplitude = f"(time < {free_stop:.4e} ? 0 : {SMALLEST_SWING / 2})"
+        lines = [f"binj_p inj_p 0 v = {self.vdd} + {amplitude} * sin(2*pi*{phase})",
+                 f"binj_n inj_n 0 v = {self.vdd} - {amplitude} * sin(2*pi*{phase})",
+                 "rinj_p inj_p tank_p 50", "rinj_n inj_n tank_n 50"]
+        lines += self.ilfd_lines(trim, chain=False, outputs=False)
+        lines += ["ikick_i 0 i_p pwl(0 0 20p 0.3m 200p 0.3m 220p 0)", "ikick_q 0 q_p pwl(0 0 120p 0.3m 300p 0.3m 320p 0)"]
+        stop = switch + side
+        analysis = [f"tran {ILFD_STEP:.1e} {stop:.4e} 0 {ILFD_STEP:.1e}", "set wr_singlescale",
+                    "let iout = v(i_p) - v(i_n)", "wrdata ilfd_lock.txt iout"]
+        self.simulate("ilfd_lock", self.deck("CCMILFD locking range from the beat", lines, analysis))
+        times, iout = self.waves("ilfd_lock", ["iout"])["iout"]
+        edges = measure.crossings(times, iout, 0.0)
+        own_free = fit.trapezoid_corrected(fit.mean_frequency([e for e in edges if free_stop - 4e-9 <= e < free_stop]), ILFD_STEP)
+        widths = []
+        for start, injection in ((free_stop + 3e-9, below), (switch + 3e-9, above)):
+            window = [e for e in edges if start <= e < start + side - 3e-9]
+            try:
+                detuning, width = fit.adler_fit(window, injection)
+            except fit.FitError as error:
+                raise BenchError(f"no beat at {injection / 1e9:.4f} GHz, so the range reaches past it: {error}") from None
+            print(f"ccmilfd under {injection / 1e9:.4f} GHz: detuning {detuning / 1e6:+.1f} MHz, "
+                  f"half-width {width / 1e6:.1f} MHz", file=sys.stderr)
+            widths.append(width / own_free * 100)
+        print(f"ccmilfd free in the lock deck: {own_free / 1e9:.5f} GHz", file=sys.stderr)
+        return widths[0], widths[1]
+
+
+def subckt_ports(path):
+    """Port names of every .subckt in a netlist and the files it includes, continuation lines joined."""
+    ports, seen = {}, set()
+
+    def read(file):
+        if file in seen:
+            return
+        seen.add(file)
+        if not file.is_file():
+            raise BenchError(f"{file}: no such netlist")
+        lines = []
+        for line in file.read_text().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        for line in lines:
+            words = line.split()
+            if not words:
+                continue
+            if words[0].lower() == ".include":
+                read(Path(words[1].strip('"\'')))
+            elif words[0].lower() == ".subckt":
+                ports[words[1]] = [word for word in words[2:] if "=" not in word]
+
+    read(path)
+    return ports
+
+
+def pulse_train(rises, vdd, width=2e-9, edge=50e-12):
+    points = ["0 0"]
+    for rise in rises:
+        points += [f"{rise - edge / 2:.6e} 0", f"{rise + edge / 2:.6e} {vdd}", f"{rise + width - edge / 2:.6e} {vdd}",
+                   f"{rise + width + edge / 2:.6e} 0"]
+    return " ".join(points)
+
+
+def read_table(path, columns):
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            if number == 1:
+                continue
+            raise BenchError(f"{path}:{number}: not a number") from None
+        if len(values) != columns:
+            raise BenchError(f"{path}:{number}: {len(values)} columns where {columns} were expected")
+        rows.append(values)
+    if len(rows) < 3:
+        raise BenchError(f"{path}: fewer than three rows")
+    return rows
+
+
+def logic_runs(folder, parameters_path):
+    """Cold start and loss of reference of the RTL against the fitted model, through cocotb and Icarus."""
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources or not (ROOT / "verif" / "harness.py").is_file():
+        raise BenchError("the RTL or its cocotb harness is missing, so cold start and loss of reference cannot run")
+    from cocotb_tools.runner import get_runner
+
+    build = folder / "logic"
+    build.mkdir(exist_ok=True)
+    figures = build / "figures.jsonl"
+    figures.unlink(missing_ok=True)
+    results = build / "results.xml"
+    results.unlink(missing_ok=True)
+    sys.path[:0] = [str(ROOT / "verif")]
+    runner = get_runner("icarus")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        runner.build(sources=sources, hdl_toplevel="davquad_logic", build_dir=build / "sim", timescale=("1ps", "1ps"),
+                     build_args=["-g2012"], always=True)
+        runner.test(test_module="model_loop", hdl_toplevel="davquad_logic", build_dir=build / "sim", test_dir=build,
+                    results_xml=str(results), seed=1, timescale=("1ps", "1ps"),
+                    extra_env={"DAVQUAD_MODEL_PARAMETERS": str(parameters_path), "DAVQUAD_MODEL_FIGURES": str(figures)})
+    except Exception as error:
+        raise BenchError(f"cocotb: {error}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if not results.exists():
+        raise BenchError("cocotb wrote no results")
+    from xml.etree import ElementTree
+
+    failed = [case.get("name") for case in ElementTree.parse(results).getroot().iter("testcase")
+              if case.find("failure") is not None or case.find("error") is not None]
+    values = {}
+    if figures.exists():
+        for line in figures.read_text().splitlines():
+            figure = json.loads(line)
+            values[figure["name"]] = figure["value"]
+    return values, failed, cpu
+
+
+def main():
+    bench = Bench()
+    trim = 4
+
+    table, step, measured = bench.tuning(trim)
+    band, vctrl, gain = fit.lock_point({str(code): table[str(code)] for code in measured}, VCO_HZ, WINDOW, CENTRE)
+    print(f"vco_step_mhz = {step / 1e6:.2f}")
+    print(f"vco_lock_band = {band}")
+    print(f"vco_lock_vctrl_v = {vctrl:.4f}")
+    print(f"vco_gain_mhz_per_v = {gain / 1e6:.1f}")
+
+    wells_at = (0.4, 0.625, 0.85, 1.075, 1.3)
+    frequencies, vcp_admittance, vctrl_admittance, impedance, wells = bench.filter_ac(band, vctrl, wells_at)
+    elements = fit.filter_elements(frequencies, vcp_admittance, vctrl_admittance)
+    for key, scale, unit in (("r1_ohm", 1e-3, "kohm"), ("c1_f", 1e12, "pf"), ("c2_f", 1e12, "pf"),
+                             ("r3_ohm", 1e-3, "kohm"), ("c3_f", 1e12, "pf")):
+        print(f"filter_{key.split('_')[0]}_{unit} = {elements[key] * scale:.4f}")
+    print(f"well_pf = {interpolate(wells, vctrl) * 1e12:.4f}")
+
+    errors, charges = bench.pump_charges(vctrl, band)
+    balance = fit.balance_error(errors, charges)
+    slope = fit.charge_gain(errors, charges, span=150e-12, centre=balance)
+    up_current = (charges[errors.index(1000e-12)] - charges[errors.index(400e-12)]) / 600e-12
+    down_current = (charges[errors.index(-400e-12)] - charges[errors.index(-1000e-12)]) / 600e-12
+    print(f"pump_offset_fc = {charges[errors.index(0)] * 1e15:.2f}")
+    print(f"pump_balance_error_ps = {balance * 1e12:.1f}")
+    print(f"pump_charge_gain_ua = {slope * 1e6:.1f}")
+    print(f"pump_up_ua = {up_current * 1e6:.1f}")
+    print(f"pump_down_ua = {down_current * 1e6:.1f}")
+
+    crossover, margin = fit.loop_figures(slope, gain, frequencies, impedance)
+    print(f"bandwidth_mhz = {crossover / 1e6:.3f}")
+    print(f"phase_margin_deg = {margin:.2f}")
+
+    vpreset, thevenin = bench.preset_source()
+    preset = {"vpreset_v": vpreset, "thevenin_ohm": thevenin}
+    if not WINDOW[0] <= vpreset <= WINDOW[1] or not 0 < thevenin <= 5e3:
+        # the model then presets to the window centre through the largest allowed resistance
+        print(f"model bench: the pump's vpreset pin reads {vpreset:.3f} V through {thevenin / 1e3:.1f} kohm, not "
+              f"inside the window through at most 5 kohm; the model uses {CENTRE} V through 5 kohm", file=sys.stderr)
+        preset = {"vpreset_v": CENTRE, "thevenin_ohm": 5e3}
+    else:
+        print(f"vpreset_v = {vpreset:.4f}")
+        print(f"vpreset_kohm = {thevenin / 1e3:.3f}")
+
+    free, ilfd_swing, delays = bench.ilfd_free()
+    free_table = fit.trim_table(free)
+    for code in TRIM_CODES:
+        print(f"ilfd_free{code}_ghz = {free[code] / 1e9:.5f}")
+    print(f"ilfd_swing_v = {ilfd_swing:.3f}")
+    print(f"c600_delay_ps = {delays['c600_delay_s'] * 1e12:.1f}")
+    print(f"tspc_delay_ps = {delays['tspc_delay_s'] * 1e12:.1f}")
+    lock_trim = min(range(8), key=lambda code: abs(free_table[code] - VCO_HZ / 2))
+    lock_low, lock_high = bench.ilfd_lock(free_table[lock_trim], lock_trim)
+    print(f"ilfd_lock_trim = {lock_trim}")
+    print(f"ilfd_lock_below_pct = {lock_low:.3f}")
+    print(f"ilfd_lock_above_pct = {lock_high:.3f}")
+    print(f"spice_cpu_s = {bench.cpu:.1f}")
+
+    parameters = fit.model_parameters(bench.corner, bench.vdd, table, CENTRE, (0.3, 1.5), free_table, lock_low, lock_high,
+                                      errors, charges, (up_current, down_current), elements, wells, preset, delays)
+    parameters_path = bench.folder / "parameters.json"
+    parameters_path.write_text(json.dumps(parameters, indent=1) + "\n")
+
+    started = time.process_time()
+    errors = fit.phase_step_errors(parameters, band, vctrl)
+    print(f"ten_cycle_ratio = {errors[10] / errors[0]:.4f}")
+    step_pct = 100 * numpy.mean([later / earlier - 1 for earlier, later in zip(free_table, free_table[1:])])
+    residual = step_pct / 2 + 0.25
+    failed_closings = fit.closing_sweep(parameters, band, residual)
+    print(f"closing_residual_pct = {residual:.3f}")
+    print(f"closing_failures = {len(failed_closings)}")
+    for residual_pct, phase in failed_closings:
+        print(f"closing at {phase:.3f} of a period with the trim {residual_pct:+.2f}% off does not lock", file=sys.stderr)
+    print(f"model_cpu_s = {time.process_time() - started:.1f}")
+
+    # a case that fails leaves its figure unprinted, so its row fails as not measured while the
+    # figures above still count
+    values, failed, cpu = logic_runs(bench.folder, parameters_path)
+    print(f"logic_cpu_s = {cpu:.1f}")
+    for name in ("cold_start_us", "lor_periods"):
+        if name in values:
+            print(f"{name} = {values[name]}")
+    if failed:
+        print(f"model bench: cocotb cases failed ({', '.join(failed)}), whose figures are not "
+              f"given; see logic/results.xml and logic/sim", file=sys.stderr)
+
+
+def interpolate(points, x):
+    points = sorted(points)
+    if x <= points[0][0]:
+        return points[0][1]
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x <= x1:
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    return points[-1][1]
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, fit.FitError, measure.MeasureError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

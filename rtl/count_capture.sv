@@ -1,0 +1,144 @@
+module count_capture (
+  input  logic        rst_n,
+  input  logic        clk75,
+  input  logic        rst75_n,
+  input  logic        c600,
+  input  logic        c300,
+  input  logic        fb,
+  input  logic        mark,
+  input  logic        epoch,
+  input  logic        measure,
+  input  logic        long_window,
+  input  logic        abort,
+  output logic        request,
+  output logic        request_long,
+  output logic        count_valid,
+  output logic [10:0] count
+);
+
+  localparam logic [3:0] SETTLE_CYCLES = 4'd4;
+
+  logic rst600_n;
+  logic mark_sync, mark_seen;
+  logic snapshot, snapshot_epoch;
+  logic [2:0] levels, rise_bits, fall_bits;
+  logic [12:0] cycles;
+  logic [2:0] cycles_fall;
+
+  // 600 MHz side
+  reset_synchroniser reset600 (.clk(c600), .rst_n(rst_n), .rst_sync_n(rst600_n));
+  synchroniser mark_synchroniser (.clk(c600), .rst_n(rst600_n), .d(mark), .q(mark_sync));
+
+  // the snapshot is taken on the falling edge of c600, half a period after the boundary edge, when the
+  // ripple through the three TSPC stages has settled and the next edge has not started another one.
+  // both copies of the clk75 counter are taken, and the one that is stable at this phase is used
+  always_ff @(negedge c600 or negedge rst600_n)
+    if (!rst600_n) begin
+      mark_seen <= 1'b0;
+      snapshot <= 1'b0;
+      snapshot_epoch <= 1'b0;
+      levels <= 3'd0;
+      rise_bits <= 3'd0;
+      fall_bits <= 3'd0;
+    end else if (mark_sync != mark_seen) begin
+      mark_seen <= mark_sync;
+      snapshot <= ~snapshot;
+      snapshot_epoch <= epoch;
+      levels <= {clk75, fb, c300};
+      rise_bits <= cycles[2:0];
+      fall_bits <= cycles_fall;
+    end
+
+  // clk75 cycle counter and its copy half a cycle later
+  always_ff @(posedge clk75 or negedge rst75_n)
+    if (!rst75_n)
+      cycles <= 13'd0;
+    else
+      cycles <= cycles + 13'd1;
+
+  always_ff @(negedge clk75 or negedge rst75_n)
+    if (!rst75_n)
+      cycles_fall <= 3'd0;
+    else
+      cycles_fall <= cycles[2:0];
+
+  // snapshot into clk75
+  logic snapshot_sync, snapshot_seen, epoch_ack;
+  synchroniser snapshot_synchroniser (.clk(clk75), .rst_n(rst75_n), .d(snapshot), .q(snapshot_sync));
+  synchroniser epoch_synchroniser (.clk(clk75), .rst_n(rst75_n), .d(epoch), .q(epoch_ack));
+
+  // boundary time in 600 MHz periods
+  // the TSPC stages toggle on rising edges, so {clk75, fb, c300} counts down and reads 3'b111 after
+  // the edge that raises clk75
+  logic [2:0] phase, low_bits;
+  logic [12:0] boundary_cycle;
+  logic [15:0] stamp;
+
+  assign phase = ~levels;
+
+  always_comb
+    if (phase >= 3'd2 && phase <= 3'd5)
+      low_bits = rise_bits;
+    else if (phase >= 3'd6)
+      low_bits = fall_bits;
+    else
+      low_bits = fall_bits + 3'd1;
+
+  assign boundary_cycle = cycles - {10'd0, cycles[2:0] - low_bits};
+  assign stamp = {boundary_cycle, phase};
+
+  // windows
+  typedef enum logic [1:0] {IDLE, SETTLE, RUN} window_state_t;
+  window_state_t state;
+  logic [3:0] settle;
+  logic started;
+  logic [15:0] last_stamp, span;
+
+  assign span = stamp - last_stamp;
+
+  always_ff @(posedge clk75 or negedge rst75_n)
+    if (!rst75_n) begin
+      state <= IDLE;
+      settle <= 4'd0;
+      started <= 1'b0;
+      request <= 1'b0;
+      request_long <= 1'b0;
+      snapshot_seen <= 1'b0;
+      last_stamp <= 16'd0;
+      count_valid <= 1'b0;
+      count <= 11'd0;
+    end else begin
+      snapshot_seen <= snapshot_sync;
+      count_valid <= 1'b0;
+
+      if (abort) begin
+        state <= IDLE;
+      end else if (measure) begin
+        state <= SETTLE;
+        settle <= SETTLE_CYCLES;
+        request_long <= long_window;
+      end else begin
+        case (state)
+          SETTLE:
+            if (settle != 4'd0) begin
+              settle <= settle - 4'd1;
+            end else if (epoch_ack == request) begin
+              request <= ~request;
+              started <= 1'b0;
+              state <= RUN;
+            end
+          RUN:
+            if (snapshot_sync != snapshot_seen && snapshot_epoch == request) begin
+              last_stamp <= stamp;
+              started <= 1'b1;
+              if (started) begin
+                count <= span[15:11] != 5'd0 ? 11'h7ff : span[10:0];
+                count_valid <= 1'b1;
+              end
+            end
+          default: ;
+        endcase
+      end
+    end
+
+endmodule

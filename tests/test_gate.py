@@ -1,0 +1,177 @@
+import math
+
+import pytest
+
+import gate
+from measure import MeasureError
+
+PERIOD = gate.PERIOD
+AMPLITUDE = 0.16
+
+
+def square(crossings, start, stop, step=1e-12, first=AMPLITUDE):
+    """A two-level wave that changes sign at each of the given times."""
+    times, values = [], []
+    level = first
+    pending = sorted(crossings)
+    count = int(round((stop - start) / step))
+    for index in range(count + 1):
+        time = start + index * step
+        while pending and pending[0] <= time:
+            pending.pop(0)
+            level = -level
+        times.append(time)
+        values.append(level)
+    return times, values
+
+
+def test_half_periods_of_a_sine():
+    times = [index * 1e-12 for index in range(10001)]
+    values = [math.sin(2 * math.pi * gate.CLOCK_HZ * time + 0.3) for time in times]
+    widths = [width for _, width in gate.pulse_widths(times, values)]
+    assert len(widths) == 47
+    for width in widths:
+        assert width == pytest.approx(PERIOD / 2, abs=0.1e-12)
+
+
+def test_square_pulses_have_their_drawn_widths():
+    edges = [1.0e-9, 1.1e-9, 1.35e-9, 1.4e-9]
+    times, values = square(edges, 0.5e-9, 2e-9)
+    widths = [width for _, width in gate.pulse_widths(times, values)]
+    assert widths == pytest.approx([100e-12, 250e-12, 50e-12], abs=1e-12)
+
+
+def runt_after(edge_kind):
+    """Whole half-periods, a runt of 30 ps after the edge of the named kind, and whole pulses after the other."""
+    half = PERIOD / 2
+    crossings = [1e-9 + index * half for index in range(4)]
+    # parked high from the last crossing until the runt
+    runt_start = 3e-9
+    crossings += [runt_start, runt_start + 30e-12]
+    crossings += [runt_start + 30e-12 + index * half for index in range(1, 4)]
+    times, values = square(crossings, 0.5e-9, 4.5e-9, first=-AMPLITUDE)
+    pulses = gate.pulse_widths(times, values)
+    late, early = 2.5e-9, 1.2e-9
+    if edge_kind == "on":
+        return gate.shortest_pulses(pulses, [late], [early])
+    return gate.shortest_pulses(pulses, [early], [late])
+
+
+def test_runt_counts_against_the_edge_before_it():
+    after_on = runt_after("on")
+    assert after_on["on"] == pytest.approx(30e-12, abs=1e-12)
+    assert after_on["off"] == pytest.approx(PERIOD / 2, abs=1e-12)
+    after_off = runt_after("off")
+    assert after_off["off"] == pytest.approx(30e-12, abs=1e-12)
+    assert after_off["on"] == pytest.approx(PERIOD / 2, abs=1e-12)
+    assert min(after_on.values()) == min(after_off.values())
+
+
+def test_shortest_pulse_in_both_orders():
+    pulses = [(1e-9, 200e-12), (1.2e-9, 90e-12), (1.3e-9, 150e-12)]
+    assert gate.shortest_pulses(pulses, [0.5e-9], [1.25e-9]) == {"on": 200e-12, "off": 90e-12}
+    reverse = [(1e-9, 150e-12), (1.2e-9, 90e-12), (1.3e-9, 200e-12)]
+    assert gate.shortest_pulses(reverse, [0.5e-9], [1.25e-9]) == {"on": 150e-12, "off": 90e-12}
+
+
+def test_pulses_missing_after_one_direction_fail():
+    with pytest.raises(MeasureError):
+        gate.shortest_pulses([(1e-9, 200e-12)], [0.5e-9], [2e-9])
+    with pytest.raises(MeasureError):
+        gate.shortest_pulses([(1e-9, 200e-12)], [], [])
+
+
+def test_swing_and_mean():
+    times = [index * 1e-12 for index in range(5001)]
+    values = [AMPLITUDE * math.sin(2 * math.pi * gate.CLOCK_HZ * time) for time in times]
+    assert gate.peak_to_peak(times, values, 1e-9, 4e-9) == pytest.approx(2 * AMPLITUDE, rel=1e-4)
+    ramp = [time / times[-1] for time in times]
+    assert gate.mean(times, ramp, 0.0, times[-1]) == pytest.approx(0.5, rel=1e-9)
+    assert gate.mean(times, ramp, 0.0, times[-1] / 2) == pytest.approx(0.25, rel=1e-6)
+    with pytest.raises(MeasureError):
+        gate.mean(times, ramp, 1e-9, 6e-9)
+
+
+def test_phases_and_their_count():
+    clock = [index * PERIOD for index in range(40)]
+    edges = [(4 * index + index / 16) * PERIOD + PERIOD / 32 for index in range(9)]
+    shares = gate.phases(edges, clock, PERIOD)
+    assert shares[1] - shares[0] == pytest.approx(1 / 16, abs=1e-9)
+    assert gate.distinct(shares) == 9
+    assert gate.distinct([0.0, 0.004, 0.996, 0.5]) == 2
+    with pytest.raises(MeasureError):
+        gate.phases([-1e-9], clock, PERIOD)
+
+
+def deck_waves(hold, retimed, step=2e-12, stop=63e-9):
+    """Waves that follow the deck's schedule, for an ideal driver that is either retimed or switched at once."""
+    rise = 3.95e-9
+    sweep = 7.95e-9
+    edges = [(rise, True)] + [(sweep + index * hold * PERIOD, index % 2 == 1) for index in range(40)]
+    edges = [(time, level) for time, level in edges if time < stop - 1e-9]
+    switch_times = []
+    for time, level in edges:
+        if retimed:
+            # the middle of the next positive half-period
+            time = (math.floor(time / PERIOD - 0.25) + 1.25) * PERIOD
+        switch_times.append((time, level))
+    times, vd, vi, enable, supply = [], [], [], [], []
+    for index in range(int(stop / step) + 1):
+        time = index * step
+        phase = math.sin(2 * math.pi * gate.CLOCK_HZ * time + 1e-3)
+        level = [on for when, on in edges if when <= time]
+        active = [on for when, on in switch_times if when <= time]
+        times.append(time)
+        vi.append(0.5 * phase)
+        enable.append(1.8 if level and level[-1] else 0.0)
+        driving = active[-1] if active else False
+        vd.append(AMPLITUDE * (1 if phase >= 0 else -1) if driving else AMPLITUDE)
+        supply.append(4.7e-3 if driving else 4.8e-3)
+    return {"vd": (times, vd), "vi": (times, vi), "out_en": (times, enable), "supply": (times, supply)}, edges
+
+
+def expected_shortest(edges):
+    """Runts of an enable applied without retiming: a negative half cut at the edge's phase."""
+    widths = [PERIOD / 2]
+    for time, on in edges[1:]:
+        share = (time % PERIOD) / PERIOD
+        if share > 0.5:
+            widths.append((1 - share if on else share - 0.5) * PERIOD)
+    return min(widths)
+
+
+def test_whole_pulses_from_an_ideal_retimed_driver():
+    waves, _ = deck_waves(4.03125, retimed=True)
+    figures = gate.figures(waves)
+    assert figures["min_pulse_pct"] == pytest.approx(50, abs=0.5)
+    assert figures["on_phases"] == 16
+    assert figures["off_phases"] >= 16
+    assert figures["swing_mv"] == pytest.approx(2000 * AMPLITUDE, rel=1e-6)
+    assert figures["supply_gated_ma"] == pytest.approx(4.8, rel=1e-9)
+    assert figures["supply_ungated_ma"] == pytest.approx(4.7, rel=1e-9)
+
+
+def test_runts_from_an_enable_that_is_not_retimed():
+    waves, edges = deck_waves(4.03125, retimed=False)
+    figures = gate.figures(waves)
+    expected = 100 * expected_shortest(edges) / PERIOD
+    assert expected < 10
+    assert figures["min_pulse_pct"] == pytest.approx(expected, abs=0.5)
+
+
+def test_too_few_phases_fail():
+    waves, _ = deck_waves(4.0, retimed=True)
+    with pytest.raises(MeasureError):
+        gate.figures(waves)
+
+
+def test_missing_and_garbled_waves_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        gate.main()
+    (tmp_path / gate.WAVES).write_text("0 0.1 0.2 0 4e-3\n2e-12 0.1 nan? 0 4e-3\n")
+    with pytest.raises(MeasureError):
+        gate.main()
+    (tmp_path / gate.WAVES).write_text("0 0.1 0.2 0\n2e-12 0.1 0.2 0\n")
+    with pytest.raises(MeasureError):
+        gate.main()

@@ -1,0 +1,169 @@
+import math
+from pathlib import Path
+
+import pytest
+
+import measure
+import pump
+from measure import MeasureError, read_wrdata
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 1 / 150e6
+
+
+def uneven_times(stop, step=7e-12):
+    # uneven steps, as ngspice writes them
+    times, time, index = [], 0.0, 0
+    while time < stop:
+        times.append(time)
+        time += step * (0.5 + (index % 3) * 0.5)
+        index += 1
+    times.append(stop)
+    return times
+
+
+def test_integral_of_a_constant_and_a_ramp():
+    times = [0.0, 0.3, 1.0, 2.0]
+    assert pump.window_integral(times, [3.0] * 4, 0.25, 0.75) == pytest.approx(1.5)
+    assert pump.window_integral(times, times, 0.0, 2.0) == pytest.approx(2.0)
+    assert pump.window_integral(times, times, 1.0, 2.0) == pytest.approx(1.5)
+
+
+def test_integral_outside_the_wave_fails():
+    with pytest.raises(MeasureError):
+        pump.window_integral([0.0, 1.0], [1.0, 1.0], 0.5, 1.5)
+
+
+def pulse_train(widths, current=300e-6, edge=5e-12):
+    """Pump output current, one pulse a period starting 1 ns after each reference edge."""
+    times, values = [0.0], [0.0]
+    for index, width in enumerate(widths):
+        start = 2e-9 + index * PERIOD + 1e-9
+        sign = 1 if width > 0 else -1
+        level = sign * current
+        times += [start, start + edge, start + abs(width) - edge, start + abs(width)]
+        values += [0.0, level, level, 0.0]
+    times.append(2e-9 + len(widths) * PERIOD + 1e-9)
+    values.append(0.0)
+    return times, values
+
+
+def test_period_charges_keep_size_and_sign():
+    widths = [100e-12, -250e-12, 1e-9]
+    times, values = pulse_train(widths)
+    edges = [2e-9 + index * PERIOD for index in range(len(widths))]
+    charges = pump.period_charges(times, values, edges)
+    expected = [300e-6 * (abs(w) - 5e-12) * (1 if w > 0 else -1) for w in widths]
+    assert charges == pytest.approx(expected, rel=1e-9)
+
+
+def test_charge_gain_of_an_ideal_and_a_weak_pump():
+    assert pump.charge_gain(30e-15 + 2e-15, -30e-15 + 2e-15, 100e-12) == pytest.approx(1.0)
+    assert pump.charge_gain(15e-15, -15e-15, 100e-12) == pytest.approx(0.5)
+    assert pump.charge_gain(-15e-15, 15e-15, 100e-12) == pytest.approx(-0.5)
+    with pytest.raises(MeasureError):
+        pump.charge_gain(1e-15, -1e-15, 0.0)
+
+
+def test_fourier_amplitude_of_a_tone_on_a_drift():
+    times = uneven_times(30e-9)
+    omega = 2 * math.pi * 150e6
+    values = [0.85 + 2e3 * t + 1e-3 * math.sin(omega * t + 0.4) + 0.5e-3 * math.cos(2 * omega * t) for t in times]
+    assert pump.fourier_amplitude(times, values, 150e6, 5e-9, 3) == pytest.approx(1e-3, rel=1e-3)
+    doubled = [0.85 + 2e-3 * math.cos(omega * t) for t in times]
+    assert pump.fourier_amplitude(times, doubled, 150e6, 5e-9, 3) == pytest.approx(2e-3, rel=1e-3)
+    assert pump.fourier_amplitude(times, [0.85 + 2e3 * t for t in times], 150e6, 5e-9, 3) < 1e-9
+
+
+def test_tank_ripple_is_removed_by_cycle_averages():
+    times = uneven_times(30e-9, step=2e-12)
+    omega, vco = 2 * math.pi * 150e6, 2 * math.pi * 4.884e9
+    values = [0.85 + 1e-3 * math.sin(omega * t + 0.4) + 10e-3 * math.sin(vco * t) + 40e-3 * math.cos(2 * vco * t)
+              for t in times]
+    tank = [math.sin(vco * t + 1.0) for t in times]
+    edges = measure.crossings(times, tank, 0.0)
+    middles, means = pump.cycle_average(times, values, edges)
+    assert pump.fourier_amplitude(middles, means, 150e6, 5e-9, 3) == pytest.approx(1e-3, rel=0.01)
+    assert means[5] == pytest.approx(0.85 + 1e-3 * math.sin(omega * middles[5] + 0.4), abs=2e-5)
+    with pytest.raises(MeasureError):
+        pump.cycle_average(times, values, edges[:2])
+
+
+def test_fourier_amplitude_needs_whole_periods_inside_the_wave():
+    times = uneven_times(20e-9)
+    values = [math.sin(2 * math.pi * 150e6 * t) for t in times]
+    with pytest.raises(MeasureError):
+        pump.fourier_amplitude(times, values, 150e6, 1e-9, 2.5)
+    with pytest.raises(MeasureError):
+        pump.fourier_amplitude(times, values, 150e6, 1e-9, 3)
+
+
+def test_spur_from_gain_and_ripple():
+    assert pump.spur_dbc(600e6, 1e-3) == pytest.approx(20 * math.log10(0.002))
+    assert pump.spur_dbc(600e6, 2e-3) - pump.spur_dbc(600e6, 1e-3) == pytest.approx(20 * math.log10(2))
+    assert pump.spur_dbc(600e6, 4e-3) == pytest.approx(-41.94, abs=0.01)
+    with pytest.raises(MeasureError):
+        pump.spur_dbc(600e6, 0.0)
+    with pytest.raises(MeasureError):
+        pump.spur_dbc(-600e6, 1e-3)
+
+
+def test_zero_charge_error_in_either_order():
+    points = [(-20e-12, -4e-15), (20e-12, 8e-15), (-50e-12, -13e-15), (50e-12, 17e-15)]
+    assert pump.zero_charge_error(points) == pytest.approx(-20e-12 + 40e-12 * 4 / 12)
+    assert pump.zero_charge_error(points[::-1]) == pytest.approx(-20e-12 + 40e-12 * 4 / 12)
+    flipped = [(-error, -charge) for error, charge in points]
+    assert pump.zero_charge_error(flipped) == pytest.approx(20e-12 - 40e-12 * 4 / 12)
+    with pytest.raises(MeasureError):
+        pump.zero_charge_error([(0.0, 1e-15), (20e-12, 5e-15)])
+
+
+def test_worst_mismatch_in_both_orders():
+    up, down = [300.0, 310.0, 305.0], [300.0, 290.0, 300.0]
+    assert pump.worst_mismatch_pct(up, down) == pytest.approx(200 * 20 / 600)
+    assert pump.worst_mismatch_pct(down, up) == pytest.approx(200 * 20 / 600)
+    assert pump.worst_mismatch_pct(up[::-1], down[::-1]) == pytest.approx(200 * 20 / 600)
+    with pytest.raises(MeasureError):
+        pump.worst_mismatch_pct(up, down[:2])
+    with pytest.raises(MeasureError):
+        pump.worst_mismatch_pct([300.0, 0.0], [300.0, 300.0])
+
+
+def test_divider_from_open_voltage_and_short_current():
+    top, bottom, vdd = 9e3, 8e3, 1.8
+    open_voltage = vdd * bottom / (top + bottom)
+    thevenin, current = pump.divider(open_voltage, vdd / top, vdd)
+    assert thevenin == pytest.approx(top * bottom / (top + bottom))
+    assert current == pytest.approx(vdd / (top + bottom))
+    with pytest.raises(MeasureError):
+        pump.divider(open_voltage, -vdd / top, vdd)
+    with pytest.raises(MeasureError):
+        pump.divider(2.0, vdd / top, vdd)
+
+
+def test_pulse_widths_and_a_pulse_that_never_ends():
+    times = [0.0, 1e-9, 1.01e-9, 1.25e-9, 1.26e-9, 3e-9, 3.01e-9, 4e-9]
+    values = [0.0, 0.0, 1.8, 1.8, 0.0, 0.0, 1.8, 1.8]
+    assert pump.pulse_widths(times, values, 0.9, 0.5e-9, 2e-9) == pytest.approx([0.25e-9])
+    with pytest.raises(MeasureError):
+        pump.pulse_widths(times, values, 0.9, 2e-9, 4e-9)
+
+
+def test_garbled_and_missing_waveforms_fail():
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "pump_garbled.txt", ["charge", "up_v", "dn_v", "ref_v"])
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "no_such_file.txt", ["charge"])
+
+
+def test_missing_log_figure_fails():
+    with pytest.raises(pump.BenchError):
+        pump.logged("preset_open_v = 0.85\n", "preset_short_a")
+    assert pump.logged("preset_open_v = 0.85\n", "preset_open_v") == pytest.approx(0.85)
+
+
+def test_bench_refuses_to_run_outside_signoff(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(pump.BenchError):
+        pump.main()
