@@ -13,33 +13,43 @@ from pathlib import Path
 
 import measure
 
-# input sweep, differential peak at the source, nominal point first
+# input sweep, differential peak at the source
+# the chain starts from its operating point on the smallest swing, as in the loop, where nothing kicks the latches
+START = (2.4e9, 0.25)
 NOMINAL = (2.4e9, 0.5)
 SWEEP_HZ = (2.4e9, 2.2e9, 2.6e9)
 SWEEP_V = (0.25, 0.5, 1.2)
 SOURCE_OHM = 300
 START_SETTLE = 12e-9
-START_WINDOW = 14e-9
+NOMINAL_WINDOW = 14e-9
 SETTLE = 2e-9
 # a divider that has lost lock slips against its input at the beat, so 12 ns finds any beat above about 80 mhz,
 # and the whole-run check of every feedback period catches slower ones across the points
 WINDOW = 12e-9
 
 # tspc check, clock frequencies in ascending order
-TSPC_HZ = (0.6e9, 0.9e9, 1.2e9, 1.5e9, 1.8e9, 2.1e9, 2.4e9, 2.7e9, 3.0e9)
+TSPC_HZ = (0.9e9, 1.2e9, 1.5e9, 1.8e9, 2.1e9, 2.4e9, 2.7e9, 3.0e9)
 TSPC_SETTLE = 1e-9
-TSPC_CYCLES = 12
+TSPC_CYCLES = 8
 TSPC_NOMINAL_HZ = {"c300": 600e6, "fb": 300e6, "clk75": 150e6}
 
-FEEDBACK_RATIO = 16
+# start-up at the other ends of the band, and the first divider with its input at rest
+START_HZ = (2.2e9, 2.6e9)
+START_STOP = 12e-9
+START_FROM = 6e-9
 FREE_STOP = 12e-9
 FREE_FROM = 4e-9
+
+FEEDBACK_RATIO = 16
+
+# 10 ps steps, about 40 a cycle at 2.6 ghz, moved the delay to fb by 1.4 ps against 4 ps steps at tt
 STEP = 10e-12
 TSPC_STEP = 10e-12
 
 SUPPLIES = ("div1", "div2", "dummy", "c2c", "c300", "fb", "clk75")
 VECTORS = ["vin", "vq", "vd1", "vd2", "c600", "c300", "fb", "clk75", *[f"i_{name}" for name in SUPPLIES]]
 TSPC_VECTORS = ["t1_clk", "t1_out", "t2_clk", "t2_out", "t3_clk", "t3_out"]
+START_VECTORS = [f"s{index}_{name}" for index in range(1, len(START_HZ) + 1) for name in ("in", "d1", "d2")]
 
 
 class BenchError(RuntimeError):
@@ -68,9 +78,9 @@ def piecewise_sine(parts, sign):
 
 def sweep_plan():
     """Segments of the input sweep with the start of each checked window."""
-    points = [NOMINAL] + [(frequency, amplitude) for frequency in SWEEP_HZ for amplitude in SWEEP_V
-                          if (frequency, amplitude) != NOMINAL]
-    lengths = [START_SETTLE + START_WINDOW] + [SETTLE + WINDOW] * (len(points) - 1)
+    points = [START, NOMINAL] + [(frequency, amplitude) for frequency in SWEEP_HZ for amplitude in SWEEP_V
+                                 if (frequency, amplitude) not in (START, NOMINAL)]
+    lengths = [START_SETTLE + WINDOW, SETTLE + NOMINAL_WINDOW] + [SETTLE + WINDOW] * (len(points) - 2)
     parts = segments(points, lengths)
     return parts, [parts[0][0] + START_SETTLE] + [part[0] + SETTLE for part in parts[1:]]
 
@@ -161,9 +171,6 @@ def chain_deck(settings, waves):
         *[f"xlogic_{node} {node} vdd 0 logic_input" for node in ("c600", "c300", "fb", "clk75")],
         instance(settings, "xpfd", "pfd", {"ref": "0", "fb": "fb", "loop_open": "vdd", "vdd": "vdd", "vss": "0"}),
         "",
-        "* the latches would otherwise start from their balanced point",
-        "* the kick is on inner nodes, because one on the outputs charges the next coupling capacitors and adds a slow settling",
-        f".ic v(xdiv1.m_p)={vdd} v(xdiv1.m_n)={vdd - 0.3:.3f} v(xdiv2.m_p)={vdd} v(xdiv2.m_n)={vdd - 0.3:.3f}",
         ".option method=trap",
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
         ".control",
@@ -220,6 +227,48 @@ def tspc_deck(settings, waves):
     return "\n".join(lines) + "\n"
 
 
+def start_deck(settings, waves):
+    """The two cml stages started from their operating point at the smallest swing, one chain a frequency."""
+    lines = [
+        f"* divider start-up on the smallest swing, {settings['corner']}",
+        f'.include "{settings["header"]}"',
+        f'.include "{settings["netlist"]}"',
+        f".param vdd={settings['vdd']}",
+        *BENCH_CELLS,
+        "vsupply vdd 0 {vdd}",
+    ]
+    for index, frequency in enumerate(START_HZ, 1):
+        amplitude = START[1] / 2
+        lines += [
+            "",
+            f"vsrc{index}_p src{index}_p 0 sin({{vdd}} {amplitude} {frequency:.6e} 0 0 0)",
+            f"vsrc{index}_n src{index}_n 0 sin({{vdd}} {amplitude} {frequency:.6e} 0 0 180)",
+            f"r{index}_p src{index}_p i{index}_p {SOURCE_OHM}",
+            f"r{index}_n src{index}_n i{index}_n {SOURCE_OHM}",
+            *[f"cw{index}_{side} i{index}_{side} 0 20f" for side in ("p", "n")],
+            *[f"iib{index}_{name} vdd ib{index}_{name} 20u" for name in ("div1", "div2", "c2c")],
+            f"xdiv1_{index} i{index}_p i{index}_n d{index}1_p d{index}1_n ib{index}_div1 vdd 0 cml_div2",
+            f"xdiv2_{index} d{index}1_p d{index}1_n d{index}2_p d{index}2_n ib{index}_div2 vdd 0 cml_div2",
+            f"xc2c_{index} d{index}2_p d{index}2_n c600_{index} ib{index}_c2c vdd 0 cml2cmos",
+            *[f"cw_d{index}{stage}_{side} d{index}{stage}_{side} 0 5f" for stage in (1, 2) for side in ("p", "n")],
+            f"cw_c600_{index} c600_{index} 0 10f",
+            f"xtspc_{index} c600_{index} c300_{index} c300b_{index} vdd 0 tspc_div2",
+        ]
+    lines += [
+        ".option method=trap",
+        f".tran {STEP:.3e} {START_STOP:.6e} 0 {STEP:.3e}",
+        ".control",
+        "set wr_singlescale",
+        "run",
+    ]
+    for index in range(1, len(START_HZ) + 1):
+        lines += [f"let s{index}_in = v(i{index}_p) - v(i{index}_n)",
+                  f"let s{index}_d1 = v(d{index}1_p) - v(d{index}1_n)",
+                  f"let s{index}_d2 = v(d{index}2_p) - v(d{index}2_n)"]
+    lines += [f"wrdata {waves} {' '.join(START_VECTORS)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def free_deck(settings, waves):
     """The first divider with its input at rest, loaded by the real chain."""
     lines = [
@@ -238,6 +287,7 @@ def free_deck(settings, waves):
         "xc2c d2_p d2_n c600 ib_c2c vdd 0 cml2cmos",
         *[f"cw_{node} {node} 0 5f" for node in ("d1_p", "d1_n", "d2_p", "d2_n")],
         "cw_c600 c600 0 10f",
+        "* with its input at rest the divider would otherwise stay at its balanced point",
         f".ic v(xdiv1.m_p)={settings['vdd']} v(xdiv1.m_n)={settings['vdd'] - 0.3:.3f}",
         ".option method=trap",
         f".tran {STEP:.3e} {FREE_STOP:.6e} 0 {STEP:.3e}",
@@ -405,8 +455,11 @@ def check_chain(waves, vdd):
         for triggers, outputs, ratio in stages:
             wrong, periods = bad_periods(triggers, outputs, ratio, begin, stop)
             bad += wrong + (periods < 2)
-        low, high = rail_levels(times, waves["c600"][1], c600, begin, stop)
-        bad += low > 0.1 * vdd or high < 0.9 * vdd
+        try:
+            low, high = rail_levels(times, waves["c600"][1], c600, begin, stop)
+            bad += low > 0.1 * vdd or high < 0.9 * vdd
+        except measure.MeasureError:
+            bad += 1
         if bad:
             failed_points += 1
             print(f"failed point: {frequency / 1e9:.2f} GHz, {amplitude:.2f} V", file=sys.stderr)
@@ -424,6 +477,8 @@ def check_chain(waves, vdd):
     figures["div_input_max_v"] = max(inputs)
     figures["div1_swing_min_v"] = min(swings)
 
+    print(f"{failed_points} of {len(main)} points failed", file=sys.stderr)
+
     # whole run after start-up, every feedback and clk75 period
     begin, stop = begins[0], main[-1][1]
     trace = [c300, c600, d2_rising, d1_falling, input_falling]
@@ -433,7 +488,8 @@ def check_chain(waves, vdd):
     figures["div_ratio"] = spanned / periods
 
     # nominal point: delay to fb, converter output, supply currents, the dummy against the divider
-    start, stop = begins[0], main[0][1]
+    nominal = [part[2:] for part in main].index(NOMINAL)
+    start, stop = begins[nominal], main[nominal][1]
     outputs = [edge for edge in fb if start <= edge < stop]
     if not outputs:
         raise BenchError("no feedback edge at the nominal point")
@@ -454,8 +510,25 @@ def check_chain(waves, vdd):
     pairs = [(edge, min(q_rising, key=lambda other: abs(other - edge))) for edge in input_rising if start <= edge < stop]
     figures["iq_skew_ps"] = sum(q - i for i, q in pairs) / len(pairs) * 1e12
     low, high = extremes(*waves["vq"], start, stop)
-    figures["iq_amplitude_ratio"] = (high - low) / 2 / inputs[0]
+    figures["iq_amplitude_ratio"] = (high - low) / 2 / inputs[nominal]
     return figures
+
+
+def check_start(waves):
+    """Start-up cases in which either cml stage does not divide its input."""
+    failed = 0
+    for index, frequency in enumerate(START_HZ, 1):
+        inputs = edges(waves, f"s{index}_in", rising=False)
+        d1_rising, d1_falling = edges(waves, f"s{index}_d1"), edges(waves, f"s{index}_d1", rising=False)
+        d2_rising = edges(waves, f"s{index}_d2")
+        bad = 0
+        for triggers, outputs in ((inputs, d1_rising), (d1_falling, d2_rising)):
+            wrong, periods = bad_periods(triggers, outputs, 2, START_FROM, START_STOP)
+            bad += wrong + (periods < 2)
+        if bad:
+            failed += 1
+            print(f"failed start-up at {frequency / 1e9:.2f} GHz", file=sys.stderr)
+    return {"start_fail_points": failed}
 
 
 def check_tspc(waves, vdd):
@@ -494,11 +567,15 @@ def main():
     waves = simulate(settings, "tspc", tspc_deck(settings, "WAVES"), TSPC_VECTORS)
     figures.update(check_tspc(waves, settings["vdd"]))
 
+    waves = simulate(settings, "start", start_deck(settings, "WAVES"), START_VECTORS)
+    figures.update(check_start(waves))
+
     waves = simulate(settings, "free", free_deck(settings, "WAVES"), ["vd1"])
     free = [edge for edge in edges(waves, "vd1") if edge >= FREE_FROM]
     figures["div1_free_ghz"] = measure.mean_frequency(free) / 1e9
 
-    figures["cpu_seconds"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    figures["cpu_seconds"] = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+                                 for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

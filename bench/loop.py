@@ -25,9 +25,9 @@ WINDOW = (0.4, 1.3)
 
 # band and trim codes at each corner from the block benches, and the vctrl around which the open-loop runs search
 CODES = {
-    "tt": {"band": 8, "trim": 4, "vctrl": 0.90},
-    "ss_hot": {"band": 7, "trim": 7, "vctrl": 0.86},
-    "ff_cold": {"band": 10, "trim": 0, "vctrl": 0.91},
+    "tt": {"band": 7, "trim": 4, "vctrl": 0.82},
+    "ss_hot": {"band": 6, "trim": 4, "vctrl": 0.88},
+    "ff_cold": {"band": 10, "trim": 3, "vctrl": 0.85},
 }
 TOPS = {"transistor": ["netlist/davquad.spice"],
         "behavioural": ["bench/behavioural/oscillator_chain.spice", "bench/behavioural/davquad_behavioural.spice"]}
@@ -97,7 +97,7 @@ def deck(settings, vctrl, ref_delay, close_at, stop, waves):
     if settings["top"] == "behavioural":
         lines.append(".ic v(xdut.xchain.phase)=0")
     if settings["top"] == "transistor":
-        lines.append(f".ic v(xdut.tank_p)={vdd + 0.05} v(xdut.tank_n)={vdd - 0.05} v(xdut.i_p)={vdd + 0.05} v(xdut.q_n)={vdd + 0.05}")
+        lines.append(f".ic v(xdut.tank_p)={vdd + 0.05} v(xdut.tank_n)={vdd - 0.05}")
     lines += [
         ".option method=trap",
         f".tran {settings['step']:.3e} {stop:.6e} 0 {settings['step']:.3e}",

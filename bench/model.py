@@ -16,6 +16,7 @@ sys.path[:0] = [str(ROOT / "bench"), str(ROOT / "model")]
 import fit  # noqa: E402
 import measure  # noqa: E402
 import numpy  # noqa: E402
+from loop_model import interpolate  # noqa: E402
 
 REFERENCE_HZ = 150e6
 VCO_HZ = 32 * REFERENCE_HZ
@@ -37,6 +38,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class SimulationError(BenchError):
+    pass
+
+
 class Bench:
     def __init__(self):
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
@@ -49,6 +54,7 @@ class Bench:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.ports = subckt_ports(Path(self.netlist))
+        self.coils = coil_values(ROOT / "netlist" / "davquad.spice")
         self.cpu = 0.0
 
     # decks
@@ -92,7 +98,7 @@ class Bench:
         failed = [line for line in log.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))
                   or "simulation(s) aborted" in line or "Timestep too small" in line or "singular matrix" in line.lower()]
         if result.returncode != 0 or failed:
-            raise BenchError(f"ngspice failed on {name}: {failed[:3] or 'exit ' + str(result.returncode)}; see {name}.log")
+            raise SimulationError(f"ngspice failed on {name}: {failed[:3] or 'exit ' + str(result.returncode)}; see {name}.log")
         print(f"{name}: {spent:.1f} s cpu, {time.monotonic() - started:.1f} s", file=sys.stderr)
         return log
 
@@ -119,7 +125,7 @@ class Bench:
             "vctrl": vctrl, "band0": "band0", "band1": "band1", "band2": "band2", "band3": "band3",
             "vco_en": "vco_en", "tank_p": f"tank{tag}_p", "tank_n": f"tank{tag}_n", "ib": f"ib_vco{tag}", "vdd": "vdd",
             "vss": "0"}))
-        lines.append(f"xcoil_vco{tag} tank{tag}_p tank{tag}_n vdd coil l=2.6n f0=4.8g csub=30f")
+        lines.append(f"xcoil_vco{tag} tank{tag}_p tank{tag}_n vdd coil {self.coils['xcoil_vco']}")
         lines += [f"cw_tank{tag}_p tank{tag}_p 0 15f", f"cw_tank{tag}_n tank{tag}_n 0 15f"]
         return lines
 
@@ -135,7 +141,7 @@ class Bench:
         lines.append(self.instance("ilfd", "ccmilfd", {
             "tank_p": "tank_p", "tank_n": "tank_n", "inj_en": "inj_en", "i_p": "i_p", "i_n": "i_n", "q_p": "q_p",
             "q_n": "q_n", "ib": "ib_ilfd", "vdd": "vdd", "vss": "0"}))
-        lines += ["xcoil_i i_p i_n vdd coil l=15n f0=2.4g csub=30f", "xcoil_q q_p q_n vdd coil l=15n f0=2.4g csub=30f"]
+        lines += [f"xcoil_i i_p i_n vdd coil {self.coils['xcoil_i']}", f"xcoil_q q_p q_n vdd coil {self.coils['xcoil_q']}"]
         for side, p, n in (("i", "i_p", "i_n"), ("q", "q_p", "q_n")):
             lines.append(self.instance(f"trim_{side}", "ilfd_trim", {
                 "trim0": "trim0", "trim1": "trim1", "trim2": "trim2", "p": p, "n": n, "vdd": "vdd", "vss": "0"}))
@@ -338,7 +344,7 @@ class Bench:
         free, delays, swing = {}, None, 0.0
         for code in TRIM_CODES:
             chain = code == 4
-            stop = 13e-9 if chain else 10e-9
+            stop = 18e-9 if chain else 10e-9
             lines = self.vco_lines(8, running=False)
             lines += [f"vtune vctrl 0 {CENTRE}"]
             lines += self.ilfd_lines(code, chain=chain)
@@ -351,7 +357,13 @@ class Bench:
             waves = self.waves(f"ilfd_free{code}", vectors)
             times, iout = waves["iout"]
             edges = measure.crossings(times, iout, 0.0)
-            free[code] = fit.trapezoid_corrected(fit.mean_frequency([e for e in edges if stop - 3e-9 <= e < stop]), ILFD_STEP)
+            try:
+                free[code] = fit.trapezoid_corrected(fit.mean_frequency([e for e in edges if stop - 3e-9 <= e < stop]), ILFD_STEP)
+            except fit.FitError as error:
+                if chain:
+                    raise
+                print(f"ccmilfd at trim {code} does not run free: {error}", file=sys.stderr)
+                continue
             print(f"ccmilfd free at trim {code}: {free[code] / 1e9:.5f} GHz", file=sys.stderr)
             if chain:
                 swing = max(abs(v) for t, v in zip(times, iout) if t > stop - 3e-9)
@@ -360,19 +372,35 @@ class Bench:
                     wave_times, values = waves[name]
                     levels[name] = [(edge, 1) for edge in measure.crossings(wave_times, values, self.vdd / 2)]
                     levels[name] += [(edge, 0) for edge in measure.crossings(wave_times, values, self.vdd / 2, rising=False)]
-                delays = fit.divider_delays(edges, levels, 6e-9, stop)
+                delays = fit.divider_delays(edges, levels, 4e-9, stop)
         return free, swing, delays
 
     def ilfd_lock(self, free_hz, trim):
-        """Locking half-widths below and above the free-running frequency at one trim code, from Adler fits of the
-        beat under an injection 6% below and then 8% above, at the VCO's smallest swing.
+        """Locking half-widths below and above the free-running frequency at one trim code, in percent, from Adler
+        fits of the beat under an injection outside the range on each side, at the VCO's smallest swing.
 
         This deck loads the CCMILFD with the divider and the dummy load only, to keep the bench in its CPU budget.
-        The missing input stages move the free-running frequency, which this run measures for itself before the
-        injection starts, but hardly the width of the range relative to it.
+        The missing input stages move the free-running frequency, which each run measures for itself before the
+        injection starts, but hardly the width of the range relative to it. A side that shows no beat is tried again
+        further out.
         """
+        widths = {}
+        for attempt, (below_pct, above_pct) in enumerate(((6, 8), (11, 14))):
+            wanted = [side for side in ("below", "above") if side not in widths]
+            if not wanted:
+                break
+            own_free, fits = self.beat_run(f"ilfd_lock{attempt}", free_hz, trim, below_pct, above_pct)
+            for side in wanted:
+                if fits[side] is not None:
+                    widths[side] = fits[side][1] / own_free * 100
+        missing = [side for side in ("below", "above") if side not in widths]
+        if missing:
+            raise BenchError(f"the CCMILFD shows no beat {' or '.join(missing)} its range even 11% below and 14% above")
+        return widths["below"], widths["above"]
+
+    def beat_run(self, name, free_hz, trim, below_pct, above_pct):
         free_stop, side = 10e-9, 18e-9
-        below, above = 2 * free_hz * 0.94, 2 * free_hz * 1.08
+        below, above = 2 * free_hz * (1 - below_pct / 100), 2 * free_hz * (1 + above_pct / 100)
         switch = free_stop + side
         phase = (f"(time < {free_stop:.4e} ? 0 : time < {switch:.4e} ? {below:.6e}*(time-{free_stop:.4e}) : "
                  f"{below * side:.6e} + {above:.6e}*(time-{switch:.4e}))")
@@ -384,23 +412,38 @@ class Bench:
         lines += ["ikick_i 0 i_p pwl(0 0 20p 0.3m 200p 0.3m 220p 0)", "ikick_q 0 q_p pwl(0 0 120p 0.3m 300p 0.3m 320p 0)"]
         stop = switch + side
         analysis = [f"tran {ILFD_STEP:.1e} {stop:.4e} 0 {ILFD_STEP:.1e}", "set wr_singlescale",
-                    "let iout = v(i_p) - v(i_n)", "wrdata ilfd_lock.txt iout"]
-        self.simulate("ilfd_lock", self.deck("CCMILFD locking range from the beat", lines, analysis))
-        times, iout = self.waves("ilfd_lock", ["iout"])["iout"]
+                    "let iout = v(i_p) - v(i_n)", f"wrdata {name}.txt iout"]
+        self.simulate(name, self.deck("CCMILFD locking range from the beat", lines, analysis))
+        times, iout = self.waves(name, ["iout"])["iout"]
         edges = measure.crossings(times, iout, 0.0)
         own_free = fit.trapezoid_corrected(fit.mean_frequency([e for e in edges if free_stop - 4e-9 <= e < free_stop]), ILFD_STEP)
-        widths = []
-        for start, injection in ((free_stop + 3e-9, below), (switch + 3e-9, above)):
+        print(f"ccmilfd free in {name}: {own_free / 1e9:.5f} GHz", file=sys.stderr)
+        fits = {}
+        for label, start, injection in (("below", free_stop + 3e-9, below), ("above", switch + 3e-9, above)):
             window = [e for e in edges if start <= e < start + side - 3e-9]
             try:
-                detuning, width = fit.adler_fit(window, injection)
+                fits[label] = fit.adler_fit(window, injection)
+                print(f"ccmilfd under {injection / 1e9:.4f} GHz: detuning {fits[label][0] / 1e6:+.1f} MHz, "
+                      f"half-width {fits[label][1] / 1e6:.1f} MHz", file=sys.stderr)
             except fit.FitError as error:
-                raise BenchError(f"no beat at {injection / 1e9:.4f} GHz, so the range reaches past it: {error}") from None
-            print(f"ccmilfd under {injection / 1e9:.4f} GHz: detuning {detuning / 1e6:+.1f} MHz, "
-                  f"half-width {width / 1e6:.1f} MHz", file=sys.stderr)
-            widths.append(width / own_free * 100)
-        print(f"ccmilfd free in the lock deck: {own_free / 1e9:.5f} GHz", file=sys.stderr)
-        return widths[0], widths[1]
+                fits[label] = None
+                print(f"ccmilfd under {injection / 1e9:.4f} GHz: {error}", file=sys.stderr)
+        return own_free, fits
+
+
+def coil_values(path):
+    """Parameters of the VCO's and the CCMILFD's coils as the top netlist places them."""
+    if not path.is_file():
+        raise BenchError(f"{path}: no such netlist")
+    values = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0] in ("xcoil_vco", "xcoil_i", "xcoil_q") and words[4] == "coil":
+            values[words[0]] = " ".join(words[5:])
+    missing = {"xcoil_vco", "xcoil_i", "xcoil_q"} - set(values)
+    if missing:
+        raise BenchError(f"{path} places no {', '.join(sorted(missing))}")
+    return values
 
 
 def subckt_ports(path):
@@ -502,10 +545,8 @@ def logic_runs(folder, parameters_path):
     return values, failed, cpu
 
 
-def main():
-    bench = Bench()
-    trim = 4
-
+def loop_figures(bench, trim):
+    """VCO, filter and pump at the lock point, and the bandwidth and phase margin they give."""
     table, step, measured = bench.tuning(trim)
     band, vctrl, gain = fit.lock_point({str(code): table[str(code)] for code in measured}, VCO_HZ, WINDOW, CENTRE)
     print(f"vco_step_mhz = {step / 1e6:.2f}")
@@ -524,13 +565,13 @@ def main():
     errors, charges = bench.pump_charges(vctrl, band)
     balance = fit.balance_error(errors, charges)
     slope = fit.charge_gain(errors, charges, span=150e-12, centre=balance)
-    up_current = (charges[errors.index(1000e-12)] - charges[errors.index(400e-12)]) / 600e-12
-    down_current = (charges[errors.index(-400e-12)] - charges[errors.index(-1000e-12)]) / 600e-12
+    currents = ((charges[errors.index(1000e-12)] - charges[errors.index(400e-12)]) / 600e-12,
+                (charges[errors.index(-400e-12)] - charges[errors.index(-1000e-12)]) / 600e-12)
     print(f"pump_offset_fc = {charges[errors.index(0)] * 1e15:.2f}")
     print(f"pump_balance_error_ps = {balance * 1e12:.1f}")
     print(f"pump_charge_gain_ua = {slope * 1e6:.1f}")
-    print(f"pump_up_ua = {up_current * 1e6:.1f}")
-    print(f"pump_down_ua = {down_current * 1e6:.1f}")
+    print(f"pump_up_ua = {currents[0] * 1e6:.1f}")
+    print(f"pump_down_ua = {currents[1] * 1e6:.1f}")
 
     crossover, margin = fit.loop_figures(slope, gain, frequencies, impedance)
     print(f"bandwidth_mhz = {crossover / 1e6:.3f}")
@@ -546,10 +587,15 @@ def main():
     else:
         print(f"vpreset_v = {vpreset:.4f}")
         print(f"vpreset_kohm = {thevenin / 1e3:.3f}")
+    return {"table": table, "band": band, "vctrl": vctrl, "errors": errors, "charges": charges, "currents": currents,
+            "elements": elements, "wells": wells, "preset": preset}
 
+
+def model_figures(bench, loop):
+    """The CCMILFD and divider chain, the fitted model, and the logic run against it."""
     free, ilfd_swing, delays = bench.ilfd_free()
     free_table = fit.trim_table(free)
-    for code in TRIM_CODES:
+    for code in sorted(free):
         print(f"ilfd_free{code}_ghz = {free[code] / 1e9:.5f}")
     print(f"ilfd_swing_v = {ilfd_swing:.3f}")
     print(f"c600_delay_ps = {delays['c600_delay_s'] * 1e12:.1f}")
@@ -561,17 +607,21 @@ def main():
     print(f"ilfd_lock_above_pct = {lock_high:.3f}")
     print(f"spice_cpu_s = {bench.cpu:.1f}")
 
-    parameters = fit.model_parameters(bench.corner, bench.vdd, table, CENTRE, (0.3, 1.5), free_table, lock_low, lock_high,
-                                      errors, charges, (up_current, down_current), elements, wells, preset, delays)
+    parameters = fit.model_parameters(bench.corner, bench.vdd, loop["table"], CENTRE, (0.3, 1.5), free_table, lock_low,
+                                      lock_high, loop["errors"], loop["charges"], loop["currents"], loop["elements"],
+                                      loop["wells"], loop["preset"], delays)
     parameters_path = bench.folder / "parameters.json"
     parameters_path.write_text(json.dumps(parameters, indent=1) + "\n")
 
     started = time.process_time()
-    errors = fit.phase_step_errors(parameters, band, vctrl)
-    print(f"ten_cycle_ratio = {errors[10] / errors[0]:.4f}")
+    try:
+        step_errors = fit.phase_step_errors(parameters, loop["band"], loop["vctrl"])
+        print(f"ten_cycle_ratio = {step_errors[10] / step_errors[0]:.4f}")
+    except fit.FitError as error:
+        print(f"model bench: no ten-cycle ratio, {error}", file=sys.stderr)
     step_pct = 100 * numpy.mean([later / earlier - 1 for earlier, later in zip(free_table, free_table[1:])])
     residual = step_pct / 2 + 0.25
-    failed_closings = fit.closing_sweep(parameters, band, residual)
+    failed_closings = fit.closing_sweep(parameters, loop["band"], residual)
     print(f"closing_residual_pct = {residual:.3f}")
     print(f"closing_failures = {len(failed_closings)}")
     for residual_pct, phase in failed_closings:
@@ -590,14 +640,22 @@ def main():
               f"given; see logic/results.xml and logic/sim", file=sys.stderr)
 
 
-def interpolate(points, x):
-    points = sorted(points)
-    if x <= points[0][0]:
-        return points[0][1]
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        if x <= x1:
-            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
-    return points[-1][1]
+def main():
+    bench = Bench()
+    loop = loop_figures(bench, trim=4)
+
+    # a CCMILFD or divider that does not run leaves the model unfitted, which fails the model's own rows as not
+    # measured but keeps the loop figures above; a simulation that fails still voids the bench
+    try:
+        model_figures(bench, loop)
+    except SimulationError:
+        raise
+    except (BenchError, fit.FitError, measure.MeasureError) as error:
+        print(f"model bench: the CCMILFD and divider chain could not be measured, so the model is not fitted and "
+              f"nothing after the loop figures is given: {error}", file=sys.stderr)
+
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

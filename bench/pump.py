@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Reference buffer, PFD, charge pump and loop filter with the VCO as load: pump currents, preset divider,
-net charge against phase error, and the reference spur from the locked ripple and the VCO gain.
+"""Pump bench: reference buffer, PFD, charge pump and loop filter with the VCO as load.
 
 Run by signoff as a command bench: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and
 prints its figures as 'name = number'.
@@ -56,9 +55,30 @@ def window_integral(times, values, start, stop):
     return total
 
 
-def period_charges(times, current, edges, lead=1.5e-9):
-    """Charge of each reference period, from lead before each edge to lead before the next period."""
-    return [window_integral(times, current, edge - lead, edge - lead + PERIOD) for edge in edges]
+def value_at(times, values, time):
+    """The wave at one time, by linear interpolation."""
+    if not times[0] <= time <= times[-1]:
+        raise measure.MeasureError(f"time {time:g} lies outside the wave ({times[0]:g} to {times[-1]:g})")
+    index = max(1, bisect.bisect_left(times, time))
+    span = times[index] - times[index - 1]
+    share = (time - times[index - 1]) / span if span > 0 else 0.0
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def period_charges(times, current, voltage, capacitance, edges, lead=1.5e-9):
+    """Net charge of each reference period, from lead before each edge to lead before the next.
+
+    The current is measured at the filter input, so the charge still held on the pump's own output
+    capacitance at the end of the window is added from the change of the output voltage.
+    """
+    if capacitance < 0:
+        raise measure.MeasureError(f"output capacitance {capacitance:g} F is negative")
+    charges = []
+    for edge in edges:
+        start, stop = edge - lead, edge - lead + PERIOD
+        held = capacitance * (value_at(times, voltage, stop) - value_at(times, voltage, start))
+        charges.append(window_integral(times, current, start, stop) + held)
+    return charges
 
 
 def cycle_average(times, values, edges):
@@ -78,9 +98,7 @@ def cycle_average(times, values, edges):
 
     def integral_to(time):
         index = max(1, bisect.bisect_left(times, time))
-        span = times[index] - times[index - 1]
-        share = (time - times[index - 1]) / span if span > 0 else 0.0
-        at_time = values[index - 1] + share * (values[index] - values[index - 1])
+        at_time = value_at(times, values, time)
         return running[index - 1] + 0.5 * (values[index - 1] + at_time) * (time - times[index - 1])
 
     middles, means = [], []
@@ -301,6 +319,10 @@ def static_deck(settings, waves):
         "xcp_short 0 level_on 0 level_on vcp_short level_on preset_short short_ib vdd 0 cp",
         "vshort preset_short 0 0",
         "cload_open vcp_open 0 1p", "cload_short vcp_short 0 1p",
+        "* both currents on dump, output driven by a small signal",
+        "iidle_ib vdd idle_ib 20u",
+        "xcp_idle 0 level_on 0 level_on vcp_idle 0 preset_idle idle_ib vdd 0 cp",
+        "vidle vcp_idle 0 dc 0.85 ac 1",
         ".control",
         "set wr_singlescale",
         "op",
@@ -308,6 +330,9 @@ def static_deck(settings, waves):
         "let preset_short_a = i(vshort)",
         'echo "preset_open_v = $&preset_open_v"',
         'echo "preset_short_a = $&preset_short_a"',
+        "ac lin 1 10meg 10meg",
+        "let output_f = abs(imag(i(vidle)))/(2*pi*10e6)",
+        'echo "output_f = $&output_f"',
         f"dc vhold {WINDOW[0]} {WINDOW[1] + 1e-6} 0.05",
         "let up_a = -i(vup_meter)",
         "let dn_a = i(vdn_meter)",
@@ -319,7 +344,7 @@ def static_deck(settings, waves):
 def charge_plan():
     """Source phase errors period by period, and the loop_open intervals.
 
-    Two periods open, a closing period whose 1 ns up pulse arms the fb input, one settling period, the sweep,
+    Two periods open, a closing period whose 0.8 ns up pulse arms the fb input, two settling periods, the sweep,
     then the loop opens for one period and closes again with fb 1 ns ahead of ref, which a plain PFD would
     answer with a down pulse.
     """
@@ -327,9 +352,9 @@ def charge_plan():
     for error in ERRORS_PS:
         sweep += [error * 1e-12, -error * 1e-12]
     sweep.append(0.0)
-    errors = [-1e-9, -1e-9, 1e-9, 0.0] + sweep + [0.0, -1e-9, 0.0]
+    errors = [-1e-9, -1e-9, 0.8e-9, 0.0, 0.0] + sweep + [0.0, -1e-9, 0.0]
     reopen = len(errors) - 3
-    return errors, 4, [(0, 1.5), (reopen - 0.5, reopen + 0.5)], reopen + 1
+    return errors, 5, [(0, 1.5), (reopen - 0.5, reopen + 0.5)], reopen + 1
 
 
 def charge_deck(settings, waves, start):
@@ -343,8 +368,8 @@ def charge_deck(settings, waves, start):
         ".option method=trap",
         f".tran 5p {stop:.6e} 0 10p",
         ".control", "set wr_singlescale", "run",
-        "let charge = i(vcharge)", "let up_v = v(up)", "let dn_v = v(dn)", "let ref_v = v(ref)",
-        f"wrdata {waves} charge up_v dn_v ref_v",
+        "let charge = i(vcharge)", "let up_v = v(up)", "let dn_v = v(dn)", "let ref_v = v(ref)", "let vcp_v = v(vcp)",
+        f"wrdata {waves} charge up_v dn_v ref_v vcp_v",
         ".endc", ".end"]
     return "\n".join(lines) + "\n", errors, sweep_from, opens, start + reclosed * PERIOD - 0.5 * PERIOD
 
@@ -356,6 +381,7 @@ def lock_deck(settings, waves, start, offset, periods):
     lines = head(settings, "locked ripple") + loop_chain(settings, ref_rises, fb_rises, [], settings["vctrl"], True) + [
         # the arming latch is set as a closed loop would have left it
         ".ic v(xpfd.arm)={0} v(xpfd.disarm)=0".format(settings["vdd"]),
+        # 4 ps steps, because the ripple does not depend on the tank's exact frequency
         ".option method=trap",
         f".tran 2p {stop:.6e} 0 4p",
         ".control", "set wr_singlescale", "run",
@@ -367,7 +393,12 @@ def lock_deck(settings, waves, start, offset, periods):
 
 
 def gain_deck(settings, waves, stop):
-    """Two VCOs held at the lock vctrl less and plus KVCO_STEP, through 1 kohm each."""
+    """Two VCOs held at the lock vctrl less and plus KVCO_STEP, through 1 kohm each.
+
+    The gain comes from two static VCOs and not from the frequency swing of the locked one, because that swing
+    is tens of kHz on 4.8 GHz, far below what zero crossings at these steps resolve. Both run in one deck at the
+    same step, so the tank's integration error is common to both and drops out of the difference.
+    """
     low, high = settings["vctrl"] - KVCO_STEP, settings["vctrl"] + KVCO_STEP
     lines = head(settings, "vco gain") + [
         f"vlow low_level 0 {low:.4f}", "rlow low_level vctrl_low 1k",
@@ -428,12 +459,15 @@ def static_figures(settings):
     show("vpreset_v", open_voltage)
     show("vpreset_kohm", thevenin / 1e3)
     show("vpreset_divider_ua", current * 1e6)
+    capacitance = logged(text, "output_f")
+    show("cp_output_ff", capacitance * 1e15)
+    return capacitance
 
 
-def charge_figures(settings):
+def charge_figures(settings, capacitance):
     start = 2e-9
     text, errors, sweep_from, opens, reclosed = charge_deck(settings, "WAVES", start)
-    waves, _ = simulate(settings, "charge", text, ["charge", "up_v", "dn_v", "ref_v"])
+    waves, _ = simulate(settings, "charge", text, ["charge", "up_v", "dn_v", "ref_v", "vcp_v"])
     times, current = waves["charge"]
     level = settings["vdd"] / 2
     ref_edges = measure.crossings(*waves["ref_v"], level)
@@ -458,7 +492,7 @@ def charge_figures(settings):
     show("reset_pulse_ps", min(widths) * 1e12)
 
     sweep = errors[sweep_from:sweep_from + 2 * len(ERRORS_PS) + 2]
-    charges = period_charges(times, current, ref_edges[sweep_from:sweep_from + len(sweep)])
+    charges = period_charges(times, current, waves["vcp_v"][1], capacitance, ref_edges[sweep_from:sweep_from + len(sweep)])
     zero = charges[0]
     show("q_zero_fc", zero * 1e15)
     for error, charge in zip(sweep[1:-1], charges[1:-1]):
@@ -494,7 +528,8 @@ def lock_figures(settings, offset, gain):
     waves, _ = simulate(settings, "lock", lock_deck(settings, "WAVES", start, offset, periods),
                            ["vctrl_v", "cp_a", "pfd_a", "ref_a", "tank_v"])
     times, vctrl = waves["vctrl_v"]
-    # the ripple is taken over the last whole periods, after the pump's own nodes have settled
+    # the spur is set by the 150 MHz part of vctrl, taken over the last whole periods after the pump's own
+    # nodes have settled; the tank's ripple on vctrl at 4.8 GHz and above is averaged out cycle by cycle first
     begin = start + (periods - measured) * PERIOD - 1e-9
     cycles = [edge for edge in measure.crossings(*waves["tank_v"], 0.0) if edge > begin - 1e-9]
     middles, means = cycle_average(times, vctrl, cycles)
@@ -515,8 +550,8 @@ def main():
     settings = dict(LOCK_POINTS[corner], corner=corner, vdd=float(os.environ["SIGNOFF_VDD"]),
                     header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                     folder=Path(os.environ["SIGNOFF_DIR"]))
-    static_figures(settings)
-    offset = charge_figures(settings)
+    capacitance = static_figures(settings)
+    offset = charge_figures(settings, capacitance)
     gain = gain_figure(settings)
     lock_figures(settings, offset, gain)
     spent = os.times()

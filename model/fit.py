@@ -163,13 +163,17 @@ def balance_error(errors, charges):
 
 
 def charge_gain(errors, charges, span=100e-12, centre=0.0):
-    """Slope of net charge against phase error over errors within span of centre, by least squares (amperes)."""
+    """Slope of net charge against phase error by least squares (amperes), over the errors within span of centre
+    and at least the nearest one on each side of it."""
     if len(errors) != len(charges):
         raise FitError("errors and charges must pair up")
-    pairs = [(e, q) for e, q in zip(finite(errors, "errors"), finite(charges, "charges"))
-             if abs(e - centre) <= span * (1 + 1e-9)]
-    if not any(e > centre for e, _ in pairs) or not any(e < centre for e, _ in pairs):
+    table = list(zip(finite(errors, "errors"), finite(charges, "charges")))
+    below = sorted((e, q) for e, q in table if e < centre)
+    above = sorted((e, q) for e, q in table if e > centre)
+    if not below or not above:
         raise FitError("the small-error fit needs errors on both sides")
+    pairs = [(e, q) for e, q in table if abs(e - centre) <= span * (1 + 1e-9)]
+    pairs += [point for point in (below[-1], above[0]) if point not in pairs]
     mean_e = sum(e for e, _ in pairs) / len(pairs)
     mean_q = sum(q for _, q in pairs) / len(pairs)
     slope = sum((e - mean_e) * (q - mean_q) for e, q in pairs) / sum((e - mean_e) ** 2 for e, _ in pairs)

@@ -1,86 +1,93 @@
 * coupling current-mode injection-locked divide-by-2
 * the structure follows Design of 24-GHz 0.8-V 1.51-mW Coupling Current-Mode Injection-Locked
 * Frequency Divider With Wide Locking Range, Section III-B. Each core pair shares its source node
-* with the coupling pair driven from the same tank, so one tail feeds both mixers.
+* with the coupling pair driven from the same tank, so one tail feeds both.
 
-.subckt ccmilfd tank_p tank_n inj_en i_p i_n q_p q_n ib vdd vss
+.subckt ccmilfd tank_p tank_n i_p i_n q_p q_n ib vdd vss
 
-* i core, tail si
-* 0.25 mA a device when balanced, gm near 2.5 mS against a 2 kohm tank
-xm1 i_p i_n si vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xm2 i_n i_p si vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* bias
+* 22 kohm lifts ib about 0.45 v above the mirror gate, which biases the injection gates
+xrvb ib nb vss sky130_fd_pr__res_high_po w=0.35 l=21
+* 20 ua reference, l = 0.5 for mirror accuracy
+xmref nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* holds the mirror gate against the 4.8 ghz on the tails
+xcnb nb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* coupling into q, gates on i, tail si
-* same as the core, equal currents give the 45 degree offset
-xm5 q_p i_n si vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xm6 q_n i_p si vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-
-* q core, tail sq
-* same as the i core
-xm3 q_p q_n sq vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xm4 q_n q_p sq vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-
-* coupling into i, gates on q inverted, tail sq
-* same as the core
-xm7 i_p q_p sq vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xm8 i_n q_n sq vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-
-* source node dc path
-* about 0.6 mA at 1 V, enough for free running with injection off and small enough to steal little injection
-xmdi si si vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmdq sq sq vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* injection, tank_p into the i tail and tank_n into the q tail
-* near class b from a 0.4 V gate swing, about 1.4 mA at 4.8 GHz into each tail
-xmii si gi vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
-xmiq sq gq vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 ad=2.9 as=2.9 pd=22.32 ps=22.32
-* 100 fF, the gate keeps 80 % of the tank swing
-xcci tank_p gi sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xccq tank_n gq sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* 20 kohm, well above the gate reactance at 4.8 GHz
-xrbi gi vbias vss sky130_fd_pr__res_high_po w=0.35 l=18
-xrbq gq vbias vss sky130_fd_pr__res_high_po w=0.35 l=18
-
-* injection bias and enable
-* injection devices idle near 35 uA, so they conduct mostly on the tank peaks
-xmref ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* passes the reference gate voltage only, no current
-xmpass ib inj_en vbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* clamps hold the injection gates low against the tank swing coupled through the mim
-xmoffi gi inj_off vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmoffq gq inj_off vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* minimum inverter
-xminvn inj_off inj_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xminvp inj_off inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* fixed tank capacitance
-* sets code 4 near 2.40 GHz
-xcfi i_p i_n sky130_fd_pr__cap_mim_m3_1 w=10.75 l=10.75
-xcfq q_p q_n sky130_fd_pr__cap_mim_m3_1 w=10.75 l=10.75
-
-* locked-state tank offset
-* the locking range sits above the free-running frequency, so this bank lowers the tank while
-* injection is on to centre the range on the frequency that the trim search sets with injection off
-xcoip i_p xoip sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
-xcoin i_n xoin sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
-* about 75 ohm on, q of the branch above 30
-xsoi xoip inj_on xoin vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xroip xoip inj_off vss sky130_fd_pr__res_high_po w=0.35 l=146.9
-xroin xoin inj_off vss sky130_fd_pr__res_high_po w=0.35 l=146.9
-xcoqp q_p xoqp sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
-xcoqn q_n xoqn sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
-xsoq xoqp inj_on xoqn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xroqp xoqp inj_off vss sky130_fd_pr__res_high_po w=0.35 l=146.9
-xroqn xoqn inj_off vss sky130_fd_pr__res_high_po w=0.35 l=146.9
-* minimum inverter
-xmonn inj_on inj_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmonp inj_on inj_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* wire
+* core tails, 0.66 ma each, 33 times the reference
+* the source nodes see only these drains, so the injected current goes into the pairs
+xmti si nb vss vss sky130_fd_pr__nfet_01v8 w=66 l=0.5 nf=33 ad=19.14 as=19.14 pd=151.1 ps=151.1
+xmtq sq nb vss vss sky130_fd_pr__nfet_01v8 w=66 l=0.5 nf=33 ad=19.14 as=19.14 pd=151.1 ps=151.1
 cw_si si vss 5f
 cw_sq sq vss 5f
-cw_gi gi vss 3f
-cw_gq gq vss 3f
+
+* i core, tail si
+* equal to the coupling pair, so each takes half the tail and the coupling adds 45 degrees
+xm1 i_p i_n si vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xm2 i_n i_p si vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+
+* coupling into q, gates on i, tail si
+xm5 q_p i_n si vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xm6 q_n i_p si vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+
+* q core, tail sq
+xm3 q_p q_n sq vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xm4 q_n q_p sq vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+
+* coupling into i, gates on q inverted, tail sq
+xm7 i_p q_p sq vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xm8 i_n q_n sq vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+
+* injection pair, tank_p toward si and tank_n toward sq
+* the pair switches fully on 1 v differential, so its 4.8 ghz current barely depends on the vco swing
+* and its dc current is the tail alone whether the vco runs or not
+xmja dj_p gj_p tj vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
+xmjb dj_n gj_n tj vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
+* 1.6 ma, 80 times the reference
+xmtj tj nb vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=80 ad=46.4 as=46.4 pd=366.4 ps=366.4
+* 100 ff against about 15 ff of gate
+xcgp tank_p gj_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcgn tank_n gj_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 22 kohm from ib, well above the gate reactance at 4.8 ghz
+xrgp gj_p ib vss sky130_fd_pr__res_high_po w=0.35 l=21
+xrgn gj_n ib vss sky130_fd_pr__res_high_po w=0.35 l=21
+* own dc load, 1 kohm, several times the source node impedance
+xrlp vdd dj_p vss sky130_fd_pr__res_high_po w=1 l=2
+xrln vdd dj_n vss sky130_fd_pr__res_high_po w=1 l=2
+* 400 ff, about 80 ohm at 4.8 ghz
+xcsp dj_p si sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcsn dj_n sq sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+cw_dj_p dj_p vss 5f
+cw_dj_n dj_n vss 5f
+cw_gj_p gj_p vss 3f
+cw_gj_n gj_n vss 3f
+
+* fixed tank capacitance
+* gate oxide instead of mim, because the mim corners alone move the tank by about 6% either way
+* while the oxide moves about 2% the other way. The channels share a node biased from the mirror
+* gate, a virtual ground for the tank, which keeps the oxide under 1.8 v and the channel inverted.
+* l = 1 keeps the q near 500. Capacitor loss lowers the gain of the forward rotation, which runs
+* above the tank resonance, while the coil's series loss favours it.
+xmcip0 sbi i_p sbi vss sky130_fd_pr__nfet_01v8_lvt w=12.2 l=1 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
+xmcin0 sbi i_n sbi vss sky130_fd_pr__nfet_01v8_lvt w=12.2 l=1 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
+xmcqp0 sbq q_p sbq vss sky130_fd_pr__nfet_01v8_lvt w=12.2 l=1 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
+xmcqn0 sbq q_n sbq vss sky130_fd_pr__nfet_01v8_lvt w=12.2 l=1 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
+xmcip1 sbi i_p sbi vss sky130_fd_pr__nfet_01v8_lvt w=12.2 l=1 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
+xmcin1 sbi i_n sbi vss sky130_fd_pr__nfet_01v8_lvt w=12.2 l=1 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
+xmcqp1 sbq q_p sbq vss sky130_fd_pr__nfet_01v8_lvt w=12.2 l=1 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
+xmcqn1 sbq q_n sbq vss sky130_fd_pr__nfet_01v8_lvt w=12.2 l=1 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
+xmcip2 sbi i_p sbi vss sky130_fd_pr__nfet_01v8_lvt w=12.2 l=1 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
+xmcin2 sbi i_n sbi vss sky130_fd_pr__nfet_01v8_lvt w=12.2 l=1 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
+xmcqp2 sbq q_p sbq vss sky130_fd_pr__nfet_01v8_lvt w=12.2 l=1 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
+xmcqn2 sbq q_n sbq vss sky130_fd_pr__nfet_01v8_lvt w=12.2 l=1 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
+xmcip3 sbi i_p sbi vss sky130_fd_pr__nfet_01v8_lvt w=12.2 l=1 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
+xmcin3 sbi i_n sbi vss sky130_fd_pr__nfet_01v8_lvt w=12.2 l=1 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
+xmcqp3 sbq q_p sbq vss sky130_fd_pr__nfet_01v8_lvt w=12.2 l=1 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
+xmcqn3 sbq q_n sbq vss sky130_fd_pr__nfet_01v8_lvt w=12.2 l=1 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
+* 47 kohm, carries no dc current
+xrsbi sbi nb vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrsbq sbq nb vss sky130_fd_pr__res_high_po w=0.35 l=50
+
+* wire
 cw_i_p i_p vss 10f
 cw_i_n i_n vss 10f
 cw_q_p q_p vss 10f

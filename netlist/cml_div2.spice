@@ -32,7 +32,6 @@ xmmd_n m_p out_p cs_md vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 a
 xmml_p m_n m_p cs_ml vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmml_n m_p m_n cs_ml vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 15 ua/um at balance, so a 0.25 v clock still steers most of the tail
-* single 4 um fingers, because two 2 um fingers fail the model's parameter check at ff
 xmmc_p cs_md ck_p tail_m vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmmc_n cs_ml ck_n tail_m vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.12 ma, 6 times the reference

@@ -14,7 +14,7 @@ xmn_snk_c nsy ib nsx vss sky130_fd_pr__nfet_01v8_lvt w=10.67 l=0.35 nf=2 ad=3.09
 xmn_snk_lvl pa pa nsy vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ sink drain near 0.5 v trims the up current to the down current mid-window
 xr_ref pb pa vss sky130_fd_pr__res_high_po w=0.35 l=8 $ 9 kohm, 0.18 v between the pmos gates
 xmp_ref_s ppx pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ unit 20 ua
-xmp_ref_c pb pa ppx vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ unit cascode, same density as the output
+xmp_ref_c pb pa ppx vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ wide unit cascode for headroom at the top
 cw_pa pa vss 5f $ wire
 cw_pb pb vss 5f $ wire
 
@@ -28,26 +28,26 @@ xc_pa pa vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf
 * output path is lvt to keep vcp up to 1.3 v inside the compliance at 1.71 v
 
 * down current
-* the node between cascode and switches follows vcp through every pulse, and
-* the charge it takes is lost to the filter, so the cascodes and switches are
-* kept small (about 0.15 pf on that node) and only the source devices are large
+* the node between cascode and switches follows vcp through every pulse and
+* gives the charge it takes to dump afterwards, so the switches are kept small
+* and dump is held at vcp between pulses
 xmn_dn_s ndx ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=30 ad=34.8 as=34.8 pd=257.4 ps=257.4 $ 15 units, 300 ua
 xmn_dn_c ndn ib ndx vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.35 nf=40 ad=46.4 as=46.4 pd=343.2 ps=343.2 $ 15 units
-xmn_dn_out vcp dn ndn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ about 60 mv drop at ss, small source capacitance
-xmn_dn_dump dump dnb ndn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ same as the output switch
+xmn_dn_out vcp dn ndn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ about 30 mv drop at ss
+xmn_dn_dump dump dnb ndn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ same as the output switch
 cw_ndn ndn vss 3f $ wire
 
 * up current
-xmp_up_s pux pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=356 l=0.5 nf=89 ad=103.24 as=103.24 pd=763.62 ps=763.62 $ 15 units less 1%, centres the up and down mismatch on the window
-xmp_up_c pup pa pux vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.35 nf=60 ad=69.6 as=69.6 pd=514.8 ps=514.8 $ 15 units
+xmp_up_s pux pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=354 l=0.5 nf=89 ad=102.66 as=102.66 pd=759.62 ps=759.62 $ 15 units less 1.7%, centres the up and down mismatch on the window
+xmp_up_c pup pa pux vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=120 ad=139.2 as=139.2 pd=1029.6 ps=1029.6 $ 15 units
 xmp_up_out vcp upb pup vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ about 45 mv drop with vcp at 1.3 v and vdd at 1.71 v
 xmp_up_dump dump up pup vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ same as the output switch
 cw_pup pup vss 3f $ wire
 
 * dummy gates, so that up, upb, dn and dnb carry equal loads and the pfd
 * outputs keep equal delays
-xmn_up_dmy vss up vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as a down switch
-xmn_upb_dmy vss upb vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as a down switch
+xmn_up_dmy vss up vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ as a down switch
+xmn_upb_dmy vss upb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ as a down switch
 xmp_dn_dmy vdd dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7 ad=8.12 as=8.12 pd=60.06 ps=60.06 $ matches an up switch, whose source sits below vdd
 xmp_dnb_dmy vdd dnb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7 ad=8.12 as=8.12 pd=60.06 ps=60.06 $ matches an up switch, whose source sits below vdd
 
@@ -67,41 +67,41 @@ xmp_pre vcp close vpreset vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.3
 
 * replica amplifier, dump node follows vcp
 * nmos and pmos input pairs share the output so the follower covers 0.4 to 1.3 v
-xmn_ota_ts ntx ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 20 ua tail
-xmn_ota_tc ntail ib ntx vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ tail cascode
-xmn_ota_a na vcp ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair
-xmn_ota_b dump dump ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair
-xmp_ota_la na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
-xmp_ota_lb dump na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
-xmp_ota_ts ptx pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ 20 ua tail
-xmp_ota_tc ptail pa ptx vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ tail cascode
-xmp_ota_a pna vcp ptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ input pair
-xmp_ota_b dump dump ptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ input pair
-xmn_ota_la pna pna vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
-xmn_ota_lb dump pna vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
-xc_dump dump vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pf, a 1 ns single-sided pulse moves dump by about 0.1 v
+xmn_ota_ts ntx ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 40 ua tail, dump recovers within a few ns after a long pulse
+xmn_ota_tc ntail ib ntx vss sky130_fd_pr__nfet_01v8_lvt w=21.33 l=0.35 nf=4 ad=6.19 as=6.19 pd=45.0 ps=45.0 $ tail cascode
+xmn_ota_a na vcp ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ input pair
+xmn_ota_b dump dump ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ input pair
+xmp_ota_la na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ mirror load
+xmp_ota_lb dump na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ mirror load
+xmp_ota_ts ptx pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ 40 ua tail
+xmp_ota_tc ptail pa ptx vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ tail cascode
+xmp_ota_a pna vcp ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ input pair
+xmp_ota_b dump dump ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ input pair
+xmn_ota_la pna pna vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+xmn_ota_lb dump pna vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+xc_dump dump vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf, a 1 ns single-sided pulse moves dump by 60 mv
 cw_dump dump vss 10f $ wire
 
 * preset divider
 * 17 equal poly units keep the ratio at 8/17 of vdd at every corner, 0.85 v at
-* 1.8 v, with a thevenin resistance near 4.2 kohm
-xr_pre_t1 vdd pt1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ 1 kohm units
-xr_pre_t2 pt1 pt2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xr_pre_t3 pt2 pt3 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xr_pre_t4 pt3 pt4 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xr_pre_t5 pt4 pt5 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xr_pre_t6 pt5 pt6 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xr_pre_t7 pt6 pt7 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xr_pre_t8 pt7 pt8 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xr_pre_t9 pt8 vpreset vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xr_pre_b1 vpreset pl1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xr_pre_b2 pl1 pl2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xr_pre_b3 pl2 pl3 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xr_pre_b4 pl3 pl4 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xr_pre_b5 pl4 pl5 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xr_pre_b6 pl5 pl6 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xr_pre_b7 pl6 pl7 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xr_pre_b8 pl7 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+* 1.8 v, with a thevenin resistance near 3.9 kohm
+xr_pre_t1 vdd pt1 vss sky130_fd_pr__res_high_po w=1.41 l=2.8 $ 0.92 kohm units
+xr_pre_t2 pt1 pt2 vss sky130_fd_pr__res_high_po w=1.41 l=2.8
+xr_pre_t3 pt2 pt3 vss sky130_fd_pr__res_high_po w=1.41 l=2.8
+xr_pre_t4 pt3 pt4 vss sky130_fd_pr__res_high_po w=1.41 l=2.8
+xr_pre_t5 pt4 pt5 vss sky130_fd_pr__res_high_po w=1.41 l=2.8
+xr_pre_t6 pt5 pt6 vss sky130_fd_pr__res_high_po w=1.41 l=2.8
+xr_pre_t7 pt6 pt7 vss sky130_fd_pr__res_high_po w=1.41 l=2.8
+xr_pre_t8 pt7 pt8 vss sky130_fd_pr__res_high_po w=1.41 l=2.8
+xr_pre_t9 pt8 vpreset vss sky130_fd_pr__res_high_po w=1.41 l=2.8
+xr_pre_b1 vpreset pl1 vss sky130_fd_pr__res_high_po w=1.41 l=2.8
+xr_pre_b2 pl1 pl2 vss sky130_fd_pr__res_high_po w=1.41 l=2.8
+xr_pre_b3 pl2 pl3 vss sky130_fd_pr__res_high_po w=1.41 l=2.8
+xr_pre_b4 pl3 pl4 vss sky130_fd_pr__res_high_po w=1.41 l=2.8
+xr_pre_b5 pl4 pl5 vss sky130_fd_pr__res_high_po w=1.41 l=2.8
+xr_pre_b6 pl5 pl6 vss sky130_fd_pr__res_high_po w=1.41 l=2.8
+xr_pre_b7 pl6 pl7 vss sky130_fd_pr__res_high_po w=1.41 l=2.8
+xr_pre_b8 pl7 vss vss sky130_fd_pr__res_high_po w=1.41 l=2.8
 cw_vpreset vpreset vss 10f $ wire
 
 .ends cp

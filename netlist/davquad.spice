@@ -1,24 +1,24 @@
 * davquad top: every block as transistors, coils as pi models
-.subckt davquad ref_in iref band0 band1 band2 band3 trim0 trim1 trim2 inj_en loop_open vpreset
-+ out_en_i out_en_q outi_p outi_n outq_p outq_n fb clk75 quad_flag vdd vss
+.subckt davquad ref_in iref band0 band1 band2 band3 trim0 trim1 trim2 vco_en loop_open vpreset
++ out_en_i out_en_q outi_p outi_n outq_p outq_n fb c600 c300 clk75 quad_flag rotation vdd vss
 
 * bias distribution
-xbias iref ib_vco ib_ilfd ib_div1 ib_div2 ib_dummy ib_c2c ib_drvi ib_drvq ib_xori ib_xorq ib_cmp ib_cp vdd vss bias
+xbias iref ib_vco ib_ilfd ib_div1 ib_div2 ib_dummy ib_c2c ib_drvi ib_drvq ib_xori ib_xorq ib_cmp ib_cp ib_rot vdd vss bias
 
 * reference, phase detector, pump and filter
 xrefbuf ref_in ref vdd vss refbuf
-xpfd ref fb up upb dn dnb vdd vss pfd
+xpfd ref fb loop_open up upb dn dnb vdd vss pfd
 xcp up upb dn dnb vcp loop_open vpreset ib_cp vdd vss cp
 xlpf vcp vctrl vss lpf
 
 * oscillator
-xvco vctrl band0 band1 band2 band3 tank_p tank_n ib_vco vdd vss vco
+xvco vctrl band0 band1 band2 band3 vco_en tank_p tank_n ib_vco vdd vss vco
 xcoil_vco tank_p tank_n vdd coil l=2.6n f0=4.8g csub=30f
 
 * quadrature divider with its trim
-xilfd tank_p tank_n inj_en i_p i_n q_p q_n ib_ilfd vdd vss ccmilfd
-xcoil_i i_p i_n vdd coil l=15n f0=2.4g csub=30f
-xcoil_q q_p q_n vdd coil l=15n f0=2.4g csub=30f
+xilfd tank_p tank_n i_p i_n q_p q_n ib_ilfd vdd vss ccmilfd
+xcoil_i i_p i_n vdd coil l=20n f0=2.4g csub=40f
+xcoil_q q_p q_n vdd coil l=20n f0=2.4g csub=40f
 xtrim_i trim0 trim1 trim2 i_p i_n vdd vss ilfd_trim
 xtrim_q trim0 trim1 trim2 q_p q_n vdd vss ilfd_trim
 
@@ -39,6 +39,7 @@ xdrv_q q_p q_n out_en_q outq_p outq_n ib_drvq vdd vss out_driver
 xxor_i i_p i_n q_p q_n xi_p xi_n ib_xori vdd vss xor_pd
 xxor_q q_n q_p i_p i_n xq_p xq_n ib_xorq vdd vss xor_pd
 xcmp xi_p xi_n xq_p xq_n quad_flag ib_cmp vdd vss quad_cmp
+xrot i_p i_n q_p q_n rotation ib_rot vdd vss rot_det
 
 * wire loads between blocks
 cw_ref ref vss 10f
@@ -61,6 +62,7 @@ cw_d2_p d2_p vss 5f
 cw_d2_n d2_n vss 5f
 cw_c600 c600 vss 5f
 cw_c300 c300 vss 5f
+cw_rotation rotation vss 5f
 cw_clk75 clk75 vss 10f
 cw_xi_p xi_p vss 5f
 cw_xi_n xi_n vss 5f
@@ -78,4 +80,5 @@ cw_ib_xori ib_xori vss 10f
 cw_ib_xorq ib_xorq vss 10f
 cw_ib_cmp ib_cmp vss 10f
 cw_ib_cp ib_cp vss 10f
+cw_ib_rot ib_rot vss 10f
 .ends davquad

@@ -21,18 +21,21 @@ xmn_d6 dnn xd db vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 cw_dnn dnn vss 3f $ wire
 
 * and of up and dn, then the reset delay
-* the loop from upn through rst and back holds both pulses for about 240 ps,
-* so the pump switches always open fully and there is no dead zone
+* the loop from upn through the reset and back holds both pulses for about
+* 250 ps, so the pump switches always open fully and there is no dead zone
 xmp_nor1 nr1 upn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor pull-up
 xmp_nor2 rst0 dnn nr1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor pull-up
 xmn_nor1 rst0 upn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor pull-down
 xmn_nor2 rst0 dnn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor pull-down
 xmp_dl1 rst1 rst0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay
 xmn_dl1 rst1 rst0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ delay
-xmp_rsu rst_up rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ half the former reset driver
-xmp_rsu_o rst_up open_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ half the former reset driver
-xmn_rsu rst_up rst1 rsu_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair as strong as one 0.5 um device
-xmn_rsu_o rsu_x open_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair as strong as one 0.5 um device
+
+* flip-flop resets, held by loop_open on the up side and by the arming latch
+* on the down side
+xmp_rsu rst_up rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ nand, reset or loop open
+xmp_rsu_o rst_up open_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ nand, reset or loop open
+xmn_rsu rst_up rst1 rsu_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair, each twice the inverter width
+xmn_rsu_o rsu_x open_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair, each twice the inverter width
 xmp_rsd rst_dn rst1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ same as the up reset
 xmp_rsd_a rst_dn arm vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ same as the up reset
 xmn_rsd rst_dn rst1 rsd_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the up reset

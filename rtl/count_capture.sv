@@ -30,8 +30,8 @@ module count_capture (
   synchroniser mark_synchroniser (.clk(c600), .rst_n(rst600_n), .d(mark), .q(mark_sync));
 
   // the snapshot is taken on the falling edge of c600, half a period after the boundary edge, when the
-  // ripple through the three TSPC stages has settled and the next edge has not started another one.
-  // both copies of the clk75 counter are taken, and the one that is stable at this phase is used
+  // ripple through the three TSPC stages has settled and the next edge has not started another one
+  // both copies of the clk75 counter are taken, and only the one that is stable at this phase is used
   always_ff @(negedge c600 or negedge rst600_n)
     if (!rst600_n) begin
       mark_seen <= 1'b0;
@@ -76,6 +76,8 @@ module count_capture (
 
   assign phase = ~levels;
 
+  // the rising copy settles within phase 1 and the falling copy within phase 5, so the falling copy
+  // stands in, one behind, just after clk75 rises
   always_comb
     if (phase >= 3'd2 && phase <= 3'd5)
       low_bits = rise_bits;

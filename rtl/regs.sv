@@ -35,7 +35,9 @@ module regs (
 
   // the count of 2.40 GHz over 100 reference periods, in 600 MHz periods
   localparam logic [9:0] TRIM_TARGET_RESET = 10'd400;
-  localparam logic [3:0] STEP_MIN_RESET = 4'd3;
+  // two counts over 128 periods: the smallest bank step near 4.8 GHz (about 31 MHz, 3.3 counts) always
+  // reads at least two, while a count that does not follow reads at most one
+  localparam logic [3:0] STEP_MIN_RESET = 4'd2;
 
   localparam int CONFIG_BITS = 24;
   localparam int STATUS_BITS = 77;

@@ -215,6 +215,31 @@ def test_segments_hold_whole_periods():
     for (start, stop, frequency, _), begin in zip(parts, begins):
         assert (stop - start) * frequency == pytest.approx(round((stop - start) * frequency), abs=1e-6)
         assert start < begin < stop
-    assert parts[0][2:] == dividers.NOMINAL
+    assert parts[0][2:] == dividers.START
+    assert parts[1][2:] == dividers.NOMINAL
     assert sorted(part[2:] for part in parts) == sorted(
         (frequency, amplitude) for frequency in dividers.SWEEP_HZ for amplitude in dividers.SWEEP_V)
+
+
+def start_waves(failing):
+    step = 5e-12
+    times = [index * step for index in range(int(dividers.START_STOP / step) + 1)]
+    waves = {}
+    for index, frequency in enumerate(dividers.START_HZ, 1):
+        cycles = int(dividers.START_STOP * frequency)
+        down = [(number + 0.5) / frequency for number in range(cycles)]
+        d1 = [edge + 80e-12 for edge in down]
+        d2 = [edge + 90e-12 for edge in falling(d1)]
+        if index in failing:
+            # the second divider follows its clock instead of dividing
+            d2 = sorted(d2 + [edge + 90e-12 for edge in rising(d1)])
+        waves[f"s{index}_in"] = (times, [math.sin(2 * math.pi * frequency * time) for time in times])
+        waves[f"s{index}_d1"] = (times, square(times, d1, -0.3, 0.3))
+        waves[f"s{index}_d2"] = (times, square(times, d2, -0.3, 0.3))
+    return waves
+
+
+def test_start_up_counts_each_failing_frequency():
+    assert dividers.check_start(start_waves(())) == {"start_fail_points": 0}
+    assert dividers.check_start(start_waves((2,))) == {"start_fail_points": 1}
+    assert dividers.check_start(start_waves((1, 2))) == {"start_fail_points": 2}

@@ -20,3 +20,17 @@ def test_missing_netlist_fails(tmp_path):
     cell.write_text(f'.include "{tmp_path / "gone.spice"}"\n')
     with pytest.raises(BenchError):
         subckt_ports(cell)
+
+
+def test_coils_come_from_the_top(tmp_path):
+    from model import coil_values
+
+    top = tmp_path / "top.spice"
+    top.write_text("xcoil_vco tank_p tank_n vdd coil l=2.6n f0=4.8g csub=30f\n"
+                   "xcoil_i i_p i_n vdd coil l=20n f0=2.4g csub=40f\nxcoil_q q_p q_n vdd coil l=20n f0=2.4g csub=40f\n")
+    assert coil_values(top)["xcoil_i"] == "l=20n f0=2.4g csub=40f"
+    top.write_text("xcoil_vco tank_p tank_n vdd coil l=2.6n f0=4.8g csub=30f\n")
+    with pytest.raises(BenchError):
+        coil_values(top)
+    with pytest.raises(BenchError):
+        coil_values(tmp_path / "none.spice")

@@ -264,3 +264,11 @@ def test_closing_sweep_reports_a_divider_that_cannot_lock():
     failures = fit.closing_sweep(parameters, 8, 1.1, phases=2, settle_s=3e-6)
     assert len(failures) == 4
     assert {residual for residual, _ in failures} == {-1.1, 1.1}
+
+
+def test_charge_gain_reaches_past_a_sparse_span():
+    errors = [-100e-12, 0, 100e-12, 200e-12, 400e-12]
+    charges = [250e-6 * e - 55e-15 for e in errors]
+    balance = fit.balance_error(errors, charges)
+    assert balance == pytest.approx(220e-12, rel=1e-9)
+    assert fit.charge_gain(errors, charges, span=150e-12, centre=balance) == pytest.approx(250e-6, rel=1e-9)

@@ -52,9 +52,23 @@ def test_period_charges_keep_size_and_sign():
     widths = [100e-12, -250e-12, 1e-9]
     times, values = pulse_train(widths)
     edges = [2e-9 + index * PERIOD for index in range(len(widths))]
-    charges = pump.period_charges(times, values, edges)
+    flat = [0.85] * len(times)
+    charges = pump.period_charges(times, values, flat, 100e-15, edges)
     expected = [300e-6 * (abs(w) - 5e-12) * (1 if w > 0 else -1) for w in widths]
     assert charges == pytest.approx(expected, rel=1e-9)
+
+
+def test_charge_left_on_the_output_capacitance_is_counted():
+    times = [0.0, 1e-9, 20e-9]
+    current = [0.0, 0.0, 0.0]
+    voltage = [0.85, 0.85, 0.85 + 20e-3 * 19 / 19]
+    edges = [3e-9]
+    start, stop = edges[0] - 1.5e-9, edges[0] - 1.5e-9 + PERIOD
+    rise = 20e-3 * (stop - start) / 19e-9
+    assert pump.period_charges(times, current, voltage, 100e-15, edges) == pytest.approx([100e-15 * rise])
+    assert pump.period_charges(times, current, voltage, 0.0, edges) == pytest.approx([0.0])
+    with pytest.raises(MeasureError):
+        pump.period_charges(times, current, voltage, -1e-15, edges)
 
 
 def test_charge_gain_of_an_ideal_and_a_weak_pump():

@@ -5,7 +5,7 @@ import os
 
 import cocotb
 
-from harness import (BAND, CLOSE, CONTROL, FAIL, HOLD, LOCKED, REFERENCE_PERIOD_S, SEARCH,
+from harness import (BAND, CLOSE, COMMAND, CONTROL, COUNTS, FAIL, HOLD, LOCKED, REFERENCE_PERIOD_S, SEARCH,
                      STATUS, TRIM, TRIM_TARGET, WAIT, Harness, typical_parameters)
 from loop_model import LoopModel
 
@@ -51,7 +51,7 @@ def vco_counts(parameters, scenario):
         settings.update(scenario)
         probe = LoopModel(settings)
         probe.control(0.0, band, 4, 1, 1)
-        probe.run_until(2e-6)
+        probe.run_until(0.2e-6)
         counts.append(probe.vco_hz() / 8 * WINDOW_S)
     return counts
 
@@ -295,8 +295,10 @@ async def unlocked_ilfd_rejected(dut):
 
 @cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
 async def unlocked_ilfd_slip(dut):
-    """The same CCMILFD 0.2% off the target with the codes forced: the slip counter must flag it."""
-    harness = Harness(dut, scenario={"ilfd_injection_scale": 0.0, "ilfd_free_offset_pct": 0.2})
+    """The same CCMILFD 0.15% off the target with the codes forced: the slip counter must flag it."""
+    free_hz = typical_parameters()["ilfd"]["free_hz"][typical.get("trim", 4)]
+    offset = (1.0015 * 2.4e9 / free_hz - 1) * 100
+    harness = Harness(dut, scenario={"ilfd_injection_scale": 0.0, "ilfd_free_offset_pct": offset})
     failures = []
     await manual_start(harness)
     flagged = await harness.wait_for(lambda: harness.value("slip_flag") == 1, 30e-6)
@@ -306,6 +308,30 @@ async def unlocked_ilfd_slip(dut):
         dropped = harness.first("locked", 0, after_s=locked_at)
         windows = (dropped - locked_at) / WINDOW_S if dropped else None
         check(failures, windows is not None and windows <= 6, f"lock held for {windows} windows")
+    cleared_at = harness.now_s()
+    await harness.write(COMMAND, 2)
+    await harness.run(0.2e-6)
+    check(failures, harness.first("slip_flag", 0, after_s=cleared_at) is not None, "slip_flag not cleared")
+    finish(harness, failures)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def register_commands(dut):
+    """The count registers in lock, then a restart command that runs the sequence again to lock."""
+    harness = Harness(dut)
+    failures = []
+    await manual_start(harness)
+    locked = await harness.wait_for(lambda: harness.value("locked") == 1, COLD_START_LIMIT_S)
+    check(failures, locked, "no lock")
+    await harness.run(1.2 * WINDOW_S)
+    last_count = (await harness.read(COUNTS) >> 16) & 0x7ff
+    check(failures, abs(last_count - 512) <= 1, f"last count {last_count} in lock")
+    restarted_at = harness.now_s()
+    await harness.write(COMMAND, 1)
+    await harness.run(0.2e-6)
+    check(failures, harness.visited(WAIT, after_s=restarted_at), "no restart")
+    relocked = await harness.wait_for(lambda: harness.value("locked") == 1, COLD_START_LIMIT_S)
+    check(failures, relocked, "no lock after the restart")
     finish(harness, failures)
 
 

@@ -1,0 +1,84 @@
+ccmilfd quadrature error under mismatch, with every load of i and q attached
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../netlist/coil.spice
+.include ../netlist/ccmilfd.spice
+.include ../netlist/ilfd_trim.spice
+.include ../netlist/cml_div2.spice
+.include ../netlist/dummy_load.spice
+.include ../netlist/out_driver.spice
+.include ../netlist/xor_pd.spice
+.include ../netlist/quad_cmp.spice
+.include ../netlist/rot_det.spice
+.param vdd=1.8
+.param trim_code=4
+* klu halves the run time of this deck, which holds some 300 devices
+.option method=trap klu
+
+* the ccmilfd has its own supply, so i(vddl) is the block alone
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+iil vddl ib_ilfd 20u
+iid1 vdd ib_div1 20u
+iid2 vdd ib_div2 20u
+iidm vdd ib_dummy 20u
+iidi vdd ib_drvi 20u
+iidq vdd ib_drvq 20u
+iixi vdd ib_xori 20u
+iixq vdd ib_xorq 20u
+iic vdd ib_cmp 20u
+iir vdd ib_rot 20u
+
+* vco tank at its smallest swing, 0.5 v a side through 150 ohm
+vtp tank_p_src 0 sin({vdd} 0.5 4.8g 0 0 0)
+vtn tank_n_src 0 sin({vdd} 0.5 4.8g 0 0 180)
+rtp tank_p_src tank_p 150
+rtn tank_n_src tank_n 150
+
+* trim code, the same on both tanks, from logic levels through 1 kohm
+vt0 trim0_level 0 {vdd*(trim_code-2*floor(trim_code/2))}
+vt1 trim1_level 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+vt2 trim2_level 0 {vdd*floor(trim_code/4)}
+rt0 trim0_level trim0 1k
+rt1 trim1_level trim1 1k
+rt2 trim2_level trim2 1k
+
+* divider with its tanks
+x1 tank_p tank_n i_p i_n q_p q_n ib_ilfd vddl 0 ccmilfd
+xtrimi trim0 trim1 trim2 i_p i_n vddl 0 ilfd_trim
+xtrimq trim0 trim1 trim2 q_p q_n vddl 0 ilfd_trim
+xcoili i_p i_n vddl coil l=20n f0=2.4g csub=40f
+xcoilq q_p q_n vddl coil l=20n f0=2.4g csub=40f
+
+* loads of i and q as in the top
+xdiv1 i_p i_n d1_p d1_n ib_div1 vdd 0 cml_div2
+xdiv2 d1_p d1_n d2_p d2_n ib_div2 vdd 0 cml_div2
+xdummy q_p q_n ib_dummy vdd 0 dummy_load
+xdrvi i_p i_n vdd outi_p outi_n ib_drvi vdd 0 out_driver
+xdrvq q_p q_n vdd outq_p outq_n ib_drvq vdd 0 out_driver
+xxor_i i_p i_n q_p q_n xi_p xi_n ib_xori vdd 0 xor_pd
+xxor_q q_n q_p i_p i_n xq_p xq_n ib_xorq vdd 0 xor_pd
+xcmp xi_p xi_n xq_p xq_n quad_flag ib_cmp vdd 0 quad_cmp
+xrot i_p i_n q_p q_n rotation ib_rot vdd 0 rot_det
+
+* far-end terminations and the second divider's wire
+rfi outi_p outi_n 100
+rfq outq_p outq_n 100
+cw_d2_p d2_p 0 5f
+cw_d2_n d2_n 0 5f
+cw_quad_flag quad_flag 0 2f
+cw_rotation rotation 0 2f
+
+* no initial condition, so the oscillation grows from the operating point and the sample picks its own mode
+* 10 ps steps give the error of 5 ps steps within 0.01 degree, because both tanks see the same integration error
+* the oscillation grows for 4 to 6 ns and locks by about 11 ns
+.control
+set wr_singlescale
+tran 10p 18n 0 10p
+let vi = v(i_p)-v(i_n)
+let vq = v(q_p)-v(q_n)
+wrdata quad.txt vi vq
+meas tran iilfd avg i(vddl) from=15n to=18n
+let ilfd_ma = -1000*iilfd
+print ilfd_ma
+.endc
+.end
