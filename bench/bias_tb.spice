@@ -2,7 +2,6 @@ bias block testbench: thirteen 20 ua outputs into diode loads
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlist/bias.spice
 
-.param vdd=1.8
 vdd vdd 0 {vdd}
 
 * reference current from the ip input, kept off the block's own supply

@@ -434,7 +434,9 @@ def duty(rising_edges, falling_edges, start, stop):
     return sum(shares) / len(shares)
 
 
-def check_chain(waves, vdd):
+def check_chain(waves, vdd, figures=None):
+    """Figures of the sweep, filled in as they are found, so that a run that stops early still shows its points."""
+    figures = {} if figures is None else figures
     main, begins = sweep_plan()
     half = vdd / 2
     times = waves["vin"][0]
@@ -444,7 +446,6 @@ def check_chain(waves, vdd):
     d2_rising = edges(waves, "vd2")
     c600, c300, fb, clk75 = (edges(waves, name, half) for name in ("c600", "c300", "fb", "clk75"))
     c600_falling = edges(waves, "c600", half, rising=False)
-    figures = {}
 
     # each point of the sweep, stage by stage
     # the cml latches move on the falling input crossing, the cml2cmos and tspc stages on rising edges
@@ -560,24 +561,27 @@ def main():
     settings = {"corner": corner, "vdd": float(os.environ["SIGNOFF_VDD"]), "header": os.environ["SIGNOFF_HEADER"],
                 "netlist": os.environ["SIGNOFF_NETLIST"], "folder": Path(os.environ["SIGNOFF_DIR"])}
 
-    waves = simulate(settings, "chain", chain_deck(settings, "WAVES"), VECTORS)
-    print(f"chain run done after {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f} s of cpu", file=sys.stderr)
-    figures = check_chain(waves, settings["vdd"])
+    figures = {}
+    try:
+        waves = simulate(settings, "chain", chain_deck(settings, "WAVES"), VECTORS)
+        print(f"chain run done after {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f} s of cpu", file=sys.stderr)
+        check_chain(waves, settings["vdd"], figures)
 
-    waves = simulate(settings, "tspc", tspc_deck(settings, "WAVES"), TSPC_VECTORS)
-    figures.update(check_tspc(waves, settings["vdd"]))
+        waves = simulate(settings, "tspc", tspc_deck(settings, "WAVES"), TSPC_VECTORS)
+        figures.update(check_tspc(waves, settings["vdd"]))
 
-    waves = simulate(settings, "start", start_deck(settings, "WAVES"), START_VECTORS)
-    figures.update(check_start(waves))
+        waves = simulate(settings, "start", start_deck(settings, "WAVES"), START_VECTORS)
+        figures.update(check_start(waves))
 
-    waves = simulate(settings, "free", free_deck(settings, "WAVES"), ["vd1"])
-    free = [edge for edge in edges(waves, "vd1") if edge >= FREE_FROM]
-    figures["div1_free_ghz"] = measure.mean_frequency(free) / 1e9
+        waves = simulate(settings, "free", free_deck(settings, "WAVES"), ["vd1"])
+        free = [edge for edge in edges(waves, "vd1") if edge >= FREE_FROM]
+        figures["div1_free_ghz"] = measure.mean_frequency(free) / 1e9
 
-    figures["cpu_seconds"] = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
-                                 for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        figures["cpu_seconds"] = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+                                     for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF))
+    finally:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

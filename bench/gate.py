@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Gated output pulses, far-end swing and supply current of out_driver from the gate deck's waveforms."""
 
+import bisect
 import os
 import sys
 from pathlib import Path
@@ -24,6 +25,25 @@ def pulse_widths(times, values):
     edges = sorted(measure.crossings(times, values, 0.0, rising=True)
                    + measure.crossings(times, values, 0.0, rising=False))
     return [(start, stop - start) for start, stop in zip(edges, edges[1:])]
+
+
+def lowest_level(times, values, start, guard):
+    """Smallest magnitude of the wave from start on, among samples at least guard away from every zero crossing."""
+    edges = sorted(measure.crossings(times, values, 0.0, rising=True)
+                   + measure.crossings(times, values, 0.0, rising=False))
+    if not edges:
+        raise measure.MeasureError("the wave never crosses zero")
+    levels = []
+    for time, value in zip(times, values):
+        if time < start:
+            continue
+        position = bisect.bisect_left(edges, time)
+        nearest = min(abs(time - edge) for edge in edges[max(position - 1, 0):position + 1])
+        if nearest >= guard:
+            levels.append(abs(value))
+    if not levels:
+        raise measure.MeasureError("no sample lies far enough from the zero crossings")
+    return min(levels)
 
 
 def shortest_pulses(pulses, rising_edges, falling_edges):
@@ -120,6 +140,7 @@ def figures(waves):
         "on_phases": on_phases,
         "off_phases": off_phases,
         "swing_mv": 1000 * peak_to_peak(times, vd, *UNGATED),
+        "lowest_level_mv": 1000 * lowest_level(times, vd, GATED[1], PERIOD / 4),
         "supply_gated_ma": 1000 * mean(times, supply, *GATED),
         "supply_ungated_ma": 1000 * mean(times, supply, *UNGATED),
     }

@@ -21,19 +21,19 @@ SOURCE_OHMS = 150
 SMALLEST_AMPLITUDE = 0.5
 COIL = "l=20n f0=2.4g csub=40f"
 
-# 5 ps steps lower the 2.4 GHz tank by (w h)^2/12, about 0.05%, which moves every figure alike
-STEP = 5e-12
+# 7 ps steps lower the 2.4 GHz tank by (w h)^2/12, about 0.09%, which moves every figure alike
+STEP = 7e-12
 
-# the start segment, at a middle code, is not measured, so code 0 is not judged while the swing grows
-FREE_START_CODE = 3
-FREE_START = 7.3e-9
-FREE_SEGMENT = 2.8e-9
-FREE_WINDOW = 1.6e-9
+# the loads' coupled gates shift their bias as the swing grows, which pulls the tank for about 12 ns
+# after start-up, so code 0 is held that long before it is measured
+FREE_START = 13e-9
+FREE_SEGMENT = 2.6e-9
+FREE_WINDOW = 1.5e-9
 
 # the run at 4.80 GHz starts from the operating point with no kick, so its oscillation grows from
 # numerical noise for about 12 ns before it locks; the edge probes get the rotation-neutral kick
-LOCKED_STOP = 28e-9
-PROBE_STOP = 16e-9
+LOCKED_STOP = 27e-9
+PROBE_STOP = 15e-9
 PROBE_WINDOW = 8e-9
 # 1 degree a ns is 2.8 MHz at the output, about half the 10 MHz resolution of the edges
 RATE_LIMIT = 1.0
@@ -44,7 +44,7 @@ EDGE_STRIDE = 10e6
 EDGE_PROBES = 8
 # expected edges against twice the free-running frequency at each corner, used only to place the
 # first probe, so a stale guess costs probes but changes no result
-EDGE_GUESS = {"tt": (-0.054, 0.048), "ss_hot": (-0.037, 0.038), "ff_cold": (-0.063, 0.060)}
+EDGE_GUESS = {"tt": (-0.0541, 0.0436), "ss_hot": (-0.0435, 0.0387), "ff_cold": (-0.0623, 0.0625)}
 EDGE_GUESS_DEFAULT = (-0.040, 0.040)
 
 RUNNERS = 2
@@ -207,17 +207,16 @@ def level(code, bit, vdd):
 
 
 def trim_sources(code, vdd):
-    """Trim levels, or for the free-running run the start code and then every code a segment each."""
+    """Trim levels, or for the free-running run code 0 from the start and then each code a segment."""
     if code is not None:
         return [f"vtrim{bit} trim{bit}_level 0 {level(code, bit, vdd)}" for bit in range(3)]
     sources = []
     for bit in range(3):
-        points = ["0", f"{level(FREE_START_CODE, bit, vdd)}"]
-        previous = FREE_START_CODE
-        for step_code in range(CODES):
+        points = ["0", f"{level(0, bit, vdd)}"]
+        for step_code in range(1, CODES):
             change = FREE_START + (step_code - 1) * FREE_SEGMENT
-            points += [f"{change:.4e}", f"{level(previous, bit, vdd)}", f"{change + 50e-12:.4e}", f"{level(step_code, bit, vdd)}"]
-            previous = step_code
+            points += [f"{change:.4e}", f"{level(step_code - 1, bit, vdd)}",
+                       f"{change + 50e-12:.4e}", f"{level(step_code, bit, vdd)}"]
         sources.append(f"vtrim{bit} trim{bit}_level 0 pwl({' '.join(points)})")
     return sources
 
@@ -345,13 +344,10 @@ def main():
                 "rot_det": ".subckt rot_det" in netlist.read_text().lower()}
     started = time.monotonic()
 
-    # free-running sweep beside the locked run at 4.80 GHz
-    with ThreadPoolExecutor(RUNNERS) as pool:
-        free_job = pool.submit(free_running, settings)
-        frequencies, free_leads = free_job.result()
-        code = pick_trim(frequencies)
-        centre_job = pool.submit(probe_run, settings, code, VCO_HZ, "locked", LOCKED_STOP, False)
-        locked, waves = centre_job.result()
+    # free-running sweep, then the picked code locked at 4.80 GHz
+    frequencies, free_leads = free_running(settings)
+    code = pick_trim(frequencies)
+    locked, waves = probe_run(settings, code, VCO_HZ, "locked", LOCKED_STOP, False)
     if not locked:
         raise BenchError(f"code {code} does not lock at {VCO_HZ / 1e9:.2f} GHz")
     start = LOCKED_STOP - PROBE_WINDOW

@@ -118,9 +118,7 @@ class Bench:
             for bit in range(4):
                 lines += self.level(f"band{bit}", self.vdd * ((band >> bit) & 1))
             lines += self.level("vco_en", self.vdd if running else 0)
-        # without an enable pin the vco is stopped by taking its bias current away
-        current = "20u" if running or "vco_en" in self.ports["vco"] else "0"
-        lines.append(f"iib_vco{tag} vdd ib_vco{tag} {current}")
+        lines.append(f"iib_vco{tag} vdd ib_vco{tag} 20u")
         lines.append(self.instance(f"vco{tag}", "vco", {
             "vctrl": vctrl, "band0": "band0", "band1": "band1", "band2": "band2", "band3": "band3",
             "vco_en": "vco_en", "tank_p": f"tank{tag}_p", "tank_n": f"tank{tag}_n", "ib": f"ib_vco{tag}", "vdd": "vdd",
@@ -131,15 +129,14 @@ class Bench:
 
     def ilfd_lines(self, trim, chain=True, outputs=True):
         """The CCMILFD with its coils and trims, loaded as in the top by the divider chain, the dummy load and, with
-        outputs, both drivers' input stages and both XOR detectors."""
+        outputs, both drivers' input stages, both XOR detectors and the rotation detector."""
         lines = []
         for bit in range(3):
             lines += self.level(f"trim{bit}", self.vdd * ((trim >> bit) & 1))
-        lines += self.level("inj_en", self.vdd)
         for node in ("ib_ilfd", "ib_div1", "ib_div2", "ib_dummy", "ib_c2c", "ib_drvi", "ib_drvq", "ib_xori", "ib_xorq"):
             lines.append(self.bias(node))
         lines.append(self.instance("ilfd", "ccmilfd", {
-            "tank_p": "tank_p", "tank_n": "tank_n", "inj_en": "inj_en", "i_p": "i_p", "i_n": "i_n", "q_p": "q_p",
+            "tank_p": "tank_p", "tank_n": "tank_n", "i_p": "i_p", "i_n": "i_n", "q_p": "q_p",
             "q_n": "q_n", "ib": "ib_ilfd", "vdd": "vdd", "vss": "0"}))
         lines += [f"xcoil_i i_p i_n vdd coil {self.coils['xcoil_i']}", f"xcoil_q q_p q_n vdd coil {self.coils['xcoil_q']}"]
         for side, p, n in (("i", "i_p", "i_n"), ("q", "q_p", "q_n")):
@@ -175,7 +172,10 @@ class Bench:
                                                        "out_p": "xi_p", "out_n": "xi_n", "ib": "ib_xori", "vdd": "vdd", "vss": "0"}))
         lines.append(self.instance("xor_q", "xor_pd", {"a_p": "q_n", "a_n": "q_p", "b_p": "i_p", "b_n": "i_n",
                                                        "out_p": "xq_p", "out_n": "xq_n", "ib": "ib_xorq", "vdd": "vdd", "vss": "0"}))
-        lines += ["rxi xi_p xi_n 100k", "rxq xq_p xq_n 100k"]
+        lines += ["rxi xi_p xi_n 100k", "rxq xq_p xq_n 100k", self.bias("ib_rot")]
+        lines.append(self.instance("rot", "rot_det", {"i_p": "i_p", "i_n": "i_n", "q_p": "q_p", "q_n": "q_n",
+                                                      "rotation": "rotation", "ib": "ib_rot", "vdd": "vdd", "vss": "0"}))
+        lines.append("cload_rotation rotation 0 5f")
         return lines
 
     def waves(self, name, vectors):
@@ -344,7 +344,7 @@ class Bench:
         free, delays, swing = {}, None, 0.0
         for code in TRIM_CODES:
             chain = code == 4
-            stop = 18e-9 if chain else 10e-9
+            stop = 15e-9 if chain else 8e-9
             lines = self.vco_lines(8, running=False)
             lines += [f"vtune vctrl 0 {CENTRE}"]
             lines += self.ilfd_lines(code, chain=chain)
@@ -372,7 +372,7 @@ class Bench:
                     wave_times, values = waves[name]
                     levels[name] = [(edge, 1) for edge in measure.crossings(wave_times, values, self.vdd / 2)]
                     levels[name] += [(edge, 0) for edge in measure.crossings(wave_times, values, self.vdd / 2, rising=False)]
-                delays = fit.divider_delays(edges, levels, 4e-9, stop)
+                delays = fit.divider_delays(edges, levels, 3.5e-9, stop)
         return free, swing, delays
 
     def ilfd_lock(self, free_hz, trim):
@@ -385,7 +385,7 @@ class Bench:
         further out.
         """
         widths = {}
-        for attempt, (below_pct, above_pct) in enumerate(((6, 8), (11, 14))):
+        for attempt, (below_pct, above_pct) in enumerate(((9, 9), (14, 14))):
             wanted = [side for side in ("below", "above") if side not in widths]
             if not wanted:
                 break
@@ -395,7 +395,7 @@ class Bench:
                     widths[side] = fits[side][1] / own_free * 100
         missing = [side for side in ("below", "above") if side not in widths]
         if missing:
-            raise BenchError(f"the CCMILFD shows no beat {' or '.join(missing)} its range even 11% below and 14% above")
+            raise BenchError(f"the CCMILFD shows no beat {' or '.join(missing)} its range even 14% away")
         return widths["below"], widths["above"]
 
     def beat_run(self, name, free_hz, trim, below_pct, above_pct):

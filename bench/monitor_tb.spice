@@ -46,7 +46,7 @@ cw_rotation_b rotation_b 0 1f
 .control
 set wr_singlescale
 
-* the last nanosecond holds 2.4 periods, which the post-processing samples at every phase
+* the flag and the rotation are sampled at 24 phases over the last period of each case
 set errors = ( 0 5 -5 7 -7 0 )
 set rotations = ( 1 1 1 1 1 -1 )
 set k = 1

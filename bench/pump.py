@@ -20,6 +20,8 @@ PERIOD = 1 / REFERENCE_HZ
 PUMP_CURRENT = 300e-6
 WINDOW = (0.4, 1.3)
 ERRORS_PS = [20, 50, 100, 250, 1000]
+CLOSING_LAGS_PS = [0, 50, 250, 1000]
+CLOSING_LEADS_PS = [1000, 3000]
 
 # lock points of the loop bench (band code and vctrl for 4.80 GHz)
 LOCK_POINTS = {
@@ -230,6 +232,37 @@ def pulse_widths(times, values, level, start, stop):
     return widths
 
 
+def first_pulse(times, values, level, start, stop):
+    """Rise time and width of the first high pulse that starts inside [start, stop), or None."""
+    rises = [t for t in measure.crossings(times, values, level, rising=True) if start <= t < stop]
+    if not rises:
+        return None
+    falls = [t for t in measure.crossings(times, values, level, rising=False) if t > rises[0]]
+    if not falls:
+        raise measure.MeasureError(f"the pulse that rises at {rises[0]:g} never falls")
+    return rises[0], falls[0] - rises[0]
+
+
+def first_is_up(up, down):
+    """Whether the up pulse came first, from the (rise, width) of both first pulses, None for one that never came."""
+    if up is None and down is None:
+        raise measure.MeasureError("neither an up nor a down pulse after closing")
+    if up is None or down is None:
+        return down is None
+    return up[0] <= down[0]
+
+
+def closing_error(up, down, lag):
+    """Up time left over after the first pulse pair less the feedback lag.
+
+    The pair ends together at the reset, so the up pulse outlasts the down pulse by exactly the lag when the
+    feedback edge is counted. A feedback edge that is ignored leaves the up pulse running for a whole period.
+    """
+    if up is None or down is None:
+        raise measure.MeasureError("the first up pulse after closing has no down pulse to end it")
+    return abs(up[1] - down[1] - lag)
+
+
 # decks
 
 def subckt_ports(netlist, name):
@@ -266,9 +299,14 @@ def head(settings, title):
 
 
 def edge_pwl(vdd, rises):
+    """Source levels with a rise at each time, high for half a period or until shortly before the next rise."""
+    if any(later - earlier <= 3 * SOURCE_EDGE for earlier, later in zip(rises, rises[1:])):
+        raise BenchError("source edges are too close together")
     points = ["0 0"]
-    for rise in rises:
+    for index, rise in enumerate(rises):
         fall = rise + PERIOD / 2
+        if index + 1 < len(rises):
+            fall = min(fall, rises[index + 1] - 2 * SOURCE_EDGE)
         points += [f"{rise:.6e} 0", f"{rise + SOURCE_EDGE:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + SOURCE_EDGE:.6e} 0"]
     return " ".join(points)
 
@@ -374,13 +412,50 @@ def charge_deck(settings, waves, start):
     return "\n".join(lines) + "\n", errors, sweep_from, opens, start + reclosed * PERIOD - 0.5 * PERIOD
 
 
+def closing_plan():
+    """Feedback offset of each closing case, with the index of its first reference edge after closing.
+
+    Each case takes three periods. The loop closes 0.6 periods ahead of the case's first reference edge, so a
+    feedback edge that leads by 3 ns still comes after closing, and opens again 1.5 periods after that edge,
+    when a pulse of a whole period has ended.
+    """
+    cases = [(f"lag{lag}", lag * 1e-12) for lag in CLOSING_LAGS_PS]
+    cases += [(f"lead{lead}", -lead * 1e-12) for lead in CLOSING_LEADS_PS]
+    plan = []
+    for index, (name, offset) in enumerate(cases):
+        plan.append({"name": name, "offset": offset, "edge": 3 * index + 1,
+                     "close": 3 * index + 0.4, "reopen": 3 * index + 2.5})
+    return plan
+
+
+def closing_deck(settings, waves, start):
+    plan = closing_plan()
+    count = 3 * len(plan)
+    ref_rises = [start + index * PERIOD for index in range(count)]
+    fb_rises = [rise + plan[index // 3]["offset"] for index, rise in enumerate(ref_rises)]
+    opens = [(0, start + plan[0]["close"] * PERIOD)]
+    opens += [(start + case["reopen"] * PERIOD, start + following["close"] * PERIOD) for case, following in zip(plan, plan[1:])]
+    stop = start + plan[-1]["reopen"] * PERIOD
+    lines = head(settings, "closing") + loop_chain(settings, ref_rises, fb_rises, opens, settings["vctrl"], False) + [
+        f"vpreset_source preset_level 0 {settings['vctrl']:.4f}", "rpreset preset_level vpreset 1k",
+        # steps of up to 25 ps move the pulse widths by about 5 ps, far inside what a missed edge would show
+        ".option method=trap",
+        f".tran 5p {stop:.6e} 0 25p",
+        ".control", "set wr_singlescale", "run",
+        "let up_v = v(up)", "let dn_v = v(dn)", "let ref_v = v(ref)", "let ref_d_v = v(xpfd.ref_d)", "let xd_v = v(xpfd.xd)",
+        f"wrdata {waves} up_v dn_v ref_v ref_d_v xd_v",
+        ".endc", ".end"]
+    spans = [(start + case["close"] * PERIOD, start + case["reopen"] * PERIOD) for case in plan]
+    return "\n".join(lines) + "\n", plan, spans, opens
+
+
 def lock_deck(settings, waves, start, offset, periods):
     ref_rises = [start + index * PERIOD for index in range(periods + 1)]
     fb_rises = [rise + offset for rise in ref_rises]
     stop = start + periods * PERIOD + 0.5e-9
     lines = head(settings, "locked ripple") + loop_chain(settings, ref_rises, fb_rises, [], settings["vctrl"], True) + [
-        # the arming latch is set as a closed loop would have left it
-        ".ic v(xpfd.arm)={0} v(xpfd.disarm)=0".format(settings["vdd"]),
+        # the arm flip-flop starts set, as a closed loop would have left it
+        ".ic v(xpfd.arm)={0} v(xpfd.armn)=0".format(settings["vdd"]),
         # 4 ps steps, because the ripple does not depend on the tank's exact frequency
         ".option method=trap",
         f".tran 2p {stop:.6e} 0 4p",
@@ -477,7 +552,7 @@ def charge_figures(settings, capacitance):
     # no pulse while open, and the first pulse after closing with fb ahead is up
     up_rises = measure.crossings(*waves["up_v"], level)
     dn_rises = measure.crossings(*waves["dn_v"], level)
-    show("pulses_while_open", sum(rise < t < fall for t in up_rises + dn_rises for rise, fall in opens))
+    opened = sum(rise < t < fall for t in up_rises + dn_rises for rise, fall in opens)
     first_up = min(t for t in up_rises if t >= reclosed)
     first_dn = min(t for t in dn_rises if t >= reclosed)
     show("first_pulse_up", 1 if first_up < first_dn else 0)
@@ -505,7 +580,45 @@ def charge_figures(settings, capacitance):
     show("charge_gain_max", max(gains))
     offset = zero_charge_error(list(zip(sweep[1:5], charges[1:5])))
     show("static_offset_ps", offset * 1e12)
-    return offset
+    return offset, opened
+
+
+def closing_figures(settings):
+    text, plan, spans, opens = closing_deck(settings, "WAVES", 2e-9)
+    waves, _ = simulate(settings, "closing", text, ["up_v", "dn_v", "ref_v", "ref_d_v", "xd_v"])
+    vdd = settings["vdd"]
+    level = vdd / 2
+    ref_edges = measure.crossings(*waves["ref_v"], level)
+    if len(ref_edges) != 3 * len(plan):
+        raise BenchError(f"{len(ref_edges)} reference edges at the pfd where {3 * len(plan)} were sent")
+
+    rises = measure.crossings(*waves["up_v"], level) + measure.crossings(*waves["dn_v"], level)
+    opened = sum(rise < t < fall for t in rises for rise, fall in opens)
+
+    errors = []
+    for case, (close, reopen) in zip(plan, spans):
+        up = first_pulse(*waves["up_v"], level, close, reopen)
+        down = first_pulse(*waves["dn_v"], level, close, reopen)
+        if case["offset"] >= 0:
+            if up is None:
+                raise BenchError(f"no up pulse after closing in case {case['name']}")
+            show(f"first_up_width_ps_{case['name']}", up[1] * 1e12)
+            errors.append(closing_error(up, down, case["offset"]))
+        else:
+            show(f"first_pulse_up_{case['name']}", 1 if first_is_up(up, down) else 0)
+    show("closing_pulse_error_ps", max(errors) * 1e12)
+
+    # input delay against the time the arm flip-flop takes to release the down flip-flop
+    case = max(range(len(plan)), key=lambda index: plan[index]["offset"])
+    reference = ref_edges[plan[case]["edge"]]
+    delayed = [t for t in measure.crossings(*waves["ref_d_v"], level) if t > reference]
+    ready = [t for t in measure.crossings(*waves["xd_v"], 0.9 * vdd) if t > reference]
+    if not delayed or not ready:
+        raise BenchError("the delayed reference or the released down flip-flop was not seen")
+    show("input_delay_ps", (delayed[0] - reference) * 1e12)
+    show("arm_latency_ps", (ready[0] - reference) * 1e12)
+    show("arm_delay_ratio", (delayed[0] - reference) / (ready[0] - reference))
+    return opened
 
 
 def gain_figure(settings):
@@ -551,7 +664,9 @@ def main():
                     header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                     folder=Path(os.environ["SIGNOFF_DIR"]))
     capacitance = static_figures(settings)
-    offset = charge_figures(settings, capacitance)
+    offset, opened = charge_figures(settings, capacitance)
+    opened += closing_figures(settings)
+    show("pulses_while_open", opened)
     gain = gain_figure(settings)
     lock_figures(settings, offset, gain)
     spent = os.times()

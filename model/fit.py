@@ -273,11 +273,12 @@ def trim_table(measured):
 
 
 def adler_fit(edges, injection_hz):
-    """Detuning and locking half-width (Hz) of a divide-by-2 that beats against its injection.
+    """Detuning and locking half-width (Hz, at the output) of a divide-by-2 that beats against its injection.
 
-    The phase of the output against half the injection, psi in cycles, follows Adler's relation
-    d psi / dt = detuning - lock sin(2 pi psi + offset), which is fitted by least squares over every output cycle.
-    The edges must span at least three quarters of a beat.
+    The phase of the output against half the injection, psi in output cycles, follows Adler's relation
+    d psi / dt = detuning - lock sin(4 pi psi + offset), which is fitted by least squares over every output cycle.
+    The locking term repeats every half output cycle, because it acts through the injection's phase, which moves
+    by two cycles for each output cycle. The edges must span at least three quarters of a beat.
     """
     edges = finite(edges, "edges")
     if len(edges) < 8 or injection_hz <= 0:
@@ -286,11 +287,11 @@ def adler_fit(edges, injection_hz):
         raise FitError("edges do not advance in time")
     half = injection_hz / 2
     phases = [half * edge - index for index, edge in enumerate(edges)]
-    if abs(phases[-1] - phases[0]) < 0.75:
+    if abs(phases[-1] - phases[0]) < 0.375:
         raise FitError("the output holds its phase, so it is locked and shows no beat")
     rows, rates = [], []
     for (t0, p0), (t1, p1) in zip(zip(edges, phases), zip(edges[1:], phases[1:])):
-        middle = 2 * math.pi * (p0 + p1) / 2
+        middle = 4 * math.pi * (p0 + p1) / 2
         rows.append([1.0, math.sin(middle), math.cos(middle)])
         rates.append((p1 - p0) / (t1 - t0))
     (detuning, sine, cosine), *_ = numpy.linalg.lstsq(numpy.array(rows), numpy.array(rates), rcond=None)

@@ -6,17 +6,20 @@
 .subckt ccmilfd tank_p tank_n i_p i_n q_p q_n ib vdd vss
 
 * bias
-* 22 kohm lifts ib about 0.45 v above the mirror gate, which biases the injection gates
-xrvb ib nb vss sky130_fd_pr__res_high_po w=0.35 l=21
 * 20 ua reference, l = 0.5 for mirror accuracy
-xmref nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ib sits at one gate-source voltage, about 0.83 v, which leaves the feeding cascode its headroom at 1.71 v
+xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * holds the mirror gate against the 4.8 ghz on the tails
-xcnb nb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcib ib vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* injection gate bias, 0.7 of vdd, about 18 ua
+xrjt vdd vj vss sky130_fd_pr__res_high_po w=0.35 l=31
+xrjb vj vss vss sky130_fd_pr__res_high_po w=0.35 l=73
+xcvj vj vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * core tails, 0.66 ma each, 33 times the reference
 * the source nodes see only these drains, so the injected current goes into the pairs
-xmti si nb vss vss sky130_fd_pr__nfet_01v8 w=66 l=0.5 nf=33 ad=19.14 as=19.14 pd=151.1 ps=151.1
-xmtq sq nb vss vss sky130_fd_pr__nfet_01v8 w=66 l=0.5 nf=33 ad=19.14 as=19.14 pd=151.1 ps=151.1
+xmti si ib vss vss sky130_fd_pr__nfet_01v8 w=66 l=0.5 nf=33 ad=19.14 as=19.14 pd=151.1 ps=151.1
+xmtq sq ib vss vss sky130_fd_pr__nfet_01v8 w=66 l=0.5 nf=33 ad=19.14 as=19.14 pd=151.1 ps=151.1
 cw_si si vss 5f
 cw_sq sq vss 5f
 
@@ -43,16 +46,17 @@ xm8 i_n q_n sq vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=1.74 as=1.74 p
 xmja dj_p gj_p tj vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
 xmjb dj_n gj_n tj vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
 * 1.6 ma, 80 times the reference
-xmtj tj nb vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=80 ad=46.4 as=46.4 pd=366.4 ps=366.4
+xmtj tj ib vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=80 ad=46.4 as=46.4 pd=366.4 ps=366.4
 * 100 ff against about 15 ff of gate
 xcgp tank_p gj_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcgn tank_n gj_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* 22 kohm from ib, well above the gate reactance at 4.8 ghz
-xrgp gj_p ib vss sky130_fd_pr__res_high_po w=0.35 l=21
-xrgn gj_n ib vss sky130_fd_pr__res_high_po w=0.35 l=21
-* own dc load, 1 kohm, several times the source node impedance
-xrlp vdd dj_p vss sky130_fd_pr__res_high_po w=1 l=2
-xrln vdd dj_n vss sky130_fd_pr__res_high_po w=1 l=2
+* 22 kohm, well above the gate reactance at 4.8 ghz
+xrgp gj_p vj vss sky130_fd_pr__res_high_po w=0.35 l=21
+xrgn gj_n vj vss sky130_fd_pr__res_high_po w=0.35 l=21
+* own dc load, 750 ohm, several times the source node impedance and drop small enough to keep the pair
+* saturated at 1.71 v
+xrlp vdd dj_p vss sky130_fd_pr__res_high_po w=1 l=1.35
+xrln vdd dj_n vss sky130_fd_pr__res_high_po w=1 l=1.35
 * 400 ff, about 80 ohm at 4.8 ghz
 xcsp dj_p si sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcsn dj_n sq sky130_fd_pr__cap_mim_m3_1 w=14 l=14
@@ -84,8 +88,8 @@ xmcin3 sbi i_n sbi vss sky130_fd_pr__nfet_01v8_lvt w=12.2 l=1 nf=2 ad=3.538 as=3
 xmcqp3 sbq q_p sbq vss sky130_fd_pr__nfet_01v8_lvt w=12.2 l=1 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
 xmcqn3 sbq q_n sbq vss sky130_fd_pr__nfet_01v8_lvt w=12.2 l=1 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
 * 47 kohm, carries no dc current
-xrsbi sbi nb vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrsbq sbq nb vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrsbi sbi ib vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrsbq sbq ib vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * wire
 cw_i_p i_p vss 10f

@@ -92,6 +92,21 @@ def test_swing_and_mean():
         gate.mean(times, ramp, 1e-9, 6e-9)
 
 
+def test_lowest_level_away_from_the_crossings():
+    times = [index * 1e-12 for index in range(5001)]
+    values = [AMPLITUDE * math.sin(2 * math.pi * gate.CLOCK_HZ * time + 0.3) for time in times]
+    expected = AMPLITUDE * math.sin(2 * math.pi / 5)
+    assert gate.lowest_level(times, values, 0.5e-9, PERIOD / 5) == pytest.approx(expected, rel=0.01)
+    half = PERIOD / 2
+    crossings = [1e-9 + index * half for index in range(6)]
+    times, values = square(crossings, 0.5e-9, 4e-9)
+    assert gate.lowest_level(times, values, 0.5e-9, PERIOD / 4) == pytest.approx(AMPLITUDE)
+    dipped = [0.02 if 3.0e-9 <= time <= 3.01e-9 else value for time, value in zip(times, values)]
+    assert gate.lowest_level(times, dipped, 0.5e-9, PERIOD / 4) == pytest.approx(0.02)
+    with pytest.raises(MeasureError):
+        gate.lowest_level(times, [AMPLITUDE] * len(times), 0.5e-9, PERIOD / 4)
+
+
 def test_phases_and_their_count():
     clock = [index * PERIOD for index in range(40)]
     edges = [(4 * index + index / 16) * PERIOD + PERIOD / 32 for index in range(9)]

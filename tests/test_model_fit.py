@@ -158,11 +158,12 @@ def test_trim_table_runs_faster_with_the_code():
 
 
 def beat_edges(free, lock, injection, span=20e-9, step=1e-13):
-    """Rising edges of a divide-by-2 that follows Adler's relation, integrated finely."""
+    """Rising edges of a divide-by-2 that follows Adler's relation, integrated finely; the locking term acts
+    through the injection's phase, twice the output's."""
     half = injection / 2
     psi, time, phase, edges = 0.0, 0.0, 0.0, []
     while time < span:
-        rate = (half - free) - lock * math.sin(2 * math.pi * psi)
+        rate = (half - free) - lock * math.sin(4 * math.pi * psi)
         output = half - rate
         previous = phase
         phase += output * step

@@ -181,3 +181,68 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(pump.BenchError):
         pump.main()
+
+
+def test_first_pulse_and_a_window_without_one():
+    times = [0.0, 1e-9, 1.01e-9, 1.25e-9, 1.26e-9, 3e-9, 3.01e-9, 3.5e-9, 3.51e-9, 4e-9]
+    values = [0.0, 0.0, 1.8, 1.8, 0.0, 0.0, 1.8, 1.8, 0.0, 0.0]
+    rise, width = pump.first_pulse(times, values, 0.9, 0.5e-9, 4e-9)
+    assert rise == pytest.approx(1.005e-9)
+    assert width == pytest.approx(0.25e-9)
+    assert pump.first_pulse(times, values, 0.9, 2e-9, 4e-9)[1] == pytest.approx(0.5e-9)
+    assert pump.first_pulse(times, values, 0.9, 1.5e-9, 2.9e-9) is None
+    assert pump.first_pulse(times[:-3], values[:-3], 0.9, 0.5e-9, 4e-9)[1] == pytest.approx(0.25e-9)
+    with pytest.raises(MeasureError):
+        pump.first_pulse(times[:-3], values[:-3], 0.9, 2e-9, 4e-9)
+
+
+def test_first_pulse_order_in_both_orders():
+    early, late = (1.0e-9, 0.3e-9), (1.2e-9, 0.3e-9)
+    assert pump.first_is_up(early, late) is True
+    assert pump.first_is_up(late, early) is False
+    assert pump.first_is_up(early, None) is True
+    assert pump.first_is_up(None, early) is False
+    with pytest.raises(MeasureError):
+        pump.first_is_up(None, None)
+
+
+def test_closing_error_of_a_counted_and_an_ignored_edge():
+    reset, lag = 0.25e-9, 1e-9
+    counted_up, counted_down = (5e-9, lag + reset), (5e-9 + lag, reset)
+    assert pump.closing_error(counted_up, counted_down, lag) == pytest.approx(0.0, abs=1e-15)
+    assert pump.closing_error(counted_up, counted_down, 0.0) == pytest.approx(lag)
+    ignored_up = (5e-9, PERIOD + lag + reset)
+    assert pump.closing_error(ignored_up, (5e-9 + PERIOD + lag, reset), lag) == pytest.approx(PERIOD)
+    assert pump.closing_error(counted_down, counted_up, lag) == pytest.approx(2 * lag)
+    with pytest.raises(MeasureError):
+        pump.closing_error(counted_up, None, lag)
+
+
+def test_source_pulses_end_before_the_next_edge():
+    rises = [1e-9, 4e-9, 4e-9 + PERIOD]
+    points = [float(value) for value in pump.edge_pwl(1.8, rises).split()]
+    times = points[0::2]
+    assert times == sorted(times)
+    falls = [time for time, level, after in zip(times, points[1::2], points[3::2]) if level == 1.8 and after == 0]
+    assert falls[0] == pytest.approx(rises[1] - 2 * pump.SOURCE_EDGE)
+    assert falls[1] == pytest.approx(rises[1] + PERIOD / 2)
+    with pytest.raises(pump.BenchError):
+        pump.edge_pwl(1.8, [1e-9, 1.2e-9])
+
+
+def test_closing_cases_close_before_their_edges():
+    plan = pump.closing_plan()
+    offsets = sorted(round(case["offset"] * 1e12) for case in plan)
+    assert offsets == [-3000, -1000, 0, 50, 250, 1000]
+    for case, following in zip(plan, plan[1:]):
+        assert following["close"] > case["reopen"]
+    for case in plan:
+        fb_edge = case["edge"] + case["offset"] / PERIOD
+        assert case["close"] < min(case["edge"], fb_edge) - 0.03
+        # an ignored feedback edge leaves up on until the next one and its reset
+        assert case["reopen"] > case["edge"] + 1 + (case["offset"] + 2e-9) / PERIOD
+    settings = {"vdd": 1.8, "corner": "tt", "header": "header.spice", "netlist": CASES.parent.parent / "netlist" / "vco.spice",
+                "vctrl": 0.9, "band": 8}
+    text, plan, spans, opens = pump.closing_deck(settings, "WAVES", 2e-9)
+    assert len(spans) == len(plan) and len(opens) == len(plan)
+    assert all(close < reopen for close, reopen in spans)
