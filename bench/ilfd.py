@@ -24,16 +24,16 @@ COIL = "l=20n f0=2.4g csub=40f"
 # 7 ps steps lower the 2.4 GHz tank by (w h)^2/12, about 0.09%, which moves every figure alike
 STEP = 7e-12
 
-# the loads' coupled gates shift their bias as the swing grows, which pulls the tank for about 12 ns
-# after start-up, so code 0 is held that long before it is measured
-FREE_START = 13e-9
+# the loads' coupled gates shift their bias as the swing grows, which pulls the tank for about 8 ns
+# after the kick, so code 0 is held that long before it is measured
+FREE_START = 10e-9
 FREE_SEGMENT = 2.6e-9
 FREE_WINDOW = 1.5e-9
 
 # the run at 4.80 GHz starts from the operating point with no kick, so its oscillation grows from
 # numerical noise for about 12 ns before it locks; the edge probes get the rotation-neutral kick
 LOCKED_STOP = 27e-9
-PROBE_STOP = 15e-9
+PROBE_STOP = 14e-9
 PROBE_WINDOW = 8e-9
 # 1 degree a ns is 2.8 MHz at the output, about half the 10 MHz resolution of the edges
 RATE_LIMIT = 1.0
@@ -44,7 +44,7 @@ EDGE_STRIDE = 10e6
 EDGE_PROBES = 8
 # expected edges against twice the free-running frequency at each corner, used only to place the
 # first probe, so a stale guess costs probes but changes no result
-EDGE_GUESS = {"tt": (-0.0541, 0.0436), "ss_hot": (-0.0435, 0.0387), "ff_cold": (-0.0623, 0.0625)}
+EDGE_GUESS = {"tt": (-0.0541, 0.0497), "ss_hot": (-0.0435, 0.0418), "ff_cold": (-0.0623, 0.0587)}
 EDGE_GUESS_DEFAULT = (-0.040, 0.040)
 
 RUNNERS = 2
@@ -274,7 +274,7 @@ def deck(settings, code, input_frequency, stop, waves, kick=True):
         lines += ["* rot_det input estimate", *[f"crot_{node} {node} 0 10f" for node in ("i_p", "i_n", "q_p", "q_n")]]
     if kick:
         # a kick on i alone excites both rotations equally, so the rotation that grows is the circuit's own
-        lines += ["", "ikick 0 i_p pulse(0 200u 0 20p 20p 100p 1)"]
+        lines += ["", "ikick 0 i_p pulse(0 1m 0 20p 20p 150p 1)"]
     lines += [
         "",
         ".option method=trap",

@@ -97,7 +97,10 @@ def deck(settings, vctrl, ref_delay, close_at, stop, waves):
     if settings["top"] == "behavioural":
         lines.append(".ic v(xdut.xchain.phase)=0")
     if settings["top"] == "transistor":
-        lines.append(f".ic v(xdut.tank_p)={vdd + 0.05} v(xdut.tank_n)={vdd - 0.05}")
+        # the i tank starts at its peak and q at its crossing, the phases of the locked state, so every run
+        # of the deck starts its divider chain on the same input cycle
+        lines.append(f".ic v(xdut.tank_p)={vdd + 0.05} v(xdut.tank_n)={vdd - 0.05} "
+                     f"v(xdut.i_p)={vdd + 0.2} v(xdut.i_n)={vdd - 0.2}")
     lines += [
         ".option method=trap",
         f".tran {settings['step']:.3e} {stop:.6e} 0 {settings['step']:.3e}",

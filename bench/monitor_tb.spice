@@ -3,7 +3,6 @@ quadrature monitor testbench, flag against phase error and rotation in both dire
 .include ../netlist/xor_pd.spice
 .include ../netlist/quad_cmp.spice
 .include ../netlist/rot_det.spice
-.param vdd=1.8
 .option method=trap
 
 * separate supplies give each block its own current

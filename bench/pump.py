@@ -413,29 +413,41 @@ def charge_deck(settings, waves, start):
 
 
 def closing_plan():
-    """Feedback offset of each closing case, with the index of its first reference edge after closing.
+    """Closing cases in time order, each with its feedback offset, its first reference edge after closing (an
+    index), and the times in periods at which the loop closes and opens again.
 
-    Each case takes three periods. The loop closes 0.6 periods ahead of the case's first reference edge, so a
-    feedback edge that leads by 3 ns still comes after closing, and opens again 1.5 periods after that edge,
-    when a pulse of a whole period has ended.
+    The loop closes 2 ns before that reference edge, or 1 ns before a feedback edge that leads it by more, and
+    opens again 1.5 periods after the edge, when a pulse of a whole period would have ended. Every case after the
+    first starts at the first reference edge that leaves the loop open for at least 1 ns.
     """
     cases = [(f"lag{lag}", lag * 1e-12) for lag in CLOSING_LAGS_PS]
     cases += [(f"lead{lead}", -lead * 1e-12) for lead in CLOSING_LEADS_PS]
-    plan = []
-    for index, (name, offset) in enumerate(cases):
-        plan.append({"name": name, "offset": offset, "edge": 3 * index + 1,
-                     "close": 3 * index + 0.4, "reopen": 3 * index + 2.5})
+    plan, opened = [], 0.0
+    for name, offset in cases:
+        ahead = max(2e-9, 1e-9 - offset) / PERIOD
+        edge = math.ceil(opened + 1e-9 / PERIOD + ahead)
+        plan.append({"name": name, "offset": offset, "edge": edge, "close": edge - ahead, "reopen": edge + 1.5})
+        opened = edge + 1.5
     return plan
+
+
+def closing_offsets(plan, count):
+    """Feedback offset at each of count reference edges, each edge taking that of the last case begun by then."""
+    offsets = []
+    for index in range(count):
+        begun = [case for case in plan if case["edge"] <= index]
+        offsets.append((begun[-1] if begun else plan[0])["offset"])
+    return offsets
 
 
 def closing_deck(settings, waves, start):
     plan = closing_plan()
-    count = 3 * len(plan)
+    stop = start + plan[-1]["reopen"] * PERIOD
+    count = math.floor(plan[-1]["reopen"]) + 1
     ref_rises = [start + index * PERIOD for index in range(count)]
-    fb_rises = [rise + plan[index // 3]["offset"] for index, rise in enumerate(ref_rises)]
+    fb_rises = [rise + offset for rise, offset in zip(ref_rises, closing_offsets(plan, count))]
     opens = [(0, start + plan[0]["close"] * PERIOD)]
     opens += [(start + case["reopen"] * PERIOD, start + following["close"] * PERIOD) for case, following in zip(plan, plan[1:])]
-    stop = start + plan[-1]["reopen"] * PERIOD
     lines = head(settings, "closing") + loop_chain(settings, ref_rises, fb_rises, opens, settings["vctrl"], False) + [
         f"vpreset_source preset_level 0 {settings['vctrl']:.4f}", "rpreset preset_level vpreset 1k",
         # steps of up to 25 ps move the pulse widths by about 5 ps, far inside what a missed edge would show
@@ -446,7 +458,7 @@ def closing_deck(settings, waves, start):
         f"wrdata {waves} up_v dn_v ref_v ref_d_v xd_v",
         ".endc", ".end"]
     spans = [(start + case["close"] * PERIOD, start + case["reopen"] * PERIOD) for case in plan]
-    return "\n".join(lines) + "\n", plan, spans, opens
+    return "\n".join(lines) + "\n", plan, spans, opens, count
 
 
 def lock_deck(settings, waves, start, offset, periods):
@@ -584,13 +596,13 @@ def charge_figures(settings, capacitance):
 
 
 def closing_figures(settings):
-    text, plan, spans, opens = closing_deck(settings, "WAVES", 2e-9)
+    text, plan, spans, opens, count = closing_deck(settings, "WAVES", 2e-9)
     waves, _ = simulate(settings, "closing", text, ["up_v", "dn_v", "ref_v", "ref_d_v", "xd_v"])
     vdd = settings["vdd"]
     level = vdd / 2
     ref_edges = measure.crossings(*waves["ref_v"], level)
-    if len(ref_edges) != 3 * len(plan):
-        raise BenchError(f"{len(ref_edges)} reference edges at the pfd where {3 * len(plan)} were sent")
+    if len(ref_edges) != count:
+        raise BenchError(f"{len(ref_edges)} reference edges at the pfd where {count} were sent")
 
     rises = measure.crossings(*waves["up_v"], level) + measure.crossings(*waves["dn_v"], level)
     opened = sum(rise < t < fall for t in rises for rise, fall in opens)

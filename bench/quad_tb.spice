@@ -9,7 +9,6 @@ ccmilfd quadrature error under mismatch, with every load of i and q attached
 .include ../netlist/xor_pd.spice
 .include ../netlist/quad_cmp.spice
 .include ../netlist/rot_det.spice
-.param vdd=1.8
 .param trim_code=4
 * klu halves the run time of this deck, which holds some 300 devices
 .option method=trap klu

@@ -40,6 +40,26 @@ Divider chain stops at ss_hot
 Dividers
 --------
 
+First divider free-ran on a small input
+   The first cml_div2 (0.3 mA a latch, 1.2 kohm loads) started from its balanced operating point in a
+   small ring near 3.8 GHz at ss_hot, and a 0.25 V input at 2.4 GHz did not pull it out. This is how
+   the feedback stopped in the first loop at ss_hot. The earlier block deck kicked the divider outputs
+   and drove 0.7 V, so it never saw this. The latches now run at 0.12 mA with 3.6 kohm loads and
+   17 fF of MIM on each output, which puts the free-running output at 0.93, 1.21 and 1.59 GHz
+   (ss_hot, tt, ff_cold). The dividers bench starts the chain without a kick at 0.25 V and divides 2.2
+   to 2.6 GHz from 0.25 to 1.2 V at every corner.
+
+Slow settling of the input coupling
+   A kick on the first divider's outputs charged the second divider's coupling capacitors, and the
+   offset took about 20 ns to decay through 22 kohm and 206 fF, while the front delay drifted by
+   60 ps. The coupling is now 100 fF with 15 kohm, which settles in about 1.5 ns.
+
+Feedback count across a frequency step
+   Counting input edges between consecutive fb edges read 15 and then 17 across a step of input
+   frequency, because the 1 ns chain delay spans a different number of input periods on each side of
+   the step. The dividers bench traces each fb edge back through the stages to the input edge that
+   caused it and counts between those.
+
 Clock gates biased too high
    The first bias chain stacked a diode above an nfet_01v8 reference (l = 0.5), whose gate sat at
    0.93 V. The clock-gate bias came out near 1.85 V and the divider did not toggle. The reference and
@@ -85,6 +105,42 @@ VCO load on vctrl
    from about 265 MHz to about 110 MHz, some 35 times the loop bandwidth, which costs under 2 degrees
    of phase margin. The filter keeps its own 0.2 pF.
 
+VCO stopped by vco_en
+   A low vco_en turns on an nfet that holds the tail-mirror gate below 30 mV against the 20 uA
+   reference, so the tail turns off. The tank swing then falls to 0.07 to 1.7 mV, which is
+   feed-through from the CCMILFD. When vco_en rises, the reference recharges the mirror gate (about
+   1.4 pF), and the oscillator reaches 90% of its swing 41 to 47 ns later with no kick.
+
+Tank kick through the coil
+   The coil shorts the tank to vdd at the operating point. An initial condition of 0.3 V a side
+   therefore forced several mA through the coil, and the first cycles rang at about 3.6 V differential
+   peak. The vco bench kicks the tank by 0.15 V a side, and the swing is within 3% of its final value
+   after about 2 ns.
+
+VCO bench carries its real load
+   The tank is loaded by the CCMILFD with its coils, the trims at code 4 and 15 fF of wire a side. At
+   tt, band 8 at 0.85 V reads 4.770 GHz, against 4.796 GHz with the former injection stand-in. The
+   band search therefore picks band 7 at tt.
+
+Varactor bias recovers slowly
+   The varactor gates are biased through 50 kohm with about 0.9 pF on each gate node. A change of
+   vctrl pulls the gates along, and they recover with a time constant near 45 ns. Between 4 and 8 ns
+   after a 60 mV step the VCO gain is 83 to 84% of the static gain at every corner. By calculation
+   this pole-zero pair near 3.5 MHz costs about 5 degrees of phase margin at a 3 MHz crossover. The
+   vco bench reports both gains.
+
+Tank swing across the whole bank (open)
+   Over all 16 codes and the whole window the tank swing is 0.90 V (code 15, 0.4 V, ss_hot) to
+   1.64 V (code 0, 1.3 V, tt), against the plan's 1.0 to 1.5 V. The tank's parallel resistance grows
+   with the square of the frequency, and the varactors lose Q at the bottom of the window. The code
+   that the band search picks stays within 1.13 to 1.43 V over its whole window at every corner. No
+   mend was tried. A tail current that follows the bank code would hold every code in range.
+
+Step size of the vco bench
+   At 4 ps steps the trapezoidal rule reads every frequency 0.12% (about 6 MHz) low, the same for
+   every code. The cover margin moves by up to 6 MHz, the lock point by about 11 mV, and overlap and
+   gain by under 0.3%. Each point runs 4 ns, which keeps the bench near 100 CPU seconds a corner.
+
 CCMILFD
 -------
 
@@ -119,6 +175,45 @@ Corner spread of the free-running frequency (open)
 Pump, filter and bias
 ---------------------
 
+Pump charge short of current times width
+   The node between each cascode and its switches follows vcp through a pulse and takes its charge
+   from the source current. In the first loop this node was about 0.5 pF, and only 240 to 270 uA
+   reached the filter during a pulse. The shared dump node also moved 0.3 V in a 1 ns single-sided
+   pulse, because the 20 uA amplifier could not take the other side's 300 uA. The series and parking
+   devices are gone, and the down switches and cascodes are smaller. The dump capacitor is now 5 pF
+   and the amplifier tails 40 uA. The net charge went from 0.77 to 0.93 of 300 uA times the error to
+   0.89 to 1.00, from 20 ps to 1 ns.
+
+Switches below the cascodes were not taken
+   This arrangement keeps the switched node at a fixed voltage. The 480 um cascode's gate
+   capacitance, with its source left floating while off, delayed turn-on by about 0.6 ns, so 20 ps
+   errors gave half their charge.
+
+Mismatch at the top of the window at ss_hot
+   At 1.71 V the up current falls 6% between vctrl 0.85 and 1.3 V. With a 240 um pmos cascode and
+   8 um down switches the mismatch was 5.75%. The 15-unit cascode, doubled down switches and an up
+   source trimmed by 1.7% give 4.1%.
+
+Spur fit picked up the tank
+   The VCO in the pump bench is not locked to the reference, so its ripple of about 45 mV on vctrl at
+   4.8 and 9.6 GHz leaked into a sum over whole reference periods, and a line fitted on its own took
+   part of the tone with it. vctrl is now averaged over each VCO cycle, and the constant, line and tone
+   are fitted together.
+
+Preset divider at the high resistor corner
+   Units of about 1 kohm gave a Thevenin resistance of 5.02 kohm at ss_hot. Shorter units give
+   4.61 kohm, and the ratio of equal units holds vpreset at 8/17 of vdd.
+
+First feedback edge lost after closing
+   The first arming scheme set a latch from the up flip-flop's output, and the latch released the
+   down flip-flop about 0.3 ns after the reference edge at tt. A feedback edge inside that time was
+   ignored, so the first UP pulse after closing ran for a whole period (about 2 pC). The ten-cycle
+   loop run then swung from +250 ps to -220 ps. An edge-triggered arm flip-flop clocked by the
+   undelayed reference now releases both flip-flops, which see ref and fb through matched delays of
+   about twice the arm latency (607, 826 and 442 ps at tt, ss_hot and ff_cold). A feedback edge at
+   any lag behind the arming reference edge is now counted, and one that leads it by more than about
+   0.3 ns still gives an UP pulse first.
+
 pfet_01v8 threshold
    pfet_01v8 has a threshold near 1.0 V, which leaves no headroom for cascoded PMOS mirrors at
    1.71 V. The analog PMOS devices of bias and cp are pfet_01v8_lvt.
@@ -143,6 +238,65 @@ Bias line settling
 Drivers and monitor
 -------------------
 
+Driver swing short at ss
+   The 24 um output pair needed about 0.65 V of overdrive for 4 mA at ss and 125 C. The 0.5 V gate
+   swing therefore left current on the wrong leg, the tail node sat at 0.24 V with the mirror in
+   triode, and the far-end swing was 271 mV at ss_hot at the smallest input swing. The pair and series
+   switch are now 48 um and the input-stage loads about 1.3 kohm. This gives 320 mV at ss_hot with the
+   tail cut from 185 to 160 times the reference.
+
+Enable split between the retiming flip-flops
+   The two flip-flops that move the tail and parking switches sampled out_en through one and two
+   inverters. An enable edge close to the clock could reach one flip-flop a cycle before the other,
+   leaving both switches on or both off for a period, and the gate bench saw pulses down to 5%. A
+   synchroniser on the falling clock edge now feeds both, so they sample an enable that settled half a
+   period earlier.
+
+Retiming window at ff_cold
+   The switches move 300 to 350 ps after the rising edge of in_n at tt, and that delay spreads by a
+   factor of about 1.7 between ff_cold and ss_hot. In the first cut the parking switch closed before
+   its half-period began at ff_cold, cutting the last pulse to 47.2%. Faster TSPC stages, driver sizes
+   that close the arriving switch first, and a small MIM load on the clock bring ff_cold to 48.45%.
+
+Late enable at ss and -40 C
+   The synchronised enable reaches the retiming flip-flops late in the clock-low phase. At ss and
+   -40 C their two series 1 um pull-ups did not set up in time, the tail switch opened a period late,
+   and the shortest pulse was 11.9%. The pull-ups are now 2 um and the d1 and d2 inverters twice as
+   wide, which gives 49.9% at that crossing.
+
+Dip when the pair takes the current back
+   While gated, the pair's common source floats up. When the tail switch closes, that node's charge
+   feeds the tail for tens of picoseconds and the output dips toward zero inside a pulse. A 4 um
+   always-on device from the common source to the tail holds it near its working level, which leaves
+   about 25 mV of 2.4 GHz ripple on the parked level.
+
+Supply overridden in block decks
+   The first driver, monitor, quad and bias decks set .param vdd=1.8 after the corner's own value,
+   and the driver deck was found running its ss_hot and ff_cold cases at 1.8 V. Those lines are gone,
+   and every deck takes vdd from the corner.
+
+Detector gain followed the input swing
+   At the smallest CCMILFD swing (0.5 V differential peak) the Gilbert cells of xor_pd did not switch
+   fully, and the averaged output moved 5.4 mV a degree at tt against 7.4 mV at 1.2 V. A comparator
+   set for 6 degrees at one swing then flagged below 5 degrees at the other. Each detector port now
+   passes a CML limiter before the Gilbert cell, and the detector gain changes by about 4% across the
+   swing range.
+
+Comparator second stage out of balance
+   The second stage of quad_cmp sank 5 uA against the 10 uA that its PMOS carries at balance, which
+   added about 5 mV of input offset and took over 12 ns near the trip point. Both sinks now carry
+   10 uA.
+
+Equal loads on I and Q in rot_det
+   A single flip-flop clocked by I loads I with four clock gates and Q with two data gates, which
+   detunes the two tanks against each other. rot_det holds a twin flip-flop clocked by Q that samples
+   I, and both slaves share one pair of loads, so the output holds both decisions and stays static.
+
+Level shift in rot_det
+   The slave output sits within 0.4 V of vdd. Followers of nfet_01v8 at 10 uA dropped it to 0.6 V and
+   left the amplifier tail at 30 mV. Followers of nfet_01v8_lvt, 4 um wide, leave the tail between
+   0.12 and 0.48 V over the corners.
+
 Runt pulses from the first retiming path
    The clock was taken from the input stage output, and the flip-flop fired on the edge into the
    parked leg. Turning a 0.3 V CML clock into CMOS took 100 to 130 ps, the flip-flop 40 to 90 ps and
@@ -158,6 +312,38 @@ Monitor missed 7 degrees at ss
    A threshold from a pair-width ratio, and then one that tracked the detector's I R, both fell
    behind the detector slope at ss. The threshold is now 0.11 of each summing node's drop from vdd.
 
+
+Logic
+-----
+
+Merged window boundaries
+   The first band-search window took two windows to complete. A boundary of the trim search's
+   continuous windows fell one reference period before the restart that the band search requested,
+   so the snapshot toggle changed twice within one clk75 cycle and the clk75 side saw neither
+   change. The prescaler now holds a restart until 15 reference periods after the last boundary.
+
+Loss of reference flagged after every reset
+   ref_lost rose for about 80 ns after each reset, because the prescaler toggled its activity tick
+   only on the fourth edge after reset release, later than the three idle clk75 cycles that declare a
+   loss. The tick now toggles on the first edge after release.
+
+Asynchronous reset in Icarus
+   With the reset held low from time zero, 15 output bits of the reset test stayed unknown until the
+   first clock edge, because an event-driven flop acts only on the reset's falling edge. The reset
+   test asserts both resets with a falling edge at 10 ps and checks the outputs before any clock runs.
+
+Ripple limit of the count capture
+   The levels are taken on the falling edge of c600, so the three TSPC stages must settle within half
+   a 600 MHz period (833 ps) at the capture flops. Against the model, 260 ps a stage kept every count
+   within one, while 290 ps a stage read counts eight off. The dividers bench measures the stages
+   well inside this.
+
+Band-step proof threshold
+   The proof first required three counts over 128 periods. The vco bench shows bank steps near
+   4.8 GHz as small as about 31 MHz (3.3 counts), which a difference of two counts can read as two.
+   STEP_MIN now resets to two counts, which every such step reaches and a count that does not move
+   never does.
+
 Simulation time
 ---------------
 
@@ -167,3 +353,14 @@ Expression resistors dominated the loop's CPU time
    and a 1 ns run fell from 47 s to 29 s when they were res_high_po. Bias and coupling resistors are
    now res_high_po of the same value. In the output driver this moved the retiming clock and gave a
    36% pulse at tt, so its two clock-recovery bias resistors stay res_xhigh_po (49.9% again).
+
+Scratch decks read differently from signoff
+   The start-up file that signoff writes sets ngbehavior=hsa and ng_nomodcheck. Without it the pump
+   currents moved by up to 1.5%, and plain ngspice rejects nfet_01v8_lvt with w=4 and nf=2 at ff and
+   -40 C. Scratch decks are run with SPICE_USERINIT_DIR set to the spice folder of a signoff sim run.
+
+Run time of the quad deck
+   With every load attached, the quad deck took 68 s a sample at 4 ps steps. KLU roughly halves the
+   run time, and 10 ps steps change the error by 0.01 degree against 5 ps, because both tanks carry
+   the same integration error. Saving only I and Q and stopping at 17 ns, after every one of 30
+   samples had settled by 12 ns, leaves about 18 s a sample.

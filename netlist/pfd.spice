@@ -12,7 +12,7 @@ cw_open_b open_b vss 3f $ wire
 * arm flip-flop, clocked by the undelayed ref and cleared while the loop is open
 * arm releases both flip-flops well before the delayed edges reach them, so a
 * feedback edge that lags the arming ref edge by any time is counted, and one
-* that leads it by more than the input delay is not
+* that leads it by more than the input delay less the arm latency is not
 xmp_a1 aa ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same cell as the up flip-flop
 xmp_a2 xa open aa vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same cell as the up flip-flop
 xmn_a3 xa open vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same cell as the up flip-flop
@@ -36,8 +36,8 @@ xmn_fl fb_load fb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 cw_fb_load fb_load vss 2f $ wire
 
 * matched input delays
-* the delay must stay well above the arm latency at every corner, about twice
-* it at ss_hot, hence three long-channel stages
+* the delay must stay well above the arm latency at every corner, so three
+* long-channel stages give about twice it
 xmp_rd1 rd1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small input load
 xmn_rd1 rd1 ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small input load
 xmp_rd2 rd2 rd1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel for delay

@@ -235,14 +235,18 @@ def test_closing_cases_close_before_their_edges():
     offsets = sorted(round(case["offset"] * 1e12) for case in plan)
     assert offsets == [-3000, -1000, 0, 50, 250, 1000]
     for case, following in zip(plan, plan[1:]):
-        assert following["close"] > case["reopen"]
-    for case in plan:
-        fb_edge = case["edge"] + case["offset"] / PERIOD
-        assert case["close"] < min(case["edge"], fb_edge) - 0.03
-        # an ignored feedback edge leaves up on until the next one and its reset
-        assert case["reopen"] > case["edge"] + 1 + (case["offset"] + 2e-9) / PERIOD
+        assert (following["close"] - case["reopen"]) * PERIOD >= 1e-9 - 1e-15
     settings = {"vdd": 1.8, "corner": "tt", "header": "header.spice", "netlist": CASES.parent.parent / "netlist" / "vco.spice",
                 "vctrl": 0.9, "band": 8}
-    text, plan, spans, opens = pump.closing_deck(settings, "WAVES", 2e-9)
+    text, plan, spans, opens, count = pump.closing_deck(settings, "WAVES", 2e-9)
+    fb_offsets = pump.closing_offsets(plan, count)
+    for case in plan:
+        edge, offset = case["edge"], case["offset"]
+        assert fb_offsets[edge] == offset
+        assert case["close"] < min(edge, edge + offset / PERIOD) - 0.1
+        # an ignored feedback edge leaves up on until the next one and its reset
+        assert fb_offsets[edge + 1] == offset
+        assert case["reopen"] > edge + 1 + (offset + 2e-9) / PERIOD
+    assert count > plan[-1]["edge"] + 1
     assert len(spans) == len(plan) and len(opens) == len(plan)
-    assert all(close < reopen for close, reopen in spans)
+    assert "wrdata WAVES up_v dn_v" in text
