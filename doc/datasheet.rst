@@ -4,11 +4,13 @@ davquad datasheet
 davquad synthesizes 4.8 GHz from a 150 MHz reference with an LC VCO and a charge-pump loop of 3 MHz
 bandwidth, and divides the VCO into 2.4 GHz I and Q clocks with a coupling current-mode
 injection-locked divider (CCMILFD). The CCMILFD is also the first stage of the feedback divider
-(N = 32 = 2 x 2 x 2 x 4). Two CML drivers carry I and Q into 100 ohm, and two XOR phase detectors with
-a comparator flag a quadrature error beyond 6 degrees.
+(N = 32 = 2 x 2 x 2 x 4). Two CML drivers carry I and Q into 100 ohm. Two XOR phase detectors with a
+comparator flag a quadrature error beyond 6 degrees, and rot_det tells which of I and Q leads. The
+calibration logic (``rtl/``) sets the VCO band and the CCMILFD trim, closes the loop and watches lock,
+the reference and the monitors.
 
-Pins
-----
+Analog pins
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -28,99 +30,201 @@ Pins
    * - trim0 to trim2
      - in
      - CCMILFD tank trim, a set bit removes capacitance (code 7 is the fastest)
-   * - inj_en
+   * - vco_en
      - in
-     - high injects the VCO into the CCMILFD, low lets it run free for the trim search
+     - high runs the VCO; low stops it, so the CCMILFD runs free for the trim search
    * - loop_open
      - in
-     - high parks the pump and ties the filter to vpreset
+     - high holds the PFD in reset and ties the filter to vpreset; after it falls, the first
+       reference edge arms the PFD
    * - vpreset
      - in
-     - preset voltage for vctrl while the loop is open
+     - held near mid-window by an on-chip divider (8/17 of vdd, at most 4.6 kohm); a test input
+       that may be driven through 1 kohm
    * - out_en_i, out_en_q
      - in
      - driver enables, retimed inside each driver on the clock it carries
    * - outi_p, outi_n, outq_p, outq_n
      - out
      - 2.4 GHz I and Q, CML into a far-end 100 ohm
-   * - fb
+   * - fb, c300, c600
      - out
-     - 150 MHz feedback, also the logic's count input
+     - 150 MHz feedback and the 300 and 600 MHz divider levels, for the logic's count capture
    * - clk75
      - out
      - 75 MHz logic clock from the feedback chain
    * - quad_flag
      - out
      - high while the quadrature error exceeds 6 degrees
+   * - rotation
+     - out
+     - high while I leads Q
    * - vdd, vss
      - supply
      - 1.8 V within 5%
 
-The logic that drives band, trim, inj_en, loop_open and the enables is not built yet. The benches
-hold those pins at preset levels.
+Start-up
+--------
+
+After reset release the logic runs these steps on clk75. The analog benches hold the logic's outputs
+at the levels named, and the logic bench runs the sequence against the loop model.
+
+1. Wait until the reference has toggled for 64 periods.
+2. Trim search with vco_en low: three binary decisions and a bracket comparison on 100-period counts
+   of the free-running CCMILFD against TRIM_TARGET, in units of one 600 MHz period.
+3. Band search with the loop open: a 4-bit binary search on 128-period counts, each compared with
+   the target and with the stored free-running count, then a recount of the chosen band and both
+   neighbours, then a one-code upward step that the count must follow.
+4. Close the loop and wait for two consecutive windows within one count of the target; on failure
+   the neighbouring bands are tried, then cal_fail is raised.
+5. Locked: the drivers are enabled and the monitors armed.
+
+A reference lost during steps 1 to 3 restarts calibration once it returns. A reference lost after
+closing opens the loop, gates the drivers and keeps the VCO running until it returns, when step 4 is
+repeated. A slip counter accumulates the count error across windows while locked and flags beyond
+two counts.
+
+Registers
+---------
+
+The register block is an APB slave on pclk (timed for 50 MHz). pready is always high and pslverr
+marks an unmapped address.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Meaning
+   * - 0x00
+     - CONTROL
+     - RW
+     - 0x48
+     - [3:0] manual band, [6:4] manual trim, [7] manual: skip both searches and close on these codes
+   * - 0x04
+     - TRIM_TARGET
+     - RW
+     - 400
+     - [9:0] free-running count target over 100 periods (400 is 2.40 GHz)
+   * - 0x08
+     - STEP_MIN
+     - RW
+     - 2
+     - [3:0] least count rise over 128 periods that passes the band-step proof
+   * - 0x0C
+     - COMMAND
+     - WO
+     - 
+     - [0] restart calibration, [1] clear slip_flag and FLAGS
+   * - 0x10
+     - STATUS
+     - RO
+     - 
+     - [3:0] step (1 wait, 2 trim, 3 band, 4 close, 5 locked, 6 preset, 7 hold, 8 fail), [7:4] band,
+       [10:8] trim, [16] vco_en, [17] loop_open, [18] out_en, [19] locked, [20] ref_lost,
+       [21] slip_flag, [22] cal_fail, [23] quad_fail
+   * - 0x14
+     - FLAGS
+     - RO
+     - 0
+     - [0] reference lost since clear, [1] quadrature failure since clear
+   * - 0x18
+     - COUNTS
+     - RO
+     - 0
+     - [9:0] stored free-running count, [26:16] last window count
+   * - 0x1C
+     - SEARCH
+     - RO
+     - 0
+     - [3:0] band where the search ended, [7:4] band kept after the recount, [11:8] decisions where
+       the target and free-running comparisons disagreed, [23:16] slip error (signed)
 
 Blocks
 ------
 
-Currents are from the schematic at tt (1.8 V, 27 C) in the block testbenches under ``bench/``, run
-with ``signoff sim signoff/davquad.toml NAME --corner tt``, against the budget of the plan. The whole
-loop draws 34.6 mW in the ``loop`` bench of ``signoff run`` at tt, against 40 mW. No corner sweep of a block is part of
-sign-off yet, and the performance figures of each block are in the README.
+Currents are from the schematic in the block benches of ``signoff/davquad.toml``, run with
+``signoff sim signoff/davquad.toml NAME --corner CORNER``. Each includes the block's own 20 uA bias
+input where the bench feeds one.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - Current (mA)
-     - Budget (mA)
+     - tt (mA)
+     - ss_hot (mA)
+     - ff_cold (mA)
      - Bench
-   * - vco
-     - 2.89
-     - 3.3
-     - vco_quick
-   * - ccmilfd with both trims
-     - 2.37
-     - 3.0
-     - ilfd_quick
-   * - cml_div2, each of two
-     - 0.64, 0.65
-     - 1.2, 0.8
-     - dividers_quick
+   * - vco, at the lock point
+     - 2.96
+     - 2.97
+     - 2.92
+     - vco
+   * - ccmilfd, locked, with both trims
+     - 2.97
+     - 3.00
+     - 2.91
+     - ilfd
+   * - cml_div2, first and second
+     - 0.22, 0.22
+     - 0.24, 0.23
+     - 0.21, 0.20
+     - dividers
    * - dummy_load
-     - 0.64
-     - 0.6
-     - dividers_quick
+     - 0.22
+     - 0.24
+     - 0.21
+     - dividers
    * - cml2cmos
-     - 0.17
-     - 0.2
-     - dividers_quick
+     - 0.18
+     - 0.18
+     - 0.18
+     - dividers
    * - tspc_div2, three
      - 0.04
-     - 0.2
-     - dividers_quick
-   * - out_driver, each of two
-     - 5.09
-     - 4.0
-     - driver_quick
+     - 0.04
+     - 0.04
+     - dividers
+   * - out_driver, each of two, ungated
+     - 4.65
+     - 4.48
+     - 4.60
+     - gate
    * - xor_pd, each of two
-     - 0.56
-     - 0.6
-     - monitor_quick
+     - 0.50
+     - 0.50
+     - 0.49
+     - monitor
    * - quad_cmp
-     - 0.07
-     - 0.1
-     - monitor_quick
-   * - pfd and cp
-     - 0.53
-     - 0.55
-     - pump_quick
-   * - bias
+     - 0.08
+     - 0.08
+     - 0.08
+     - monitor
+   * - rot_det
+     - 0.27
      - 0.26
-     - 0.2
+     - 0.27
+     - monitor
+   * - cp, with the vpreset divider
+     - 0.51
+     - 0.49
+     - 0.54
+     - pump
+   * - pfd
+     - 0.19
+     - 0.19
+     - 0.19
+     - pump
+   * - bias
+     - 0.28
+     -
+     -
      - bias_quick
 
-Each driver draws 1.1 mA over its budget, mostly in the input stage and the retiming clock, which
-the 5 mW margin of the plan absorbs.
+The whole loop's supply power is measured in the ten-cycle run of the ``loop`` bench with both
+drivers ungated into 100 ohm, the monitor on and the CCMILFD locked (README, results).
 
 Coils
 -----
@@ -138,5 +242,5 @@ in the top netlist outside every block.
      - 2.6 nH
      - 4.8 GHz
    * - CCMILFD I and Q, each
-     - 15 nH
+     - 20 nH
      - 2.4 GHz

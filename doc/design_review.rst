@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and saw only the
 requirements and the plan. Each finding below is a case that fails, worked by hand, with its fix and
 the run that covers it. A finding is covered only where the named run exists in this tree and is
-part of ``signoff run signoff/davquad.toml`` or of ``make test``; the others wait for the part named
-in the last column and stand on ``signoff/pending``.
+part of ``signoff run signoff/davquad.toml`` or of ``make test``. Parts that do not exist yet stand on
+``signoff/pending``.
 
 First review
 ------------
@@ -24,51 +24,56 @@ First review
        and 6.7 mA drivers break the 40 mW limit.
      - critical
      - 200 ohm poly loads on each leg and a 4 mA tail (320 mV ideal).
-     - Covered now: the power row of the ``loop`` bench with both drivers ungated into 100 ohm
-       (tt). Waiting: the far-end swing over corners in the ``gate`` bench. ``bench/out_driver_tb.spice``
-       reports the swing at tt only.
+     - The power row of the ``loop`` bench with both drivers ungated into 100 ohm (tt), and the
+       far-end swing of the ``gate`` bench at every corner (row driver_swing).
    * - D2
      - The coupling pair makes the locking range lopsided (2.4% below, 4.9% above the free-running
        frequency), and a coarse trim leaves 4.70 GHz outside it.
      - critical
      - Trim step of at most 1.7%, counts resolving 0.25%, injection ratio near 1.6, drivers gated in
        their output stage only.
-     - Waiting: the ``ilfd`` bench at every corner. ``bench/ccmilfd_tb.spice`` reports both edges at
-       trim code 4 at tt only.
+     - The ``ilfd`` bench at every corner: both moved edges at the code the trim search picks, the
+       largest trim step and every code's free-running frequency (rows ilfd_lock_low, ilfd_lock_high).
+       Waiting: the extracted core and the crossings.
    * - D3
      - A band probe that leaves the CCMILFD unlocked reads the wrong way against the target count.
      - critical
      - Each band count is also compared with the stored free-running count, which decides when the
        two disagree.
-     - Waiting: the loop model with unlocked pulling and the logic bench.
+     - The loop model pulls an unlocked CCMILFD by Adler's relation, and the ``logic`` bench runs
+       every band search against it. The ``model`` bench runs cold start at each fitted corner.
    * - D4
      - A tail switched off mid-period leaves runt pulses of 19 to 36% of a period.
      - critical
      - The tail current is parked on one leg when gated, and the retimed enable moves it only while
        the pair already steers there.
-     - Waiting: the ``gate`` bench at swept phases and every corner. The first-cut driver has the
-       parked tail.
+     - The ``gate`` bench moves the enable at 16 phases each way at every corner (row
+       gated_output_pulse), and the planted fault gate_unretimed_enable must fail it.
    * - D5
      - A reference that is late at reset, or lost during calibration, ends in a calibration failure
        or an unlocked CCMILFD.
      - critical
      - Wait for 64 reference periods, restart calibration on a loss before closing, and hold the
        oscillator near 4.8 GHz on a loss after closing.
-     - Waiting: the logic bench and the loss-of-reference row of the model.
+     - The ``logic`` bench cases for a late reference and a loss in each of the five steps, and the
+       loss_of_reference_flag row of the ``model`` bench at every corner.
    * - D6
      - With I on the same XOR port twice, port skew reads as 3.5 to 4.3 degrees of error, and I
        carries twice the load of Q.
      - major
      - The second detector takes Q inverted on port a and I on port b.
-     - Covered now in ``netlist/davquad.spice`` (port order of ``xxor_q``). Waiting: the
-       ``monitor`` bench over corners and the ``quad`` bench with 30 samples.
+     - The port order of ``xxor_q`` in ``netlist/davquad.spice``, the ``monitor`` bench at 0, 5 and
+       7 degrees both ways at every corner (row monitor_flag), and the ``quad`` bench with the XOR
+       detectors as loads.
    * - D7
      - C3 of 1.5 pF and a VCO gain near 780 MHz/V leave 41 degrees of phase margin.
      - major
      - R1 4 kohm, C1 100 pF, C2 2.5 pF, R3 2 kohm, C3 0.3 pF with 300 uA, and a VCO gain of 360 to
        700 MHz/V at the lock point.
      - Covered now: the filter values in ``netlist/lpf.spice`` and the correction rows of the
-       ``loop`` bench at tt. Waiting: bandwidth and margin from the model at each corner.
+       ``loop`` bench at every corner, and the bandwidth and phase margin of the ``model`` bench at
+       each fitted corner (row model_phase_margin, which the planted fault filter_r1_small must
+       fail).
    * - D8
      - At 4 ps steps the trapezoidal rule drifts the feedback by 8 ps a period, more than the loop
        corrects at first.
@@ -80,7 +85,7 @@ First review
      - Window boundaries on the rising reference land in the aperture of the clk75 flip-flops.
      - major
      - The reference prescaler runs on the falling edge, and lock and slip tests accept one count.
-     - Waiting: the logic bench with the reference at several offsets.
+     - The ``logic`` bench with the reference at six offsets from clk75, zero among them.
 
 Second review
 -------------
@@ -106,35 +111,40 @@ that the part must follow.
      - Acquisition keeps vctrl inside the range that holds the CCMILFD locked (reduced pump current
        or a clamp while acquiring), and the cold-start bench sweeps the closing phase over a whole
        reference period.
-     - Waiting: the loop model with unlocked pulling, the logic and the cold-start bench.
+     - The PFD arms its feedback input on the first reference edge after closing (``pump`` bench,
+       rows pump_closing, pump_closing_lag and pump_closing_lead). The ``logic`` bench and the
+       ``model`` bench sweep the closing phase over a reference period with the trim at both ends of
+       its residual.
    * - R2
      - A CCMILFD that is trimmed onto the target and fails to lock gives a count within one of the
        target, so lock is declared and the slip counter sees nothing.
      - critical
      - Before closing, step the band and require the count to follow. While locked, accumulate the
        count error across windows and flag a slip beyond two counts.
-     - Waiting: the logic and its bench.
+     - The ``logic`` bench cases unlocked_ilfd_rejected and unlocked_ilfd_slip.
    * - R3
      - The window boundary falls where the 300 MHz and 150 MHz stages both toggle, and two captured
        bits cannot resolve the eight 600 MHz periods of a clk75 cycle.
      - major
      - Synchronise the boundary to the 600 MHz node and capture both TSPC stages and the clk75 level
        after they settle. The logic bench models ripple delay and sweeps the reference phase.
-     - Waiting: the logic and its bench.
+     - The count capture in ``rtl/count_capture.sv`` and the ``logic`` bench case off_ratio_counts.
    * - R4
      - The locking-range bench passes on a trim code that happens to free-run at 2.400 GHz, while a
        part whose best code sits half a step away fails at 4.70 GHz.
      - major
      - Shift the measured edges both ways by the worst trim residual (half the largest step) and
        the count error, less the residual already present, before judging them.
-     - Waiting: the ``ilfd`` bench.
+     - The ``ilfd`` bench moves both edges before printing them, and its tests check the shift both
+       ways.
    * - R5
      - With the divider trimmed 0.85% low, the band search follows the stored free-running count and
        ends a code low, where the chosen code no longer reaches 4.92 GHz.
      - major
      - After the search, count the chosen code and both neighbours with injection on and keep the
        one closest to the target, and judge VCO coverage on the code that this selects.
-     - Waiting: the logic, the model and the ``vco`` bench.
+     - The ``logic`` bench case search_ends_a_step_away, and the ``vco`` bench, which judges the code
+       that the search and recount keep.
 
 Review of the first loop
 ------------------------
@@ -159,47 +169,59 @@ ss_hot and ff_cold through ``signoff sim``. The cases below come from those runs
      - Tail sources mirrored from the ILFD bias line, injection through a MIM capacitor from a
        device with its own load, no diode on the source node, the VCO stopped during the trim
        search, and a trim that spans the three corners.
-     - COVER_L1
+     - The ``ilfd`` bench at every corner: rows ilfd_lock_low, ilfd_lock_high and ilfd_swing, with the
+       trim code the search picks and the edges moved inward by the residual. The ten-cycle ``loop``
+       bench at every corner (lock_count, lock_correction).
    * - L2
      - A CCMILFD started from its operating point ran in the reverse rotation, which the XOR
        detectors cannot see.
      - critical
      - A coupling-to-core ratio that never starts the reverse mode, and rot_det, a flip-flop clocked
        by I that samples Q.
-     - COVER_L2
+     - The ``quad`` bench starts 30 mismatch samples from the operating point with no kick, so a
+       reversed sample reads near 180 degrees (row quadrature_error). The ``monitor`` bench drives
+       rot_det in both rotations (row monitor_rotation), and the ``logic`` bench flags a reversed
+       rotation.
    * - L3
      - With 0.33 V from the CCMILFD the first CML divider ran at its own 1.71 GHz and the feedback
        stopped at ss_hot.
      - critical
      - The first divider divides 2.2 to 2.6 GHz from 0.25 V differential peak, and each TSPC stage
        up to 1.5 times its input, at every corner.
-     - COVER_L3
+     - The ``dividers`` bench at every corner, from 0.25 V differential peak over 2.2 to 2.6 GHz and
+       started without a kick (rows divider_points and divider_start). The ten-cycle ``loop`` bench at
+       ss_hot.
    * - L4
      - Only the benches drive vpreset, so on silicon the band search and the loss-of-reference hold
        leave vctrl undefined.
      - major
      - An on-chip poly divider of at most 5 kohm Thevenin holds vpreset near mid-window.
-     - COVER_L4
+     - The ``pump`` bench prints vpreset and its Thevenin resistance at every corner, and the
+       ``model`` bench presets vctrl from them.
    * - L5
      - The varactor wells put 0.37 to 0.83 pF on vctrl and couple about 90 mV of tank ripple, which
        a pump bench with a capacitor load misses.
      - major
      - The pump bench loads the filter with the VCO itself, and the model takes the measured well
        capacitance.
-     - COVER_L5
+     - The ``pump`` bench loads the filter with the VCO (row reference_spur), and the ``model`` bench
+       takes the well capacitance at the lock point of each corner.
    * - L6
      - The ten-cycle runs take 1040 to 1055 s a corner at 1 ps steps and leave no room in CI.
      - major
      - Heavy runs side by side, one thread each, and a larger step only where a comparison at tt
        shows the same count and an error ratio within 0.02.
-     - COVER_L6
+     - The ``loop`` bench prints its CPU time. The step of the ten-cycle runs was raised to 4 ps only
+       after a comparison at tt against the 1 ps run (design notes, Loop).
    * - L7
      - The transistor loop corrects a 250 ps error 2.4 times more slowly than an ideal pump predicts,
        because the pump delivers less charge than I times the phase error.
      - major
      - The model's pump is fitted from the net charge against phase error of the transistor PFD and
        pump, and the bandwidth and margin are reported from that fit.
-     - COVER_L7
+     - The ``model`` bench fits the pump from its net charge against phase error out to 1 ns both
+       ways, and prints the bandwidth and phase margin from that fit (row model_phase_margin). The
+       ``pump`` bench prints the charge gain at 20 ps to 1 ns.
 
 Review of the revised plan
 --------------------------
@@ -220,27 +242,34 @@ Review of the revised plan
      - The injection device has its own DC load and reaches the source node through a MIM
        capacitor, and the offset between the free-running frequency and the centre of the locking
        range is measured and held in the trim target register.
-     - COVER_V1
+     - The ``ilfd`` bench prints the offset between the free-running frequency with the VCO stopped
+       and the centre of the locking range at every corner. The trim target register (TRIM_TARGET)
+       holds any offset.
    * - V2
      - With the 600 MHz level in the capture and clk75 left out, off-ratio windows read four counts
        off.
      - critical
      - Capture the 300 MHz stage, the 150 MHz stage and clk75 in the snapshot of the clk75 counter.
-     - COVER_V2
+     - The ``logic`` bench counts off-ratio windows from all eight 600 MHz phases and checks every
+       window against the edge count.
    * - V3
      - Closing with the feedback ahead keeps DN on for up to 6.7 ns and throws the VCO out of the
        CCMILFD's range.
      - critical
      - The PFD's feedback input is armed by the first reference edge after closing.
-     - COVER_V3
+     - The ``pump`` bench closes the loop at lags and leads of the feedback (rows pump_closing,
+       pump_closing_lag, pump_closing_lead). The ``logic`` bench sweeps closings over a period with
+       the trim at both residual ends, and the ``model`` bench does the same at each fitted corner.
    * - V4
      - A single latch clocked by I gives a 2.4 GHz wave that clk75 samples at a corner-dependent
        phase.
      - major
      - A master-slave flip-flop clocked by I, with a dummy input for equal loads.
-     - COVER_V4
+     - The ``monitor`` bench samples rot_det at 24 phases of the 2.4 GHz period in both rotations at
+       every corner (row monitor_rotation).
    * - V5
      - The power budget had about 0.4 mW of margin.
      - major
      - The budget is kept from measured currents, and every block change reports its current.
-     - COVER_V5
+     - Every block bench prints its supply current, and the ``loop`` bench measures the power row at
+       tt with both drivers ungated and the CCMILFD locked.
