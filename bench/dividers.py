@@ -311,8 +311,7 @@ def simulate(settings, name, text, vectors):
     with open(folder / f"{name}.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     log_text = (folder / f"{name}.log").read_text()
-    failed = [line for line in log_text.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))
-              or "simulation(s) aborted" in line or "Timestep too small" in line]
+    failed = measure.spice_failures(log_text)
     if code != 0 or failed:
         raise BenchError(f"ngspice failed on {name}: {failed[:3] or 'exit ' + str(code)}; see {name}.log")
     return measure.read_wrdata(waves, vectors)

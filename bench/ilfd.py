@@ -301,8 +301,7 @@ def simulate(settings, name, code, input_frequency, stop, kick=True):
     with open(folder / f"{name}.log", "w") as log:
         code_returned = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     text = (folder / f"{name}.log").read_text()
-    failed = [line for line in text.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))
-              or "simulation(s) aborted" in line or "Timestep too small" in line]
+    failed = measure.spice_failures(text)
     if code_returned != 0 or failed:
         raise BenchError(f"ngspice failed on {name}: {failed[:3] or 'exit ' + str(code_returned)}")
     return measure.read_wrdata(waves, ["vi", "vq", "supply"])

@@ -136,8 +136,7 @@ def finish(run):
     run["log"].close()
     seconds = time.monotonic() - run["started"]
     text = Path(run["log"].name).read_text()
-    failed = [line for line in text.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))
-              or "simulation(s) aborted" in line or "Timestep too small" in line]
+    failed = measure.spice_failures(text)
     if code != 0 or failed:
         raise BenchError(f"ngspice failed on {run['name']}: {failed[:3] or 'exit ' + str(code)}; see {run['log'].name}")
     return measure.read_wrdata(run["waves"], VECTORS), seconds

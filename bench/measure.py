@@ -8,6 +8,12 @@ class MeasureError(ValueError):
     pass
 
 
+def spice_failures(log):
+    """Lines of an ngspice log that void its run: errors, aborts, a timestep too small or a singular matrix."""
+    return [line for line in log.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))
+            or "simulation(s) aborted" in line or "Timestep too small" in line or "singular matrix" in line.lower()]
+
+
 def read_wrdata(path, names):
     """Vectors of an ngspice wrdata file written with wr_singlescale, as {name: (times, values)}."""
     path = Path(path)

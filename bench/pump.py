@@ -512,8 +512,7 @@ def simulate(settings, name, text, vectors):
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True)
     text_log = (folder / f"{name}.log").read_text()
-    failed = [line for line in text_log.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))
-              or "simulation(s) aborted" in line or "Timestep too small" in line]
+    failed = measure.spice_failures(text_log)
     if result.returncode != 0 or failed:
         raise BenchError(f"ngspice failed on {name}: {failed[:3] or 'exit ' + str(result.returncode)}; see {folder / name}.log")
     return measure.read_wrdata(waves, vectors), text_log

@@ -129,3 +129,14 @@ def test_parabola_rejects_bad_points():
         parabola_root([(0.0, 1.0), (1.0, 2.0), (2.0, 1.0)], 5.0)
     with pytest.raises(MeasureError):
         parabola_at([0.0, 0.0, 1.0], [1.0, 2.0, 3.0], 0.5)
+
+
+def test_spice_failures_flags_each_kind_and_passes_a_clean_log():
+    from measure import spice_failures
+    clean = "Circuit: davquad\nNo. of Data Rows : 8877\nNote: Simulation executed from .control section\n"
+    assert spice_failures(clean) == []
+    broken = clean + "Error: unknown subckt: xdut\ndoAnalyses: TRAN:  Timestep too small; time = 1e-09\n"
+    assert len(spice_failures(broken)) == 2
+    assert spice_failures("warning: singular matrix:  check node x\n")
+    assert spice_failures("  fatal error in model\n")
+    assert spice_failures("run simulation(s) aborted\n")
