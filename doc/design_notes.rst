@@ -33,9 +33,28 @@ VCO slower in the loop than in its bench
 
 Divider chain stops at ss_hot
    In the whole loop at ss_hot (band 7, trim 7), the feedback showed one edge and then stopped in
-   every open-loop run, while the VCO ran at 4.75 GHz with a 1.2 V differential peak. The cause is not
-   isolated yet. The CCMILFD, which barely oscillates at ss when it runs free, is the first suspect.
-   The lock rows stand on the pending list for the corners.
+   every open-loop run, while the VCO ran at 4.75 GHz with a 1.2 V differential peak. Two causes were
+   found. The CCMILFD had no defined current and ran unlocked with 0.33 V at ss_hot, and the first
+   cml_div2 then ran at its own frequency from its balanced start. Both blocks were redesigned (see
+   CCMILFD and Dividers below), and the loop locks at ss_hot.
+
+First pulse after closing ran a whole period
+   With the PFD's first arming latch, the ten-cycle run at tt (4 ps steps) went from +250 ps to
+   -209 ps in ten periods, because the feedback edge 250 ps after the arming reference edge was
+   ignored and the first UP pulse lasted a whole period. The PFD was mended (see Pump, filter and
+   bias), and the pump bench now checks the first pulse at lags of 0 to 1000 ps.
+
+Open-loop runs disagreed on the feedback phase at ss_hot
+   Without a kick on the CCMILFD, the three open-loop runs at ss_hot put the first feedback edge at
+   17.05, 15.33 and 15.29 ns. The CCMILFD grows from the VCO's injection at a rate that depends on
+   vctrl, so the divider chain started on a different input cycle in each run. The loop bench now
+   starts the I tank at its peak and Q at its crossing, the phases of the locked state, and the
+   three runs agree within the expected 30 ps a run.
+
+Ten-cycle step raised to 4 ps
+   The same deck at tt, with the preset taken from open-loop runs at the same step, gave 320 VCO
+   cycles and an error ratio of 0.3531 at 1 ps (2323 s of CPU) and 320 cycles and 0.3684 at 4 ps
+   (697 s). The ratios differ by 0.015, within the 0.02 allowed, so the loop bench runs at 4 ps.
 
 Dividers
 --------

@@ -80,7 +80,8 @@ First review
      - major
      - 1 ps maximum step wherever the 4.8 GHz tank is present, and vctrl preset from an open-loop
        run of the same deck at the same step, with 200 to 300 ps of starting error.
-     - Covered now: ``bench/loop.py``.
+     - ``bench/loop.py`` takes the preset from open-loop runs of the same deck at the same step.
+       The step is 4 ps after a comparison at tt against 1 ps (L6).
    * - D9
      - Window boundaries on the rising reference land in the aperture of the clk75 flip-flops.
      - major
