@@ -49,7 +49,7 @@ Open-loop runs disagreed on the feedback phase at ss_hot
    17.05, 15.33 and 15.29 ns. The CCMILFD grows from the VCO's injection at a rate that depends on
    vctrl, so the divider chain started on a different input cycle in each run. The loop bench now
    starts the I tank at its peak and Q at its crossing, the phases of the locked state, and the
-   three runs agree within the expected 30 ps a run.
+   three runs then differ only by the 30 ps a period that their 30 mV steps of vctrl account for.
 
 Ten-cycle step raised to 4 ps
    The same deck at tt, with the preset taken from open-loop runs at the same step, gave 320 VCO
@@ -189,7 +189,48 @@ Corner spread of the free-running frequency (open)
    spread at one code from about 16% to about 3% and locked at ss and ff. At tt it settled more slowly
    and, when started from its operating point, fell into the reverse rotation (about 2.18 GHz, I and
    Q swapped), so it was not taken. With equal core and coupling pairs the reverse mode did not
-   appear, but the ss swing fell to about 0.3 V. The block stays as it is and the corners stay open.
+   appear, but the ss swing fell to about 0.3 V. The entries below close this.
+
+Corner spread from the MIM tank
+   With mirrored tails and a MIM fixed tank, one code still ran 2.108 GHz at ss_hot and 2.405 GHz at
+   ff_cold, against 2.241 GHz at tt. The kit's MIM moves +13.6% at ss_hot and -12.7% at ff_cold for
+   these sizes, while gate oxide moves -2.2% and +1.7%. The fixed capacitance is now nfet_01v8_lvt
+   gate capacitance (l = 1, Q near 500) on a channel node biased from the mirror gate, and only the
+   trim is MIM. One code now lies within 1% across the three corners, and codes 3 or 4 are picked at
+   every corner with three spare codes at each end.
+
+No defined core current
+   The source-node diodes tied the core current to the supply and the threshold. The source nodes are
+   now fed by tails mirrored from ib. The injection comes from a differential pair with its own loads
+   through 400 fF MIM, so the cores' DC current is the same whether the VCO runs or not. The centre of
+   the locking range now sits 0.07 to 0.21% below the free-running frequency.
+
+Locking range short at ss_hot
+   With 0.8 mA core tails and 1.2 mA of injection, the moved edges at ss_hot were 4.692 and
+   4.913 GHz. The cores now take 0.66 mA and the injection tail 1.6 mA, which raises the injection
+   ratio and gives 4.632 and 4.958 GHz.
+
+Injection pair in triode
+   With the injection gates biased from ib through 22 kohm and 1 kohm loads, ib sat at 1.33 V at
+   ss_hot (0.38 V left for the bias cascode) and the pair's drains at 0.78 V. The gates now take 0.7
+   of vdd from a poly divider, ib is the reference's own gate (0.82 V) and the loads are 750 ohm,
+   which keeps the pair saturated.
+
+Free-running frequency misread after start-up
+   A code sweep that started at code 0 read it 1% fast at ss_hot. The loads' AC-coupled gates shift
+   their bias while the swing grows, which pulls the tank for several ns. The sweep holds code 0 for
+   10 ns after a 150 fC kick on I, and the trim bias resistors were cut from 150 to 26 kohm.
+
+Start from the operating point
+   With no kick the oscillation grows from numerical noise for about 12 ns, so the 4.80 GHz run of
+   the ilfd bench lasts 27 ns. The sweep and the edge probes start from a kick on I alone, which
+   excites both rotations equally. A 200 uA kick left probes near the high edge unsettled and read
+   edges 20 to 30 MHz low, so the kick is 1 mA for 150 ps.
+
+ilfd bench run time
+   The output drivers take most of the run time: a 15 ns run took 26 s with every load and 7 s
+   without the drivers. The edge search starts from per-corner guesses, walks by doubling steps and
+   stops at a 10 MHz bracket.
 
 Pump, filter and bias
 ---------------------
@@ -362,6 +403,40 @@ Band-step proof threshold
    4.8 GHz as small as about 31 MHz (3.3 counts), which a difference of two counts can read as two.
    STEP_MIN now resets to two counts, which every such step reaches and a count that does not move
    never does.
+
+Loop model
+----------
+
+Start-up kick in the model decks
+   An .ic on a tank node reached by the coil made ngspice exit with a segmentation fault and no
+   message. The model bench starts the VCO and the CCMILFD with a 200 ps current pulse into one tank
+   node.
+
+One run per bank and trim code
+   The first VCO deck of the model bench stepped the band code inside one transient and read band 8
+   faster than band 4. A bank bit that turns on waits for its 2 um pull-down before its switch
+   conducts, and trim bits settle through their bias resistors. Each band and each trim code now has
+   its own run, and only vctrl is stepped within a run.
+
+Order of the pump's test pulses
+   Pulses of alternating sign 5 ns apart read a charge gain about 20% higher than the same pulses
+   8 ns apart, because each pulse met a filter still moving from the one before. The pulses run in
+   rising order of phase error at the reference period, so each follows one of about its own size,
+   as in lock.
+
+Locking-range fit of the CCMILFD
+   The first Adler fit read half-widths of 2 to 13 MHz, while the mean pulled frequency implied about
+   115 MHz. The locking term repeats every half output cycle, because it acts through the
+   injection's phase, and the fit had used a full cycle. With the corrected period the fit and the
+   pulled frequency agree.
+
+Pump charge of the model bench against the pump bench (open)
+   The model bench reads a net charge of -37 to -55 fC at zero phase error and a charge gain of 267
+   to 275 uA, while the pump bench reads -0.6 to -5.2 fC and 0.89 to 1.00 of 300 uA. The model bench
+   integrates only the current into the filter, and the pump bench adds what the pump's own output
+   capacitance holds. The model therefore settles 139 to 224 ps late and predicts a ten-cycle error
+   ratio of 0.79 at tt against 0.37 on transistors. The cause is not isolated, and the comparison of
+   the model with the settling run is not built yet.
 
 Simulation time
 ---------------
