@@ -8,10 +8,15 @@ class MeasureError(ValueError):
     pass
 
 
-def spice_failures(log):
-    """Lines of an ngspice log that void its run: errors, aborts, a timestep too small or a singular matrix."""
+def spice_failures(log, singular=False):
+    """Lines of an ngspice log that void its run: errors, aborts and a timestep too small.
+
+    With singular set, a singular-matrix warning voids the run too. ngspice also prints one during gmin or
+    source stepping and then recovers, so only benches whose decks must never need that stepping set it.
+    """
     return [line for line in log.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))
-            or "simulation(s) aborted" in line or "Timestep too small" in line or "singular matrix" in line.lower()]
+            or "simulation(s) aborted" in line or "Timestep too small" in line
+            or (singular and "singular matrix" in line.lower())]
 
 
 def read_wrdata(path, names):

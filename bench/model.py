@@ -95,7 +95,7 @@ class Bench:
         self.cpu += spent
         log = result.stdout + result.stderr
         (self.folder / f"{name}.log").write_text(log)
-        failed = measure.spice_failures(log)
+        failed = measure.spice_failures(log, singular=True)
         if result.returncode != 0 or failed:
             raise SimulationError(f"ngspice failed on {name}: {failed[:3] or 'exit ' + str(result.returncode)}; see {name}.log")
         print(f"{name}: {spent:.1f} s cpu, {time.monotonic() - started:.1f} s", file=sys.stderr)

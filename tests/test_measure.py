@@ -137,6 +137,8 @@ def test_spice_failures_flags_each_kind_and_passes_a_clean_log():
     assert spice_failures(clean) == []
     broken = clean + "Error: unknown subckt: xdut\ndoAnalyses: TRAN:  Timestep too small; time = 1e-09\n"
     assert len(spice_failures(broken)) == 2
-    assert spice_failures("warning: singular matrix:  check node x\n")
+    stepping = "Warning: singular matrix:  check node xdut.ka\nNote: Source stepping completed\n"
+    assert spice_failures(stepping) == []
+    assert spice_failures(stepping, singular=True)
     assert spice_failures("  fatal error in model\n")
     assert spice_failures("run simulation(s) aborted\n")
