@@ -480,7 +480,12 @@ def check_chain(waves, vdd, figures=None):
     print(f"{failed_points} of {len(main)} points failed", file=sys.stderr)
 
     # whole run after start-up, every feedback and clk75 period
+    # a chain that gives no feedback fails every period, and the figures of its nominal point do not exist
     begin, stop = begins[0], main[-1][1]
+    if len([edge for edge in fb if begin <= edge < stop]) < 2:
+        figures["chain_bad_periods"] = measure.count_in(input_falling, begin, stop) // FEEDBACK_RATIO
+        print("the chain gives no feedback", file=sys.stderr)
+        return figures
     trace = [c300, c600, d2_rising, d1_falling, input_falling]
     wrong_fb, periods, spanned = traced_bad_periods(trace, fb, FEEDBACK_RATIO, begin, stop)
     wrong_clk75, _, _ = traced_bad_periods([fb], clk75, 2, begin, stop)
@@ -572,9 +577,13 @@ def main():
         waves = simulate(settings, "start", start_deck(settings, "WAVES"), START_VECTORS)
         figures.update(check_start(waves))
 
+        # a first stage that does not oscillate on its own has no free-running frequency to print
         waves = simulate(settings, "free", free_deck(settings, "WAVES"), ["vd1"])
         free = [edge for edge in edges(waves, "vd1") if edge >= FREE_FROM]
-        figures["div1_free_ghz"] = measure.mean_frequency(free) / 1e9
+        if len(free) >= 3:
+            figures["div1_free_ghz"] = measure.mean_frequency(free) / 1e9
+        else:
+            print("the first stage does not run free", file=sys.stderr)
 
         figures["cpu_seconds"] = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
                                      for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF))

@@ -183,12 +183,15 @@ def test_tspc_check_finds_the_first_failing_clock():
     assert figures["tspc_c300_margin"] == pytest.approx(3.5)
 
 
-def test_flat_feedback_fails():
+def test_flat_feedback_fails_every_period():
     waves = chain_waves(DELAYS)
     times = waves["fb"][0]
     waves["fb"] = (times, [0.0] * len(times))
-    with pytest.raises(MeasureError):
-        dividers.check_chain(waves, 1.8)
+    figures = dividers.check_chain(waves, 1.8)
+    working = dividers.check_chain(chain_waves(DELAYS), 1.8)
+    assert working["chain_bad_periods"] == 0
+    assert figures["chain_bad_periods"] > 10
+    assert "delay_ns" not in figures and "div_ratio" not in figures
 
 
 def test_garbled_waveform_file_fails(tmp_path):
