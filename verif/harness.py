@@ -1,8 +1,6 @@
 """Closes davquad_logic's control outputs and divider inputs around the loop model in cocotb."""
 
 import heapq
-import json
-from pathlib import Path
 
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
@@ -12,7 +10,6 @@ import cocotb
 from edges import edges_between, phase_in_period
 from loop_model import LoopModel, default_parameters
 
-ROOT = Path(__file__).resolve().parent.parent
 PORTS = {"ref": "ref_clk", "c600": "c600", "c300": "c300", "fb": "fb", "clk75": "clk75",
          "quad_flag": "quad_flag", "rotation": "rotation"}
 CONTROLS = ("band", "trim", "vco_en", "loop_open")
@@ -28,10 +25,7 @@ CONTROL, TRIM_TARGET, STEP_MIN, COMMAND, STATUS, FLAGS, COUNTS, SEARCH = range(0
 WAIT, TRIM, BAND, CLOSE, LOCKED, PRESET, HOLD, FAIL = range(1, 9)
 
 def typical_parameters():
-    """The fitted typical corner where the model bench has written it, else the model's defaults."""
-    fitted = ROOT / "model" / "parameters" / "tt.json"
-    if fitted.exists():
-        return json.loads(fitted.read_text())
+    """The model's defaults; the model bench fits its own parameters at each corner and shares none."""
     return default_parameters()
 
 
