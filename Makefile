@@ -24,11 +24,12 @@ signoff:
 pending:
 	@cat signoff/pending
 
-# datasheet plots from the loop bench of the last signoff run and the last vco run of signoff sim
+# datasheet plots from the loop and vco benches of the last signoff run; RUN names that run on the plots
+RUN ?= signoff run
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) doc/plots.py lock build/signoff/davquad/spec/loop/tt "loop bench in signoff run, schematic, tt"
-	$(PYTHON) doc/plots.py tuning build/signoff/davquad.sim.vco/spec/vco/tt/command.log "vco bench, schematic, tt"
+	$(PYTHON) doc/plots.py lock build/signoff/davquad/spec/loop/tt "$(RUN), schematic, tt"
+	$(PYTHON) doc/plots.py tuning build/signoff/davquad/spec/vco/tt/command.log "$(RUN), schematic, tt"
 
 clean:
 	rm -rf build spec

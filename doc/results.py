@@ -78,6 +78,8 @@ def main():
         measured = values.get(row["name"], {})
         corners = row.get("corners", CORNERS)
         cells = [cell(measured.get(name, [])) if name in corners else "n/a" for name in CORNERS]
+        if row.get("samples"):
+            cells = [text or "samples at tt" for text in cells]
         if not any(cells[index] for index, name in enumerate(CORNERS) if name in corners):
             cells = [text or "not measured" for text in cells]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
