@@ -99,8 +99,8 @@ The model's pump fit reads about 10 times the net charge at zero error that the 
 the model predicts ten-cycle ratios of 0.79, 0.92 and 0.74 against 0.37, 0.13 and 0.49 on
 transistors. The cause is open (design notes, Loop model). The model's comparison with the settling
 run is not built yet. Block currents are in `doc/datasheet.rst`. `doc/lock_transient.png` (the tt
-ten-cycle run) and `doc/vco_tuning.png` (the vco bench at tt) were drawn from the same run by
-`make plots RUN="signoff run d1386d3"`.
+ten-cycle run) and `doc/vco_tuning.png` (the vco bench at tt) were drawn from that run's build folder
+by `doc/plots.py`, which `make plots` calls on the last run in `build/`.
 
 ## Set-up and use
 
