@@ -2,10 +2,12 @@ Design notes
 ============
 
 Each entry is a failure met while bringing up a block or the loop, its cause and the fix that went in.
-Figures are from the schematic at tt (1.8 V, 27 C) unless a corner is named. Block figures at ss
-(1.71 V, 125 C) and ff (1.89 V, -40 C) come from the block designers' own decks, run outside signoff
-and before the resistor change described under Simulation time. Loop figures at a corner come from
-the loop bench.
+Figures are from the schematic at tt (1.8 V, 27 C) unless a corner is named. In the entries of the
+first loop, block figures at ss (1.71 V, 125 C) and ff (1.89 V, -40 C) come from the block designers'
+own decks, run outside signoff and before the resistor change described under Simulation time. In
+the later entries, figures before a fix come from scratch decks or from earlier versions of the
+block benches, and figures after it from the block benches through ``signoff sim``. Loop figures at
+a corner come from the loop bench. The figures that the design is signed against are in the README.
 
 Loop bring-up
 -------------
