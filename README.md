@@ -131,7 +131,9 @@ The clean-clone run named above took 1331 s on 8 cores and 103 core-minutes of C
 system), under the 150 core-minutes that a 2-core machine can finish within CI's 120 minutes. The
 ten-cycle runs took, in wall time with one ngspice thread each, 175 s (three open-loop runs side by
 side) and 466 s (closed) at tt, 181 s and 420 s at ss_hot, and 212 s and 409 s at ff_cold, or 754,
-726 and 843 s of CPU.
+726 and 843 s of CPU. A second clean-clone run, on b3429dc after changes to documents, the logic
+harness's defaults and a blank line of the bias netlist, gave the same figures in every row in 1377 s
+and 106 core-minutes.
 
 ## Layout of the tree
 
