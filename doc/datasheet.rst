@@ -145,9 +145,11 @@ marks an unmapped address.
 Blocks
 ------
 
-Currents are from the schematic in the block benches of ``signoff/davquad.toml``, run with
-``signoff sim signoff/davquad.toml NAME --corner CORNER``. Each includes the block's own 20 uA bias
-input where the bench feeds one.
+Currents are from the schematic, in the block benches named below as they ran in the clean-clone
+``signoff run signoff/davquad.toml`` of b3429dc (README). The bias figure is from
+``signoff sim signoff/davquad.toml bias_quick --corner tt``, because no row uses that bench and
+``signoff run`` skips it. Each figure includes the block's own 20 uA bias input where the bench feeds
+one.
 
 .. list-table::
    :header-rows: 1
