@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/davquad.toml
+CORE := signoff/ccmilfd_core.toml
 
-.PHONY: all deps loop test pytest signoff pending plots clean
+.PHONY: all deps gds loop test pytest signoff pending plots clean
 
 all: loop
 
@@ -10,24 +11,30 @@ deps:
 
 # ten reference cycles of the transistor loop at the typical corner; signoff sim exits non-zero
 # while the bench's settling and model rows are unmeasured, so make goes on
-loop: deps
+loop: deps gds
 	-signoff sim $(CONFIG) loop --corner tt
 
-test: deps pytest signoff
+# the drawn ccmilfd core, built from its script and never committed
+gds: deps
+	$(PYTHON) layout/ccmilfd_core.py build/gds/ccmilfd_core.gds
+
+test: deps gds pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# both configurations run even when the first fails, and make fails if either does
+signoff: gds
+	status=0; signoff run $(CORE) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 pending:
 	@cat signoff/pending
 
 # datasheet plots from the loop and vco benches of the last signoff run; RUN names that run on the plots
 RUN ?= signoff run
-plots:
+plots: gds
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) layout/plot.py build/gds/ccmilfd_core.gds doc/layout.png
 	$(PYTHON) doc/plots.py lock build/signoff/davquad/spec/loop/tt "$(RUN), schematic, tt"
 	$(PYTHON) doc/plots.py tuning build/signoff/davquad/spec/vco/tt/command.log "$(RUN), schematic, tt"
 

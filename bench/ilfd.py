@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """CCMILFD trim codes, the code the trim search picks and the locking range there, with every load attached."""
 
+import argparse
 import itertools
 import math
 import os
@@ -13,6 +14,13 @@ from pathlib import Path
 
 import measure
 
+# the ccmilfd level above the drawn core, which signoff does not supply
+NETLISTS = Path(__file__).resolve().parent.parent / "netlist"
+PARENT = NETLISTS / "ccmilfd.spice"
+
+# the loads of i and q, which the core's own configuration does not list, come from their schematics
+LOADS = ("ilfd_trim", "cml_div2", "dummy_load", "out_driver", "xor_pd", "rot_det")
+
 TARGET_HZ = 2.40e9
 VCO_HZ = 4.80e9
 COUNT_RESOLUTION = 0.0025
@@ -20,6 +28,8 @@ CODES = 8
 SOURCE_OHMS = 150
 SMALLEST_AMPLITUDE = 0.5
 COIL = "l=20n f0=2.4g csub=40f"
+# the top's wire estimate on each of i and q, out to the loads
+TOP_WIRE = "20f"
 
 # 7 ps steps lower the 2.4 GHz tank by (w h)^2/12, about 0.09%, which moves every figure alike
 STEP = 7e-12
@@ -233,6 +243,8 @@ def deck(settings, code, input_frequency, stop, waves, kick=True):
         "* ccmilfd with its loads",
         f'.include "{settings["header"]}"',
         f'.include "{settings["netlist"]}"',
+        f'.include "{PARENT}"',
+        *[f'.include "{path}"' for path in settings["loads"]],
         f"vblock vblock 0 {vdd}",
         f"vloads vloads 0 {vdd}",
         "",
@@ -254,6 +266,7 @@ def deck(settings, code, input_frequency, stop, waves, kick=True):
         "xtrim_q trim0 trim1 trim2 q_p q_n vblock 0 ilfd_trim",
         f"xcoil_i i_p i_n vblock coil {COIL}",
         f"xcoil_q q_p q_n vblock coil {COIL}",
+        *[f"cw_{node} {node} 0 {TOP_WIRE}" for node in ("i_p", "i_n", "q_p", "q_n")],
         "",
         "* loads",
         "xdiv i_p i_n div_p div_n ib_div vloads 0 cml_div2",
@@ -332,15 +345,17 @@ def probe_run(settings, code, input_frequency, name, stop=PROBE_STOP, kick=True)
     return locked, waves
 
 
-def main():
+def main(swing_only=False):
     corner = os.environ.get("SIGNOFF_CORNER", "")
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
     if missing:
         raise BenchError(f"run by signoff; missing {', '.join(missing)}")
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    text = netlist.read_text().lower()
+    loads = [NETLISTS / f"{name}.spice" for name in LOADS if f".subckt {name} " not in text]
     settings = {"corner": corner, "vdd": float(os.environ["SIGNOFF_VDD"]), "header": os.environ["SIGNOFF_HEADER"],
-                "netlist": str(netlist), "folder": Path(os.environ["SIGNOFF_DIR"]),
-                "rot_det": ".subckt rot_det" in netlist.read_text().lower()}
+                "netlist": str(netlist), "folder": Path(os.environ["SIGNOFF_DIR"]), "loads": loads,
+                "rot_det": ".subckt rot_det " in text or any(path.stem == "rot_det" for path in loads)}
     started = time.monotonic()
 
     # free-running sweep, then the picked code locked at 4.80 GHz
@@ -354,6 +369,12 @@ def main():
     edges_i = rising(waves, "vi", start, LOCKED_STOP)
     lead = phase_lead(edges_i, rising(waves, "vq", start - 0.5e-9, LOCKED_STOP), VCO_HZ / 2)
     current = average(*waves["supply"], start, LOCKED_STOP)
+    if swing_only:
+        print(f"trim_code = {code}")
+        print(f"swing_v = {swing:.4f}")
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
+        return
 
     # both edges side by side
     free = frequencies[code]
@@ -395,7 +416,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        parser = argparse.ArgumentParser()
+        parser.add_argument("--swing", action="store_true", help="the locked swing alone, for the drawn core's row")
+        main(swing_only=parser.parse_args().swing)
     except (BenchError, measure.MeasureError) as error:
         print(f"ilfd bench failed: {error}", file=sys.stderr)
         sys.exit(1)

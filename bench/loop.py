@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Ten reference cycles of the whole davquad loop on transistors, started in lock.
+"""Ten reference cycles of the whole davquad loop on transistors, started in lock, and the settling run with a
+behavioural oscillator chain fitted at the corner, against which the loop model is compared.
 
 Run by signoff as a command bench: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and
 prints its figures as 'name = number'.
@@ -10,10 +11,13 @@ import os
 import resource
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
 import measure
+import settle
+from model import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 150e6
@@ -25,18 +29,27 @@ WINDOW = (0.4, 1.3)
 
 # band and trim codes at each corner from the block benches, and the vctrl around which the open-loop runs search
 CODES = {
-    "tt": {"band": 7, "trim": 4, "vctrl": 0.82},
-    "ss_hot": {"band": 6, "trim": 4, "vctrl": 0.88},
-    "ff_cold": {"band": 10, "trim": 3, "vctrl": 0.85},
+    "tt": {"band": 7, "trim": 4, "vctrl": 0.85},
+    "ss_hot": {"band": 5, "trim": 4, "vctrl": 0.83},
+    "ff_cold": {"band": 10, "trim": 3, "vctrl": 0.88},
 }
-TOPS = {"transistor": ["netlist/davquad.spice"],
+TOPS = {"transistor": ["netlist/ccmilfd.spice", "netlist/davquad.spice"],
         "behavioural": ["bench/behavioural/oscillator_chain.spice", "bench/behavioural/davquad_behavioural.spice"]}
 SUBCIRCUITS = {"transistor": "davquad", "behavioural": "davquad_behavioural"}
-VECTORS = ["vco", "ref", "fb", "supply", "vctrl"]
+VECTORS = {"transistor": ["vco", "ref", "fb", "supply", "vctrl"], "behavioural": ["ref", "fb", "vctrl"]}
+
+# the settling run: 180 reference periods are 1.2 us, three times the slowest time constant of a 2 to 3 MHz loop,
+# whose zero is near 400 kHz. It holds no tank, so its step is set by the pump's pulses: the error of each period
+# moves by about 1.5 ps from 25 ps to 12.5 ps
+SETTLE_PERIODS = 180
+SETTLE_STEP = 25e-12
 
 
 class BenchError(RuntimeError):
     pass
+
+
+FIT_FAILURES = (settle.BenchError, settle.fit.FitError, measure.MeasureError)
 
 
 def bits(value, width, name):
@@ -46,13 +59,14 @@ def bits(value, width, name):
 def deck(settings, vctrl, ref_delay, close_at, stop, waves):
     """The whole loop in one deck; close_at of None leaves the loop open."""
     vdd = settings["vdd"]
+    top = settings["top"]
     levels = bits(settings["band"], 4, "band") | bits(settings["trim"], 3, "trim")
     levels |= {"vco_en": 1, "out_en_i": 1, "out_en_q": 1}
     lines = [
         f"* davquad loop, {settings['corner']}",
         f'.include "{settings["header"]}"',
         f'.include "{settings["netlist"]}"',
-        *[f'.include "{ROOT / path}"' for path in TOPS[settings["top"]]],
+        *[f'.include "{ROOT / path}"' for path in TOPS[top]],
         ".param vdd=" + f"{vdd}",
         "vsupply vdd 0 {vdd}",
         "iiref vdd iref 20u",
@@ -89,14 +103,18 @@ def deck(settings, vctrl, ref_delay, close_at, stop, waves):
         "cload_rotation rotation 0 10f",
         "",
         f"xdut ref_in iref band0 band1 band2 band3 trim0 trim1 trim2 vco_en loop_open vpreset out_en_i out_en_q "
-        f"outi_p outi_n outq_p outq_n fb c600 c300 clk75 quad_flag rotation vdd 0 {SUBCIRCUITS[settings['top']]}",
+        f"outi_p outi_n outq_p outq_n fb c600 c300 clk75 quad_flag rotation vdd 0 {SUBCIRCUITS[top]}",
+    ]
+    if top == "behavioural":
+        lines += [f"+ {name}={value:.9g}" for name, value in settings["chain"].items()]
+    lines += [
         "",
         "* filter preset, tank kick",
         f".ic v(xdut.vcp)={vctrl:.6f} v(xdut.vctrl)={vctrl:.6f} v(xdut.xlpf.nz)={vctrl:.6f}",
     ]
-    if settings["top"] == "behavioural":
-        lines.append(".ic v(xdut.xchain.phase)=0")
-    if settings["top"] == "transistor":
+    if top == "behavioural":
+        lines.append(f".ic v(xdut.xchain.phase)=0 v(xdut.xchain.slow)={vctrl:.6f}")
+    if top == "transistor":
         # the i tank starts at its peak and q at its crossing, the phases of the locked state, so every run
         # of the deck starts its divider chain on the same input cycle
         lines.append(f".ic v(xdut.tank_p)={vdd + 0.05} v(xdut.tank_n)={vdd - 0.05} "
@@ -107,12 +125,12 @@ def deck(settings, vctrl, ref_delay, close_at, stop, waves):
         ".control",
         "set wr_singlescale",
         "run",
-        "let vco = v(xdut.tank_p) - v(xdut.tank_n)",
+        "let vco = v(xdut.tank_p) - v(xdut.tank_n)" if top == "transistor" else "",
         "let ref = v(xdut.ref)",
         "let fb = v(fb)",
         "let supply = -i(vsupply)",
         "let vctrl = v(xdut.vctrl)",
-        f"wrdata {waves} vco ref fb supply vctrl",
+        f"wrdata {waves} {' '.join(VECTORS[top])}",
         ".endc",
         ".end",
     ]
@@ -120,7 +138,8 @@ def deck(settings, vctrl, ref_delay, close_at, stop, waves):
 
 
 def launch(settings, name, **arguments):
-    """Start one ngspice run; each run is one thread."""
+    """Start one ngspice run once a process slot is free; each run is one thread."""
+    settings["slots"].acquire()
     folder = settings["folder"]
     waves = folder / f"{name}.txt"
     waves.unlink(missing_ok=True)
@@ -128,18 +147,23 @@ def launch(settings, name, **arguments):
     path.write_text(deck(settings, waves=waves, **arguments))
     log = open(folder / f"{name}.log", "w")
     process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True)
-    return {"name": name, "process": process, "log": log, "waves": waves, "started": time.monotonic()}
+    return {"name": name, "process": process, "log": log, "waves": waves, "started": time.monotonic(),
+            "settings": settings}
 
 
 def finish(run):
-    code = run["process"].wait()
+    """Wait for a run and read its waves; the run's own CPU time is added to the settings' account."""
+    _, status, usage = os.wait4(run["process"].pid, 0)
+    run["process"].returncode = code = os.waitstatus_to_exitcode(status)
+    run["settings"]["slots"].release()
     run["log"].close()
     seconds = time.monotonic() - run["started"]
+    run["settings"]["cpu"][run["name"]] = usage.ru_utime + usage.ru_stime
     text = Path(run["log"].name).read_text()
     failed = measure.spice_failures(text)
     if code != 0 or failed:
         raise BenchError(f"ngspice failed on {run['name']}: {failed[:3] or 'exit ' + str(code)}; see {run['log'].name}")
-    return measure.read_wrdata(run["waves"], VECTORS), seconds
+    return measure.read_wrdata(run["waves"], VECTORS[run["settings"]["top"]]), seconds
 
 
 def simulate(settings, name, **arguments):
@@ -180,59 +204,166 @@ def preset(settings):
     return vctrl, edge, reference, seconds
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--top", choices=sorted(TOPS), default="transistor")
-    parser.add_argument("--warm", type=float, default=10e-9, help="time before the loop closes, s")
-    parser.add_argument("--step", type=float, default=1e-12, help="largest time step of every run, s")
-    options = parser.parse_args()
-
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
-    if missing or corner not in CODES:
-        raise BenchError(f"run by signoff at one of the corners {', '.join(CODES)}; missing {missing or 'corner'}")
-    settings = dict(CODES[corner], corner=corner, vdd=float(os.environ["SIGNOFF_VDD"]), top=options.top,
-                    header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                    folder=Path(os.environ["SIGNOFF_DIR"]), warm=options.warm, step=options.step)
-
-    vctrl, first_edge, reference, open_seconds = preset(settings)
-
-    # place a reference edge START_ERROR ahead of the first feedback edge after warm-up
+def placement(settings, first_edge, reference, cycles):
+    """Reference delay, closing time and stop time that put a reference edge START_ERROR ahead of the first
+    feedback edge after warm-up."""
     target = first_edge - START_ERROR
     shift = (target - reference[0]) % PERIOD
-    close_at = target - 1e-9
-    stop = target + CYCLES * PERIOD + 1e-9
-    waves, closed_seconds = simulate(settings, "closed", vctrl=vctrl, ref_delay=1e-9 + shift, close_at=close_at, stop=stop)
+    return {"ref_delay": 1e-9 + shift, "close_at": target - 1e-9, "stop": target + cycles * PERIOD + 1e-9}
 
+
+def closed_errors(waves, settings, close_at, cycles, pairing=measure.phase_errors):
+    reference = [edge for edge in edges(waves, "ref", settings["vdd"] / 2) if edge > close_at]
+    if len(reference) < cycles + 1:
+        raise BenchError(f"the closed run holds {len(reference)} reference edges where {cycles + 1} are needed")
+    feedback = edges(waves, "fb", settings["vdd"] / 2)
+    return reference[:cycles + 1], feedback, pairing(reference[:cycles + 1], feedback)
+
+
+def ten_cycle_figures(settings, waves, closed):
     vdd = settings["vdd"]
-    reference = [edge for edge in edges(waves, "ref", vdd / 2) if edge > close_at]
-    feedback = edges(waves, "fb", vdd / 2)
-    errors = measure.phase_errors(reference[:CYCLES + 1], feedback)
+    reference, feedback, errors = closed_errors(waves, settings, closed["close_at"], CYCLES)
     ratio = measure.error_ratio(errors, CYCLES)
-    paired = [min(feedback, key=lambda edge: abs(edge - one)) for one in reference[:CYCLES + 1]]
+    paired = [min(feedback, key=lambda edge: abs(edge - one)) for one in reference]
     cycles = measure.count_in(edges(waves, "vco", 0.0), paired[0], paired[-1])
     times, supply = waves["supply"]
     start, end = reference[0], reference[CYCLES]
     window = [(t, i) for t, i in zip(times, supply) if start <= t <= end]
     charge = sum((t1 - t0) * (i0 + i1) / 2 for (t0, i0), (t1, i1) in zip(window, window[1:]))
     power = vdd * (charge / (end - start) + 20e-6)
-
-    print(f"preset_vctrl_v = {vctrl:.6f}")
+    print("ten-cycle run (every block as transistors): preset_vctrl_v, tran_*", file=sys.stderr)
     print(f"tran_start_error_ps = {errors[0] * 1e12:.3f}")
     print(f"tran_end_error_ps = {errors[CYCLES] * 1e12:.3f}")
     print(f"tran_vco_cycles = {cycles}")
     print(f"tran_error_ratio = {ratio:.4f}")
     print(f"tran_power_mw = {power * 1e3:.3f}")
-    print(f"tran_open_seconds = {open_seconds:.1f}")
-    print(f"tran_closed_seconds = {closed_seconds:.1f}")
-    print(f"tran_cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     for index, error in enumerate(errors):
-        print(f"error {index}: {error * 1e12:.2f} ps", file=sys.stderr)
+        print(f"ten-cycle error {index}: {error * 1e12:.2f} ps", file=sys.stderr)
+    return errors
+
+
+def settling_start(settings):
+    """Reference and feedback timing of the behavioural loop held open at the fitted lock point."""
+    stop = settings["warm"] + PERIOD + 1e-9
+    waves, _ = simulate(settings, "settle_open", vctrl=settings["chain"]["vlock"], ref_delay=1e-9, close_at=None, stop=stop)
+    feedback = [edge for edge in edges(waves, "fb", settings["vdd"] / 2) if edge > settings["warm"]]
+    if not feedback:
+        raise BenchError("no feedback edge after warm-up in the open behavioural run")
+    return placement(settings, feedback[0], edges(waves, "ref", settings["vdd"] / 2), SETTLE_PERIODS)
+
+
+def settling_figures(settings, waves, closed):
+    _, _, errors = closed_errors(waves, settings, closed["close_at"], SETTLE_PERIODS, settle.nearest_errors)
+    chain = settings["chain"]
+    print("settling run (transistor bias, reference buffer, pfd, pump and filter; behavioural VCO, CCMILFD and "
+          "dividers fitted at this corner): settle_*", file=sys.stderr)
+    print(f"settle_vctrl_v = {chain['vlock']:.5f}")
+    print(f"settle_gain_mhz_per_v = {chain['k1'] / 1e6:.1f}")
+    print(f"settle_fast_share = {chain['fast']:.4f}")
+    print(f"settle_input_pf = {(chain['cfast'] + chain['cslow']) * 1e12:.4f}")
+    print(f"settle_bias_ns = {chain['tau'] * 1e9:.2f}")
+    print(f"settle_delay_ps = {chain['delay'] * 1e12:.1f}")
+    print(f"settle_edge_ps = {chain['edge'] * 1e12:.1f}")
+    print(f"settle_start_error_ps = {errors[0] * 1e12:.3f}")
+    print(f"settle_periods = {SETTLE_PERIODS}")
+    print(f"settle_error_ps = {settle.settle_error(errors) * 1e12:.3f}")
+    return errors
+
+
+def comparison(fitted, errors):
+    """The model's response to the settling run's phase step, and their agreement."""
+    started = time.process_time()
+    periods = max(settle.compared_periods(errors), max(settle.REPORT_PERIODS))
+    model = settle.fit.phase_step_errors(fitted["parameters"], fitted["model_band"], fitted["model_vctrl"],
+                                         start_error=errors[0], periods=periods)
+    percent, last = settle.agreement(model, errors)
+    print("model (edge-by-edge, fitted to block runs at this corner) against the settling run: model_*", file=sys.stderr)
+    print(f"model_vctrl_v = {fitted['model_vctrl']:.5f}")
+    print(f"model_compared_periods = {last}")
+    print(f"model_error_pct = {percent:.2f}")
+    print(f"model_cpu_s = {time.process_time() - started:.1f}")
+    for index in settle.REPORT_PERIODS:
+        print(f"phase step, period {index}: settling run {errors[index] * 1e12:.2f} ps, model {model[index] * 1e12:.2f} ps",
+              file=sys.stderr)
+
+
+def settling_end(settings, behavioural, settling, waves, fitted, ten_cycle):
+    errors = settling_figures(behavioural, waves, settling)
+    if ten_cycle:
+        worst = max(abs(a - b) for a, b in zip(errors, ten_cycle))
+        print(f"settling run against the ten-cycle run: largest difference {worst * 1e12:.1f} ps over "
+              f"{len(ten_cycle) - 1} periods", file=sys.stderr)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"settle_fit_cpu_s = {children.ru_utime + children.ru_stime - sum(settings['cpu'].values()):.1f}")
+    print(f"settle_run_cpu_s = {settings['cpu']['settle_open'] + settings['cpu']['settle']:.1f}")
+    for index, error in enumerate(errors):
+        print(f"settling error {index}: {error * 1e12:.2f} ps", file=sys.stderr)
+    try:
+        comparison(fitted, errors)
+    except (settle.fit.FitError, measure.MeasureError) as error:
+        print(f"loop bench: the model gives no phase step, so model_error_pct is not given: {error}", file=sys.stderr)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--warm", type=float, default=10e-9, help="time before the loop closes, s")
+    parser.add_argument("--step", type=float, default=1e-12, help="largest time step of the transistor runs, s")
+    parser.add_argument("--settling-only", action="store_true", help="leave out the transistor runs")
+    parser.add_argument("--processes", type=int, default=4, help="ngspice processes at once, at least 3")
+    options = parser.parse_args()
+    if options.processes < 3:
+        raise BenchError("the three open-loop runs need three processes at once")
+
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
+    if missing or corner not in CODES:
+        raise BenchError(f"run by signoff at one of the corners {', '.join(CODES)}; missing {missing or 'corner'}")
+    settings = dict(CODES[corner], corner=corner, vdd=float(os.environ["SIGNOFF_VDD"]), top="transistor",
+                    header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                    folder=Path(os.environ["SIGNOFF_DIR"]), warm=options.warm, step=options.step,
+                    slots=threading.BoundedSemaphore(options.processes), cpu={})
+
+    # block runs for the behavioural chain and the model beside the open-loop runs
+    fitting = settle.Fitting(settings["band"], settings["trim"], settings["vctrl"], settings["slots"])
+    fitting.start()
+    if not options.settling_only:
+        vctrl, first_edge, reference, open_seconds = preset(settings)
+        print(f"preset_vctrl_v = {vctrl:.6f}")
+    fitting.join()
+
+    # a fit that fails leaves the settling run and the comparison unprinted, so their rows fail as not measured
+    # while the ten-cycle figures still count; a simulation that fails voids the bench
+    failed = fitting.error
+    if failed is not None and (isinstance(failed, SimulationError) or not isinstance(failed, FIT_FAILURES)):
+        raise failed
+    if fitting.error:
+        print(f"loop bench: the behavioural chain could not be fitted, so the settling run and the comparison are "
+              f"not given: {fitting.error}", file=sys.stderr)
+    else:
+        behavioural = dict(settings, top="behavioural", step=SETTLE_STEP, chain=fitting.result["chain"])
+        settling = settling_start(behavioural)
+        settling_run = launch(behavioural, "settle", vctrl=behavioural["chain"]["vlock"], **settling)
+
+    # the ten-cycle run beside the settling run
+    ten_cycle = []
+    if not options.settling_only:
+        closed = placement(settings, first_edge, reference, CYCLES)
+        closed_run = launch(settings, "closed", vctrl=vctrl, **closed)
+        waves, closed_seconds = finish(closed_run)
+        ten_cycle = ten_cycle_figures(settings, waves, closed)
+        print(f"tran_open_seconds = {open_seconds:.1f}")
+        print(f"tran_closed_seconds = {closed_seconds:.1f}")
+        transistor = sum(seconds for name, seconds in settings["cpu"].items() if not name.startswith("settle"))
+        print(f"tran_cpu_seconds = {transistor:.1f}")
+    if not fitting.error:
+        settling_end(settings, behavioural, settling, finish(settling_run)[0], fitting.result, ten_cycle)
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, settle.BenchError, settle.fit.FitError, measure.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -23,14 +23,20 @@ VCO_HZ = 32 * REFERENCE_HZ
 WINDOW = (0.4, 1.3)
 CENTRE = 0.85
 TUNING_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)
-TRIM_CODES = (1, 4, 7)
-# in rising order at the reference period, so that each pulse follows one of about its own size, as in the loop
-PUMP_ERRORS = (-1000e-12, -400e-12, -200e-12, -100e-12, -50e-12, -25e-12, 0, 25e-12, 50e-12, 100e-12, 200e-12,
-               400e-12, 1000e-12)
+TRIM_CODES = (4, 7)
+# the band of the first tuning run at each corner; a stale guess costs runs but changes no result
+BAND_GUESS = {"tt": 7, "ss_hot": 5, "ff_cold": 10}
+# one period apart, each side falling from its largest error and the late side below 300 ps by a factor of about 0.9
+# a period, as in a loop that corrects a phase step, because after a pulse of its own sign the pump delivers less
+# charge, the more so the larger that pulse was
+PUMP_ERRORS = (-1000e-12, -400e-12, -200e-12, -100e-12, -50e-12, -25e-12, 1000e-12, 500e-12, 300e-12, 270e-12, 245e-12,
+               220e-12, 195e-12, 170e-12, 150e-12, 130e-12, 112e-12, 95e-12, 80e-12, 66e-12, 53e-12, 41e-12, 30e-12,
+               20e-12, 10e-12, 0)
 PUMP_SPACING = 1 / REFERENCE_HZ
-VCO_STEP = 4e-12
+VCO_STEP = 5e-12
 ILFD_STEP = 5e-12
-PUMP_STEP = 10e-12
+# 20 ps steps hold every pulse's charge within about 1 fC of a 10 ps run
+PUMP_STEP = 20e-12
 SMALLEST_SWING = 1.0
 
 
@@ -53,7 +59,7 @@ class Bench:
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.folder = Path(os.environ["SIGNOFF_DIR"])
-        self.ports = subckt_ports(Path(self.netlist))
+        self.ports = subckt_ports(Path(self.netlist)) | subckt_ports(ROOT / "netlist" / "ccmilfd.spice")
         self.coils = coil_values(ROOT / "netlist" / "davquad.spice")
         self.cpu = 0.0
 
@@ -73,6 +79,7 @@ class Bench:
             f"* {title}, {self.corner}",
             f'.include "{self.header}"',
             f'.include "{self.netlist}"',
+            f'.include "{ROOT / "netlist" / "ccmilfd.spice"}"',
             f"vsupply vdd 0 {self.vdd}",
             *lines,
             ".option method=trap",
@@ -184,52 +191,49 @@ class Bench:
     # vco
 
     def band_run(self, band, trim):
-        """VCO frequency at each tuning point of one band, each held for 2 ns after 5 ns of start-up.
+        """VCO frequency at each tuning point of one band, each in its own run after 3 ns of start-up, with vctrl
+        through the loop filter and the CCMILFD running on the tank as in the loop.
 
-        Each band has its own run, because a bank bit that turns on waits for its weak pull-down before its switch
-        conducts. The step is 4 ps and each frequency is corrected for the trapezoidal rule's known lowering, which
-        holds the absolute frequency to about 1 MHz at less than half the cost of a 1 ps run.
+        Every point has its own run, because the varactor gates follow a step of vctrl through their 50 kohm feeds for
+        some 45 ns, and a run that inherits the last point's state can bring the CCMILFD up in the other rotation.
+        The CCMILFD gets the rotation-neutral kick on i. The step is 5 ps and each frequency is corrected for the
+        trapezoidal rule's known lowering, which holds the absolute frequency to about 1 MHz at a fifth of the cost of
+        a 1 ps run.
         """
-        name = f"vco_band{band}"
-        settle, hold = 5e-9, 2e-9
-        starts = [0.0] + [settle + index * hold for index in range(len(TUNING_POINTS) - 1)]
-        stop = settle + (len(TUNING_POINTS) - 1) * hold
-        tune = [f"0 {TUNING_POINTS[0]}"]
-        for start, before, after in zip(starts[1:], TUNING_POINTS, TUNING_POINTS[1:]):
-            tune += [f"{start:.5e} {before}", f"{start + 100e-12:.5e} {after}"]
-        lines = self.vco_lines(band)
-        lines += self.ilfd_lines(trim, chain=False, outputs=False)
-        lines += [f"vtune tune 0 pwl({' '.join(tune)})", "rtune tune vctrl 100", "cw_vctrl vctrl 0 15f"]
-        lines.append("ikick 0 tank_p pwl(0 0 20p 1m 200p 1m 220p 0)")
-        analysis = [f"tran {VCO_STEP:.1e} {stop:.4e} 0 {VCO_STEP:.1e}", "set wr_singlescale",
-                    "let tank = v(tank_p) - v(tank_n)", f"wrdata {name}.txt tank"]
-        self.simulate(name, self.deck("vco tuning with the CCMILFD as load", lines, analysis))
-        times, tank = self.waves(name, ["tank"])["tank"]
-        edges = measure.crossings(times, tank, 0.0)
-        windows = [(settle - 2e-9, settle)] + [(start + 1e-9, start + hold) for start in starts[1:]]
-        points = []
-        for vctrl, window in zip(TUNING_POINTS, windows):
-            frequency = fit.trapezoid_corrected(fit.window_frequencies(edges, [window])[0], VCO_STEP)
+        warm, stop = 3e-9, 4.5e-9
+        points, swing = [], 0.0
+        for index, vctrl in enumerate(TUNING_POINTS):
+            name = f"vco_band{band}_{index}"
+            lines = self.vco_lines(band)
+            lines += self.ilfd_lines(trim, chain=False, outputs=False)
+            lines += [f"vtune tune 0 {vctrl}", "rtune tune vcp 100", "cw_vcp vcp 0 10f", "cw_vctrl vctrl 0 15f",
+                      self.instance("lpf", "lpf", {"vcp": "vcp", "vctrl": "vctrl", "vss": "0"}),
+                      "ikick 0 tank_p pwl(0 0 20p 1m 200p 1m 220p 0)", "ikick_i 0 i_p pwl(0 0 20p 1m 170p 1m 190p 0)"]
+            analysis = [f"tran {VCO_STEP:.1e} {stop:.4e} {warm - 0.5e-9:.4e} {VCO_STEP:.1e}", "set wr_singlescale",
+                        "let tank = v(tank_p) - v(tank_n)", f"wrdata {name}.txt tank"]
+            self.simulate(name, self.deck(f"vco tuning at {vctrl} V with the CCMILFD as load", lines, analysis))
+            times, tank = self.waves(name, ["tank"])["tank"]
+            edges = [edge for edge in measure.crossings(times, tank, 0.0) if warm <= edge <= stop]
+            frequency = fit.trapezoid_corrected(fit.mean_frequency(edges), VCO_STEP)
             points.append((vctrl, frequency))
+            swing = max(swing, max(abs(value) for t, value in zip(times, tank) if t >= warm))
             print(f"vco band {band} at {vctrl:.3f} V: {frequency / 1e9:.5f} GHz", file=sys.stderr)
-        swing = max(abs(value) for t, value in zip(times, tank) if t > windows[-1][0])
         print(f"vco swing at band {band}: {swing:.3f} V", file=sys.stderr)
         return points
 
     def tuning(self, trim):
-        """Tuning curves of the band nearest 4.80 GHz and both its neighbours, found from band 8 and the
-        neighbour on the side of 4.80 GHz."""
-        measured = {8: self.band_run(8, trim)}
-        at_centre = dict(measured[8])[CENTRE]
-        first = 9 if at_centre > VCO_HZ else 7
-        measured[first] = self.band_run(first, trim)
-        step = abs(at_centre - dict(measured[first])[CENTRE])
-        if step <= 0:
-            raise BenchError("two neighbouring bands run at one frequency")
-        band = min(15, max(0, 8 + round((at_centre - VCO_HZ) / step)))
-        for code in (band - 1, band, band + 1):
-            if 0 <= code <= 15 and code not in measured:
-                measured[code] = self.band_run(code, trim)
+        """Tuning curves of the two adjacent bands whose frequencies at the window centre bracket 4.80 GHz, found
+        from the corner's first guess by steps toward 4.80 GHz. The other bands come from these in the tuning table."""
+        band, measured = BAND_GUESS.get(self.corner, 8), {}
+        while True:
+            measured[band] = self.band_run(band, trim)
+            following = band + (1 if dict(measured[band])[CENTRE] > VCO_HZ else -1)
+            if following in measured or not 0 <= following <= 15:
+                break
+            band = following
+        if len(measured) < 2:
+            other = band - 1 if band == 15 else band + 1
+            measured[other] = self.band_run(other, trim)
         table, step = fit.tuning_table(measured, CENTRE)
         return table, step, sorted(measured)
 
@@ -279,7 +283,13 @@ class Bench:
     # pump
 
     def pump_charges(self, vctrl, band):
-        """Net charge into the filter for each phase error, with the VCO's control input on vctrl."""
+        """Net charge into the filter against the phase error between the edges at the PFD's own inputs, with the
+        VCO's control input on vctrl.
+
+        Reference and feedback come through equal buffers, and the error is taken at the PFD's pins as the loop
+        bench takes it, so a buffer's delay does not enter the table. The feedback pin carries the top's wire and
+        the divide-by-2 that clk75 hangs on.
+        """
         start = 12e-9
         lines = [self.bias("ib_cp"), f"vloop_open loop_open_level 0 pwl(0 {self.vdd} 10n {self.vdd} 10.1n 0)",
                  "rloop_open loop_open_level loop_open 1k"]
@@ -288,14 +298,13 @@ class Bench:
         events = [(start, 2e-9)] + [(start + 15e-9 + index * PUMP_SPACING, error) for index, error in enumerate(PUMP_ERRORS)]
         reference = [moment for moment, _ in events]
         feedback = [moment + error for moment, error in events]
-        lines += [f"vref_src ref_src 0 pwl({pulse_train(reference, self.vdd)})", "rref_src ref_src ref_in 100", "cref_pad ref_in 0 0.3p",
-                  self.instance("refbuf", "refbuf", {"ref_in": "ref_in", "ref": "ref", "vdd": "vdd", "vss": "0"}),
-                  f"vfb_src fb_src 0 pwl({pulse_train(feedback, self.vdd)})", "rfb_src fb_src fb_pad 100",
-                  "xfb_1 fb_mid fb_pad vdd 0 fbdrv", "xfb_2 fb fb_mid vdd 0 fbdrv",
-                  ".subckt fbdrv out in vdd vss",
-                  "xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-                  "xmn out in vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78",
-                  ".ends fbdrv",
+        for name, rises in (("ref", reference), ("fb", feedback)):
+            lines += [f"v{name}_src {name}_src 0 pwl({pulse_train(rises, self.vdd)})", f"r{name}_src {name}_src {name}_in 100",
+                      f"c{name}_pad {name}_in 0 0.3p",
+                      self.instance(f"{name}buf", "refbuf", {"ref_in": f"{name}_in", "ref": name, "vdd": "vdd", "vss": "0"})]
+        lines += ["cw_ref ref 0 10f", "cw_fb fb 0 15f",
+                  self.instance("div75", "tspc_div2", {"clk": "fb", "out": "clk75", "outb": "clk75b", "vdd": "vdd", "vss": "0"}),
+                  "cload_clk75 clk75 0 10f",
                   self.instance("pfd", "pfd", {"ref": "ref", "fb": "fb", "loop_open": "loop_open", "up": "up", "upb": "upb",
                                                "dn": "dn", "dnb": "dnb", "vdd": "vdd", "vss": "0"}),
                   self.instance("cp", "cp", {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "vcp": "vcp_pump",
@@ -307,15 +316,20 @@ class Bench:
         lines.append(f".ic v(vcp)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(xlpf.nz)={vctrl:.4f}")
         stop = events[-1][0] + PUMP_SPACING
         analysis = [f"tran {PUMP_STEP:.1e} {stop:.4e} 0 {PUMP_STEP:.1e}", "set wr_singlescale",
-                    "let ipump = i(vsense)", "let vfilter = v(vctrl)", "wrdata pump.txt ipump vfilter",
-                    "op", "let vpreset_open = v(vpreset)"]
+                    "let ipump = i(vsense)", "let vref = v(ref)", "let vfb = v(fb)", "wrdata pump.txt ipump vref vfb"]
         self.simulate("pump", self.deck("pfd and pump charge against phase error", lines, analysis))
-        times, current = self.waves("pump", ["ipump", "vfilter"])["ipump"]
-        windows = [(moment + min(error, 0) - 1.5e-9, moment + min(error, 0) - 1.5e-9 + PUMP_SPACING) for moment, error in events[1:]]
+        waves = self.waves("pump", ["ipump", "vref", "vfb"])
+        times, current = waves["ipump"]
+        rises = [measure.crossings(*waves[name], self.vdd / 2) for name in ("vref", "vfb")]
+        edges = fit.pin_edges(rises[0], rises[1], reference, PUMP_SPACING / 2)[1:]
+        errors = [fb - ref for ref, fb in edges]
+        windows = [(ref + min(error, 0) - 1.5e-9, ref + min(error, 0) - 1.5e-9 + PUMP_SPACING)
+                   for (ref, _), error in zip(edges, errors)]
         charges = fit.pulse_charges(times, current, windows)
-        for error, charge in zip(PUMP_ERRORS, charges):
-            print(f"pump error {error * 1e12:+.0f} ps: {charge * 1e15:+.2f} fC", file=sys.stderr)
-        return list(PUMP_ERRORS), charges
+        for nominal, error, charge in zip(PUMP_ERRORS, errors, charges):
+            print(f"pump error {nominal * 1e12:+.0f} ps, {error * 1e12:+.1f} ps at the pins: {charge * 1e15:+.2f} fC",
+                  file=sys.stderr)
+        return errors, charges
 
     def preset_source(self):
         """vpreset of the pump's own divider and its Thevenin resistance, from two operating points."""
@@ -379,12 +393,12 @@ class Bench:
         fits of the beat under an injection outside the range on each side, at the VCO's smallest swing.
 
         This deck loads the CCMILFD with the divider and the dummy load only, to keep the bench in its CPU budget.
-        The missing input stages move the free-running frequency, which each run measures for itself before the
-        injection starts, but hardly the width of the range relative to it. A side that shows no beat is tried again
-        further out.
+        The missing input stages raise the free-running frequency by some 3%, which each run measures for itself
+        before the injection starts, but hardly move the width of the range relative to it. The first injection above
+        therefore sits further out than the one below, and a side that shows no beat is tried again further out.
         """
         widths = {}
-        for attempt, (below_pct, above_pct) in enumerate(((9, 9), (14, 14))):
+        for attempt, (below_pct, above_pct) in enumerate(((9, 12), (14, 16))):
             wanted = [side for side in ("below", "above") if side not in widths]
             if not wanted:
                 break
@@ -564,9 +578,8 @@ def loop_figures(bench, trim):
     errors, charges = bench.pump_charges(vctrl, band)
     balance = fit.balance_error(errors, charges)
     slope = fit.charge_gain(errors, charges, span=150e-12, centre=balance)
-    currents = ((charges[errors.index(1000e-12)] - charges[errors.index(400e-12)]) / 600e-12,
-                (charges[errors.index(-400e-12)] - charges[errors.index(-1000e-12)]) / 600e-12)
-    print(f"pump_offset_fc = {charges[errors.index(0)] * 1e15:.2f}")
+    currents = fit.outer_currents(errors, charges)
+    print(f"pump_offset_fc = {fit.charge_at(errors, charges, 0.0) * 1e15:.2f}")
     print(f"pump_balance_error_ps = {balance * 1e12:.1f}")
     print(f"pump_charge_gain_ua = {slope * 1e6:.1f}")
     print(f"pump_up_ua = {currents[0] * 1e6:.1f}")

@@ -1,6 +1,7 @@
 ccmilfd quadrature error under mismatch, with every load of i and q attached
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlist/coil.spice
+.include ../netlist/ccmilfd_core.spice
 .include ../netlist/ccmilfd.spice
 .include ../netlist/ilfd_trim.spice
 .include ../netlist/cml_div2.spice
@@ -47,6 +48,11 @@ xtrimi trim0 trim1 trim2 i_p i_n vddl 0 ilfd_trim
 xtrimq trim0 trim1 trim2 q_p q_n vddl 0 ilfd_trim
 xcoili i_p i_n vddl coil l=20n f0=2.4g csub=40f
 xcoilq q_p q_n vddl coil l=20n f0=2.4g csub=40f
+* the top's wire estimate out to the loads
+cw_i_p i_p 0 20f
+cw_i_n i_n 0 20f
+cw_q_p q_p 0 20f
+cw_q_n q_n 0 20f
 
 * loads of i and q as in the top
 xdiv1 i_p i_n d1_p d1_n ib_div1 vdd 0 cml_div2

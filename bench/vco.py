@@ -14,6 +14,9 @@ from pathlib import Path
 import measure
 import tuning
 
+# the ccmilfd level above the drawn core, which signoff does not supply
+PARENT = Path(__file__).resolve().parent.parent / "netlist" / "ccmilfd.spice"
+
 TARGET = 4.8e9
 WINDOW = (0.4, 1.3)
 VPRESET = 0.85
@@ -83,11 +86,12 @@ def levels(code, width, name, vdd):
 
 def deck(settings, runs):
     vdd = settings["vdd"]
-    text = Path(settings["netlist"]).read_text()
+    text = Path(settings["netlist"]).read_text() + PARENT.read_text()
     lines = [
         f"* vco bench, {settings['corner']}",
         f'.include "{settings["header"]}"',
         f'.include "{settings["netlist"]}"',
+        f'.include "{PARENT}"',
         "",
         "* supplies, the vco's own for its current",
         f"vsupply vdd 0 {vdd}",

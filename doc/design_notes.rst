@@ -375,6 +375,52 @@ Monitor missed 7 degrees at ss
    behind the detector slope at ss. The threshold is now 0.11 of each summing node's drop from vdd.
 
 
+Layout
+------
+
+Every finger extracted as its own device
+   The core tails were first drawn as 2 um fingers, 33 for each core tail and 80 for the injection
+   tail, and Magic extracts every gate as its own transistor. The extracted core held 171 devices
+   against 18 instances in the schematic, and the ilfd bench at tt took 210 s of CPU against 130 s
+   on the schematic. The tails are now 6 um fingers (11 for each core tail, 26 for the injection
+   tail) against the 2 um reference. At the operating point of the ilfd bench at tt the wider
+   fingers carry more current for their width than the reference: 0.77 mA in each core tail against
+   0.67 mA with 2 um fingers, and 1.70 mA in the injection tail against 1.52 mA. The block's current
+   in the ilfd bench rose from 2.97 to 3.38 mA, which the power budget holds, and the widths were
+   kept.
+
+Unequal I and Q wire loads
+   In the first drawing every pair took its gate on its outer source column, and the four output
+   nets carried 13.6 to 15.8 fF of wiring, because each met2 drop couples mostly to the drops beside
+   it and those neighbours differed from net to net. The two inner pairs of each half now take
+   their gates on their inner source column, so each half is its own mirror image with p and n
+   exchanged, and vss drops stand on the free column between the halves and outside them.
+
+Long drops to the bus
+   With the bus stack below the core every drop was 10 um long and each output net carried 16.8 fF.
+   The stack now lies over the core pairs, every drop is as long as the stack (5.5 um), and the
+   load fell to 12.4 fF.
+
+Tap ring contacts
+   The first DRC run failed ten rule groups, all at the tap ring, where contacts of the strips
+   overlapped those of the ring sides. The ring sides now run between the top and bottom strips and
+   the inner strips abut them.
+
+MIM extraction
+   Magic adds about 0.06 fF between the plates of a MIM for each via3 cut, 17 fF on each 14 um
+   capacitor and 4.7 fF on each 7 um one, on top of the kit's model. Strapping the top plate with
+   met4 strips did not lower it, so the full plate and via array stay, and the extracted netlist
+   simulates xcsp and xcgp about 4% above their drawn value.
+
+Trim code moved by the drawn wiring
+   With the drawn core the free-running frequency fell by about 1.1% and the trim search picked code
+   5 at every corner against 4, 4 and 3 on the schematic, which left two codes of headroom above.
+   The ilfd and quad benches had also left off the top's 20 fF wire estimate on each of i and q,
+   which the model bench carries, so their free-running frequency sat about 2% above the top's
+   (2.405 against 2.359 GHz at trim 4 on the schematic core). Both benches now carry those wires,
+   and the gate-oxide tank capacitors in the level above went from 12.2 to 11.2 um, which brings
+   the ilfd bench's pick back to 4, 4 and 3.
+
 Logic
 -----
 

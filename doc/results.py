@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Prints the README's results table from the values that a signoff run leaves in spec/values.csv.
+"""Prints the README's results table from the values that signoff runs leave in spec/values.csv.
 
-    python3 doc/results.py build/signoff/davquad/spec/values.csv
+    python3 doc/results.py build/signoff/davquad/spec/values.csv build/signoff/ccmilfd_core/spec/values.csv
+
+Each values file is matched to the configuration of its run folder's name (signoff/NAME.toml).
 """
 
 import csv
@@ -10,17 +12,33 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ["signoff/davquad.limits.toml", "signoff/davquad.toml"]
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 SOURCES = {"model": "model", "logic": "RTL", "flow": "RTL through the flow"}
+ROW_SOURCES = {"settled_lock": "settling run", "model_agreement": "model against settling run"}
 
 
-def rows():
-    found = []
-    for name in CONFIGS:
-        with open(ROOT / name, "rb") as handle:
-            found += tomllib.load(handle).get("spec", [])
-    return found
+def load(path):
+    with open(ROOT / path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def configuration(name):
+    """Kind, rows, and for each bench the drawn cells that it simulates as extracted."""
+    config = load(f"signoff/{name}.toml")
+    limits = load(config["include"])
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout", config.get("library", {}).get("layout"))}
+    if config.get("library", {}).get("layout"):
+        drawn |= set(config["library"].get("cells", []))
+    benches = {}
+    for bench in config.get("bench", []):
+        if "deck" in bench:
+            # a deck holds the library cells that it names
+            text = (ROOT / bench["deck"]).read_text()
+            held = {name for name in drawn if name in text}
+        else:
+            held = drawn & set(bench.get("cell", []))
+        benches[bench["name"]] = sorted(held)
+    return config["kind"] if "kind" in config else limits["kind"], limits.get("spec", []) + config.get("spec", []), benches
 
 
 def limit(row):
@@ -67,24 +85,45 @@ def cell(numbers):
     return f"{min(numbers):.4g} to {max(numbers):.4g}"
 
 
+def source(row, bench, drawn):
+    if row["name"] in ROW_SOURCES:
+        return ROW_SOURCES[row["name"]]
+    if bench in SOURCES:
+        return SOURCES[bench]
+    if drawn:
+        return f"schematic, extracted {', '.join(drawn)}"
+    return "schematic"
+
+
+def table(paths):
+    lines = ["| Row | Limit | Unit | tt | ss_hot | ff_cold | Bench | Source |", "|---|---|---|---|---|---|---|---|"]
+    for path in paths:
+        values = read_values(path)
+        name = Path(path).resolve().parent.parent.name
+        if not (ROOT / "signoff" / f"{name}.toml").is_file():
+            raise SystemExit(f"{path}: no configuration signoff/{name}.toml for its run folder")
+        kind, rows, benches = configuration(name)
+        for row in rows:
+            bench = row["figure"].split(".")[0]
+            measured = values.get(row["name"], {})
+            corners = row.get("corners", CORNERS)
+            cells = [cell(measured.get(corner, [])) if corner in corners else "n/a" for corner in CORNERS]
+            if row.get("samples"):
+                cells = [text or "samples at tt" for text in cells]
+            if not any(cells[index] for index, corner in enumerate(CORNERS) if corner in corners):
+                cells = [text or "not measured" for text in cells]
+            title = row["name"] + (" (stretch)" if row.get("stretch") else "")
+            drawn = benches.get(bench, [])
+            # a configuration of kind analog simulates only its drawn cells, all extracted
+            where = "extracted" if kind == "analog" else source(row, bench, drawn)
+            lines.append(f"| {title} | {limit(row)} | {row.get('unit', '')} | {' | '.join(cells)} | {bench} | {where} |")
+    return lines
+
+
 def main():
-    if len(sys.argv) != 2:
+    if len(sys.argv) < 2:
         raise SystemExit(__doc__)
-    values = read_values(sys.argv[1])
-    print("| Row | Limit | Unit | tt | ss_hot | ff_cold | Bench | Source |")
-    print("|---|---|---|---|---|---|---|---|")
-    for row in rows():
-        bench = row["figure"].split(".")[0]
-        measured = values.get(row["name"], {})
-        corners = row.get("corners", CORNERS)
-        cells = [cell(measured.get(name, [])) if name in corners else "n/a" for name in CORNERS]
-        if row.get("samples"):
-            cells = [text or "samples at tt" for text in cells]
-        if not any(cells[index] for index, name in enumerate(CORNERS) if name in corners):
-            cells = [text or "not measured" for text in cells]
-        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        source = SOURCES.get(bench, "schematic")
-        print(f"| {name} | {limit(row)} | {row.get('unit', '')} | {' | '.join(cells)} | {bench} | {source} |")
+    print("\n".join(table(sys.argv[1:])))
 
 
 if __name__ == "__main__":

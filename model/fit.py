@@ -151,6 +151,53 @@ def pulse_charges(times, currents, windows):
     return charges
 
 
+def pin_edges(reference, feedback, sent, tolerance):
+    """Each sent reference edge paired with the reference edge at the PFD that follows it within tolerance and the
+    feedback edge at the PFD nearest to that one, as (reference, feedback) pairs."""
+    reference, feedback = finite(reference, "reference edges"), finite(feedback, "feedback edges")
+    sent = finite(sent, "sent edges")
+    if len(reference) != len(sent) or len(feedback) != len(sent):
+        raise FitError(f"{len(reference)} reference and {len(feedback)} feedback edges reached the PFD where "
+                       f"{len(sent)} pairs were sent")
+    pairs = []
+    for moment in sent:
+        arrived = [edge for edge in reference if moment <= edge < moment + tolerance]
+        if len(arrived) != 1:
+            raise FitError(f"{len(arrived)} reference edges reached the PFD within {tolerance:.3g} s of {moment:.4g} s")
+        nearest = min(feedback, key=lambda edge: abs(edge - arrived[0]))
+        if abs(nearest - arrived[0]) >= tolerance:
+            raise FitError(f"no feedback edge within {tolerance:.3g} s of the reference edge at {arrived[0]:.4g} s")
+        pairs.append((arrived[0], nearest))
+    return pairs
+
+
+def charge_at(errors, charges, error):
+    """Net charge at one phase error, by linear interpolation inside the measured errors."""
+    if len(errors) != len(charges) or len(errors) < 2:
+        raise FitError("errors and charges must pair up, two at least")
+    table = sorted(zip(finite(errors, "errors"), finite(charges, "charges")))
+    if not table[0][0] <= error <= table[-1][0]:
+        raise FitError(f"{error:.3g} s lies outside the measured phase errors")
+    return float(numpy.interp(error, [e for e, _ in table], [q for _, q in table]))
+
+
+def outer_currents(errors, charges):
+    """Up and down currents (amperes, both positive) from the slope between the two largest errors of each sign."""
+    if len(errors) != len(charges):
+        raise FitError("errors and charges must pair up")
+    table = sorted(zip(finite(errors, "errors"), finite(charges, "charges")))
+    late = [point for point in table if point[0] > 0]
+    early = [point for point in table if point[0] < 0]
+    if len(late) < 2 or len(early) < 2:
+        raise FitError("two errors of each sign at least are needed for the pump currents")
+    currents = []
+    for (e0, q0), (e1, q1) in (late[-2:], early[:2]):
+        currents.append((q1 - q0) / (e1 - e0))
+    if any(current <= 0 for current in currents):
+        raise FitError("the net charge does not grow with the phase error at the ends of the table")
+    return tuple(currents)
+
+
 def balance_error(errors, charges):
     """Phase error at which the net charge is zero, where the loop settles, by linear interpolation."""
     if len(errors) != len(charges):
@@ -337,14 +384,14 @@ def divider_delays(ilfd_edges, levels, start, stop):
 # parameters
 
 def model_parameters(corner, vdd, tuning, centre, window, free_hz, lock_low_pct, lock_high_pct, errors, charges,
-                     currents, filter_values, wells, preset, dividers):
+                     currents, filter_values, wells, preset, dividers, vctrl_current=0.0):
     parameters = default_parameters()
     parameters.update(corner=corner, vdd_v=vdd)
     parameters["vco"].update(centre_v=centre, range_v=list(window), bands=tuning)
     parameters["ilfd"] = {"free_hz": list(free_hz), "lock_low_pct": lock_low_pct, "lock_high_pct": lock_high_pct}
     parameters["pump"].update(error_s=list(errors), charge_c=list(charges), up_a=currents[0], down_a=currents[1],
                               ceiling_v=vdd - 0.25)
-    parameters["filter"] = dict(filter_values, well_f=[list(point) for point in wells])
+    parameters["filter"] = dict(filter_values, well_f=[list(point) for point in wells], vctrl_current_a=vctrl_current)
     parameters["preset"] = dict(preset)
     parameters["dividers"] = dict(dividers)
     return parameters
@@ -362,7 +409,10 @@ def phase_step_errors(parameters, band, vctrl, start_error=250e-12, periods=10):
 
     settings = json.loads(json.dumps(parameters))
     reference_period = 1 / settings["reference_hz"]
-    settings["preset"]["vpreset_v"] = vctrl
+    # the VCO's own current into vctrl lifts it above the preset by that current times the preset's and R3's resistance
+    current = settings["filter"].get("vctrl_current_a", 0.0)
+    lift = current * (settings["preset"]["thevenin_ohm"] + settings["filter"]["r3_ohm"])
+    settings["preset"]["vpreset_v"] = vctrl - lift
     probe = LoopModel(settings)
     probe.control(0.0, band, 4, 1, 1)
     half = probe.tuning.frequency(band, vctrl) / 2

@@ -75,6 +75,7 @@ def default_parameters():
             "r3_ohm": 2e3,
             "c3_f": 0.2e-12,
             "well_f": [[0.4, 0.83e-12], [1.3, 0.37e-12]],
+            "vctrl_current_a": 0.0,
         },
         "preset": {"vpreset_v": 0.85, "thevenin_ohm": 5e3},
         "dividers": {"c600_delay_s": 150e-12, "tspc_delay_s": 100e-12},
@@ -132,12 +133,14 @@ class Tuning:
 
 
 class Filter:
-    """The third-order filter with the preset path, solved exactly between events in modal form."""
+    """The third-order filter with the preset path and the VCO's own current into vctrl, solved exactly between
+    events in modal form."""
 
     def __init__(self, values, preset):
         self.r1, self.c1, self.c2 = values["r1_ohm"], values["c1_f"], values["c2_f"]
         self.r3, self.c3 = values["r3_ohm"], values["c3_f"]
         self.well = sorted(tuple(point) for point in values["well_f"])
+        self.vctrl_current = values.get("vctrl_current_a", 0.0)
         self.vpreset = preset["vpreset_v"]
         self.preset_siemens = 1 / preset["thevenin_ohm"]
         self.cache = {}
@@ -160,16 +163,16 @@ class Filter:
             order = numpy.argsort(rates.real)
             rates, vectors = rates.real[order], vectors.real[:, order]
             inverse = numpy.linalg.inv(vectors)
-            self.cache[key] = ([float(r) for r in rates], vectors.tolist(), inverse.tolist(), gp)
+            self.cache[key] = ([float(r) for r in rates], vectors.tolist(), inverse.tolist(), gp, c3_total)
         return self.cache[key]
 
 
 class Interval:
     """Filter state and drive held from one event to the next, evaluated at an offset into it."""
 
-    def __init__(self, modes, state, current, vpreset, c2):
-        self.rates, self.vectors, inverse, gp = modes
-        drive = [0.0, (current + gp * vpreset) / c2, 0.0]
+    def __init__(self, modes, state, current, vpreset, c2, vctrl_current=0.0):
+        self.rates, self.vectors, inverse, gp, c3_total = modes
+        drive = [0.0, (current + gp * vpreset) / c2, vctrl_current / c3_total]
         self.start = [sum(inverse[i][j] * state[j] for j in range(3)) for i in range(3)]
         self.forcing = [sum(inverse[i][j] * drive[j] for j in range(3)) for i in range(3)]
 
@@ -358,7 +361,8 @@ class LoopModel:
         vctrl = self.voltages[2]
         preset_on = bool(self.controls["loop_open"])
         modes = self.filter.modes(preset_on, self.filter.vctrl_capacitance(vctrl))
-        self.interval = Interval(modes, self.voltages, self.pump_current(), self.filter.vpreset, self.filter.c2)
+        self.interval = Interval(modes, self.voltages, self.pump_current(), self.filter.vpreset, self.filter.c2,
+                                 self.filter.vctrl_current)
         band = self.controls["band"]
         if self.vco_running:
             self.vco_start_hz = self.tuning.frequency(band, vctrl)

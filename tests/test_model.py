@@ -305,3 +305,25 @@ def test_small_error_charge_is_below_current_times_error():
     up, _ = pulse_charge("pfd_reference", "pfd_feedback", 25e-12)
     assert up < 0.7 * 300e-6 * 25e-12
     assert up > 0.5 * 300e-6 * 25e-12
+
+
+def test_vco_current_into_vctrl_lifts_it_above_the_preset():
+    values = dict(default_parameters()["filter"], vctrl_current_a=1e-6)
+    network = Filter(values, {"vpreset_v": 0.9, "thevenin_ohm": 5e3})
+    for sign in (1, -1):
+        interval = Interval(network.modes(True, 0.8e-12), [0.9] * 3, 0.0, 0.9, values["c2_f"],
+                            sign * network.vctrl_current)
+        assert interval.state(100e-6)[1] == pytest.approx(0.9 + sign * 1e-6 * 5e3, abs=1e-6)
+        assert interval.vctrl(100e-6) == pytest.approx(0.9 + sign * 1e-6 * (5e3 + values["r3_ohm"]), abs=1e-6)
+
+
+@pytest.mark.parametrize("current", [1e-6, -1e-6])
+def test_vco_current_into_vctrl_settles_the_phase_against_it(current):
+    # the pump must take back current times the period each period, so a current into vctrl leaves fb early
+    parameters = default_parameters()
+    model = closed_loop({"filter": dict(parameters["filter"], vctrl_current_a=current)})
+    model.run_until(10e-6)
+    error = model.phase_error_s()
+    assert model.table_charge(error) == pytest.approx(-current * PERIOD, rel=0.1)
+    assert error * current < 0
+    assert abs(error) > 10e-12

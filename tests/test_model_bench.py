@@ -34,3 +34,46 @@ def test_coils_come_from_the_top(tmp_path):
         coil_values(top)
     with pytest.raises(BenchError):
         coil_values(tmp_path / "none.spice")
+
+
+def test_pump_errors_fall_from_the_largest_on_each_side():
+    from model import PUMP_ERRORS
+
+    late = [error for error in PUMP_ERRORS if error > 0]
+    early = [error for error in PUMP_ERRORS if error < 0]
+    assert late == sorted(late, reverse=True)
+    assert early == sorted(early)
+    assert PUMP_ERRORS[-1] == 0
+    assert min(early) <= -1e-9 and max(late) >= 1e-9
+
+
+def stepped_bench(corner, runs):
+    from model import Bench
+
+    bench = object.__new__(Bench)
+    bench.corner = corner
+
+    def band_run(band, trim):
+        runs.append(band)
+        centre = 4.80e9 + 50e6 * (7.6 - band)
+        return [(vctrl, centre + 600e6 * (vctrl - 0.85)) for vctrl in (0.45, 0.65, 0.85, 1.05, 1.25)]
+
+    bench.band_run = band_run
+    return bench
+
+
+def test_tuning_stops_at_the_two_bands_that_bracket_the_target():
+    runs = []
+    table, step, measured = stepped_bench("tt", runs).tuning(4)
+    assert runs == [7, 8]
+    assert measured == [7, 8]
+    assert step == pytest.approx(50e6, rel=1e-6)
+    assert table["7"][0] == pytest.approx(4.83e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("corner, expected", [("ff_cold", [10, 9, 8, 7]), ("ss_hot", [5, 6, 7, 8]), ("other", [8, 7])])
+def test_tuning_walks_from_a_stale_guess_either_way(corner, expected):
+    runs = []
+    _, _, measured = stepped_bench(corner, runs).tuning(4)
+    assert runs == expected
+    assert {7, 8} <= set(measured)

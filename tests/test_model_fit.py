@@ -105,6 +105,51 @@ def test_pulse_charges_of_known_pulses():
         fit.pulse_charges(times[::-1], currents, [(0, 1e-9)])
 
 
+def test_pin_edges_pair_each_sent_edge():
+    sent = [10e-9, 16.67e-9, 23.33e-9]
+    reference = [edge + 150e-12 for edge in sent]
+    feedback = [reference[0] + 250e-12, reference[1] - 400e-12, reference[2] + 5e-12]
+    pairs = fit.pin_edges(reference, feedback, sent, 3e-9)
+    assert [fb - ref for ref, fb in pairs] == pytest.approx([250e-12, -400e-12, 5e-12], abs=1e-18)
+    assert pairs[0][0] == pytest.approx(10.15e-9, abs=1e-18)
+    assert fit.pin_edges(reference[::-1], feedback[::-1], sent, 3e-9) == pairs
+
+
+def test_pin_edges_fail_on_missing_or_stray_edges():
+    sent = [10e-9, 16.67e-9]
+    reference = [10.1e-9, 16.77e-9]
+    with pytest.raises(fit.FitError):
+        fit.pin_edges(reference[:1], [10.2e-9, 16.8e-9], sent, 3e-9)
+    with pytest.raises(fit.FitError):
+        fit.pin_edges(reference, [10.2e-9], sent, 3e-9)
+    with pytest.raises(fit.FitError):
+        fit.pin_edges(reference, [10.2e-9, 21e-9], sent, 3e-9)
+    with pytest.raises(fit.FitError):
+        fit.pin_edges([9e-9, 16.77e-9], [10.2e-9, 16.8e-9], sent, 3e-9)
+    with pytest.raises(fit.FitError):
+        fit.pin_edges(reference, [10.2e-9, float("nan")], sent, 3e-9)
+
+
+def test_charge_at_and_outer_currents():
+    errors = [-1000e-12, -400e-12, -50e-12, 0, 50e-12, 400e-12, 1000e-12]
+    charges = [290e-6 * e if e < 0 else 260e-6 * e for e in errors]
+    charges = [q - 4e-15 for q in charges]
+    assert fit.charge_at(errors, charges, 0.0) == pytest.approx(-4e-15, rel=1e-9)
+    assert fit.charge_at(errors, charges, 25e-12) == pytest.approx(260e-6 * 25e-12 - 4e-15, rel=1e-9)
+    up, down = fit.outer_currents(errors, charges)
+    assert up == pytest.approx(260e-6, rel=1e-9)
+    assert down == pytest.approx(290e-6, rel=1e-9)
+    assert fit.outer_currents(errors[::-1], charges[::-1]) == pytest.approx((up, down))
+    with pytest.raises(fit.FitError):
+        fit.charge_at(errors, charges, 2e-9)
+    with pytest.raises(fit.FitError):
+        fit.outer_currents(errors[3:], charges[3:])
+    with pytest.raises(fit.FitError):
+        fit.outer_currents(errors, [-q for q in charges])
+    with pytest.raises(fit.FitError):
+        fit.charge_at(errors, charges[:-1], 0.0)
+
+
 def test_charge_gain_and_balance():
     errors = [0, 25e-12, -25e-12, 50e-12, -50e-12, 100e-12, -100e-12, 200e-12, -200e-12]
     charges = [200e-6 * e - 10e-15 for e in errors]
@@ -273,3 +318,18 @@ def test_charge_gain_reaches_past_a_sparse_span():
     balance = fit.balance_error(errors, charges)
     assert balance == pytest.approx(220e-12, rel=1e-9)
     assert fit.charge_gain(errors, charges, span=150e-12, centre=balance) == pytest.approx(250e-6, rel=1e-9)
+
+
+def test_phase_step_presets_against_the_vco_current_into_vctrl():
+    # the preset's resistance must not matter, because the step starts at the lock point whatever lifts vctrl
+    from loop_model import default_parameters
+
+    parameters = default_parameters()
+    parameters["filter"]["vctrl_current_a"] = 1e-6
+    errors = {}
+    for thevenin in (2e3, 4e3):
+        parameters["preset"]["thevenin_ohm"] = thevenin
+        errors[thevenin] = fit.phase_step_errors(parameters, 8, 0.9)
+    assert errors[2e3] == pytest.approx(errors[4e3], abs=2e-12)
+    plain = fit.phase_step_errors(default_parameters(), 8, 0.9)
+    assert errors[2e3][10] < plain[10] - 5e-12

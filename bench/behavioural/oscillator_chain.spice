@@ -1,14 +1,25 @@
 * behavioural vco, ccmilfd and feedback divider
-.subckt oscillator_chain vctrl tank_p tank_n fb vdd vss f0=4.8g v0=0.85 kvco=520meg delay=400p cin=100f
-cin vctrl vss {cin}
+.subckt oscillator_chain vctrl fb vdd vss vlock=0.85 k0=0 k1=5e8 k2=0 k3=0 vlow=0.4 vhigh=1.3 fast=0.83 cfast=0.5p
++ cslow=0.1p tau=45n delay=0 slope=0 edge=50p rout=100 fnom=4.8g ratio=32
 
-* vco phase in cycles
-bphase vss phase i={f0 + kvco*(v(vctrl, vss) - v0)}
-cphase phase vss 1
-btank_p tank_p vss v={v(vdd, vss) + 0.6*sin(6.283185307*v(phase, vss))}
-btank_n tank_n vss v={v(vdd, vss) - 0.6*sin(6.283185307*v(phase, vss))}
+* varactor wells on vctrl, the slow share behind the gate bias resistors
+cfast vctrl vss {cfast}
+rslow vctrl slow {tau / cslow}
+cslow slow vss {cslow}
 
-* divide by 32 with the chain's delay, through the last stage's output resistance
-bfb fb_ideal vss v={v(vdd, vss)*(0.5 + 0.5*tanh(40*sin(6.283185307*(v(phase, vss) - delay*f0)/32)))}
-rfb fb_ideal fb 300
+* control as the tank sees it, held to the fitted window
+beff eff vss v=min(max(fast * v(vctrl, vss) + (1 - fast) * v(slow, vss), vlow), vhigh) - vlock
+
+* frequency less nominal, in hz
+bdev dev vss v=k0 + k1 * v(eff, vss) + k2 * v(eff, vss)^2 + k3 * v(eff, vss)^3
+
+* excess phase in vco cycles; the current is scaled by 1n to keep the node near one volt
+bphase vss phase i=1e-9 * v(dev, vss)
+cphase phase vss 1n
+
+* feedback phase after the ccmilfd and divider delay, which moves with the vco frequency
+bfb fb_source vss v=v(vdd, vss) * (0.5 + 0.5 * tanh(2.1972 * ratio / (6.283185307 * edge * fnom)
++ * sin(6.283185307 * (time * fnom / ratio + (v(phase, vss) - (fnom + v(dev, vss)) * (delay + slope * v(dev, vss))) / ratio))))
+* source resistance of the last stage, small beside the fitted edge
+rfb fb_source fb {rout}
 .ends oscillator_chain
