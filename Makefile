@@ -9,10 +9,9 @@ all: loop
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# ten reference cycles of the transistor loop at the typical corner; signoff sim exits non-zero
-# while the bench's settling and model rows are unmeasured, so make goes on
+# ten reference cycles of the transistor loop, the settling run and the model against it, at the typical corner
 loop: deps gds
-	-signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) loop --corner tt
 
 # the drawn ccmilfd core, built from its script and never committed
 gds: deps
