@@ -34,8 +34,8 @@ RUN ?= signoff run
 plots: gds
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) layout/plot.py build/gds/ccmilfd_core.gds doc/layout.png
-	$(PYTHON) doc/plots.py lock build/signoff/davquad/spec/loop/tt "$(RUN), schematic, tt"
-	$(PYTHON) doc/plots.py tuning build/signoff/davquad/spec/vco/tt/command.log "$(RUN), schematic, tt"
+	$(PYTHON) doc/plots.py lock build/signoff/davquad/spec/loop/tt "$(RUN), schematic with the extracted ccmilfd core, tt"
+	$(PYTHON) doc/plots.py tuning build/signoff/davquad/spec/vco/tt/command.log "$(RUN), schematic with the extracted ccmilfd core, tt"
 
 clean:
 	rm -rf build spec

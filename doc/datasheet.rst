@@ -145,8 +145,8 @@ marks an unmapped address.
 Blocks
 ------
 
-Currents are from the schematic, in the block benches named below as they ran in the clean-clone
-``signoff run signoff/davquad.toml`` of b3429dc (README). The bias figure is from
+Currents are from the schematic, with the CCMILFD core extracted, in the block benches named below as
+they ran in the clean-clone ``signoff run signoff/davquad.toml`` of 010512d (README). The bias figure is from
 ``signoff sim signoff/davquad.toml bias_quick --corner tt``, because no row uses that bench and
 ``signoff run`` skips it. Each figure includes the block's own 20 uA bias input where the bench feeds
 one.
@@ -165,9 +165,9 @@ one.
      - 2.92
      - vco
    * - ccmilfd, locked, with both trims
-     - 2.97
-     - 3.00
-     - 2.91
+     - 3.38
+     - 3.27
+     - 3.47
      - ilfd
    * - cml_div2, first and second
      - 0.22, 0.22
@@ -246,3 +246,40 @@ in the top netlist outside every block.
    * - CCMILFD I and Q, each
      - 20 nH
      - 2.4 GHz
+
+Layout
+------
+
+The CCMILFD core (``ccmilfd_core``) is the drawn part of davquad. ``layout/ccmilfd_core.py`` writes
+its GDS with gdstk, and ``signoff run signoff/ccmilfd_core.toml`` checks it with Magic's full DRC
+rules, the PDK's KLayout deck and netgen LVS, and extracts its capacitance. Every bench that holds the
+CCMILFD simulates that extraction. The level above (``netlist/ccmilfd.spice``), with the bias and
+injection-load resistors, the gate-oxide tank capacitors and the bias capacitors, stays a schematic, as
+do the coils and the trim banks.
+
+The cell is 43.85 um by 26.57 um (1165 um2). The I half is drawn and mirrored into the Q half, and the
+only difference between the halves is where the vias land on the shielded met3 bus that carries I and
+Q over the core pairs. Each 14 um MIM capacitor sits over the core tail that it couples to, and each
+7 um one over its half of the injection tail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted wiring (fF)
+   * - i_p, i_n, q_p, q_n
+     - 12.44, 12.43, 12.40, 12.40
+   * - tank_p, tank_n
+     - 5.81, 5.81
+   * - si, sq (core sources)
+     - 46.79, 46.79
+   * - tj (injection tail)
+     - 44.82
+
+These figures are from the extraction of the clean-clone ``signoff run signoff/ccmilfd_core.toml`` of
+010512d (README). The
+differential coupling between I and Q is 0.03 fF. Magic adds about 0.06 fF between the plates of a
+MIM for each via3 cut, so the extraction simulates the coupling capacitors about 4% above their drawn
+value.
+
+.. image:: layout.png

@@ -468,9 +468,9 @@ One run per bank and trim code
 
 Order of the pump's test pulses
    Pulses of alternating sign 5 ns apart read a charge gain about 20% higher than the same pulses
-   8 ns apart, because each pulse met a filter still moving from the one before. The pulses run in
-   rising order of phase error at the reference period, so each follows one of about its own size,
-   as in lock.
+   8 ns apart, because each pulse met a filter still moving from the one before. The pulses were
+   then run in rising order of phase error at the reference period, and later in falling order
+   (Pump charge after a pulse of the same sign).
 
 Locking-range fit of the CCMILFD
    The first Adler fit read half-widths of 2 to 13 MHz, while the mean pulled frequency implied about
@@ -478,13 +478,90 @@ Locking-range fit of the CCMILFD
    injection's phase, and the fit had used a full cycle. With the corrected period the fit and the
    pulled frequency agree.
 
-Pump charge of the model bench against the pump bench (open)
-   The model bench reads a net charge of -37 to -55 fC at zero phase error and a charge gain of 267
-   to 275 uA, while the pump bench reads -0.6 to -5.2 fC and 0.89 to 1.00 of 300 uA. The model bench
-   integrates only the current into the filter, and the pump bench adds what the pump's own output
-   capacitance holds. The model therefore settles 139 to 224 ps late and predicts a ten-cycle error
-   ratio of 0.79 at tt against 0.37 on transistors. The cause is not isolated, and the comparison of
-   the model with the settling run is not built yet.
+Pump charge of the model bench against the pump bench
+   The model bench took the phase error between its two sources. Its feedback came through two
+   inverters and its reference through refbuf, so about 150 ps of buffer delay entered the table as
+   -37 to -55 fC at zero error. The modelled loop then settled 139 to 224 ps late and read ten-cycle
+   ratios of 0.79, 0.92 and 0.75. Both inputs now come through refbuf, and the error is taken
+   between the edges at the PFD's pins, as the loop bench takes it. The table then reads -1.8 to
+   -3.7 fC at zero error and balances within 12 ps.
+
+Pump charge after a pulse of the same sign
+   The pump delivers less charge after a pulse of its own sign, and the more so the larger that
+   pulse was. At tt a 200 ps up pulse delivered 44.5 fC after a 400 ps up pulse, 51.3 fC after a
+   100 ps up pulse and 56.3 fC after a 200 ps down pulse. The model bench's table therefore falls
+   from its largest error on each side, and below 300 ps the late side shrinks by about 0.9 a
+   period, as in a phase step. At tt this table matches, within about 1 fC, the charges of the
+   pulse sequence that the ten-cycle run produced.
+
+VCO tuning points in one run
+   The model bench stepped vctrl every 2 ns within one run. The varactor gates follow a step of
+   vctrl for some 45 ns, so each point read a curve pulled toward the one before. Band 7 read 43 MHz
+   low at 0.85 V at tt, and ff_cold picked band 9 at 392 MHz/V where the vco bench picks band 10 at
+   518 MHz/V. Each point now has its own run, with vctrl through the loop filter and the CCMILFD
+   kicked into its own rotation, and ff_cold picks band 10 at 534 MHz/V.
+
+CCMILFD free-running frequency against the ilfd bench
+   With the schematic core at trim 4 and tt, the model bench read 2.359 GHz and the ilfd bench
+   2.405 GHz. The model bench carries the top's wire estimate of 20 fF on each of i_p, i_n, q_p and
+   q_n, and the ilfd bench left it off. The ilfd and quad benches now carry it (Layout, trim code).
+
+VCO frequency after start-up
+   The VCO's frequency keeps falling for some 300 ns after the operating point. In the model bench's
+   deck at tt (band 7, CCMILFD running) it fell 11 MHz at 0.79 V and 12 MHz at 0.85 V between 12 and
+   290 ns, while the tuning slope went only from 597 to 579 MHz/V. This drift alone puts the
+   ten-cycle run's feedback roughly 20 ps late by period 10, before the loop corrects any of it.
+
+Model bench time with the drawn core
+   With the extracted core in every deck that holds the CCMILFD, the bench took 300 to 393 s of CPU.
+   It now starts the band search from a guess for each corner and stops at the two bands that
+   bracket 4.80 GHz. The VCO step is 5 ps (band 7 at 0.85 V within 0.05 MHz of 4 ps), the pump step
+   is 20 ps (charges within about 1 fC of 10 ps), and only trim codes 4 and 7 run.
+
+VCO gain in the whole loop (open)
+   The open-loop runs of the whole transistor deck read about 516 MHz/V at tt around the preset,
+   while the model bench's and the settling run's VCO decks read 584 to 604 MHz/V near the lock
+   point. The gain depends strongly on the swing (641, 589 and 549 MHz/V at 16, 20 and 24 uA of VCO
+   bias at tt) and hardly on the trim, and the bias block gives 20.18 uA at tt. The drivers'
+   loading and the start-up time were ruled out. The cause is not found, and it makes the model
+   correct a phase step somewhat faster than the transistors at tt and ff_cold.
+
+Settling run
+------------
+
+Fitted chain
+   The settling run holds the transistor bias, reference buffer, PFD, pump, filter and last TSPC
+   stage, with the VCO, CCMILFD and feedback divider replaced by a behavioural chain fitted in the
+   same bench process. Four VCO runs, loaded by the CCMILFD and the divider chain with vctrl driven
+   through the filter, give the static tuning curve over the window, the share of the gain that
+   acts at once after a vctrl step, the tank-to-fb delay and fb's edge. A small-signal run gives
+   the varactor wells' capacitance on vctrl and its pole.
+
+CCMILFD silent in short VCO runs
+   The first fit read the VCO 3 to 5 ns after start-up with only the tank kicked. The CCMILFD then
+   started only near 10 ns, so the VCO read 17 MHz high. Each point now gets the rotation-neutral
+   kick on i and is read 6 to 8 ns after start-up.
+
+Operating points carried between runs
+   Successive tran commands in one ngspice process start from the previous solution. The CCMILFD
+   then came up in the other rotation with 0.86 V instead of 1.0 V of i swing, and the VCO ran
+   18 MHz higher. Each point now runs in its own process.
+
+Start-up charge taken for a DC current
+   The chain first carried about 0.8 uA into vctrl at tt (1.6 uA at ss_hot), read 6 to 8 ns after
+   start-up, which moved the settled error to -10 ps at tt and -40 ps at ss_hot. A 24 ns run showed
+   -3.6, -0.8, 0.0 and then about +0.3 uA and falling, the wells' charge settling rather than a DC
+   current. The chain no longer carries it.
+
+Step and length of the settling run
+   A 3 us run at 25 ps steps took 467 s of CPU. The per-period errors at 25 ps lie within 1.5 ps of
+   a 12.5 ps run, while 50 and 100 ps steps move the undershoot by 7 and 12 ps. The run keeps 25 ps
+   and stops after 180 periods, three times the time constant of the filter zero.
+
+Model against the settling run
+   The first comparison at tt gave 66%, with the model at 198 ps after ten periods against 62 ps in
+   the settling run. After the model bench's pump table was mended (errors at the PFD's pins, table
+   order), the two agree within 3.6 to 12.1%.
 
 Simulation time
 ---------------

@@ -33,8 +33,8 @@ First review
      - Trim step of at most 1.7%, counts resolving 0.25%, injection ratio near 1.6, drivers gated in
        their output stage only.
      - The ``ilfd`` bench at every corner: both moved edges at the code the trim search picks, the
-       largest trim step and every code's free-running frequency (rows ilfd_lock_low, ilfd_lock_high).
-       Waiting: the extracted core and the crossings.
+       largest trim step and every code's free-running frequency (rows ilfd_lock_low, ilfd_lock_high),
+       on the extracted core. Waiting: the crossings.
    * - D3
      - A band probe that leaves the CCMILFD unlocked reads the wrong way against the target count.
      - critical
@@ -221,8 +221,11 @@ ss_hot and ff_cold through ``signoff sim``. The cases below come from those runs
      - The model's pump is fitted from the net charge against phase error of the transistor PFD and
        pump, and the bandwidth and margin are reported from that fit.
      - The ``model`` bench fits the pump from its net charge against phase error out to 1 ns both
-       ways, and prints the bandwidth and phase margin from that fit (row model_phase_margin). The
-       ``pump`` bench prints the charge gain at 20 ps to 1 ns.
+       ways, taking the error between the edges at the PFD's pins and running each side from its
+       largest error down as a phase step does, and prints the bandwidth and phase margin from that
+       fit (row model_phase_margin). The ``pump`` bench prints the charge gain at 20 ps to 1 ns. The
+       ``loop`` bench compares the model, fitted from its own block runs, with the settling run on a
+       phase step at every corner (row model_agreement).
 
 Review of the revised plan
 --------------------------

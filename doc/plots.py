@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Draws the datasheet plots from the runs that signoff leaves under build/.
 
-    python3 doc/plots.py lock RUN_FOLDER    lock transient of the loop bench (closed.txt in that folder)
+    python3 doc/plots.py lock RUN_FOLDER    lock transient of the loop bench (closed.txt and the settling run's
+                                            errors in command.log, in that folder)
     python3 doc/plots.py tuning RUN_LOG     VCO tuning points printed by the vco bench
 """
 
@@ -21,8 +22,16 @@ from loop import CYCLES, VECTORS  # noqa: E402
 HERE = Path(__file__).resolve().parent
 
 
+def settling_errors(log):
+    errors = {int(index): float(value) for index, value in re.findall(r"^settling error (\d+): (\S+) ps$", log.read_text(), re.M)}
+    if not errors or sorted(errors) != list(range(len(errors))):
+        raise SystemExit(f"{log}: no complete list of settling errors")
+    return [errors[index] for index in range(len(errors))]
+
+
 def lock(folder, label):
-    waves = measure.read_wrdata(Path(folder) / "closed.txt", VECTORS)
+    waves = measure.read_wrdata(Path(folder) / "closed.txt", VECTORS["transistor"])
+    settling = settling_errors(Path(folder) / "command.log")
     times, vctrl = waves["vctrl"]
     vdd = max(waves["ref"][1])
     close_at = float(re.search(r"pwl\(0 \{vdd\} (\S+)", (Path(folder) / "closed.sp").read_text())[1])
@@ -30,11 +39,20 @@ def lock(folder, label):
     feedback = measure.crossings(*waves["fb"], vdd / 2)
     errors = measure.phase_errors(reference[:CYCLES + 1], feedback)
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    top.plot([(edge - reference[0]) * 1e9 for edge in reference[:CYCLES + 1]], [error * 1e12 for error in errors], "o-")
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 6.5))
+    period = (reference[CYCLES] - reference[0]) / CYCLES
+    top.plot([index * period * 1e9 for index in range(len(settling))], settling, ".-", markersize=3,
+             label="settling run (behavioural VCO, CCMILFD, dividers)")
+    top.plot([(edge - reference[0]) * 1e9 for edge in reference[:CYCLES + 1]], [error * 1e12 for error in errors], "o",
+             markersize=4, label="ten-cycle run (transistors)")
     top.set_ylabel("phase error (ps)")
     top.axhline(0, color="grey", linewidth=0.5)
-    top.set_title(f"davquad loop, transistors, started in lock ({label})", fontsize=9)
+    top.legend(fontsize=7)
+    top.set_title(f"davquad loop after a phase step\n{label}", fontsize=8)
+    top.set_xlabel("time from the first reference edge after closing (ns)", fontsize=8)
+    middle.plot([(edge - reference[0]) * 1e9 for edge in reference[:CYCLES + 1]], [error * 1e12 for error in errors], "o-")
+    middle.set_ylabel("phase error (ps)")
+    middle.axhline(0, color="grey", linewidth=0.5)
     bins = {}
     for t, v in zip(times, vctrl):
         if t >= reference[0] - 2e-9:
@@ -42,7 +60,8 @@ def lock(folder, label):
     # the tank couples into vctrl through the varactor wells, so the ripple is averaged over 250 ps bins
     bottom.plot([(key + 0.5) * 0.25 for key in sorted(bins)], [sum(bins[key]) / len(bins[key]) for key in sorted(bins)], linewidth=0.8)
     bottom.set_ylabel("vctrl, 250 ps mean (V)")
-    bottom.set_xlabel("time from the first reference edge after closing (ns)")
+    bottom.set_xlabel("time from the first reference edge after closing (ns), ten-cycle run")
+    bottom.set_xlim(middle.get_xlim())
     figure.tight_layout()
     figure.savefig(HERE / "lock_transient.png", dpi=90)
 
