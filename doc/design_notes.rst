@@ -383,11 +383,9 @@ Every finger extracted as its own device
    tail, and Magic extracts every gate as its own transistor. The extracted core held 171 devices
    against 18 instances in the schematic, and the ilfd bench at tt took 210 s of CPU against 130 s
    on the schematic. The tails are now 6 um fingers (11 for each core tail, 26 for the injection
-   tail) against the 2 um reference. At the operating point of the ilfd bench at tt the wider
-   fingers carry more current for their width than the reference: 0.77 mA in each core tail against
-   0.67 mA with 2 um fingers, and 1.70 mA in the injection tail against 1.52 mA. The block's current
-   in the ilfd bench rose from 2.97 to 3.38 mA, which the power budget holds, and the widths were
-   kept.
+   tail) against the 2 um reference. The wider fingers carry more current for their width than the
+   2 um reference, and the block's current in the ilfd bench at tt rose from 2.97 to 3.38 mA. The
+   power budget holds it (34.1 mW at tt in the loop bench), and the widths were kept.
 
 Unequal I and Q wire loads
    In the first drawing every pair took its gate on its outer source column, and the four output
