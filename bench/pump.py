@@ -29,6 +29,9 @@ LOCK_POINTS = {
     "ss_hot": {"band": 7, "vctrl": 0.86},
     "ff_cold": {"band": 10, "vctrl": 0.91},
 }
+# the band and vctrl where the loop locks at each signed-off corner; other corners take the point of the one
+# nearest in temperature, which sets the band far more than process does
+TEMPERATURES = {"tt": 27.0, "ss_hot": 125.0, "ff_cold": -40.0}
 KVCO_STEP = 0.01
 SOURCE_EDGE = 100e-12
 
@@ -666,12 +669,25 @@ def lock_figures(settings, offset, gain):
     show("ref_spur_dbc", spur_dbc(gain, amplitude))
 
 
+def lock_point(corner, temperature):
+    if corner in LOCK_POINTS:
+        return LOCK_POINTS[corner]
+    try:
+        temperature = float(temperature)
+    except ValueError:
+        raise BenchError(f"corner {corner!r} has no lock point and no temperature to choose one by") from None
+    nearest = min(TEMPERATURES, key=lambda name: abs(TEMPERATURES[name] - temperature))
+    print(f"pump bench: corner {corner} takes the lock point of {nearest}", file=sys.stderr)
+    return LOCK_POINTS[nearest]
+
+
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
-    if missing or corner not in LOCK_POINTS:
-        raise BenchError(f"run by signoff at one of the corners {', '.join(LOCK_POINTS)}; missing {missing or 'corner'}")
-    settings = dict(LOCK_POINTS[corner], corner=corner, vdd=float(os.environ["SIGNOFF_VDD"]),
+    if missing:
+        raise BenchError(f"run by signoff; missing {missing}")
+    point = lock_point(corner, os.environ.get("SIGNOFF_TEMP", ""))
+    settings = dict(point, corner=corner, vdd=float(os.environ["SIGNOFF_VDD"]),
                     header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                     folder=Path(os.environ["SIGNOFF_DIR"]))
     capacitance = static_figures(settings)

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Prints the README's results table from the values that signoff runs leave in spec/values.csv.
 
-    python3 doc/results.py build/signoff/davquad/spec/values.csv build/signoff/ccmilfd_core/spec/values.csv
+    python3 doc/results.py [--rst] build/signoff/davquad/spec/values.csv build/signoff/ccmilfd_core/spec/values.csv
+
+--rst prints the same table as a reStructuredText csv-table for the datasheet.
 
 Each values file is matched to the configuration of its run folder's name (signoff/NAME.toml).
 """
@@ -14,7 +16,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 SOURCES = {"model": "model", "logic": "RTL", "flow": "RTL through the flow"}
-ROW_SOURCES = {"settled_lock": "settling run", "model_agreement": "model against settling run"}
+ROW_SOURCES = {"settled_lock": "settling run", "model_agreement": "model against settling run",
+               "jitter": "model, estimate from .noise and the ISF", "jitter_stretch": "model, estimate from .noise and the ISF"}
 
 
 def load(path):
@@ -95,8 +98,11 @@ def source(row, bench, drawn):
     return "schematic"
 
 
+HEADER = ["Row", "Limit", "Unit", "tt", "ss_hot", "ff_cold", "Bench", "Source"]
+
+
 def table(paths):
-    lines = ["| Row | Limit | Unit | tt | ss_hot | ff_cold | Bench | Source |", "|---|---|---|---|---|---|---|---|"]
+    records = []
     for path in paths:
         values = read_values(path)
         name = Path(path).resolve().parent.parent.name
@@ -116,14 +122,28 @@ def table(paths):
             drawn = benches.get(bench, [])
             # a configuration of kind analog simulates only its drawn cells, all extracted
             where = "extracted" if kind == "analog" else source(row, bench, drawn)
-            lines.append(f"| {title} | {limit(row)} | {row.get('unit', '')} | {' | '.join(cells)} | {bench} | {where} |")
-    return lines
+            records.append([title, limit(row), row.get("unit", ""), *cells, bench, where])
+    return records
+
+
+def markdown(records):
+    lines = ["| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
+    return lines + ["| " + " | ".join(record) + " |" for record in records]
+
+
+def restructured(records):
+    lines = [".. csv-table::", "   :header: " + ", ".join(f'"{name}"' for name in HEADER), ""]
+    return lines + ["   " + ", ".join('"' + text.replace('"', '""') + '"' for text in record) for record in records]
 
 
 def main():
-    if len(sys.argv) < 2:
+    arguments = sys.argv[1:]
+    rst = "--rst" in arguments
+    paths = [argument for argument in arguments if argument != "--rst"]
+    if not paths:
         raise SystemExit(__doc__)
-    print("\n".join(table(sys.argv[1:])))
+    records = table(paths)
+    print("\n".join(restructured(records) if rst else markdown(records)))
 
 
 if __name__ == "__main__":

@@ -250,3 +250,17 @@ def test_closing_cases_close_before_their_edges():
     assert count > plan[-1]["edge"] + 1
     assert len(spans) == len(plan) and len(opens) == len(plan)
     assert "wrdata WAVES up_v dn_v" in text
+
+
+def test_lock_point_of_other_corners_follows_temperature():
+    assert pump.lock_point("tt", "") == pump.LOCK_POINTS["tt"]
+    assert pump.lock_point("ss_cold", "-40") == pump.LOCK_POINTS["ff_cold"]
+    assert pump.lock_point("ff_hot", "125") == pump.LOCK_POINTS["ss_hot"]
+    assert pump.lock_point("warm", "30") == pump.LOCK_POINTS["tt"]
+
+
+def test_lock_point_without_temperature_fails():
+    with pytest.raises(pump.BenchError):
+        pump.lock_point("ss_cold", "")
+    with pytest.raises(pump.BenchError):
+        pump.lock_point("ss_cold", "cold")
