@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/davquad.toml
 CORE := signoff/ccmilfd_core.toml
 
-.PHONY: all deps gds loop test pytest signoff pending plots clean
+.PHONY: all deps gds loop test pytest signoff pending plots crossings ilfd_sensitivity clean
 
 all: loop
 
@@ -29,13 +29,25 @@ signoff: gds
 pending:
 	@cat signoff/pending
 
-# datasheet plots from the loop and vco benches of the last signoff run; RUN names that run on the plots
+# datasheet plots from the loop, vco and model benches of the last signoff run; RUN names that run on the plots
 RUN ?= signoff run
 plots: gds
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) layout/plot.py build/gds/ccmilfd_core.gds doc/layout.png
 	$(PYTHON) doc/plots.py lock build/signoff/davquad/spec/loop/tt "$(RUN), schematic with the extracted ccmilfd core, tt"
 	$(PYTHON) doc/plots.py tuning build/signoff/davquad/spec/vco/tt/command.log "$(RUN), schematic with the extracted ccmilfd core, tt"
+	$(PYTHON) doc/phase_noise.py build/signoff/davquad/spec/model/ss_hot/phase_noise.csv "$(RUN), schematic with the extracted ccmilfd core" ss_hot
+
+# every block's shortest bench at the crossings of the supply, temperature and process ranges, outside ci;
+# writes doc/crossings.rst, failures included
+crossings: deps gds
+	$(PYTHON) sweep/crossings.py
+
+# the ccmilfd's input sensitivity against its locking-range equation at tt, and its plot
+ilfd_sensitivity: deps gds
+	signoff sim sweep/sensitivity.toml sensitivity --corner tt --out build/sensitivity
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/ilfd_sensitivity_plot.py build/sensitivity/spec/sensitivity/tt doc/ilfd_sensitivity.png "make ilfd_sensitivity at tt, schematic with the extracted ccmilfd core"
 
 clean:
 	rm -rf build spec

@@ -7,13 +7,17 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "bench"), str(ROOT / "model")]
 
 import fit  # noqa: E402
+import jitter  # noqa: E402
+import loop_noise  # noqa: E402
 import measure  # noqa: E402
 import numpy  # noqa: E402
 from loop_model import interpolate  # noqa: E402
@@ -62,6 +66,10 @@ class Bench:
         self.ports = subckt_ports(Path(self.netlist)) | subckt_ports(ROOT / "netlist" / "ccmilfd.spice")
         self.coils = coil_values(ROOT / "netlist" / "davquad.spice")
         self.cpu = 0.0
+        self.jitter_cpu = 0.0
+        self.cpu_lock = threading.Lock()
+        self.pump_waves = None
+        self.chain_waves = None
 
     # decks
 
@@ -91,20 +99,28 @@ class Bench:
         ]) + "\n"
 
     def simulate(self, name, text):
-        """Run one deck to completion and return its log; any error voids the bench."""
+        """Run one deck to completion and return its log; any error voids the bench.
+
+        Decks may run from several threads at once, so each run's CPU time is taken from its own process.
+        """
         path = self.folder / f"{name}.sp"
         path.write_text(text)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         started = time.monotonic()
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        self.cpu += spent
-        log = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(log)
+        with open(self.folder / f"{name}.log", "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=self.folder, stdout=output,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        spent = usage.ru_utime + usage.ru_stime
+        with self.cpu_lock:
+            if threading.current_thread() is threading.main_thread():
+                self.cpu += spent
+            else:
+                self.jitter_cpu += spent
+        log = (self.folder / f"{name}.log").read_text()
         failed = measure.spice_failures(log, singular=True)
-        if result.returncode != 0 or failed:
-            raise SimulationError(f"ngspice failed on {name}: {failed[:3] or 'exit ' + str(result.returncode)}; see {name}.log")
+        if process.returncode != 0 or failed:
+            raise SimulationError(f"ngspice failed on {name}: {failed[:3] or 'exit ' + str(process.returncode)}; see {name}.log")
         print(f"{name}: {spent:.1f} s cpu, {time.monotonic() - started:.1f} s", file=sys.stderr)
         return log
 
@@ -316,9 +332,11 @@ class Bench:
         lines.append(f".ic v(vcp)={vctrl:.4f} v(vctrl)={vctrl:.4f} v(xlpf.nz)={vctrl:.4f}")
         stop = events[-1][0] + PUMP_SPACING
         analysis = [f"tran {PUMP_STEP:.1e} {stop:.4e} 0 {PUMP_STEP:.1e}", "set wr_singlescale",
-                    "let ipump = i(vsense)", "let vref = v(ref)", "let vfb = v(fb)", "wrdata pump.txt ipump vref vfb"]
+                    "let ipump = i(vsense)", "let vref = v(ref)", "let vfb = v(fb)", "let vref_in = v(ref_in)",
+                    "let vup = v(up)", "let vdn = v(dn)", "wrdata pump.txt ipump vref vfb vref_in vup vdn"]
         self.simulate("pump", self.deck("pfd and pump charge against phase error", lines, analysis))
-        waves = self.waves("pump", ["ipump", "vref", "vfb"])
+        waves = self.waves("pump", ["ipump", "vref", "vfb", "vref_in", "vup", "vdn"])
+        self.pump_waves = waves
         times, current = waves["ipump"]
         rises = [measure.crossings(*waves[name], self.vdd / 2) for name in ("vref", "vfb")]
         edges = fit.pin_edges(rises[0], rises[1], reference, PUMP_SPACING / 2)[1:]
@@ -362,7 +380,7 @@ class Bench:
             lines += [f"vtune vctrl 0 {CENTRE}"]
             lines += self.ilfd_lines(code, chain=chain)
             lines += ["ikick_i 0 i_p pwl(0 0 20p 0.3m 200p 0.3m 220p 0)", "ikick_q 0 q_p pwl(0 0 120p 0.3m 300p 0.3m 320p 0)"]
-            vectors = ["iout", "c600", "c300", "fb", "clk75"] if chain else ["iout"]
+            vectors = ["iout", "c600", "c300", "fb", "clk75", "d1_p", "d1_n", "d2_p", "d2_n"] if chain else ["iout"]
             analysis = [f"tran {ILFD_STEP:.1e} {stop:.4e} 0 {ILFD_STEP:.1e}", "set wr_singlescale", "let iout = v(i_p) - v(i_n)"]
             analysis += [f"let {name} = v({name})" for name in vectors[1:]]
             analysis.append(f"wrdata ilfd_free{code}.txt {' '.join(vectors)}")
@@ -379,9 +397,10 @@ class Bench:
                 continue
             print(f"ccmilfd free at trim {code}: {free[code] / 1e9:.5f} GHz", file=sys.stderr)
             if chain:
+                self.chain_waves = waves
                 swing = max(abs(v) for t, v in zip(times, iout) if t > stop - 3e-9)
                 levels = {}
-                for name in vectors[1:]:
+                for name in ("c600", "c300", "fb", "clk75"):
                     wave_times, values = waves[name]
                     levels[name] = [(edge, 1) for edge in measure.crossings(wave_times, values, self.vdd / 2)]
                     levels[name] += [(edge, 0) for edge in measure.crossings(wave_times, values, self.vdd / 2, rising=False)]
@@ -599,11 +618,143 @@ def loop_figures(bench, trim):
     else:
         print(f"vpreset_v = {vpreset:.4f}")
         print(f"vpreset_kohm = {thevenin / 1e3:.3f}")
-    return {"table": table, "band": band, "vctrl": vctrl, "errors": errors, "charges": charges, "currents": currents,
-            "elements": elements, "wells": wells, "preset": preset}
+    return {"table": table, "band": band, "vctrl": vctrl, "gain": gain, "slope": slope, "errors": errors, "charges": charges,
+            "currents": currents, "elements": elements, "wells": wells, "preset": preset}
 
 
-def model_figures(bench, loop):
+# jitter
+
+class JitterRuns:
+    """The jitter estimate's decks, run in threads beside the bench's own runs, never more than two at a time.
+
+    Every deck of the first group is done long before the CCMILFD's free-running runs end, and the second group
+    runs on one thread, so the oscillators' own pair of runs is the most it adds.
+    """
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.early = ThreadPoolExecutor(max_workers=2)
+        self.late = ThreadPoolExecutor(max_workers=1)
+        self.futures = {}
+
+    def start_loop(self, loop):
+        bench = self.bench
+        self.futures["pump"] = self.early.submit(loop_noise.pump_noise, bench, loop["vctrl"])
+        self.futures["filter"] = self.early.submit(loop_noise.filter_noise, bench, loop["band"], loop["vctrl"])
+        self.futures["reference"] = self.early.submit(loop_noise.reference_noise, bench)
+
+    def start_chain(self, loop, trim):
+        self.early.shutdown(wait=True)
+        self.futures["dividers"] = self.late.submit(self.dividers)
+        self.futures["oscillators"] = self.late.submit(oscillators, self.bench, loop["band"], loop["vctrl"], trim)
+
+    def dividers(self):
+        if self.bench.chain_waves is None:
+            raise BenchError("no divider chain run to take the crossings from")
+        # the chain toggles steadily from 3.5 ns on, as its delays are taken there too
+        times = self.bench.chain_waves["c600"][0]
+        points = loop_noise.crossing_points(times, self.bench.chain_waves, self.bench.vdd, 4e-9)
+        return loop_noise.divider_noise(self.bench, points)
+
+    def results(self):
+        missing = [name for name in ("pump", "filter", "reference", "dividers", "oscillators") if name not in self.futures]
+        if missing:
+            raise BenchError(f"the {', '.join(missing)} runs never started")
+        return {name: future.result() for name, future in self.futures.items()}
+
+    def close(self):
+        for pool in (self.early, self.late):
+            pool.shutdown(wait=True, cancel_futures=True)
+
+
+def oscillators(bench, band, vctrl, trim):
+    # imported here, so that a module that does not load fails the jitter figures alone
+    import oscillator_noise
+
+    return oscillator_noise.oscillator_noise(bench, band, vctrl, trim, workers=2)
+
+
+def jitter_spectra(bench, loop, results, lock_low, lock_high):
+    """Phase noise of every source at the 2.4 GHz output on the integration grid, and the figures behind them."""
+    frequencies = jitter.grid()
+    well = interpolate(loop["wells"], loop["vctrl"])
+    impedances = [fit.transimpedance(loop["elements"], f, well) for f in frequencies]
+    gain = jitter.open_loop(frequencies, loop["slope"], loop["gain"], impedances, reference_hz=REFERENCE_HZ)
+    half_width = jitter.lock_half_width(lock_low, lock_high)
+    spectra, figures = {}, {}
+
+    # pump, weighted by the reset overlap of the period at zero error
+    waves = bench.pump_waves
+    times = waves["vup"][0]
+    last = [edge for edge in measure.crossings(*waves["vref"], bench.vdd / 2)][-1]
+    fraction = loop_noise.overlap_fraction(times, waves["vup"][1], waves["vdn"][1], bench.vdd,
+                                           (last - 1e-9, last + 4e-9), REFERENCE_HZ)
+    pump = results["pump"]
+    current = jitter.windowed(frequencies, pump["frequencies"], pump["current_psd"], fraction / REFERENCE_HZ)
+    spectra["pump"] = jitter.pump_source(frequencies, gain, current, loop["slope"])
+    figures["pump_overlap_ps"] = fraction / REFERENCE_HZ * 1e12
+
+    filtered = results["filter"]
+    voltage = jitter.interpolated(frequencies, filtered["frequencies"], filtered["voltage_psd"], "filter noise")
+    spectra["filter"] = jitter.filter_source(frequencies, gain, voltage, loop["gain"])
+
+    reference = results["reference"]
+    slew = loop_noise.slew_at_crossings(*waves["vref_in"], reference["threshold_v"])
+    edges, sigma = loop_noise.reference_edges(reference, frequencies, slew, REFERENCE_HZ)
+    spectra["reference"] = jitter.edge_source(frequencies, gain, edges)
+    figures["reference_edge_fs"] = sigma * 1e15
+
+    # every block of the chain adds its own edge to each feedback edge
+    total_edges, variance = numpy.zeros(len(frequencies)), 0.0
+    for name, stage in results["dividers"].items():
+        edges, sigma = loop_noise.edge_spectrum(stage, frequencies, REFERENCE_HZ)
+        total_edges += edges
+        variance += sigma ** 2
+        print(f"{name} edge: {sigma * 1e15:.0f} fs rms white, {stage['capacitance_f'] * 1e15:.1f} fF, "
+              f"{stage['slew'] / 1e9:.1f} V/ns", file=sys.stderr)
+    spectra["dividers"] = jitter.edge_source(frequencies, gain, total_edges)
+    figures["divider_edge_fs"] = variance ** 0.5 * 1e15
+
+    import oscillator_noise
+
+    noise = results["oscillators"]
+    free = {}
+    for name in ("vco", "ilfd"):
+        missing = [key for key in ("white_dbc_1mhz", "flicker_corner_hz") if key not in noise.get(name, {})]
+        if missing:
+            raise BenchError(f"the oscillator noise gives no {', '.join(missing)} for the {name}")
+        free[name] = numpy.array([10 ** (oscillator_noise.phase_noise_dbc(noise[name], f) / 10) for f in frequencies])
+        figures[f"{name}_pn_1m_dbc"] = noise[name]["white_dbc_1mhz"]
+        figures[f"{name}_flicker_corner_khz"] = noise[name]["flicker_corner_hz"] / 1e3
+    spectra["vco"] = jitter.vco_source(frequencies, gain, free["vco"], half_width)
+    spectra["ilfd"] = jitter.ilfd_source(frequencies, free["ilfd"], half_width)
+    return frequencies, spectra, figures
+
+
+def jitter_figures(bench, loop, runs, lock_low, lock_high):
+    """Integrated jitter of every source and the total, printed with the phase noise at three offsets; the spectra
+    go to phase_noise.csv."""
+    frequencies, spectra, figures = jitter_spectra(bench, loop, runs.results(), lock_low, lock_high)
+    total, figures_s = jitter.budget(frequencies, spectra)
+    rows = [",".join(["frequency_hz", *jitter.SOURCES, "total"])]
+    for index, frequency in enumerate(frequencies):
+        levels = [jitter.dbc(spectra[name][index]) for name in jitter.SOURCES] + [jitter.dbc(total[index])]
+        rows.append(",".join([f"{frequency:.6e}", *(f"{level:.3f}" for level in levels)]))
+    (bench.folder / "phase_noise.csv").write_text("\n".join(rows) + "\n")
+    print(f"jitter_ps = {figures_s['total'] * 1e12:.4f}")
+    for name in jitter.SOURCES:
+        print(f"jitter_{name}_ps = {figures_s[name] * 1e12:.4f}")
+    for label, offset in (("100k", 1e5), ("1m", 1e6), ("10m", 1e7)):
+        print(f"pn_{label}_dbc = {jitter.at(frequencies, total, offset):.2f}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.2f}")
+    print("model bench: jitter_ps is an estimate from .noise and the impulse sensitivity function, because ngspice "
+          "has no periodic noise analysis and its devices are silent in transient; the reference source is taken as "
+          "ideal, the divider chain's edge jitter comes from .noise at the blocks' output pins and their slew only, "
+          "without charge kicks, and the PFD's own gates, the bias block and the supply are left out", file=sys.stderr)
+
+
+def model_figures(bench, loop, runs):
     """The CCMILFD and divider chain, the fitted model, and the logic run against it."""
     free, ilfd_swing, delays = bench.ilfd_free()
     free_table = fit.trim_table(free)
@@ -613,6 +764,7 @@ def model_figures(bench, loop):
     print(f"c600_delay_ps = {delays['c600_delay_s'] * 1e12:.1f}")
     print(f"tspc_delay_ps = {delays['tspc_delay_s'] * 1e12:.1f}")
     lock_trim = min(range(8), key=lambda code: abs(free_table[code] - VCO_HZ / 2))
+    runs.start_chain(loop, lock_trim)
     lock_low, lock_high = bench.ilfd_lock(free_table[lock_trim], lock_trim)
     print(f"ilfd_lock_trim = {lock_trim}")
     print(f"ilfd_lock_below_pct = {lock_low:.3f}")
@@ -640,6 +792,14 @@ def model_figures(bench, loop):
         print(f"closing at {phase:.3f} of a period with the trim {residual_pct:+.2f}% off does not lock", file=sys.stderr)
     print(f"model_cpu_s = {time.process_time() - started:.1f}")
 
+    # a failure here loses the jitter figures only, and the runs end before the logic's CPU time is taken
+    try:
+        jitter_figures(bench, loop, runs, lock_low, lock_high)
+    except Exception as error:
+        print(f"model bench: no jitter estimate, so jitter_ps is not given: {type(error).__name__}: {error}", file=sys.stderr)
+    runs.close()
+    print(f"jitter_cpu_s = {bench.jitter_cpu:.1f}")
+
     # a case that fails leaves its figure unprinted, so its row fails as not measured while the
     # figures above still count
     values, failed, cpu = logic_runs(bench.folder, parameters_path)
@@ -655,16 +815,20 @@ def model_figures(bench, loop):
 def main():
     bench = Bench()
     loop = loop_figures(bench, trim=4)
+    runs = JitterRuns(bench)
+    runs.start_loop(loop)
 
     # a CCMILFD or divider that does not run leaves the model unfitted, which fails the model's own rows as not
     # measured but keeps the loop figures above; a simulation that fails still voids the bench
     try:
-        model_figures(bench, loop)
+        model_figures(bench, loop, runs)
     except SimulationError:
+        runs.close()
         raise
     except (BenchError, fit.FitError, measure.MeasureError) as error:
         print(f"model bench: the CCMILFD and divider chain could not be measured, so the model is not fitted and "
               f"nothing after the loop figures is given: {error}", file=sys.stderr)
+    runs.close()
 
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
