@@ -23,14 +23,19 @@ ERRORS_PS = [20, 50, 100, 250, 1000]
 CLOSING_LAGS_PS = [0, 50, 250, 1000]
 CLOSING_LEADS_PS = [1000, 3000]
 
-# lock points of the loop bench (band code and vctrl for 4.80 GHz)
+# band code and vctrl for 4.80 GHz, as the vco bench picks them (the loop bench's codes at the signed-off corners)
 LOCK_POINTS = {
-    "tt": {"band": 8, "vctrl": 0.90},
-    "ss_hot": {"band": 7, "vctrl": 0.86},
-    "ff_cold": {"band": 10, "vctrl": 0.91},
+    "tt": {"band": 7, "vctrl": 0.85},
+    "ss_hot": {"band": 5, "vctrl": 0.83},
+    "ff_cold": {"band": 10, "vctrl": 0.88},
+    # the crossings that make crossings runs, from the vco bench there
+    "ss_cold": {"band": 3, "vctrl": 0.89},
+    "ff_hot": {"band": 15, "vctrl": 0.87},
+    "ss_lowrc": {"band": 15, "vctrl": 0.87},
+    "ff_highrc": {"band": 2, "vctrl": 0.89},
 }
-# the band and vctrl where the loop locks at each signed-off corner; other corners take the point of the one
-# nearest in temperature, which sets the band far more than process does
+# the band and vctrl where the loop locks at each corner; any other corner takes the point of the signed-off
+# corner nearest in temperature, which sets the band far more than process does
 TEMPERATURES = {"tt": 27.0, "ss_hot": 125.0, "ff_cold": -40.0}
 KVCO_STEP = 0.01
 SOURCE_EDGE = 100e-12

@@ -36,14 +36,16 @@ xmon out_p xn so vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13
 * 200 ohm loads
 xrop vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 xron vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=2.25
-* tail and parking switches, about 0.1 v drop at 3.6 ma
+* tail and parking switches, about 0.1 v drop at 4.1 ma
 * gated, the tail current is parked on out_n
 xmen so en tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.6 ps=100.6
 xmpk out_n enb tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
 * holds so near its working level while gated, to limit the dip when the pair takes the current back
 xmbl so vdd tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 3.6 ma tail ungated, 160x reference, about 3.9 ma parked
-xmto tail ib vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32 ad=46.4 as=46.4 pd=338.6 ps=338.6
+* 4.1 ma tail ungated at tt, 180x reference
+* the mirror gives 8% less at ff and 125 c, where the fast poly loads also lower the swing, so the ratio
+* is set for 300 mv there
+xmto tail ib vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=36 ad=52.2 as=52.2 pd=380.88 ps=380.88
 cw_so so vss 10f
 cw_tail tail vss 10f
 

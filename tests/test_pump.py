@@ -254,13 +254,14 @@ def test_closing_cases_close_before_their_edges():
 
 def test_lock_point_of_other_corners_follows_temperature():
     assert pump.lock_point("tt", "") == pump.LOCK_POINTS["tt"]
-    assert pump.lock_point("ss_cold", "-40") == pump.LOCK_POINTS["ff_cold"]
-    assert pump.lock_point("ff_hot", "125") == pump.LOCK_POINTS["ss_hot"]
+    assert pump.lock_point("ss_cold", "-40") == pump.LOCK_POINTS["ss_cold"]
+    assert pump.lock_point("fast_cold", "-40") == pump.LOCK_POINTS["ff_cold"]
+    assert pump.lock_point("slow_hot", "125") == pump.LOCK_POINTS["ss_hot"]
     assert pump.lock_point("warm", "30") == pump.LOCK_POINTS["tt"]
 
 
 def test_lock_point_without_temperature_fails():
     with pytest.raises(pump.BenchError):
-        pump.lock_point("ss_cold", "")
+        pump.lock_point("slow_cold", "")
     with pytest.raises(pump.BenchError):
-        pump.lock_point("ss_cold", "cold")
+        pump.lock_point("slow_cold", "cold")
