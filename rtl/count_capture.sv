@@ -19,35 +19,49 @@ module count_capture (
   localparam logic [3:0] SETTLE_CYCLES = 4'd4;
 
   logic rst600_n;
-  logic mark_sync, mark_seen;
+  logic mark_sync, mark_seen, take;
   logic snapshot, snapshot_epoch;
-  logic [2:0] levels, rise_bits, fall_bits;
+  logic [2:0] levels_raw, levels, rise_bits, fall_bits;
   logic [12:0] cycles;
   logic [2:0] cycles_fall;
 
   // 600 MHz side
+  // the reset is released on the rising edge, half a period ahead of the flops it frees, because at the
+  // slow corner their removal time is longer than a flop's clock-to-output delay
+  // every other flop runs on the falling edge, because no path fits half a period
   reset_synchroniser reset600 (.clk(c600), .rst_n(rst_n), .rst_sync_n(rst600_n));
-  synchroniser mark_synchroniser (.clk(c600), .rst_n(rst600_n), .d(mark), .q(mark_sync));
+  synchroniser mark_synchroniser (.clk(~c600), .rst_n(rst600_n), .d(mark), .q(mark_sync));
 
-  // the snapshot is taken on the falling edge of c600, half a period after the boundary edge, when the
-  // ripple through the three TSPC stages has settled and the next edge has not started another one
-  // both copies of the clk75 counter are taken, and only the one that is stable at this phase is used
+  // the levels are sampled on every falling edge of c600, half a period after the edge that moves them,
+  // when the ripple through the three TSPC stages has settled and the next edge has not started another one
+  // a plain flop takes them first, because an enable flop's setup time leaves too little of the half period
+  always_ff @(negedge c600)
+    levels_raw <= {clk75, fb, c300};
+
+  // a new mark is held in take and acted on one edge later, because the compare and the capture do not
+  // fit one 600 MHz period together at the slow corner
+  // the extra period is the same at every boundary, so it drops out of every span
   always_ff @(negedge c600 or negedge rst600_n)
     if (!rst600_n) begin
       mark_seen <= 1'b0;
       snapshot <= 1'b0;
-      snapshot_epoch <= 1'b0;
-      levels <= 3'd0;
-      rise_bits <= 3'd0;
-      fall_bits <= 3'd0;
-    end else if (mark_sync != mark_seen) begin
+    end else begin
       mark_seen <= mark_sync;
-      snapshot <= ~snapshot;
+      snapshot <= mark_seen;
+    end
+
+  // the snapshot keeps the levels and both copies of the clk75 counter, and only the copy that is stable
+  // at this phase is used
+  // no reset here, so that each flop maps to an enable flop and take drives no mux
+  always_ff @(negedge c600) begin
+    take <= mark_sync != mark_seen;
+    if (take) begin
       snapshot_epoch <= epoch;
-      levels <= {clk75, fb, c300};
+      levels <= levels_raw;
       rise_bits <= cycles[2:0];
       fall_bits <= cycles_fall;
     end
+  end
 
   // clk75 cycle counter and its copy half a cycle later
   always_ff @(posedge clk75 or negedge rst75_n)
@@ -78,6 +92,7 @@ module count_capture (
 
   // the rising copy settles within phase 1 and the falling copy within phase 5, so the falling copy
   // stands in, one behind, just after clk75 rises
+  // both copies are taken one edge after the levels, at phases 3 to 6 and 7 to 2, where neither moves
   always_comb
     if (phase >= 3'd2 && phase <= 3'd5)
       low_bits = rise_bits;
@@ -89,6 +104,17 @@ module count_capture (
   assign boundary_cycle = cycles - {10'd0, cycles[2:0] - low_bits};
   assign stamp = {boundary_cycle, phase};
 
+  // the stamp is registered before the span is taken, because both subtractions do not fit one clk75
+  // cycle together at the slow corner
+  // boundary_cycle stays put while cycles counts on, so the registered stamp is still right a cycle later
+  logic [15:0] held_stamp;
+
+  always_ff @(posedge clk75 or negedge rst75_n)
+    if (!rst75_n)
+      held_stamp <= 16'd0;
+    else
+      held_stamp <= stamp;
+
   // windows
   typedef enum logic [1:0] {IDLE, SETTLE, RUN} window_state_t;
   window_state_t state;
@@ -96,7 +122,7 @@ module count_capture (
   logic started;
   logic [15:0] last_stamp, span;
 
-  assign span = stamp - last_stamp;
+  assign span = held_stamp - last_stamp;
 
   always_ff @(posedge clk75 or negedge rst75_n)
     if (!rst75_n) begin
@@ -131,7 +157,7 @@ module count_capture (
             end
           RUN:
             if (snapshot_sync != snapshot_seen && snapshot_epoch == request) begin
-              last_stamp <= stamp;
+              last_stamp <= held_stamp;
               started <= 1'b1;
               if (started) begin
                 count <= span[15:11] != 5'd0 ? 11'h7ff : span[10:0];

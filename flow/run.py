@@ -1,0 +1,147 @@
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flow"
+CORNERS = ("slow", "fast")
+
+NUMBER = r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+
+
+class ReportError(Exception):
+    pass
+
+
+def last_match(pattern, text, what):
+    found = re.findall(pattern, text, re.MULTILINE)
+    if not found:
+        raise ReportError(f"no {what} found")
+    return found[-1]
+
+
+def route_violations(route_log):
+    """Detailed-route violations after the last pass and the antenna net violations checked after it."""
+    drc = int(last_match(r"Number of violations = (\d+)\.?\s*$", route_log, "final violation count"))
+    if "Complete detail routing" not in route_log:
+        raise ReportError("detailed routing did not finish")
+    antenna = int(last_match(r"Found (\d+) net violations", route_log, "antenna check"))
+    return drc, antenna
+
+
+def corner_sections(text):
+    """Split the corner report into {(corner, side): body}, side being max, min or power."""
+    sections = {}
+    parts = re.split(r"^corner (\S+) (max|min|power)\s*$", text, flags=re.MULTILINE)
+    for index in range(1, len(parts) - 2, 3):
+        sections[(parts[index], parts[index + 1])] = parts[index + 2]
+    return sections
+
+
+def worst_slack(body, side):
+    """Least slack among the path ends of an 'end' format report, each row checked against its times."""
+    slacks = []
+    for line in body.splitlines():
+        if not line.rstrip().endswith(("(MET)", "(VIOLATED)")):
+            continue
+        try:
+            required, actual, slack = (float(word) for word in line.split()[-4:-1])
+        except ValueError:
+            raise ReportError(f"unreadable path row: {line.strip()}")
+        expected = required - actual if side == "max" else actual - required
+        if abs(expected - slack) > 2e-4:
+            raise ReportError(f"path row does not add up: {line.strip()}")
+        slacks.append(slack)
+    if not slacks:
+        raise ReportError("no path slack found")
+    return min(slacks)
+
+
+def total_power(body):
+    """Total power in watts from the 'Total' row of report_power."""
+    row = last_match(r"^Total\s+(.*)$", body, "total power row")
+    values = re.findall(r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?", row)
+    if len(values) < 4:
+        raise ReportError("the total power row is truncated")
+    internal, switching, leakage, total = (float(value) for value in values[:4])
+    if abs(internal + switching + leakage - total) > 1e-3 * max(abs(total), 1e-12):
+        raise ReportError("the total power row does not add up")
+    return total
+
+
+def corner_figures(text, corners=CORNERS):
+    """Worst setup and hold slack over the corners and the power at each."""
+    sections = corner_sections(text)
+    setup, hold, power = {}, {}, {}
+    for corner in corners:
+        for side in ("max", "min", "power"):
+            if (corner, side) not in sections:
+                raise ReportError(f"corner {corner} has no {side} section")
+        setup[corner] = worst_slack(sections[(corner, "max")], "max")
+        hold[corner] = worst_slack(sections[(corner, "min")], "min")
+        power[corner] = total_power(sections[(corner, "power")])
+    return setup, hold, power
+
+
+def design_area(report_log):
+    area, utilisation = last_match(
+        r"^Design area " + NUMBER + r" um\^2 " + NUMBER + r"% utilization", report_log, "design area")
+    return float(area), float(utilisation)
+
+
+def figures(logs, reports):
+    drc, antenna = route_violations((logs / "5_2_route.log").read_text())
+    setup, hold, power = corner_figures((reports / "6_corners.rpt").read_text())
+    area, utilisation = design_area((logs / "6_report.log").read_text())
+    worst_power = max(power, key=power.get)
+    lines = [
+        ("route_violations", drc + antenna),
+        ("route_drc_violations", drc),
+        ("antenna_violations", antenna),
+        ("setup_slack_ns", min(setup.values())),
+        ("hold_slack_ns", min(hold.values())),
+    ]
+    lines += [(f"setup_slack_{corner}_ns", setup[corner]) for corner in setup]
+    lines += [(f"hold_slack_{corner}_ns", hold[corner]) for corner in hold]
+    lines += [
+        ("area_um2", area),
+        ("utilisation_pct", utilisation),
+        ("power_mw", power[worst_power] * 1e3),
+    ]
+    lines += [(f"power_{corner}_mw", power[corner] * 1e3) for corner in power]
+    return lines
+
+
+def main():
+    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    work = ROOT / "build" / "flow"
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+
+    environment = dict(os.environ, FLOW_HOME=str(flow_home), DAVQUAD_ROOT=str(ROOT),
+                       DAVQUAD_FLOW=str(FLOW), DAVQUAD_SDC=str(FLOW / "davquad_logic.sdc"))
+    command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
+               f"WORK_HOME={work}", "NUM_CORES=2", "finish"]
+    with open(work / "make.log", "w") as log:
+        result = subprocess.run(command, cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    if result.returncode != 0:
+        print((work / "make.log").read_text()[-3000:], file=sys.stderr)
+        sys.exit(f"the flow stopped with status {result.returncode}")
+
+    base = Path("sky130hd") / "davquad_logic" / "base"
+    try:
+        lines = figures(work / "logs" / base, work / "reports" / base)
+    except (OSError, ReportError) as error:
+        sys.exit(f"flow reports: {error}")
+    for name, value in lines:
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()
