@@ -176,10 +176,11 @@ def edges(waves, name, level):
 
 
 def preset(settings):
-    """vctrl for 4.80 GHz and the feedback edge there, from three open-loop runs of the same deck and step."""
+    """vctrl for 4.80 GHz and the feedback edge there, from two open-loop runs of the same deck and step."""
     stop = settings["warm"] + PERIOD + 1e-9
     centre = settings["vctrl"]
-    trials = [centre - 0.03, centre, centre + 0.03]
+    # 40 mV apart the tuning law's curvature moves the root by well under a millivolt
+    trials = [centre - 0.02, centre + 0.02]
     runs = [launch(settings, f"open_{index}", vctrl=vctrl, ref_delay=1e-9, close_at=None, stop=stop)
             for index, vctrl in enumerate(trials)]
     results = [finish(run) for run in runs]
@@ -194,13 +195,13 @@ def preset(settings):
         first_edges.append(feedback[0])
         print(f"open loop: vctrl {vctrl:.4f} V, VCO {frequencies[-1] / 1e9:.6f} GHz, first feedback edge {feedback[0] * 1e9:.4f} ns",
               file=sys.stderr)
-    vctrl = measure.parabola_root(list(zip(trials, frequencies)), VCO_HZ)
+    vctrl = measure.line_root(list(zip(trials, frequencies)), VCO_HZ)
     if not WINDOW[0] <= vctrl <= WINDOW[1] or abs(vctrl - centre) > 0.15:
         raise BenchError(f"4.80 GHz needs vctrl {vctrl:.3f} V at band {settings['band']}, too far from {centre} V")
     if max(first_edges) - min(first_edges) > PERIOD / 4:
         raise BenchError("the open-loop runs do not agree on the first feedback edge")
-    edge = measure.parabola_at(trials, first_edges, vctrl)
-    reference = edges(results[1][0], "ref", settings["vdd"] / 2)
+    edge = measure.line_at(trials, first_edges, vctrl)
+    reference = edges(results[0][0], "ref", settings["vdd"] / 2)
     return vctrl, edge, reference, seconds
 
 
@@ -309,10 +310,10 @@ def main():
     parser.add_argument("--warm", type=float, default=10e-9, help="time before the loop closes, s")
     parser.add_argument("--step", type=float, default=1e-12, help="largest time step of the transistor runs, s")
     parser.add_argument("--settling-only", action="store_true", help="leave out the transistor runs")
-    parser.add_argument("--processes", type=int, default=4, help="ngspice processes at once, at least 3")
+    parser.add_argument("--processes", type=int, default=4, help="ngspice processes at once, at least 2")
     options = parser.parse_args()
-    if options.processes < 3:
-        raise BenchError("the three open-loop runs need three processes at once")
+    if options.processes < 2:
+        raise BenchError("the two open-loop runs need two processes at once")
 
     corner = os.environ.get("SIGNOFF_CORNER", "")
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]

@@ -151,6 +151,25 @@ def parabola_root(points, target):
     return x1 + min([q / curve, offset / q], key=abs)
 
 
+def line_root(points, target):
+    """The x at which the line through two (x, y) points reaches target."""
+    if len(points) != 2:
+        raise MeasureError(f"a line takes two points, not {len(points)}")
+    (x0, y0), (x1, y1) = points
+    if x0 == x1:
+        raise MeasureError("two points share one x")
+    if y0 == y1:
+        raise MeasureError("the line is flat")
+    return x0 + (target - y0) * (x1 - x0) / (y1 - y0)
+
+
+def line_at(xs, ys, x):
+    """The line through two points, evaluated at x."""
+    if len(xs) != 2 or len(ys) != 2 or xs[0] == xs[1]:
+        raise MeasureError("a line takes two points with distinct x")
+    return ys[0] + (x - xs[0]) * (ys[1] - ys[0]) / (xs[1] - xs[0])
+
+
 def parabola_at(xs, ys, x):
     """The parabola through three points, evaluated at x."""
     if len(xs) != 3 or len(ys) != 3 or len(set(xs)) != 3:

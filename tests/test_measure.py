@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from measure import (MeasureError, count_in, crossings, error_ratio, largest_error, mean_frequency, parabola_at,
-                     parabola_root, phase_errors, read_wrdata)
+from measure import (MeasureError, count_in, crossings, error_ratio, largest_error, line_at, line_root, mean_frequency,
+                     parabola_at, parabola_root, phase_errors, read_wrdata)
 
 
 def sine(frequency, phase=0.0, stop=10e-9, step=1e-12):
@@ -142,3 +142,27 @@ def test_spice_failures_flags_each_kind_and_passes_a_clean_log():
     assert spice_failures(stepping, singular=True)
     assert spice_failures("  fatal error in model\n")
     assert spice_failures("run simulation(s) aborted\n")
+
+
+def test_line_root_in_both_orders():
+    points = [(0.83, 4.7898e9), (0.87, 4.8102e9)]
+    assert line_root(points, 4.80e9) == pytest.approx(0.85, abs=1e-9)
+    assert line_root(list(reversed(points)), 4.80e9) == pytest.approx(0.85, abs=1e-9)
+    falling = [(0.83, 11.8e-9), (0.87, 11.4e-9)]
+    assert line_root(falling, 11.5e-9) == pytest.approx(0.86, abs=1e-9)
+
+
+def test_line_at_two_points():
+    assert line_at([0.83, 0.87], [11.8e-9, 11.4e-9], 0.86) == pytest.approx(11.5e-9, rel=1e-9, abs=0)
+    assert line_at([0.87, 0.83], [11.4e-9, 11.8e-9], 0.84) == pytest.approx(11.7e-9, rel=1e-9, abs=0)
+
+
+def test_line_needs_two_distinct_points():
+    with pytest.raises(MeasureError):
+        line_root([(0.85, 4.8e9)], 4.8e9)
+    with pytest.raises(MeasureError):
+        line_root([(0.85, 4.7e9), (0.85, 4.9e9)], 4.8e9)
+    with pytest.raises(MeasureError):
+        line_root([(0.83, 4.8e9), (0.87, 4.8e9)], 4.81e9)
+    with pytest.raises(MeasureError):
+        line_at([0.85, 0.85], [1.0, 2.0], 0.85)
