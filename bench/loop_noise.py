@@ -10,9 +10,6 @@ import numpy
 SWEEP = "dec 20 1e3 1e10"
 # white noise of a held node is read where every device in the kit is past its flicker corner
 WHITE_HZ = 1e9
-# the loop through a cml_div2's two latches makes its output admittance active near its own frequency, so the
-# capacitance of a held pin is read far above it
-CAPACITANCE_HZ = 30e9
 # devices that carry no signal current at a block's output crossing: in a cml_div2 the master latch holds and the
 # slave's latch pair is off while the slave tracks; in the cml2cmos every stage before the output inverter has
 # switched, and its input pair is counted at its own crossing instead
@@ -227,8 +224,8 @@ def crossing_points(times, waves, vdd, start):
 
 
 def divider_noise(bench, points):
-    """Short-circuit noise current into each divider block's output pins held at their crossing level, and the pins'
-    capacitance, each block a separate copy with its inputs at rest and its next stage as load.
+    """Short-circuit noise current into each divider block's output pins held at their crossing level, each block a
+    separate copy with its inputs at rest and its next stage as load.
 
     Only the output pins can be held, so the stages inside a block are not counted on their own. The clock of a
     cml_div2 is ac-coupled and sits balanced at dc, which leaves both its latches half on and lets the master's
@@ -267,11 +264,7 @@ def divider_noise(bench, points):
                                                                    "vdd": "vdd", "vss": "0"}),
                       f"vhold_{name} {name} 0 dc {level:.4f} ac 1", f"hsense_{name} sense_{name} 0 vhold_{name} 1"]
             held[name] = (f"v(sense_{name})", f"vhold_{name}")
-    analysis = [f"ac lin 1 {CAPACITANCE_HZ:.0e} {CAPACITANCE_HZ:.0e}"]
-    for name, (_, source) in held.items():
-        analysis += [f"let c_{name} = imag(-i({source})) / (2 * pi * {CAPACITANCE_HZ:.0e})", f'echo "{name} capacitance = $&c_{name}"',
-                     f"let g_{name} = real(-i({source}))", f'echo "{name} conductance = $&g_{name}"']
-    analysis.append("set filetype=ascii")
+    analysis = ["set filetype=ascii"]
     for name, cell, _ in DIVIDER_STAGES:
         output, source = held[name]
         analysis += noise_analysis(output, source, f"divider_noise_{name}")
@@ -280,20 +273,15 @@ def divider_noise(bench, points):
         if cell == "cml2cmos":
             analysis += [f"noise v(x{name}.amp) vin_{name} {SWEEP}", "setplot previous",
                          f"wrdata divider_amp_{name}.txt onoise_spectrum", f"wrdata divider_input_{name}.txt inoise_spectrum"]
-    log = bench.simulate("divider_noise", bench.deck("divider chain noise at the output crossings", lines, analysis))
+    bench.simulate("divider_noise", bench.deck("divider chain noise at the output crossings", lines, analysis))
     stages = {}
     for name, cell, _ in DIVIDER_STAGES:
-        capacitance = read_value(log, f"{name} capacitance", "divider_noise")
-        if not capacitance > 0:
-            raise NoiseError(f"{name}: the held output shows no capacitance")
-        conductance = read_value(log, f"{name} conductance", "divider_noise")
         frequencies, psd = spectrum(bench.folder / f"divider_noise_{name}.txt")
         if cell in IDLE_AT_CROSSING:
             table = raw_vectors(bench.folder / f"divider_devices_{name}.raw")
             measured, shares = working_share(table, f"x{name}", IDLE_AT_CROSSING[cell])
             psd = psd * numpy.interp(numpy.log(frequencies), numpy.log(measured), shares)
-        stages[name] = {"frequencies": frequencies, "current_psd": psd, "capacitance_f": capacitance,
-                        "conductance_s": conductance, **points[name]}
+        stages[name] = {"frequencies": frequencies, "current_psd": psd, **points[name]}
         if cell == "cml2cmos":
             # the input pair decides where the edge starts, at the crossing of the stage before
             amp_frequencies, amp_psd = spectrum(bench.folder / f"divider_amp_{name}.txt")
@@ -350,26 +338,363 @@ def working_share(table, instance, idle):
 
 
 def edge_spectrum(stage, frequencies, reference_hz):
-    """Edge-time spectrum (s^2/Hz) of one block's output at the offsets, one edge a reference period, and its rms
-    white part.
+    """Edge-time spectrum (s^2/Hz) of one block's contribution to the rising fb edge at the offsets, one edge a
+    reference period, and its rms white part.
 
-    The noise current is integrated on the pin's capacitance while the edge crosses its whole swing at the crossing
-    slew, a generous window, but never longer than half the pin's own time constant, beyond which a resistive pin
-    forgets older noise. White noise gives independent errors from edge to edge. Flicker noise, slow against that
-    window, shifts every edge by the current times the window over the charging current.
+    The block's sensitivity from the charge kicks weights the white noise current into its output pins, taken at
+    their crossing, where the sensitivity is large. White noise gives independent errors from edge to edge. Flicker
+    noise, slow against the cycle, shifts every edge by the current times the sensitivity's integral.
     """
     measured, psd = stage["frequencies"], stage["current_psd"]
-    window = stage["swing"] / stage["slew"]
-    if stage.get("conductance_s", 0) > 0:
-        window = min(window, stage["capacitance_f"] / (2 * stage["conductance_s"]))
-    charging = stage["capacitance_f"] * stage["slew"]
+    sensitivity = stage["sensitivity"]
     white = float(numpy.exp(numpy.interp(math.log(WHITE_HZ), numpy.log(measured), numpy.log(psd))))
-    sigma = math.sqrt(white * window / 2) / charging
+    widths = phase_widths(sensitivity["offsets"], sensitivity["window_s"])
+    sigma, slow_gain = kicked_edge(sensitivity["per_charge"], widths, white)
     offsets = numpy.exp(numpy.interp(numpy.log(frequencies), numpy.log(measured), numpy.log(psd)))
     flicker = numpy.clip(offsets - white, 0, None)
-    edges = 2 * sigma ** 2 / reference_hz + flicker * (window / charging) ** 2
+    edges = 2 * sigma ** 2 / reference_hz + flicker * slow_gain ** 2
     if "input" in stage:
         more, input_sigma = reference_edges(stage["input"], frequencies, stage["input"]["slew"], reference_hz,
                                             stage["input"]["signal_hz"])
         edges, sigma = edges + more, math.hypot(sigma, input_sigma)
     return edges, sigma
+
+
+# divider chain sensitivity from charge kicks
+
+CHAIN_HZ = 2.4e9
+FB_PERIOD = 16 / CHAIN_HZ
+# 15 ps steps, 28 a cycle of the drive, give each cml stage's rms sensitivity within 4% below a 10 ps run's, which
+# takes twice the CPU time
+CHAIN_STEP = 15e-12
+CHAIN_WARM = 4e-9
+# the chain's source stands in for the CCMILFD's I tank, whose common mode is the supply through the coil's centre tap
+DRIVE_OHM = 50
+# charge a kick puts on each kicked node: it moves an edge by up to some 500 fs, well inside the linear range, and
+# the CMOS stages' sharper edges need more to stand above the runs' numerical noise of about 10 fs
+KICK_CHARGE = {"div1": 0.05e-15, "div2": 0.05e-15, "c2c": 0.2e-15, "div4a": 0.2e-15, "div4b": 0.2e-15}
+# fb periods with kicks, one in each stage of the set of every edge's cone
+KICKED_PERIODS = 20
+# periods after them with a single kick before the first divider's edge, then periods without kicks, which fix each
+# stage's gain from its input edge and its memory of the input's earlier edges
+GAIN_PERIODS = 2
+QUIET_PERIODS = 0.5
+# cones back that a stage's ac-coupled input remembers; a CMOS clock keeps no memory
+MEMORY = {"div2": 2, "c2c": 2, "div4a": 0, "div4b": 0}
+GOLDEN = (math.sqrt(5) - 1) / 2
+# each stage's output period in fb periods, and the nodes kicked, a pair taking equal and opposite charges
+STAGE_PERIODS = {"div1": 1 / 8, "div2": 1 / 4, "c2c": 1 / 4, "div4a": 1 / 2, "div4b": 1}
+KICKED_NODES = {"div1": ("d1_p", "d1_n"), "div2": ("d2_p", "d2_n"), "c2c": ("c600",), "div4a": ("c300",),
+                "div4b": ("fb",)}
+STAGE_ORDER = ("div1", "div2", "c2c", "div4a", "div4b")
+# stages kicked in the cones of a rising and of a falling fb edge; a kick changes the shape of the next stage's input
+# as well as its timing, so neighbours never share a cone, and the phase detector uses the rising edge alone
+KICKED_ON = {True: ("div1", "c2c", "div4b"), False: ("div2", "div4a")}
+
+
+def drive_amplitude(times, values, last=3e-9):
+    """Differential peak of the CCMILFD's I output, half its peak-to-peak swing over the last part of a run."""
+    times, values = numpy.asarray(times, float), numpy.asarray(values, float)
+    if times.shape != values.shape or len(times) < 10:
+        raise NoiseError("no I output to take the chain's drive from")
+    keep = times >= times[-1] - last
+    amplitude = float(numpy.max(values[keep]) - numpy.min(values[keep])) / 2
+    if not (math.isfinite(amplitude) and amplitude > 0):
+        raise NoiseError("the I output does not swing")
+    return amplitude
+
+
+def chain_lines(bench, amplitude, kicks=(), width=CHAIN_STEP):
+    """The divider chain as in the top, from div1 to the clk75 stage, driven by a sine at the CCMILFD's swing through
+    a real source impedance, with a kick source on each stage's output whether it carries pulses or not."""
+    vdd = bench.vdd
+    lines = [bench.bias("ib_div1"), bench.bias("ib_div2"), bench.bias("ib_c2c")]
+    for side, sign in (("p", "+"), ("n", "-")):
+        lines += [f"bdrive_{side} drive_{side} 0 v = {vdd} {sign} {amplitude / 2:.5f} * sin(2 * pi * {CHAIN_HZ:.6e} * time)",
+                  f"rdrive_{side} drive_{side} i_{side} {DRIVE_OHM}", f"cw_i_{side} i_{side} 0 20f"]
+    lines.append(bench.instance("div1", "cml_div2", {"in_p": "i_p", "in_n": "i_n", "out_p": "d1_p", "out_n": "d1_n",
+                                                     "ib": "ib_div1", "vdd": "vdd", "vss": "0"}))
+    lines.append(bench.instance("div2", "cml_div2", {"in_p": "d1_p", "in_n": "d1_n", "out_p": "d2_p", "out_n": "d2_n",
+                                                     "ib": "ib_div2", "vdd": "vdd", "vss": "0"}))
+    lines.append(bench.instance("c2c", "cml2cmos", {"in_p": "d2_p", "in_n": "d2_n", "out": "c600", "ib": "ib_c2c",
+                                                    "vdd": "vdd", "vss": "0"}))
+    for name, clock, out in (("div4a", "c600", "c300"), ("div4b", "c300", "fb"), ("div75", "fb", "clk75")):
+        lines.append(bench.instance(name, "tspc_div2", {"clk": clock, "out": out, "outb": f"{out}b", "vdd": "vdd",
+                                                        "vss": "0"}))
+    lines += ["cload_c600 c600 0 5f", "cload_c300 c300 0 5f", "cload_fb fb 0 15f", "cload_clk75 clk75 0 10f"]
+    for stage in STAGE_ORDER:
+        lines += kick_source(stage, KICKED_NODES[stage], [kick for kick in kicks if kick["stage"] == stage], width)
+    # a loose truncation limit holds every run on the same uniform grid, so the kicked and the reference run differ
+    # by the kicks alone
+    lines.append(".option trtol=1000")
+    return lines
+
+
+def kick_source(stage, nodes, kicks, width):
+    """One behavioural current source of Gaussian pulses, into the node or from the pair's second node into its
+    first. PWL corners would be breakpoints, which cut the step and move the edges by more than a kick does."""
+    scale = 1 / (width * math.sqrt(2 * math.pi))
+    terms = [f"{kick['charge'] * scale:+.6e}*exp(-0.5*((time-{kick['time']:.6e})/{width:.3e})^2)" for kick in kicks]
+    source = nodes[1] if len(nodes) == 2 else "0"
+    return [f"bkick_{stage} {source} {nodes[0]} i = 0"] + [f"+ {term}" for term in terms]
+
+
+def chain_stop():
+    return CHAIN_WARM + (KICKED_PERIODS + GAIN_PERIODS + QUIET_PERIODS + 1.2) * FB_PERIOD
+
+
+def chain_run(bench, name, amplitude, kicks=()):
+    vectors = ["d1_p", "d1_n", "d2_p", "d2_n", "c600", "c300", "fb"]
+    analysis = [f"save {' '.join(vectors)}",
+                f"tran {CHAIN_STEP:.6e} {chain_stop():.6e} {CHAIN_WARM - 2e-9:.6e} {CHAIN_STEP:.6e}",
+                "set wr_singlescale", f"wrdata {name}.txt {' '.join(vectors)}"]
+    title = f"divider chain kicked {len(kicks)} times" if kicks else "divider chain unkicked reference"
+    bench.simulate(name, bench.deck(title, chain_lines(bench, amplitude, kicks), analysis))
+    return bench.waves(name, vectors)
+
+
+def stage_edges(waves, vdd):
+    """Crossings of each stage's output that can lead to an fb edge: both directions of a differential output, the
+    rising ones of a single-ended output, and fb's own in both directions."""
+    found = {}
+    for stage in STAGE_ORDER:
+        nodes = KICKED_NODES[stage]
+        if any(node not in waves for node in nodes):
+            raise NoiseError(f"the chain run holds no {' or '.join(nodes)}")
+        times = list(waves[nodes[0]][0])
+        if len(nodes) == 2:
+            values = list(numpy.asarray(waves[nodes[0]][1], float) - numpy.asarray(waves[nodes[1]][1], float))
+            level = 0.0
+        else:
+            values, level = list(waves[nodes[0]][1]), vdd / 2
+        rising = measure.crossings(times, values, level)
+        falling = measure.crossings(times, values, level, rising=False)
+        if len(rising) < 4 or len(falling) < 4:
+            raise NoiseError(f"{stage} does not toggle in the chain run")
+        found[stage] = numpy.array(sorted(rising + falling) if len(nodes) == 2 else rising)
+        if stage == "div4b":
+            found["fb_falling"] = numpy.array(falling)
+    return found
+
+
+def cones(waves, vdd, start):
+    """Every fb edge after start, rising and falling in turn from a rising one, with the edge of each stage that
+    caused it: the last crossing of each stage before the edge of the stage after it."""
+    found = stage_edges(waves, vdd)
+    events = [(moment, True) for moment in found["div4b"] if moment >= start]
+    events += [(moment, False) for moment in found["fb_falling"] if moment >= start]
+    events.sort()
+    while events and not events[0][1]:
+        events.pop(0)
+    if any(first[1] == second[1] for first, second in zip(events, events[1:])):
+        raise NoiseError("fb's rising and falling edges do not alternate")
+    result = []
+    for moment, rising in events:
+        cone, later = {"rising": rising, "div4b": moment}, moment
+        for stage in reversed(STAGE_ORDER[:-1]):
+            before = found[stage][found[stage] < later]
+            if not len(before):
+                raise NoiseError(f"no {stage} edge before an fb edge")
+            later = cone[stage] = float(before[-1])
+        result.append(cone)
+    return result
+
+
+def kick_windows(points, fb_period=FB_PERIOD):
+    """Offsets before and after each stage's edge that its kicks cover: the stage's whole period or eight transition
+    times before the edge, whichever is shorter, and half a transition time after it. A CMOS stage holds its state
+    through the rest of its long period, and a kick there has died away by the edge."""
+    windows = {}
+    for stage in STAGE_ORDER:
+        transition = points[stage]["swing"] / points[stage]["slew"]
+        windows[stage] = (min(STAGE_PERIODS[stage] * fb_period, 8 * transition), transition / 2)
+    return windows
+
+
+def chain_kick_plan(reference_cones, windows, charge=KICK_CHARGE, periods=KICKED_PERIODS, gain_periods=GAIN_PERIODS,
+                    quiet_periods=QUIET_PERIODS):
+    """Kicks as dicts of stage, time, charge, cone, offset from the stage's edge in that cone, and whether the cone
+    serves the gains.
+
+    Each stage's kicks step through its window by a golden fraction of it, which spreads any number of them evenly,
+    and alternate in sign. The cones of the first periods carry one kick in each stage of their set. The cones after
+    them carry a single larger kick of alternating sign just before the first divider's edge, and the last ones none.
+    """
+    needed = int(round(2 * (periods + gain_periods + quiet_periods)))
+    if len(reference_cones) < needed:
+        raise NoiseError(f"the reference run has {len(reference_cones)} fb edges where {needed} are needed")
+    kicks, counts = [], {stage: 0 for stage in STAGE_ORDER}
+    for index, cone in enumerate(reference_cones[:2 * (periods + gain_periods)]):
+        if index >= 2 * periods:
+            offset = -0.1 * windows["div1"][0]
+            sign = 1 if index % 2 == 0 else -1
+            kicks.append({"stage": "div1", "time": cone["div1"] + offset, "charge": 4 * sign * charge["div1"], "cone": index,
+                          "offset": offset, "gain": True})
+            continue
+        for stage in KICKED_ON[cone["rising"]]:
+            count = counts[stage]
+            counts[stage] += 1
+            before, after = windows[stage]
+            offset = -before + (count * GOLDEN) % 1.0 * (before + after)
+            size = charge[stage]
+            kicks.append({"stage": stage, "time": cone[stage] + offset, "charge": size if count % 2 == 0 else -size,
+                          "cone": index, "offset": offset, "gain": False})
+    return kicks
+
+
+def stage_values(waves, stage):
+    nodes = KICKED_NODES[stage]
+    if any(node not in waves for node in nodes):
+        raise NoiseError(f"the chain run holds no {' or '.join(nodes)}")
+    values = numpy.asarray(waves[nodes[0]][1], float)
+    if len(nodes) == 2:
+        values = values - numpy.asarray(waves[nodes[1]][1], float)
+    return numpy.asarray(waves[nodes[0]][0], float), values
+
+
+def edge_shift(times, reference, kicked, moment):
+    """Time shift of the reference wave's crossing at moment in the kicked wave, on the same time grid: the change of
+    the wave at the crossing over its slope there, each interpolated between the samples around it. The crossings of
+    the two waves' linear interpolants would differ by the shift times an error of up to some 30% on a sharp edge,
+    which depends on where the edge falls between the samples."""
+    index = int(numpy.searchsorted(times, moment))
+    if index < 2 or index + 1 >= len(times):
+        raise NoiseError("an edge too near the end of the chain run")
+    slopes = numpy.array([(reference[i + 1] - reference[i - 1]) / (times[i + 1] - times[i - 1]) for i in (index - 1, index)])
+    change = kicked[index - 1:index + 1] - reference[index - 1:index + 1]
+    share = (moment - times[index - 1]) / (times[index] - times[index - 1])
+    slope = slopes[0] + share * (slopes[1] - slopes[0])
+    if slope == 0:
+        raise NoiseError("an edge without slope")
+    return -float(change[0] + share * (change[1] - change[0])) / slope
+
+
+def cone_shifts(kicked, reference, reference_cones, count):
+    """Shift of every stage's edge in the first count cones of the kicked run from the reference run's."""
+    if len(reference_cones) < count:
+        raise NoiseError(f"the reference run has fewer than {count} fb edges")
+    waves = {}
+    for stage in STAGE_ORDER:
+        times, values = stage_values(reference, stage)
+        kicked_times, kicked_values = stage_values(kicked, stage)
+        if len(times) != len(kicked_times) or numpy.any(times != kicked_times):
+            raise NoiseError("the kicked and the reference run do not share one time grid")
+        waves[stage] = (times, values, kicked_values)
+    shifts = []
+    for cone in reference_cones[:count]:
+        row = {stage: edge_shift(*waves[stage], cone[stage]) for stage in STAGE_ORDER}
+        if any(not math.isfinite(shift) or abs(shift) > 5e-12 for shift in row.values()):
+            raise NoiseError("an edge of the kicked run moved by more than 5 ps, beyond a small kick's reach")
+        shifts.append(row)
+    return shifts
+
+
+def input_terms(shifts, stage, cone):
+    """The shifts of a stage's input edge in a cone and the cones before it that the stage remembers, zero before
+    the first."""
+    previous = STAGE_ORDER[STAGE_ORDER.index(stage) - 1]
+    return [shifts[cone - back][previous] if cone - back >= 0 else 0.0 for back in range(MEMORY[stage] + 1)]
+
+
+def stage_gains(shifts, first):
+    """Each stage's gain from its input edge to its own edge in the same cone and in the cones after it that it
+    remembers, by least squares over the cones from first on, where no kick falls on the stage itself.
+
+    The ac-coupled inputs of the second divider and the converter keep a memory of their input's earlier edges, which
+    reaches the next cone with some 5 to 10 percent of the shift.
+    """
+    rows = range(first, len(shifts))
+    gains = {STAGE_ORDER[0]: numpy.ones(1)}
+    for stage in STAGE_ORDER[1:]:
+        matrix = numpy.array([input_terms(shifts, stage, cone) for cone in rows])
+        target = numpy.array([shifts[cone][stage] for cone in rows])
+        solution, _, rank, _ = numpy.linalg.lstsq(matrix, target, rcond=None)
+        if len(rows) <= MEMORY[stage] + 1 or rank < MEMORY[stage] + 1:
+            raise NoiseError(f"the cones without kicks on {stage} cannot fix its gains")
+        if not 0.5 < solution[0] < 2:
+            raise NoiseError(f"the gain from {stage}'s input edge to its own is {solution[0]:.3f}, not near one")
+        gains[stage] = solution
+    return gains
+
+
+def expected_shift(shifts, gains, stage, cone):
+    """The shift a stage's edge would have in a cone without a kick of its own."""
+    if stage == STAGE_ORDER[0]:
+        return 0.0
+    return float(numpy.dot(gains[stage], input_terms(shifts, stage, cone)))
+
+
+def chain_sensitivities(shifts, kicks, gains):
+    """Each stage's shift of the fb edge per coulomb against the kick's offset from the stage's own edge.
+
+    A kick is read at the next stage's edge, which no kick of its own disturbs in that cone, as that edge's shift less
+    what its input would have given without the kick. From there it reaches fb through the gains of the stages after
+    it. A differential kick puts +q on the first node and -q on the second, and its shift is taken per unit of the
+    charge of the difference current, 2q, so that the sensitivity pairs with the PSD of the difference of the two
+    pins' currents.
+    """
+    result = {stage: {"offsets": [], "per_charge": []} for stage in STAGE_ORDER}
+    for kick in kicks:
+        if kick["gain"]:
+            continue
+        stage, cone = kick["stage"], kick["cone"]
+        index = STAGE_ORDER.index(stage)
+        if index + 1 < len(STAGE_ORDER):
+            following = STAGE_ORDER[index + 1]
+            terms = input_terms(shifts, following, cone)
+            terms[0] = expected_shift(shifts, gains, stage, cone)
+            own = shifts[cone][following] - float(numpy.dot(gains[following], terms))
+            onward = float(numpy.prod([gains[later][0] for later in STAGE_ORDER[index + 2:]]))
+        else:
+            own, onward = shifts[cone][stage] - expected_shift(shifts, gains, stage, cone), 1.0
+        charge = kick["charge"] * (2 if len(KICKED_NODES[stage]) == 2 else 1)
+        result[stage]["offsets"].append(kick["offset"])
+        result[stage]["per_charge"].append(onward * own / charge)
+    return result
+
+
+def divider_sensitivity(bench, points, amplitude):
+    """Each stage's shift of the rising fb edge per coulomb of a kick into its output against the kick's offset from
+    the stage's own edge, from a kicked and an unkicked run of the chain on one time grid. Kicks are placed on the
+    reference run's edges, so it runs first."""
+    reference = chain_run(bench, "divider_reference", amplitude)
+    reference_cones = cones(reference, bench.vdd, CHAIN_WARM)
+    windows = kick_windows(points)
+    kicks = chain_kick_plan(reference_cones, windows)
+    kicked = chain_run(bench, "divider_kicked", amplitude, kicks)
+    count = int(round(2 * (KICKED_PERIODS + GAIN_PERIODS + QUIET_PERIODS)))
+    shifts = cone_shifts(kicked, reference, reference_cones, count)
+    gains = stage_gains(shifts, 2 * KICKED_PERIODS)
+    result = chain_sensitivities(shifts, kicks, gains)
+    for stage in STAGE_ORDER:
+        result[stage].update({"window_s": list(windows[stage]), "gains": [float(value) for value in gains[stage]]})
+    return result
+
+
+def phase_widths(offsets, window):
+    """Time each kick stands for: half the distance to its neighbours, the window's ends bounding the first and last."""
+    offsets = numpy.asarray(offsets, float)
+    if len(offsets) < 2 or numpy.min(offsets) < -window[0] * (1 + 1e-9) or numpy.max(offsets) > window[1] * (1 + 1e-9):
+        raise NoiseError("kicks outside their window, or fewer than two")
+    order = numpy.argsort(offsets)
+    ordered = offsets[order]
+    bounds = numpy.concatenate([[-window[0]], (ordered[1:] + ordered[:-1]) / 2, [window[1]]])
+    widths = numpy.empty(len(ordered))
+    widths[order] = numpy.diff(bounds)
+    return widths
+
+
+def kicked_edge(per_charge, widths, white_psd):
+    """rms white edge jitter of a stage and its edge shift per ampere of a slow noise current.
+
+    A white current of one-sided PSD S puts a charge of variance S * dt / 2 into a slice dt of the cycle, and the
+    slices are independent, so sigma^2 = sum over the kicks' phases of h^2 * S * dt / 2. A current slow against the
+    cycle moves the edge by the sum of h * dt per ampere.
+    """
+    per_charge, widths = numpy.asarray(per_charge, float), numpy.asarray(widths, float)
+    if len(per_charge) != len(widths) or len(per_charge) < 2 or not numpy.all(numpy.isfinite(per_charge)):
+        raise NoiseError("sensitivities and widths do not match")
+    if not (math.isfinite(white_psd) and white_psd > 0):
+        raise NoiseError(f"a white noise PSD of {white_psd} A^2/Hz")
+    variance = float(numpy.sum(per_charge ** 2 * white_psd * widths / 2))
+    return math.sqrt(variance), float(numpy.sum(per_charge * widths))

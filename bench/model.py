@@ -628,7 +628,7 @@ class JitterRuns:
     """The jitter estimate's decks, run in threads beside the bench's own runs, never more than two at a time.
 
     Every deck of the first group is done long before the CCMILFD's free-running runs end, and the second group
-    runs on one thread, so the oscillators' own pair of runs is the most it adds.
+    runs on one thread, whose divider and oscillator parts each run at most two decks at once.
     """
 
     def __init__(self, bench):
@@ -649,12 +649,21 @@ class JitterRuns:
         self.futures["oscillators"] = self.late.submit(oscillators, self.bench, loop["band"], loop["vctrl"], trim)
 
     def dividers(self):
-        if self.bench.chain_waves is None:
+        waves = self.bench.chain_waves
+        if waves is None:
             raise BenchError("no divider chain run to take the crossings from")
         # the chain toggles steadily from 3.5 ns on, as its delays are taken there too
-        times = self.bench.chain_waves["c600"][0]
-        points = loop_noise.crossing_points(times, self.bench.chain_waves, self.bench.vdd, 4e-9)
-        return loop_noise.divider_noise(self.bench, points)
+        points = loop_noise.crossing_points(waves["c600"][0], waves, self.bench.vdd, 4e-9)
+        amplitude = loop_noise.drive_amplitude(*waves["iout"])
+        # the held pins' noise deck runs beside the chain's reference run
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            held = pool.submit(loop_noise.divider_noise, self.bench, points)
+            sensitivity = loop_noise.divider_sensitivity(self.bench, points, amplitude)
+            stages = held.result()
+        (self.bench.folder / "divider_sensitivity.json").write_text(json.dumps(sensitivity, indent=1) + "\n")
+        for name, stage in stages.items():
+            stage["sensitivity"] = sensitivity[name]
+        return stages
 
     def results(self):
         missing = [name for name in ("pump", "filter", "reference", "dividers", "oscillators") if name not in self.futures]
@@ -710,8 +719,10 @@ def jitter_spectra(bench, loop, results, lock_low, lock_high):
         edges, sigma = loop_noise.edge_spectrum(stage, frequencies, REFERENCE_HZ)
         total_edges += edges
         variance += sigma ** 2
-        print(f"{name} edge: {sigma * 1e15:.0f} fs rms white, {stage['capacitance_f'] * 1e15:.1f} fF, "
-              f"{stage['slew'] / 1e9:.1f} V/ns", file=sys.stderr)
+        kicks = stage["sensitivity"]
+        print(f"{name} edge: {sigma * 1e15:.0f} fs rms white, {len(kicks['offsets'])} kicks over "
+              f"{sum(kicks['window_s']) * 1e12:.0f} ps, largest {max(abs(h) for h in kicks['per_charge']):.3g} s/C",
+              file=sys.stderr)
     spectra["dividers"] = jitter.edge_source(frequencies, gain, total_edges)
     figures["divider_edge_fs"] = variance ** 0.5 * 1e15
 
@@ -750,8 +761,9 @@ def jitter_figures(bench, loop, runs, lock_low, lock_high):
         print(f"{key} = {value:.2f}")
     print("model bench: jitter_ps is an estimate from .noise and the impulse sensitivity function, because ngspice "
           "has no periodic noise analysis and its devices are silent in transient; the reference source is taken as "
-          "ideal, the divider chain's edge jitter comes from .noise at the blocks' output pins and their slew only, "
-          "without charge kicks, and the PFD's own gates, the bias block and the supply are left out", file=sys.stderr)
+          "ideal, the divider chain's edge jitter comes from charge kicks into each block's output in a chain run "
+          "driven by a sine at the CCMILFD's swing and the white noise of the output pins held at their crossing, "
+          "and the PFD's own gates, the bias block and the supply are left out", file=sys.stderr)
 
 
 def model_figures(bench, loop, runs):

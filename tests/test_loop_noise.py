@@ -1,9 +1,13 @@
 import math
+from pathlib import Path
 
 import numpy
 import pytest
 
 import loop_noise
+import measure
+
+CASES = Path(__file__).parent / "cases" / "loop_noise"
 
 
 def write_spectrum(path, frequencies, densities):
@@ -77,31 +81,6 @@ def test_slew_of_a_ramp_in_each_direction():
         loop_noise.slew_at_crossings(times[:40], values[:40], 0.9)
 
 
-def test_edge_of_a_held_pin_by_hand():
-    # 1e-22 A^2/Hz white on 10 fF, 1 V swing at 10 V/ns: a 100 ps window, 1e-16 C rms over 1e-4 A
-    frequencies = numpy.logspace(3, 10, 141)
-    stage = {"frequencies": frequencies, "current_psd": numpy.full(len(frequencies), 1e-22), "capacitance_f": 10e-15,
-             "slew": 10e9, "swing": 1.0}
-    spectrum, sigma = loop_noise.edge_spectrum(stage, numpy.array([1e4, 1e6]), 150e6)
-    assert sigma == pytest.approx(math.sqrt(1e-22 * 100e-12 / 2) / 1e-4, rel=1e-6)
-    assert spectrum == pytest.approx([2 * sigma ** 2 / 150e6] * 2, rel=1e-6)
-    # a slower edge or a larger capacitance is worse
-    slower = dict(stage, slew=5e9)
-    assert loop_noise.edge_spectrum(slower, numpy.array([1e4]), 150e6)[1] > sigma
-    larger = dict(stage, capacitance_f=20e-15)
-    assert loop_noise.edge_spectrum(larger, numpy.array([1e4]), 150e6)[1] < sigma
-
-
-def test_flicker_of_a_held_pin_moves_every_edge():
-    frequencies = numpy.logspace(3, 10, 141)
-    psd = 1e-22 * (1 + 1e6 / frequencies)
-    stage = {"frequencies": frequencies, "current_psd": psd, "capacitance_f": 10e-15, "slew": 10e9, "swing": 1.0}
-    spectrum, sigma = loop_noise.edge_spectrum(stage, numpy.array([1e4]), 150e6)
-    white = 1e-22 * (1 + 1e6 / 1e9)
-    expected = 2 * sigma ** 2 / 150e6 + (1e-22 * (1 + 1e6 / 1e4) - white) * (100e-12 / 1e-4) ** 2
-    assert spectrum[0] == pytest.approx(expected, rel=1e-3)
-
-
 def test_reference_edges_from_input_noise():
     # 10 nV/rtHz at the input, gain 1000 up to 1 GHz, an input slew of 10 V/ns
     frequencies = numpy.logspace(3, 10, 141)
@@ -144,17 +123,6 @@ def test_crossing_points_of_the_chain():
     stopped = dict(waves, d2_p=(times, numpy.full(len(times), 1.5)), d2_n=(times, numpy.full(len(times), 1.5)))
     with pytest.raises(loop_noise.NoiseError):
         loop_noise.crossing_points(times, stopped, 1.8, 1e-9)
-
-
-def test_resistive_pin_forgets_older_noise():
-    # 3.6 kohm on 40 fF holds at most 72 ps of noise, less than the 290 ps the slew alone would give
-    frequencies = numpy.logspace(3, 10, 141)
-    stage = {"frequencies": frequencies, "current_psd": numpy.full(len(frequencies), 1e-22), "capacitance_f": 40e-15,
-             "slew": 3e9, "swing": 0.87, "conductance_s": 1 / 3.6e3}
-    _, sigma = loop_noise.edge_spectrum(stage, numpy.array([1e4]), 150e6)
-    assert sigma == pytest.approx(math.sqrt(1e-22 * 72e-12 / 2) / (40e-15 * 3e9), rel=1e-6)
-    _, unlimited = loop_noise.edge_spectrum(dict(stage, conductance_s=0.0), numpy.array([1e4]), 150e6)
-    assert unlimited == pytest.approx(sigma * math.sqrt(290 / 72), rel=1e-6)
 
 
 @pytest.mark.parametrize("rise, fall", [(8e9, 4e9), (4e9, 8e9)])
@@ -225,3 +193,187 @@ def test_garbled_rawfile_fails(tmp_path):
     (tmp_path / "word.raw").write_text("\n".join(text[:-1] + ["\tnan?"]) + "\n")
     with pytest.raises(loop_noise.NoiseError):
         loop_noise.raw_vectors(tmp_path / "word.raw")
+
+
+def test_kicked_edge_by_hand():
+    # sigma^2 = (1e4^2 * 1e-22 * 10 ps + 2e4^2 * 1e-22 * 20 ps) / 2
+    sigma, slow = loop_noise.kicked_edge([1e4, -2e4], [10e-12, 20e-12], 1e-22)
+    assert sigma == pytest.approx(math.sqrt(4.5e-25), rel=1e-9, abs=0)
+    assert slow == pytest.approx(1e4 * 10e-12 - 2e4 * 20e-12, rel=1e-9, abs=0)
+    for bad in ([[1e4, float("nan")], [1e-11, 1e-11], 1e-22], [[1e4], [1e-11, 1e-11], 1e-22],
+                [[1e4, 1e4], [1e-11, 1e-11], 0.0], [[1e4, 1e4], [1e-11, 1e-11], float("nan")]):
+        with pytest.raises(loop_noise.NoiseError):
+            loop_noise.kicked_edge(*bad)
+
+
+def test_phase_widths_in_the_kicks_order():
+    widths = loop_noise.phase_widths([-10e-12, -90e-12, -50e-12], (100e-12, 10e-12))
+    assert widths == pytest.approx([40e-12, 30e-12, 40e-12], rel=1e-9, abs=0)
+    with pytest.raises(loop_noise.NoiseError):
+        loop_noise.phase_widths([-10e-12, -120e-12], (100e-12, 10e-12))
+    with pytest.raises(loop_noise.NoiseError):
+        loop_noise.phase_widths([-10e-12], (100e-12, 10e-12))
+
+
+def flat_stage(psd, count=20, window=(100e-12, 0.0), height=1e4):
+    frequencies = numpy.logspace(3, 10, 141)
+    offsets = -window[0] + (numpy.arange(count) + 0.5) / count * sum(window)
+    return {"frequencies": frequencies, "current_psd": psd(frequencies),
+            "sensitivity": {"offsets": list(offsets), "per_charge": [height] * count, "window_s": list(window)}}
+
+
+def test_edge_of_a_flat_sensitivity_by_hand():
+    # 1e4 s/C (10 fF at 10 V/ns) over 100 ps and 1e-22 A^2/Hz white
+    stage = flat_stage(lambda f: numpy.full(len(f), 1e-22))
+    spectrum, sigma = loop_noise.edge_spectrum(stage, numpy.array([1e4, 1e6]), 150e6)
+    assert sigma == pytest.approx(math.sqrt(1e-22 * 100e-12 / 2) * 1e4, rel=1e-9, abs=0)
+    assert spectrum == pytest.approx([2 * sigma ** 2 / 150e6] * 2, rel=1e-9, abs=0)
+    # the sign of the sensitivity does not matter, twice its height doubles sigma
+    negative = flat_stage(lambda f: numpy.full(len(f), 1e-22), height=-1e4)
+    assert loop_noise.edge_spectrum(negative, numpy.array([1e4]), 150e6)[1] == pytest.approx(sigma, rel=1e-9, abs=0)
+    double = flat_stage(lambda f: numpy.full(len(f), 1e-22), height=2e4)
+    assert loop_noise.edge_spectrum(double, numpy.array([1e4]), 150e6)[1] == pytest.approx(2 * sigma, rel=1e-9, abs=0)
+
+
+def test_flicker_moves_every_edge_by_the_integral():
+    stage = flat_stage(lambda f: 1e-22 * (1 + 1e6 / f))
+    spectrum, sigma = loop_noise.edge_spectrum(stage, numpy.array([1e4]), 150e6)
+    white = 1e-22 * (1 + 1e6 / 1e9)
+    assert sigma == pytest.approx(math.sqrt(white * 100e-12 / 2) * 1e4, rel=1e-9, abs=0)
+    expected = 2 * sigma ** 2 / 150e6 + (1e-22 * (1 + 1e6 / 1e4) - white) * (1e4 * 100e-12) ** 2
+    assert spectrum[0] == pytest.approx(expected, rel=1e-3, abs=0)
+
+
+# a chain of ideal edges: div2 follows every d1 crossing 60 ps later, c600 rises on every other d2 crossing, each
+# tspc toggles on its clock's rising edge
+
+FB = 16 / 2.4e9
+STEP = 5e-12
+RAMP = 100e-12
+
+
+def chain_edges(stop, start=1e-9):
+    d1 = list(start + numpy.arange(int((stop - start) / (FB / 16))) * FB / 16)
+    d2 = [moment + 60e-12 for moment in d1]
+    c600 = [(moment + 100e-12, index % 2 == 0) for index, moment in enumerate(d2)]
+    c300, level = [], False
+    for moment, rising in c600:
+        if rising:
+            level = not level
+            c300.append((moment + 150e-12, level))
+    fb, level = [], False
+    for moment, rising in c300:
+        if rising:
+            level = not level
+            fb.append((moment + 150e-12, level))
+    return {"div1": [(moment, index % 2 == 0) for index, moment in enumerate(d1)],
+            "div2": [(moment, index % 2 == 0) for index, moment in enumerate(d2)], "c2c": c600, "div4a": c300,
+            "div4b": fb}
+
+
+def wave(times, edges):
+    """-1 to +1 with a linear ramp of RAMP centred on every edge."""
+    values = numpy.full(len(times), -1.0 if edges[0][1] else 1.0)
+    for moment, rising in edges:
+        values += (2 if rising else -2) * numpy.clip((times - moment) / RAMP + 0.5, 0, 1)
+    return values
+
+
+def chain_waves(times, edges):
+    waves = {}
+    for stage, nodes in loop_noise.KICKED_NODES.items():
+        values = wave(times, edges[stage])
+        if len(nodes) == 2:
+            waves[nodes[0]], waves[nodes[1]] = (times, 1.6 + 0.15 * values), (times, 1.6 - 0.15 * values)
+        else:
+            waves[nodes[0]] = (times, 0.9 + 0.9 * values)
+    return waves
+
+
+def true_sensitivity(stage, offset):
+    scale = {"div1": 3e3, "div2": -5e3, "c2c": -2e3, "div4a": 1.5e3, "div4b": -1e3}[stage]
+    return scale * math.exp(offset / 200e-12)
+
+
+def shifted(edges, moves):
+    return {stage: [(moment + moves.get((stage, moment), 0.0), rising) for moment, rising in stage_edges]
+            for stage, stage_edges in edges.items()}
+
+
+def test_known_shifts_give_the_known_sensitivity():
+    periods, gain_periods, quiet_periods = 4, 2, 0.5
+    stop = 2e-9 + (periods + gain_periods + quiet_periods + 2) * FB
+    times = numpy.arange(0, stop, STEP)
+    edges = chain_edges(stop)
+    reference = chain_waves(times, edges)
+    cones = loop_noise.cones(reference, 1.8, 2e-9)
+    windows = {stage: (300e-12, 20e-12) for stage in loop_noise.STAGE_ORDER}
+    kicks = loop_noise.chain_kick_plan(cones, windows, periods=periods, gain_periods=gain_periods,
+                                       quiet_periods=quiet_periods)
+    assert sorted({kick["stage"] for kick in kicks if not kick["gain"]}) == sorted(loop_noise.STAGE_ORDER)
+    # each kick moves its stage's edge in its cone, and every edge after it in the cone by as much
+    moves = {}
+    for kick in kicks:
+        stage, cone = kick["stage"], cones[kick["cone"]]
+        pair = 2 if len(loop_noise.KICKED_NODES[stage]) == 2 else 1
+        shift = true_sensitivity(stage, kick["offset"]) * kick["charge"] * pair
+        for later in loop_noise.STAGE_ORDER[loop_noise.STAGE_ORDER.index(stage):]:
+            moves[(later, cone[later])] = moves.get((later, cone[later]), 0.0) + shift
+    kicked = chain_waves(times, shifted(edges, moves))
+    count = int(round(2 * (periods + gain_periods + quiet_periods)))
+    shifts = loop_noise.cone_shifts(kicked, reference, cones, count)
+    gains = loop_noise.stage_gains(shifts, 2 * periods)
+    for stage in loop_noise.STAGE_ORDER[1:]:
+        assert gains[stage][0] == pytest.approx(1.0, rel=1e-3, abs=0)
+        assert numpy.abs(gains[stage][1:]) == pytest.approx(numpy.zeros(len(gains[stage]) - 1), abs=1e-3)
+    found = loop_noise.chain_sensitivities(shifts, kicks, gains)
+    for stage in loop_noise.STAGE_ORDER:
+        expected = [true_sensitivity(stage, offset) for offset in found[stage]["offsets"]]
+        assert len(expected) == periods
+        assert found[stage]["per_charge"] == pytest.approx(expected, rel=2e-3, abs=0)
+
+
+def test_kicked_run_on_another_grid_fails():
+    stop = 2e-9 + 3 * FB
+    times = numpy.arange(0, stop, STEP)
+    reference = chain_waves(times, chain_edges(stop))
+    cones = loop_noise.cones(reference, 1.8, 2e-9)
+    other = chain_waves(times + 1e-13, chain_edges(stop))
+    with pytest.raises(loop_noise.NoiseError):
+        loop_noise.cone_shifts(other, reference, cones, 2)
+    with pytest.raises(loop_noise.NoiseError):
+        loop_noise.cone_shifts(reference, reference, cones, len(cones) + 1)
+    moved = chain_waves(times, shifted(chain_edges(stop), {("div4a", cones[0]["div4a"]): 8e-12}))
+    with pytest.raises(loop_noise.NoiseError):
+        loop_noise.cone_shifts(moved, reference, cones, 2)
+
+
+def test_chain_without_a_stage_fails():
+    stop = 2e-9 + 3 * FB
+    times = numpy.arange(0, stop, STEP)
+    waves = chain_waves(times, chain_edges(stop))
+    with pytest.raises(loop_noise.NoiseError):
+        loop_noise.cones({name: values for name, values in waves.items() if name != "c300"}, 1.8, 2e-9)
+    waves["fb"] = (times, numpy.full(len(times), 0.9))
+    with pytest.raises(loop_noise.NoiseError):
+        loop_noise.cones(waves, 1.8, 2e-9)
+
+
+def test_gains_need_enough_quiet_cones():
+    shifts = [{stage: 1e-13 for stage in loop_noise.STAGE_ORDER} for _ in range(4)]
+    with pytest.raises(loop_noise.NoiseError):
+        loop_noise.stage_gains(shifts, 2)
+
+
+def test_drive_amplitude():
+    times = numpy.arange(0, 10e-9, 5e-12)
+    assert loop_noise.drive_amplitude(times, 0.48 * numpy.sin(2 * math.pi * 2.4e9 * times)) == pytest.approx(0.48, rel=1e-3, abs=0)
+    with pytest.raises(loop_noise.NoiseError):
+        loop_noise.drive_amplitude(times, numpy.zeros(len(times)))
+    with pytest.raises(loop_noise.NoiseError):
+        loop_noise.drive_amplitude(times[:5], times[:5])
+
+
+def test_garbled_chain_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / "chain_garbled.txt", ["d1_p", "d1_n", "d2_p", "d2_n", "c600", "c300", "fb"])
