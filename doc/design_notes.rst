@@ -581,3 +581,169 @@ Run time of the quad deck
    run time, and 10 ps steps change the error by 0.01 degree against 5 ps, because both tanks carry
    the same integration error. Saving only I and Q and stopping at 17 ns, after every one of 30
    samples had settled by 12 ns, leaves about 18 s a sample.
+
+Jitter estimate
+---------------
+
+The estimate is made in the model bench at every corner. Figures before a fix come from scratch decks
+or earlier versions of the bench, and figures after it from ``signoff sim signoff/davquad.toml model``.
+
+Kicked run against a smooth drift
+   The first ISF came from a single kicked transient, with the undisturbed crossings taken as a cubic
+   in their count. Neighbouring kick phases then differed by up to 0.5 in the VCO's ISF, because the
+   crossings of an undisturbed run wander by about 20 fs over a few ns while the CCMILFD's lock
+   transient and its I and Q ringing pull on the VCO. Each oscillator now has a reference run of the
+   same deck without kicks, and the fit takes the difference of the crossings (about 4 fs residual
+   against 300 fs shifts).
+
+PWL kicks moved the numerical phase
+   Each corner of a PWL pulse is a breakpoint, where ngspice cut the step to 0.5 ps and grew it again,
+   which alone moved the VCO's crossings by about 25 fs against 60 fs for a 2 fC kick. The kicks are
+   now Gaussian pulses of a behavioural source, and trtol=1000 holds the step, so both runs share one
+   time grid.
+
+Kicks bunched on a few phases
+   Kicks spaced by 3.618 nominal periods fell on only five phases at ss_hot, where the VCO ran 0.5%
+   slow. The reference run now goes first, and the kicks are placed on its measured crossings.
+
+Phase still moving after a kick
+   After a kick the VCO's phase moves on by 10 to 25% over about two periods, while the amplitude
+   settles and the CCMILFD pulls the tank back, and the CCMILFD's I and Q ring against each other for
+   about 15 cycles. Each kick is fitted as a step plus an exponential tail with a common time constant,
+   and kicks are 3.6 periods apart.
+
+Even part of the VCO's ISF
+   The tail's slow noise reaches the phase through the ISF's mean, a few percent of its peak. From
+   kicks on tank_p alone the mean read -0.002 to -0.018 at ff_cold, and the 1/f^3 corner ranged from
+   2 kHz to 3.6 MHz. Every third kick now goes into both tank nodes, and with one, two and four times
+   the charge the mean reads -0.0065 to -0.0067. The corner still moves between 50 and 500 kHz from
+   run to run, while the VCO's share of the jitter stays within 0.085 to 0.096 ps.
+
+Oscillator step and kick size
+   At 200 steps a cycle the oscillator runs would take about four CPU minutes a corner. The VCO runs
+   at 6 ps, whose ISF is 1% below a 5 ps run and 2% below 2.5 ps, and the CCMILFD at 15 ps, within 1%
+   of 10 ps. Kicks of 5 and 10 fC on the VCO, and of 4 and 8 fC on the CCMILFD, give ISFs within 0.01
+   of each other.
+
+Device noise far from white
+   The noise current into the held VCO tank falls as about 1/f^0.85 up to 100 MHz, and the coil's
+   series resistance alone gives 4.2e-21 A^2/Hz at low frequency against 5e-23 at the carrier. The
+   white part is read at the carrier and the slow part from the noise at each decade below it.
+
+Reference buffer threshold
+   The buffer's noise is read with its input at the switching threshold. A dc sweep left the output at
+   1.56 V at ss_hot, and a servo with an unlimited linear source let the operating point escape to
+   4963 V at ff_cold. A servo limited by tanh now holds the output at half the supply at dc, opened
+   above a few hertz by an inductor and a capacitor. The four stages amplify their slow noise about
+   20000 times, so the edge jitter is the input-referred noise over the input's slew.
+
+Pump noise folded by its overlap
+   Scaling all the pump's noise by the reset overlap overstates its flicker and mirror noise, which is
+   slow against the window and passes as the window's mean, scaled by the square of the duty. The noise
+   is now folded by the window's sinc. The overlap, counted from 20 ps samples, read exactly 320 ps at
+   ss_hot, and the up and dn waves are now interpolated to 0.1 ps (329.6 ps).
+
+Divider kicks too large
+   Divider kicks of 2 fC moved the feedback edges by up to 35 ps and left shifts that decayed over
+   several feedback periods. The first divider's output moves its edge by about 5e3 s/C, so the CML
+   outputs now take 0.05 fC a side and the CMOS outputs 0.2 fC. Twice that charge changes each block's
+   sensitivity by less than 1%.
+
+Kicks on neighbouring dividers
+   With every block kicked before the same feedback edge, a block's own shift could not be told from
+   the change its kicked input made. The first divider, the converter and the fb stage are now kicked
+   before rising fb edges and the other two before falling ones, each read at the next, unkicked
+   block. The ac-coupled inputs of the second divider and the converter carry about 5% of a shift into
+   the next edge, and the propagation gains are fitted with that memory.
+
+Divider chain from held pins alone
+   Before the kicks, each divider's edge jitter was taken as its output noise over the slew at a held
+   pin. That assumed a flat sensitivity of 1/(C slew), where the kicks show a peak of 4.9e3 s/C just
+   before the edge and an opposite tail a period back, and the held fb pin lacked the PFD's 15 fF. The
+   dividers' share at tt fell from 0.235 to 0.187 ps with the kicks.
+
+CPU time of threaded runs
+   Taking a run's CPU from the change in child usage counted other threads' runs that ended meanwhile,
+   and the loop bench's pump deck read 206 s of CPU in 143 s. The model bench now waits on each
+   ngspice process and takes its own usage.
+
+Logic flow
+----------
+
+Half-period paths in the count capture
+   The mark synchroniser ran on the rising edge of c600 and enabled the snapshot flip-flops on the
+   falling edge, which left 833 ps for the compare, its fanout and the capture mux, and the path missed
+   by 1.9 ns at the slow corner. The synchroniser now runs on the falling edge and the compare is
+   registered one edge ahead of the capture. The snapshot flip-flops have no reset, so they map to
+   enable flip-flops.
+
+Reset removal at 600 MHz
+   With the c600 reset synchroniser on the falling edge too, the removal check of the flip-flops it
+   releases failed by 90 ps at the slow corner, because their removal time (0.94 ns) exceeds the
+   synchroniser's clock-to-output delay. The reset synchroniser stays on the rising edge.
+
+The clk75 level in the snapshot
+   The snapshot samples clk75 as data. Clock tree synthesis put two tree buffers (0.55 ns) ahead of
+   that input, on top of up to 0.66 ns of ripple and 0.55 ns of enable flip-flop set-up, and the path
+   missed by 0.5 ns. After the tree is built the flow feeds that input straight from the port, and the
+   levels pass through a plain flip-flop first.
+
+Adder chains at the slow corner
+   The platform's adder map builds subtractors from full-adder cells at about 1.1 ns a bit at the slow
+   corner, and the window span missed by 0.57 ns after global routing. The time stamp is registered
+   before the span is taken, and ADDER_MAP_FILE is cleared so that synthesis builds its own adders.
+
+Flow run time
+   Pin access took 5 CPU minutes with three access points a pin, in both global and detailed routing,
+   and each detailed-routing pass took 1 to 3 CPU minutes. The flow asks for two access points (one
+   left the full adders with no legal pattern, DRT-0085), reuses the global router's access points in
+   the first detailed-routing pass and spreads the placement. It still takes about 14 CPU minutes,
+   most of it in detailed routing.
+
+Crossings
+---------
+
+Figures in this section come from ``make crossings`` (doc/crossings.rst) and from the block benches
+through ``signoff sim`` at the crossing corners of sweep/crossings.toml.
+
+Driver swing at fast devices, 125 C and the low supply
+   With fast passives at ff, 125 C and 1.71 V the gate bench gave 282 mV of far-end swing, and 297 mV
+   with slow devices under the same conditions, against 300 mV. The poly loads are 15% low there, the
+   tail mirror gives 8% less than at tt and the output pair steers less fully at 125 C. The tail went
+   from 160 to 180 times the reference (309 and 322 mV there, 5.09 mA a driver at tt), and the case is
+   kept as the row driver_swing_fast_hot.
+
+CCMILFD at ss and -40 C (open)
+   The trim search picks code 2, whose locking range runs from 4.76 to 5.04 GHz, 1.0% below and 4.9%
+   above twice its free-running frequency, so the low edge moved by the residual reads 4.797 GHz. The
+   range is the narrowest of any corner while the locked swing is the largest (0.82 V), and at 4.80
+   GHz I leads Q by only 65 degrees. The likely fix is more injection at ss and cold, which changes the
+   drawn core, and it is not made.
+
+Quad deck at 125 C with fast passives (open)
+   The deck runs 17 ns from the operating point. At ff_hot and ss_lowrc the CCMILFD has not locked by
+   then at the searched code, though a 34 ns scratch run locks (-0.067 and -0.099 degrees).
+
+CCMILFD input sensitivity
+-------------------------
+
+Tail current from the kit's drain-current vectors
+   Summing the tail fingers' drain currents with a sign from terminal order gave 70 uA, not 780 uA,
+   because the kit's current follows the channel whichever terminal the extraction calls the drain.
+   The bench adds the magnitude of each finger.
+
+Injection current of a running core
+   With no drive, the injection device's 4.8 GHz current still read 35 uA, the core's own second
+   harmonic, which near the free-running frequency is as large as the injection that locks. The ratio
+   is calibrated against drive in runs with 50 ohm across each tank, which stops the oscillation.
+
+Loop bench
+----------
+
+Two open-loop runs
+   The preset vctrl came from a parabola through three open-loop runs 30 mV apart, about 340 s of CPU a
+   corner. Two runs 40 mV apart and a straight line give the same vctrl within 0.1 mV at tt (0.8593
+   against 0.8594 V). The first feedback edge is not smooth in vctrl, because the divider chain starts
+   on a different CCMILFD cycle, so the line put the reference 138 ps ahead at tt where 250 ps was
+   aimed, against 295 ps from the parabola. The ten-cycle rows are ratios of the measured errors, and
+   both runs start in lock with a phase error of the right sign.
