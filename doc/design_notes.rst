@@ -713,6 +713,29 @@ Driver swing at fast devices, 125 C and the low supply
    from 160 to 180 times the reference (309 and 322 mV there, 5.09 mA a driver at tt), and the case is
    kept as the row driver_swing_fast_hot.
 
+Pump reference at ff and 125 C
+   At ff, 1.71 V and 125 C the up current rose to 341 uA against 284 uA down at 0.4 V, and the net
+   charge no longer crossed zero. The lvt pmos threshold falls to 0.09 V there, and with the reference
+   source's gate on its cascode's drain both devices share one VSG (0.27 V), less than their two
+   saturation voltages (0.19 and 0.13 V). The pump's pmos sources (reference, up source and amplifier
+   tail) are now standard-vt at unchanged sizes, and the cascodes and switches stay lvt for the
+   compliance at 1.3 V.
+
+Pump cascode bias
+   The 9 kohm drop between the pmos gates and the level shifter below it left the sink copy's cascode
+   60 mV at ss and -40 C, and the up current fell to 276 uA against 300 uA down. The cascode gate now
+   comes from a quarter-size lvt diode on its own 20 uA copy of the reference, so the sources' drains
+   sit near 0.25 V below vdd and follow threshold and temperature. The reference branch carries 40 uA,
+   which halves its share of the up current's noise (pump jitter 0.184 against 0.200 ps at tt), and
+   the mismatch is at most 4.5% over the window at all seven corners. The pump draws 37 uA more.
+
+Down dump switch at ss and -40 C
+   After the bias fix the net charge at zero error stayed near -17 fC at ss and -40 C. The PFD's dnb
+   leads dn, and at that corner the lvt switches conduct only near the top of the swing, so the dump
+   switch opened about 70 ps before the output switch conducted and ndn dipped by 0.18 V, which
+   refilled from vcp. A 6 kohm poly resistor in the dump switch's gate holds it closed a little longer
+   (-10.0 fC, 31 ps of static offset).
+
 CCMILFD at ss and -40 C (open)
    The trim search picks code 2, whose locking range runs from 4.76 to 5.04 GHz, 1.0% below and 4.9%
    above twice its free-running frequency, so the low edge moved by the residual reads 4.797 GHz. The

@@ -8,13 +8,16 @@
 xmn_ref_s nrx ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ unit 20 ua, vdsat near 0.12 v
 xmn_ref_c ib ib nrx vss sky130_fd_pr__nfet_01v8_lvt w=10.67 l=0.35 nf=2 ad=3.09 as=3.09 pd=22.5 ps=22.5 $ lvt cascode, l = 0.35 against drain-induced vt shift
 
-* pmos reference, self-biased cascode
-xmn_snk_s nsx ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ unit copy of the reference
-xmn_snk_c nsy ib nsx vss sky130_fd_pr__nfet_01v8_lvt w=10.67 l=0.35 nf=2 ad=3.09 as=3.09 pd=22.5 ps=22.5 $ unit copy of the reference
-xmn_snk_lvl pa pa nsy vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ sink drain near 0.5 v trims the up current to the down current mid-window
-xr_ref pb pa vss sky130_fd_pr__res_high_po w=0.35 l=8 $ 9 kohm, 0.18 v between the pmos gates
-xmp_ref_s ppx pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ unit 20 ua
-xmp_ref_c pb pa ppx vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ wide unit cascode for headroom at the top
+* pmos reference, wide-swing cascode
+* the cascode gate comes from its own quarter-size diode, so the drains of the
+* source devices sit near 0.25 v below vdd and follow vt and temperature
+xmn_snk_s nsx ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ two units, 40 ua halves the reference's share of the up current noise
+xmn_snk_c pb ib nsx vss sky130_fd_pr__nfet_01v8_lvt w=21.33 l=0.35 nf=4 ad=6.19 as=6.19 pd=45.0 ps=45.0 $ two units
+xmp_ref_s ppx pb vdd vdd sky130_fd_pr__pfet_01v8 w=48.4 l=0.5 nf=12 ad=14.04 as=14.04 pd=103.76 ps=103.76 $ two units of 20 ua
+xmp_ref_c pb pa ppx vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ two wide unit cascodes for headroom at the top
+xmn_cas_s ncx ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ unit copy of the reference
+xmn_cas_c pa ib ncx vss sky130_fd_pr__nfet_01v8_lvt w=10.67 l=0.35 nf=2 ad=3.09 as=3.09 pd=22.5 ps=22.5 $ unit copy of the reference
+xmp_cas pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ a quarter of the unit source, about 0.25 v across each source device
 cw_pa pa vss 5f $ wire
 cw_pb pb vss 5f $ wire
 
@@ -24,8 +27,10 @@ xc_ib ib vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf
 xc_pb pb vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf
 xc_pa pa vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf
 
-* the pfet_01v8 threshold is near 1.0 v, so every pmos in the mirrors and the
-* output path is lvt to keep vcp up to 1.3 v inside the compliance at 1.71 v
+* the pmos sources are standard vt, because at ff and 125 c the lvt threshold
+* falls to 0.09 v and leaves the reference cascode no room below the source gate
+* cascodes and switches stay lvt to keep vcp up to 1.3 v inside the compliance
+* at 1.71 v
 
 * down current
 * the node between cascode and switches follows vcp through every pulse and
@@ -34,11 +39,15 @@ xc_pa pa vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf
 xmn_dn_s ndx ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=30 ad=34.8 as=34.8 pd=257.4 ps=257.4 $ 15 units, 300 ua
 xmn_dn_c ndn ib ndx vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.35 nf=40 ad=46.4 as=46.4 pd=343.2 ps=343.2 $ 15 units
 xmn_dn_out vcp dn ndn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ about 30 mv drop at ss
-xmn_dn_dump dump dnb ndn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ same as the output switch
+xmn_dn_dump dump dnb_slow ndn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ same as the output switch
+* dnb leads dn, so at slow and cold corners the dump switch would open before
+* the output switch conducts and ndn would refill from vcp
+* the gate resistor keeps the dump switch closed a little longer
+xr_dnb dnb dnb_slow vss sky130_fd_pr__res_high_po w=0.35 l=5.4 $ 6 kohm, about 0.2 ns with the switch gate
 cw_ndn ndn vss 3f $ wire
 
 * up current
-xmp_up_s pux pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=354 l=0.5 nf=89 ad=102.66 as=102.66 pd=759.62 ps=759.62 $ 15 units less 1.7%, centres the up and down mismatch on the window
+xmp_up_s pux pb vdd vdd sky130_fd_pr__pfet_01v8 w=354 l=0.5 nf=89 ad=102.66 as=102.66 pd=759.62 ps=759.62 $ 7.3 reference widths, centres the up current on the spread of the down current over the window and the corners
 xmp_up_c pup pa pux vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=120 ad=139.2 as=139.2 pd=1029.6 ps=1029.6 $ 15 units
 xmp_up_out vcp upb pup vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ about 45 mv drop with vcp at 1.3 v and vdd at 1.71 v
 xmp_up_dump dump up pup vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ same as the output switch
@@ -73,7 +82,7 @@ xmn_ota_a na vcp ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as
 xmn_ota_b dump dump ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ input pair
 xmp_ota_la na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ mirror load
 xmp_ota_lb dump na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ mirror load
-xmp_ota_ts ptx pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ 40 ua tail
+xmp_ota_ts ptx pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ 40 ua tail
 xmp_ota_tc ptail pa ptx vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28 $ tail cascode
 xmp_ota_a pna vcp ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ input pair
 xmp_ota_b dump dump ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ input pair
