@@ -21,6 +21,10 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.45
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# a wider core margin keeps the met3 pins clear of the power via stacks at the ends of the rails,
+# which otherwise leave spacing violations that only the slow stubborn-tile passes of routing clear
+export CORE_MARGIN = 4
+
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.02
 

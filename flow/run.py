@@ -9,6 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 CORNERS = ("slow", "fast")
+CLOCKS = ("c600", "clk75", "ref_clk", "pclk")
+GROUPS = {"Sequential": "seq", "Combinational": "comb", "Clock": "clock"}
 
 NUMBER = r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 
@@ -61,16 +63,64 @@ def worst_slack(body, side):
     return min(slacks)
 
 
-def total_power(body):
-    """Total power in watts from the 'Total' row of report_power."""
-    row = last_match(r"^Total\s+(.*)$", body, "total power row")
-    values = re.findall(r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?", row)
+def power_row(body, group):
+    """Total power in watts of one group row of report_power, checked against its parts."""
+    row = last_match(rf"^{group}\s+(.*)$", body, f"{group.lower()} power row")
+    values = re.findall(NUMBER, row)
     if len(values) < 4:
-        raise ReportError("the total power row is truncated")
+        raise ReportError(f"the {group.lower()} power row is truncated")
     internal, switching, leakage, total = (float(value) for value in values[:4])
     if abs(internal + switching + leakage - total) > 1e-3 * max(abs(total), 1e-12):
-        raise ReportError("the total power row does not add up")
+        raise ReportError(f"the {group.lower()} power row does not add up")
     return total
+
+
+def total_power(body):
+    """Total power in watts from the 'Total' row of report_power."""
+    return power_row(body, "Total")
+
+
+def group_power(body):
+    """Total and per-group power in watts, the groups checked against the total."""
+    total = total_power(body)
+    groups = {group: power_row(body, group) for group in ("Sequential", "Combinational", "Clock", "Macro", "Pad")}
+    if abs(sum(groups.values()) - total) > 1e-3 * max(abs(total), 1e-12):
+        raise ReportError("the power groups do not add up to the total")
+    return total, groups
+
+
+def tree_power(text, clocks=CLOCKS):
+    """Power in watts of the buffers and inverters of each clock's tree."""
+    trees = {}
+    for line in text.splitlines():
+        if not line.startswith("tree "):
+            continue
+        found = re.fullmatch(r"tree (\S+) cells (\d+) internal " + NUMBER + " switching " + NUMBER
+                             + " leakage " + NUMBER + " total " + NUMBER, line.strip())
+        if not found:
+            raise ReportError(f"unreadable tree row: {line.strip()}")
+        internal, switching, leakage, total = (float(value) for value in found.groups()[2:])
+        if int(found.group(2)) == 0:
+            raise ReportError(f"clock {found.group(1)} has no tree cells")
+        if abs(internal + switching + leakage - total) > 1e-3 * max(abs(total), 1e-12):
+            raise ReportError(f"the {found.group(1)} tree row does not add up")
+        trees[found.group(1)] = total
+    for clock in clocks:
+        if clock not in trees:
+            raise ReportError(f"clock {clock} has no tree row")
+    return trees
+
+
+def typical_power(text):
+    """Figures in watts from the typical-corner report: total, groups and clock trees."""
+    sections = corner_sections(text)
+    if ("tt", "power") not in sections:
+        raise ReportError("the report has no typical power section")
+    total, groups = group_power(sections[("tt", "power")])
+    trees = tree_power(text)
+    if sum(trees.values()) > groups["Clock"] * (1 + 1e-3):
+        raise ReportError("the clock trees take more than the clock group")
+    return total, groups, trees
 
 
 def corner_figures(text, corners=CORNERS):
@@ -96,6 +146,7 @@ def design_area(report_log):
 def figures(logs, reports):
     drc, antenna = route_violations((logs / "5_2_route.log").read_text())
     setup, hold, power = corner_figures((reports / "6_corners.rpt").read_text())
+    typical, groups, trees = typical_power((reports / "6_power_tt.rpt").read_text())
     area, utilisation = design_area((logs / "6_report.log").read_text())
     worst_power = max(power, key=power.get)
     lines = [
@@ -113,7 +164,15 @@ def figures(logs, reports):
         ("power_mw", power[worst_power] * 1e3),
     ]
     lines += [(f"power_{corner}_mw", power[corner] * 1e3) for corner in power]
+    lines.append(("power_tt_mw", typical * 1e3))
+    lines += [(f"power_tt_{name}_mw", groups[group] * 1e3) for group, name in GROUPS.items()]
+    lines += [(f"power_tt_tree_{clock}_mw", trees[clock] * 1e3) for clock in trees]
     return lines
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -124,17 +183,28 @@ def main():
 
     environment = dict(os.environ, FLOW_HOME=str(flow_home), DAVQUAD_ROOT=str(ROOT),
                        DAVQUAD_FLOW=str(FLOW), DAVQUAD_SDC=str(FLOW / "davquad_logic.sdc"))
+    # one thread, because on a loaded machine a second thread adds about an eighth to the CPU time
     command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-               f"WORK_HOME={work}", "NUM_CORES=2", "finish"]
+               f"WORK_HOME={work}", "NUM_CORES=1", "finish"]
     with open(work / "make.log", "w") as log:
         result = subprocess.run(command, cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     if result.returncode != 0:
+        print(f"cpu_s = {cpu_seconds():.1f}")
         print((work / "make.log").read_text()[-3000:], file=sys.stderr)
         sys.exit(f"the flow stopped with status {result.returncode}")
 
+    # typical corner
     base = Path("sky130hd") / "davquad_logic" / "base"
+    typical = dict(environment, RESULTS_DIR=str(work / "results" / base), REPORTS_DIR=str(work / "reports" / base))
+    typical_log = work / "logs" / base / "6_power_tt.log"
+    with open(typical_log, "w") as log:
+        result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "power_tt.tcl")],
+                                cwd=work, env=typical, stdout=log, stderr=subprocess.STDOUT)
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    if result.returncode != 0:
+        print(typical_log.read_text()[-3000:], file=sys.stderr)
+        sys.exit(f"the typical power step stopped with status {result.returncode}")
+
     try:
         lines = figures(work / "logs" / base, work / "reports" / base)
     except (OSError, ReportError) as error:
