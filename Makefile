@@ -22,9 +22,11 @@ test: deps gds pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run even when the first fails, and make fails if either does
+# both configurations run even when the first fails, and make fails if either does; four jobs at once, because
+# a machine loaded beyond its cores charged the benches about a third more cpu time
+JOBS ?= 4
 signoff: gds
-	status=0; signoff run $(CORE) || status=1; signoff run $(CONFIG) || status=1; exit $$status
+	status=0; signoff run -j $(JOBS) $(CORE) || status=1; signoff run -j $(JOBS) $(CONFIG) || status=1; exit $$status
 
 pending:
 	@cat signoff/pending
