@@ -1,13 +1,83 @@
-davquad datasheet
-=================
+davquad
+=======
 
-davquad synthesizes 4.8 GHz from a 150 MHz reference with an LC VCO and a charge-pump loop of 3 MHz
-bandwidth, and divides the VCO into 2.4 GHz I and Q clocks with a coupling current-mode
-injection-locked divider (CCMILFD). The CCMILFD is also the first stage of the feedback divider
-(N = 32 = 2 x 2 x 2 x 4). Two CML drivers carry I and Q into 100 ohm. Two XOR phase detectors with a
-comparator flag a quadrature error beyond 6 degrees, and rot_det tells which of I and Q leads. The
-calibration logic (``rtl/``) sets the VCO band and the CCMILFD trim, closes the loop and watches lock,
-the reference and the monitors.
+davquad synthesizes 4.8 GHz from a 150 MHz reference with an NMOS LC VCO and a charge-pump loop of
+3 MHz bandwidth, and divides the VCO into 2.4 GHz I and Q clocks for the lanes of a wide memory PHY.
+The divider is a coupling current-mode injection-locked divide-by-2 (CCMILFD), which is also the first
+stage of the feedback divider (N = 32 = 2 x 2 x 2 x 4). Two CML drivers with a retimed tail gate carry
+I and Q into 100 ohm. Two XOR phase detectors with a comparator flag a quadrature error beyond 6
+degrees, and rot_det tells which of I and Q leads. The calibration logic (``rtl/``) trims the CCMILFD,
+searches the VCO band, closes the loop and watches lock, the reference and the monitors. The supply
+is 1.8 V within 5%, over -40 to 125 C, on the SKY130 PDK.
+
+::
+
+   ref_in 150 MHz                                +--> out_driver I --> outi_p/n (100 ohm)
+     |                                           |
+   refbuf --> pfd --> cp --> lpf --> vco ==> ccmilfd ==I==> cml_div2 --> cml_div2 --> cml2cmos --> tspc_div2 x2 --+--> fb
+                ^      ^             ^  ^      |  ^  ==Q==> dummy_load                     |           |            |
+                |      |             |  |      |  |   +---> out_driver Q --> outq_p/n     c600        c300          +--> tspc_div2 --> clk75
+                +------|--- fb 150 MHz ---------------------------------------------------------------------------+
+                       |             | band   vco_en trim   I, Q --> xor_pd x2 --> quad_cmp --> quad_flag
+                  loop_open, vpreset                        I, Q --> rot_det --> rotation
+                                           davquad_logic (rtl/): clk75, ref, c600, c300, fb, flags --> band, trim, vco_en, loop_open, out_en
+
+Performance
+-----------
+
+Every figure in this table comes from one clean-clone run of ``.ci/run`` on commit 6189262, which
+ran ``signoff run`` on ``signoff/davquad.toml`` and on ``signoff/ccmilfd_core.toml``, and was printed
+from their ``spec/values.csv`` by ``python3 doc/results.py --rst``. Source says where each figure
+comes from: the schematic, the schematic with the extracted CCMILFD core (every bench that holds the
+CCMILFD), the extracted core alone, the settling run, the loop model fitted to block runs of the same
+corner, the logic's RTL, or the routed logic. The jitter figures are estimates from ``.noise`` and the
+impulse sensitivity function. Stretch rows are marked and gate nothing. n/a marks a corner that a row
+does not name. The tables in the sections below come from the same run unless they name another.
+
+.. csv-table::
+   :header: "Row", "Limit", "Unit", "tt", "ss_hot", "ff_cold", "Bench", "Source"
+
+   "vco_covers_4g80", "at least 0", "MHz", "213.6", "199", "182.1", "vco", "schematic, extracted ccmilfd_core"
+   "vco_band_4g68_4g92", "at least 120", "MHz", "213.6", "199", "182.1", "vco", "schematic, extracted ccmilfd_core"
+   "vco_bank_overlap", "at least 30", "%", "714.4", "690.8", "650", "vco", "schematic, extracted ccmilfd_core"
+   "ilfd_lock_low", "at most 4.7", "GHz", "4.589", "4.646", "4.541", "ilfd", "schematic, extracted ccmilfd_core"
+   "ilfd_lock_high", "at least 4.9", "GHz", "5.016", "4.941", "5.076", "ilfd", "schematic, extracted ccmilfd_core"
+   "quadrature_error", "at least -3, at most 3 (3sigma of 30 samples)", "deg", "-1.196 to 1.077", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core"
+   "quadrature_error_stretch (stretch)", "at least -1.5, at most 1.5 (3sigma of 30 samples)", "deg", "-1.196 to 1.077", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core"
+   "reference_spur", "at most -42", "dBc", "-79.29", "-73.32", "-79.14", "pump", "schematic"
+   "jitter", "at most 1.5", "ps", "0.3156", "0.4006", "0.2589", "model", "model, estimate from .noise and the ISF"
+   "jitter_stretch (stretch)", "at most 1.2", "ps", "0.3156", "0.4006", "0.2589", "model", "model, estimate from .noise and the ISF"
+   "cold_start", "at most 30", "us", "14.11", "14.11", "14.09", "model", "model"
+   "loss_of_reference_flag", "at most 16", "periods", "9.273", "9.064", "11.43", "model", "model"
+   "gated_output_pulse", "at least 45", "%", "49.87", "49.91", "48.36", "gate", "schematic"
+   "power", "at most 40", "mW", "35.73", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core"
+   "lock_count_typical", "320", "cycles", "320", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core"
+   "lock_correction_typical", "at most 0.8", "ratio", "0.2395", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core"
+   "lock_count", "320", "cycles", "320", "320", "320", "loop", "schematic, extracted ccmilfd_core"
+   "lock_correction", "at most 0.8", "ratio", "0.2395", "0.1731", "0.3653", "loop", "schematic, extracted ccmilfd_core"
+   "settled_lock", "at most 50", "ps", "6.731", "18.5", "9.938", "loop", "settling run"
+   "model_agreement", "at most 20", "%", "8.97", "3.9", "10.89", "loop", "model against settling run"
+   "logic_bench", "at most 0", "failures", "0", "n/a", "n/a", "logic", "RTL"
+   "logic_reset", "at most 0", "outputs", "0", "n/a", "n/a", "logic", "RTL"
+   "flow_routing", "at most 0", "violations", "0", "n/a", "n/a", "flow", "RTL through the flow"
+   "flow_setup_slack", "at least 0", "ns", "0.0737", "n/a", "n/a", "flow", "RTL through the flow"
+   "flow_hold_slack", "at least 0", "ns", "0.0954", "n/a", "n/a", "flow", "RTL through the flow"
+   "model_phase_margin", "at least 45", "deg", "63.42", "58.81", "64.75", "model", "model"
+   "model_phase_margin_typical", "at least 45", "deg", "63.42", "n/a", "n/a", "model", "model"
+   "ilfd_swing", "at least 0.5", "V", "0.7408", "0.7737", "0.661", "ilfd", "schematic, extracted ccmilfd_core"
+   "divider_points", "at most 0", "points", "0", "0", "0", "dividers", "schematic"
+   "divider_points_typical", "at most 0", "points", "0", "n/a", "n/a", "dividers", "schematic"
+   "divider_start", "at most 0", "points", "0", "0", "0", "dividers", "schematic"
+   "driver_swing", "at least 300", "mV", "370.8", "345.7", "349.4", "gate", "schematic"
+   "monitor_flag", "at most 0", "decisions", "0", "0", "0", "monitor", "schematic"
+   "monitor_rotation", "at most 0", "samples", "0", "0", "0", "monitor", "schematic"
+   "pump_closing", "at least 1", "flag", "1", "1", "1", "pump", "schematic"
+   "pump_closing_lag", "at most 100", "ps", "8.719", "1.539", "6.608", "pump", "schematic"
+   "pump_closing_lead", "at least 1", "flag", "1", "1", "1", "pump", "schematic"
+   "gated_output_pulse_typical", "at least 45", "%", "49.87", "n/a", "n/a", "gate", "schematic"
+   "driver_swing_fast_hot", "at least 300", "mV", "n/a", "n/a", "309.1", "gate", "schematic"
+   "gated_output_pulse_slow_cold", "at least 45", "%", "n/a", "49.92", "n/a", "gate", "schematic"
+   "locked_swing", "at least 0.5", "V", "0.7408", "0.7737", "0.661", "core", "extracted"
 
 Analog pins
 -----------
@@ -63,8 +133,52 @@ Analog pins
      - supply
      - 1.8 V within 5%
 
-Start-up
---------
+Logic pins
+----------
+
+``davquad_logic`` is synthesisable SystemVerilog (``rtl/``). Its clocks come from the divider chain,
+the reference and the host bus, and every crossing between them has a two-flop synchroniser or a
+handshake.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - rst_n
+     - in
+     - reset, asserted asynchronously and released synchronously inside each clock domain
+   * - clk75
+     - in
+     - 75 MHz logic clock from the divider chain
+   * - ref_clk
+     - in
+     - buffered 150 MHz reference; the loss-of-reference prescaler runs on its falling edge
+   * - c600, c300, fb
+     - in
+     - divider levels for the count capture (600 MHz clocks the capture; c300 and fb are sampled)
+   * - quad_flag, rotation
+     - in
+     - monitor outputs, asynchronous
+   * - pclk, presetn, psel, penable, pwrite, paddr[7:0], pwdata[31:0]
+     - in
+     - APB slave port, timed for 50 MHz
+   * - prdata[31:0], pready, pslverr
+     - out
+     - APB read data and response
+   * - band[3:0], trim[2:0], vco_en, loop_open, out_en
+     - out
+     - codes and controls to the analog pins of the same names (out_en drives both driver enables)
+   * - locked, ref_lost, slip_flag, cal_fail, quad_fail
+     - out
+     - status flags, also readable in STATUS
+
+While the logic is in reset its outputs hold band 8, trim 4, vco_en high, loop_open high and out_en
+low.
+
+Start-up and modes
+------------------
 
 After reset release the logic runs these steps on clk75. The analog benches hold the logic's outputs
 at the levels named, and the logic bench runs the sequence against the loop model.
@@ -75,14 +189,42 @@ at the levels named, and the logic bench runs the sequence against the loop mode
 3. Band search with the loop open: a 4-bit binary search on 128-period counts, each compared with
    the target and with the stored free-running count, then a recount of the chosen band and both
    neighbours, then a one-code upward step that the count must follow.
-4. Close the loop and wait for two consecutive windows within one count of the target; on failure
+4. Close the loop and wait for two consecutive windows within one count of the target. On failure
    the neighbouring bands are tried, then cal_fail is raised.
 5. Locked: the drivers are enabled and the monitors armed.
 
-A reference lost during steps 1 to 3 restarts calibration once it returns. A reference lost after
-closing opens the loop, gates the drivers and keeps the VCO running until it returns, when step 4 is
-repeated. A slip counter accumulates the count error across windows while locked and flags beyond
-two counts.
+The model bench runs this sequence in the RTL against the loop model fitted at each corner. Cold
+start to lock takes about 14.1 us at every corner (see Performance).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode or event
+     - Entered by
+     - Behaviour
+   * - automatic calibration
+     - reset release, or COMMAND[0]
+     - steps 1 to 5 above; COMMAND[0] first returns to band 8, trim 4, loop open and drivers gated
+   * - manual codes
+     - CONTROL[7] set before reset release or a restart
+     - both searches are skipped; after the reference wait the loop closes on CONTROL[3:0] and
+       CONTROL[6:4], and lock, loss of reference, slip and the monitors act as in automatic mode
+   * - reference lost during steps 1 to 3
+     - no prescaler activity for the flag's time (at most 16 reference periods)
+     - ref_lost rises and calibration restarts from step 1 once the reference returns
+   * - reference lost after closing
+     - as above
+     - the loop opens, vctrl is preset, the drivers are gated and the VCO keeps running, so the
+       CCMILFD stays locked; step 4 is repeated when the reference returns
+   * - CCMILFD slip
+     - the count error accumulated over the windows while locked exceeds two counts
+     - slip_flag rises, the drivers are gated and calibration restarts from step 1
+   * - quadrature failure
+     - quad_flag high, or rotation low (Q leading), while locked
+     - quad_fail rises and FLAGS[1] is set; the drivers stay enabled
+   * - calibration failure
+     - no band passes the step proof, or the chosen band and both neighbours fail to lock
+     - cal_fail rises and the logic stays in the failure step until COMMAND[0] or reset
 
 Registers
 ---------
@@ -142,12 +284,298 @@ marks an unmapped address.
      - [3:0] band where the search ended, [7:4] band kept after the recount, [11:8] decisions where
        the target and free-running comparisons disagreed, [23:16] slip error (signed)
 
-Blocks
-------
+Loop
+----
 
-Currents are from the schematic, with the CCMILFD core extracted, in the block benches named below as
-they ran in the clean-clone ``signoff run signoff/davquad.toml`` of 010512d (README). The bias figure is from
-``signoff sim signoff/davquad.toml bias_quick --corner tt``, because no row uses that bench and
+The reference of 150 MHz is compared at the PFD with the feedback, which is the VCO divided by 32:
+the CCMILFD's I output (2.4 GHz), two CML dividers (1.2 GHz and 600 MHz), the CML-to-CMOS converter
+(c600) and two TSPC stages (c300, then fb at 150 MHz). A third TSPC stage makes clk75. The PFD drives
+a 300 uA cascoded pump into a passive third-order filter (R1 4 kohm, C1 100 pF, C2 2.5 pF, R3 2 kohm,
+C3 0.2 pF), to which the VCO's varactor wells add about 0.6 pF on vctrl.
+
+.. list-table:: Loop figures, model bench, fitted to block runs of each corner
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - VCO band at 4.80 GHz, vctrl
+     - 7, 0.842 V
+     - 5, 0.807 V
+     - 10, 0.882 V
+   * - VCO gain at the lock point (MHz/V)
+     - 593
+     - 552
+     - 543
+   * - pump charge gain over the first 150 ps (uA)
+     - 263
+     - 248
+     - 278
+   * - net pump charge at zero error (fC)
+     - -0.5
+     - +1.9
+     - -0.1
+   * - bandwidth (MHz)
+     - 2.93
+     - 2.96
+     - 2.45
+   * - phase margin (deg)
+     - 63.4
+     - 58.8
+     - 64.8
+   * - cold start to lock (us)
+     - 14.1
+     - 14.1
+     - 14.1
+
+Lock is shown on transistors in two runs of the ``loop`` bench at each corner. The ten-cycle run holds
+the whole top netlist as transistors, with the extracted CCMILFD core, both drivers ungated into 100
+ohm and the monitor on, and starts from the band and trim codes that the block benches pick with
+vctrl preset from two open-loop runs of the same deck and the reference ahead of the feedback. The
+settling run keeps the transistor bias, reference buffer, PFD, pump and filter, and replaces the VCO,
+CCMILFD and feedback divider by a behavioural chain fitted in the same bench from block runs at the
+corner. It starts 250 ps late and runs 180 reference periods. The loop model, fitted from the same
+block runs, is run on the same phase step.
+
+.. list-table:: Lock runs, loop bench
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ten-cycle run: error at closing, after ten periods (ps)
+     - 138, 33
+     - 250, 43
+     - 250, 91
+   * - ten-cycle run: VCO cycles in ten periods
+     - 320
+     - 320
+     - 320
+   * - settling run: largest error over the last 20 periods (ps)
+     - 6.7
+     - 18.5
+     - 9.9
+   * - model against the settling run (% of the step)
+     - 9.0
+     - 3.9
+     - 10.9
+
+.. image:: lock_transient.png
+
+VCO
+---
+
+The VCO is an NMOS cross-coupled pair (nfet_01v8_lvt) on a 2.6 nH coil with a 4-bit binary MIM bank
+and MOS varactors coupled to the tank through MIM capacitors. The band search picks the code nearest
+4.80 GHz with vctrl held at vpreset. The vco bench runs every code across the vctrl window with the
+coil and the CCMILFD as load.
+
+.. list-table:: vco bench
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - margin of the picked code's range beyond 4.68 to 4.92 GHz (MHz)
+     - 214
+     - 199
+     - 182
+   * - overlap of adjacent codes (% of a step)
+     - 714
+     - 691
+     - 650
+   * - gain at the lock point (MHz/V)
+     - 573
+     - 540
+     - 539
+
+.. image:: vco_tuning.png
+
+CCMILFD
+-------
+
+The CCMILFD is two current-mode ILFD cores joined by coupling pairs, on two 20 nH coils with a 3-bit
+trim bank each. The VCO's tank drives an injection device whose current reaches each core's source
+node through a MIM capacitor, so the cores' DC current does not change with the injection. The trim
+search centres its free-running frequency on 2.40 GHz, and the ilfd bench measures the locking range
+at the picked code at the VCO's smallest swing, with both edges moved inward by the worst trim residual
+and the count error.
+
+.. list-table:: ilfd and quad benches, extracted core
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - trim code picked
+     - 4
+     - 4
+     - 3
+   * - divides from, to (GHz)
+     - 4.589, 5.016
+     - 4.646, 4.941
+     - 4.541, 5.076
+   * - swing at the VCO's smallest (V differential peak)
+     - 0.74
+     - 0.77
+     - 0.66
+   * - quadrature error, 3 sigma of 30 mismatch samples (deg)
+     - -1.20 to +1.08
+     - not run
+     - not run
+
+The input sensitivity, the smallest drive that locks across input frequency, is measured by ``make
+ilfd_sensitivity`` at tt and set against the locking-range equation of Design of 24-GHz 0.8-V 1.51-mW
+Coupling Current-Mode Injection-Locked Frequency Divider With Wide Locking Range (Section II-A). At
+the measured tank Q of 6.93 the divider needs 1.7 to 2.7 times the injection ratio that the equation
+gives between 4.60 and 5.00 GHz, and both are lopsided the same way (``ilfd_sensitivity.rst``).
+
+.. image:: ilfd_sensitivity.png
+
+Phase noise and jitter
+----------------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter
+is an estimate. The ``model`` bench makes it at every corner and prints ``jitter_ps`` with one figure
+for each source. Each source's phase noise at the 2.4 GHz output is found from ``.noise`` at the bias
+points where that source acts, with the sensitivity of the VCO, the CCMILFD and the dividers taken from
+small charge kicks in a transient (their impulse sensitivity functions, after Hajimiri and Lee, A
+General Theory of Phase Noise in Electrical Oscillators). The spectra are shaped by the loop's transfer
+functions, built from the fitted charge gain, VCO gain and filter impedance, and integrated from 10 kHz
+to 40 MHz as sigma_t = sqrt(2 * integral of L(f)) / (2 pi 2.4 GHz). They go to ``phase_noise.csv`` in
+the run folder, and ``doc/phase_noise.py`` draws them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Noise from
+     - Path to the output
+   * - pump
+     - output current with both sources on and vcp at the lock point, folded by the reset overlap of
+       the period at zero error (white noise by the duty, slow noise by its square)
+     - N G/(1+G) over Kpd
+   * - filter resistors
+     - vctrl with the pump's output open and the VCO's control input as load
+     - Kvco/s over (1+G)
+   * - reference buffer
+     - input-referred, with the input held at its threshold by a servo, over the input's slew
+     - G/(1+G) in time
+   * - divider chain
+     - sensitivity of the rising fb edge from charge kicks into each block's output, and the
+       short-circuit noise current into the output pins held at their crossing; the cml2cmos input
+       pair referred to its input at 600 MHz
+     - G/(1+G) in time
+   * - VCO, CCMILFD
+     - impulse sensitivity from charge kicks against a run without them, and device noise at the
+       cycle's bias points (``bench/oscillator_noise.py``)
+     - VCO by 1/(1+G) and 6.02 dB lower, CCMILFD high-passed at its locking half-width
+
+The divider chain's sensitivity comes from two runs of the chain alone, from the first cml_div2 to
+the clk75 stage with its loads, driven at 2.4 GHz by a sine at the CCMILFD's measured swing through 50
+ohm. One run carries 20 Gaussian charge kicks into each block's output and the other none, on the
+same time grid. With h the shift of the fb edge per coulomb, S the white noise current into the
+block's held output pins and dt the part of the window that each kick stands for, a block's white
+edge jitter is sigma^2 = sum of h^2 S dt / 2. The noise is taken at the output crossing for the whole
+window, where the sensitivity is largest, and the stages inside a block count only through its output
+pins. The reference source is taken as ideal, and the PFD's own gates, the bias block and the supply
+are left out. The VCO's 1/f^3 corner rests on the small even part of its ISF and moves between about
+50 and 500 kHz from run to run, which moves its share by about 0.01 ps.
+
+.. list-table:: Jitter estimate by source, model bench (ps rms, 10 kHz to 40 MHz at 2.4 GHz)
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss_hot
+     - ff_cold
+   * - total
+     - 0.316
+     - 0.401
+     - 0.259
+   * - pump
+     - 0.184
+     - 0.244
+     - 0.139
+   * - filter resistors
+     - 0.150
+     - 0.170
+     - 0.121
+   * - reference buffer
+     - 0.009
+     - 0.010
+     - 0.009
+   * - dividers
+     - 0.187
+     - 0.251
+     - 0.157
+   * - VCO
+     - 0.086
+     - 0.091
+     - 0.088
+   * - CCMILFD
+     - 0.022
+     - 0.026
+     - 0.021
+   * - L at 100 kHz, 1 MHz, 10 MHz (dBc/Hz)
+     - -116.1, -116.4, -128.2
+     - -114.0, -114.6, -126.9
+     - -117.5, -117.1, -130.7
+
+.. image:: phase_noise.png
+
+Logic implementation
+--------------------
+
+``flow/run.py`` runs the kit's stock OpenROAD flow on ``rtl/`` for the sky130hd library (bench
+``flow``), timed at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) corners with a 5%
+derate. The clocks are clk75 at 75 MHz, pclk at 50 MHz, ref_clk at 150 MHz (falling edge) and c600 at
+600 MHz. Only the synchronised crossings are cut in ``flow/davquad_logic.sdc``. The clk75 counter copies
+that the capture samples by phase are held to 3.5 c600 periods, the c300, fb and clk75 levels are
+timed as inputs behind c600, and the outputs to the analog blocks are held to one clk75 period. The
+logic's power at tt is read from the routed layout with its extracted parasitics and the kit's tt
+library, with the tool's default activity.
+
+.. list-table:: flow bench, routed layout
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - routing violations after detailed routing (DRC and antenna)
+     - 0
+   * - worst setup slack, slow and fast (ns)
+     - 0.074, 0.129
+   * - worst hold slack, slow and fast (ns)
+     - 0.182, 0.095
+   * - standard-cell area (um2), utilisation
+     - 31810, 36%
+   * - power at tt (mW): total, sequential, combinational, clock
+     - 5.48, 2.22, 1.04, 2.22
+   * - clock trees at tt (mW): c600, clk75, ref_clk, pclk
+     - 0.62, 1.16, 0.14, 0.30
+   * - power at the slow and fast corners (mW)
+     - 4.32, 6.30
+
+About 4.4 mW of the power at tt is driven by the clocks (the trees and the flip-flops' clock pins), so
+it does not depend on the activity assumed. The 600 MHz capture and the bus registers clock every
+cycle, and gating them is the likely saving.
+
+Power
+-----
+
+The power row is measured in the ten-cycle run of the ``loop`` bench, with every analog block as
+transistors, both drivers ungated into 100 ohm, the monitor on and the CCMILFD locked: 35.73 mW at tt
+against the 40 mW limit. The logic is not in that run. The flow puts it at 5.48 mW at tt (see Logic
+implementation), which brings the whole IP to about 41.2 mW, above the 40 mW limit. This stands on
+``signoff/pending`` (power_with_logic).
+
+Block currents are from the schematic, with the CCMILFD core extracted, in the block benches named
+below as they ran in the clean-clone run of 6189262. The bias figure is from ``signoff sim
+signoff/davquad.toml bias_quick --corner tt`` on the same commit, because no row uses that bench and
 ``signoff run`` skips it. Each figure includes the block's own 20 uA bias input where the bench feeds
 one.
 
@@ -169,10 +597,15 @@ one.
      - 3.27
      - 3.47
      - ilfd
-   * - cml_div2, first and second
-     - 0.22, 0.22
-     - 0.24, 0.23
-     - 0.21, 0.20
+   * - cml_div2, first
+     - 0.22
+     - 0.24
+     - 0.21
+     - dividers
+   * - cml_div2, second
+     - 0.22
+     - 0.23
+     - 0.20
      - dividers
    * - dummy_load
      - 0.22
@@ -190,9 +623,9 @@ one.
      - 0.04
      - dividers
    * - out_driver, each of two, ungated
-     - 4.65
-     - 4.48
-     - 4.60
+     - 5.08
+     - 4.86
+     - 5.03
      - gate
    * - xor_pd, each of two
      - 0.50
@@ -210,14 +643,19 @@ one.
      - 0.27
      - monitor
    * - cp, with the vpreset divider
-     - 0.51
-     - 0.49
-     - 0.54
+     - 0.55
+     - 0.53
+     - 0.58
      - pump
    * - pfd
      - 0.19
+     - 0.18
      - 0.19
-     - 0.19
+     - pump
+   * - refbuf
+     - 0.02
+     - 0.02
+     - 0.02
      - pump
    * - bias
      - 0.28
@@ -225,8 +663,18 @@ one.
      -
      - bias_quick
 
-The whole loop's supply power is measured in the ten-cycle run of the ``loop`` bench with both
-drivers ungated into 100 ohm, the monitor on and the CCMILFD locked (README, results).
+Corners and crossings
+---------------------
+
+Sign-off runs every bench at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors
+high) and ff_cold (ff, 1.89 V, -40 C, resistors and capacitors low). ``make crossings`` runs every
+block's shortest bench once at the other crossings that the ranges allow: ss_cold (ss, 1.71 V, -40 C,
+passives high), ff_hot (ff, 1.71 V, 125 C, passives low), ss_lowrc (ss, 1.71 V, 125 C, passives low)
+and ff_highrc (ff, 1.89 V, -40 C, passives high). The record is ``crossings.rst``. The driver's two
+crossing cases are rows of the sign-off (driver_swing_fast_hot, gated_output_pulse_slow_cold). Two
+cases stay open: at ss_cold the CCMILFD's low edge is 4.797 GHz, above the 4.70 GHz it must reach, and
+I leads Q by 65 degrees there, and the quad deck's 17 ns run ends before the CCMILFD locks at
+ss_cold, ff_hot and ss_lowrc.
 
 Coils
 -----
@@ -277,7 +725,7 @@ Q over the core pairs. Each 14 um MIM capacitor sits over the core tail that it 
      - 44.82
 
 These figures are from the extraction of the clean-clone ``signoff run signoff/ccmilfd_core.toml`` of
-010512d (README). The
+010512d; the core and its script have not changed since. The
 differential coupling between I and Q is 0.03 fF. Magic adds about 0.06 fF between the plates of a
 MIM for each via3 cut, so the extraction simulates the coupling capacitors about 4% above their drawn
 value.

@@ -576,6 +576,13 @@ Scratch decks read differently from signoff
    currents moved by up to 1.5%, and plain ngspice rejects nfet_01v8_lvt with w=4 and nf=2 at ff and
    -40 C. Scratch decks are run with SPICE_USERINIT_DIR set to the spice folder of a signoff sim run.
 
+CPU time of the whole sign-off
+   The clean-clone CI run of 75b0fec took 1790 s and 154 core-minutes, over the 150 allowed, with
+   the flow's 13 minutes and the jitter estimate's runs new in it. The loop bench took 1147 s of CPU at
+   tt there against 873 s for the same bench alone on the machine, and the model bench 345 s against
+   239 s, because sign-off ran eight jobs at once and the loop bench four simulations of its own, well
+   beyond the eight cores. Sign-off now runs four jobs at once and the loop bench two simulations.
+
 Run time of the quad deck
    With every load attached, the quad deck took 68 s a sample at 4 ps steps. KLU roughly halves the
    run time, and 10 ps steps change the error by 0.01 degree against 5 ps, because both tanks carry

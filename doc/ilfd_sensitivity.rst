@@ -10,8 +10,10 @@ bench.
 
 The figures below come from one run of ``make ilfd_sensitivity``, which runs
 ``signoff sim sweep/sensitivity.toml sensitivity --corner tt --out build/sensitivity`` and then
-``doc/ilfd_sensitivity_plot.py``, on the work tree at a2ab6b5. The bench used 2389 CPU seconds and
-21 minutes of wall time with two simulations at once.
+``doc/ilfd_sensitivity_plot.py``, on the work tree at a2ab6b5 with the output driver's larger tail that
+c8ec33a committed. The cells, the core's script and the benches that it holds have not changed since, so
+the run stands for the sign-off commit 6189262 too. The bench used 2389 CPU seconds and 21 minutes of
+wall time with two simulations at once.
 
 .. image:: ilfd_sensitivity.png
 
