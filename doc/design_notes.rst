@@ -777,3 +777,14 @@ Two open-loop runs
    on a different CCMILFD cycle, so the line put the reference 138 ps ahead at tt where 250 ps was
    aimed, against 295 ps from the parabola. The ten-cycle rows are ratios of the measured errors, and
    both runs start in lock with a phase error of the right sign.
+
+Release run
+-----------
+
+``signoff run --release`` ran once on 6189262, in the clean clone of the CI run, on both configurations
+(``-j 4`` for the core and ``-j 5`` for the whole design, with the crossings sweep running beside it).
+Both gave SIGNOFF PASS: 38 of 38 spec items and 4 of 4 faults for signoff/davquad.toml, and every check of
+signoff/ccmilfd_core.toml, with every figure equal to the CI run's. The release bars found no open item,
+because no row of the specification stands on signoff/pending. The four items there (ilfd_slow_cold,
+quad_run_length, power_with_logic and vco_swing_bank) are open design items that no row of the sign-off
+judges, and they stay open with their best figures.
