@@ -65,7 +65,7 @@ def test_charge_left_on_the_output_capacitance_is_counted():
     edges = [3e-9]
     start, stop = edges[0] - 1.5e-9, edges[0] - 1.5e-9 + PERIOD
     rise = 20e-3 * (stop - start) / 19e-9
-    assert pump.period_charges(times, current, voltage, 100e-15, edges) == pytest.approx([100e-15 * rise])
+    assert pump.period_charges(times, current, voltage, 100e-15, edges) == pytest.approx([100e-15 * rise], rel=1e-6, abs=0)
     assert pump.period_charges(times, current, voltage, 0.0, edges) == pytest.approx([0.0])
     with pytest.raises(MeasureError):
         pump.period_charges(times, current, voltage, -1e-15, edges)
@@ -124,8 +124,8 @@ def test_spur_from_gain_and_ripple():
 
 def test_zero_charge_error_in_either_order():
     points = [(-20e-12, -4e-15), (20e-12, 8e-15), (-50e-12, -13e-15), (50e-12, 17e-15)]
-    assert pump.zero_charge_error(points) == pytest.approx(-20e-12 + 40e-12 * 4 / 12)
-    assert pump.zero_charge_error(points[::-1]) == pytest.approx(-20e-12 + 40e-12 * 4 / 12)
+    assert pump.zero_charge_error(points) == pytest.approx(-20e-12 + 40e-12 * 4 / 12, rel=1e-6, abs=0)
+    assert pump.zero_charge_error(points[::-1]) == pytest.approx(-20e-12 + 40e-12 * 4 / 12, rel=1e-6, abs=0)
     flipped = [(-error, -charge) for error, charge in points]
     assert pump.zero_charge_error(flipped) == pytest.approx(20e-12 - 40e-12 * 4 / 12)
     with pytest.raises(MeasureError):

@@ -227,7 +227,7 @@ def test_core_probes_find_both_sides_in_an_extraction():
     assert found["i"]["injectors"] == [("x3", "sky130_fd_pr__nfet_01v8_lvt")]
     assert found["q"]["injectors"] == [("x4", "sky130_fd_pr__nfet_01v8_lvt")]
     assert (found["i"]["coupling"], found["q"]["coupling"]) == ("x5", "x6")
-    assert found["i"]["beside"] == pytest.approx(18.3e-15)
+    assert found["i"]["beside"] == pytest.approx(18.3e-15, rel=1e-6, abs=0)
     assert found["q"]["beside"] == 0.0
 
 
