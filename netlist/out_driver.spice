@@ -36,101 +36,135 @@ xmon out_p xn so vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13
 * 200 ohm loads
 xrop vdd out_p vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 xron vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=2.25
-* tail and parking switches, about 0.1 v drop at 4.1 ma
-* gated, the tail current is parked on out_n
-xmen so en tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.6 ps=100.6
-xmpk out_n enb tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
+* tail steering pair, gated the tail current is parked on out_n
+* equal halves that each carry 4.1 ma with the gate at vdd, the widest the steering driver moves in
+* about 100 ps
+xmen so en tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=52.64 ps=52.64
+xmpk out_n enb tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=52.64 ps=52.64
+* hold switch, 48 um beside xmen so that the tail sits as high as with one wide switch
+* it opens straight from out_en, at least a period before xmpk takes the current, and closes only
+* after the steering driver has moved the current to the pair, so it never moves current between legs
+xmhd so hold tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.6 ps=100.6
 * holds so near its working level while gated, to limit the dip when the pair takes the current back
 xmbl so vdd tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4.1 ma tail ungated at tt, 180x reference
-* the mirror gives 8% less at ff and 125 c, where the fast poly loads also lower the swing, so the ratio
-* is set for 300 mv there
-xmto tail ib vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=36 ad=52.2 as=52.2 pd=380.88 ps=380.88
+* 4.2 ma tail ungated at tt, 186x reference
+* the mirror gives 8% less at ff and 125 c, where the fast poly loads and the latch clocks on xp and xn
+* also lower the swing, so the ratio is set for 300 mv there
+xmto tail ib vss vss sky130_fd_pr__nfet_01v8 w=186 l=0.5 nf=36 ad=52.2 as=52.2 pd=380.88 ps=380.88
 cw_so so vss 10f
 cw_tail tail vss 10f
-
-* clock recovery from in_n
-* the switches move 300 to 350 ps after the rising edge of in_n, in the next
-* half-period, while the pair already steers to out_n
-xck in_n ka sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xrk ka kb vss sky130_fd_pr__res_xhigh_po w=0.35 l=20
-* self-biased, about 36 ua standing current
-xmk1n kb ka vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmk1p kb ka vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmk2n kc kb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmk2p kc kb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmk3n kd kc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmk3p kd kc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* fanout 4 into both flip-flops
-xmk4n clk kd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmk4p clk kd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-cw_clk clk vss 5f
-* centres the switch timing between the ss and ff limits
-xcdly clk vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-
-* matching load on in_p
-xckd in_p ke sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xrkd ke keb vss sky130_fd_pr__res_xhigh_po w=0.35 l=20
-xmkdn keb ke vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmkdp keb ke vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cw_keb keb vss 3f
 
 * enable input
 xmd0n d0 out_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd0p d0 out_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* synchroniser on the falling clock edge
-* both retiming flip-flops must see one enable, settled half a period before they sample it,
-* or an edge near the clock can move the two switches a cycle apart
-xmcf1p cf1 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcf2p cx kd cf1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcf1n cx d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmcf3p cy kd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcf2n cy cx cf2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcf3n cf2 kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcf4p q0 cy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcf4n q0 kd cf3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcf5n cf3 cy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* latch tail bias
+* a copy of the reference current into a wide lvt diode, because tails mirrored from ib need 0.5 v
+* at ff and 125 c, more than the clock pairs leave them
+xmbc pm ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbp pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbq nb pm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbn nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
-* both retiming flip-flops sample the synchronised enable
-xmd1n d1 q0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmd1p d1 q0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* latch clocks from the input stage
+* 55 ff, about four times the clock gates behind it, rebiased at vb below the data pairs
+* every 10 ff on xp and xn costs about 9 mv of swing at ff and 125 c
+xccp xp ckp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xccn xn ckn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xrcp ckp vb vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrcn ckn vb vss sky130_fd_pr__res_high_po w=0.35 l=20
+cw_ckp ckp vss 3f
+cw_ckn ckn vss 3f
 
-* retiming flip-flops, true single-phase, rising edge
-* one per switch so that both switches see the same delay
-* 2 um input pull-ups, because the enable arrives late in the clock-low phase and must still
-* set up at ss and -40 c
-xmaf1p af1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmaf2p ax clk af1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmaf1n ax d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmaf3p ay clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmaf2n ay ax af2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmaf3n af2 clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmaf4p qa ay vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmaf4n qa clk af3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmaf5n af3 ay vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* common load head of the four latches
+* 0.3 v below vdd, so that the steering driver's pair sits below en and enb
+xrlt vdd lt vss sky130_fd_pr__res_high_po w=1 l=3
 
-* second flip-flop, same sizes as the first, for the tail switch
-xmbf1p bf1 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbf2p bx clk bf1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbf1n bx d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbf3p by clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbf2n by bx bf2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbf3n bf2 clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbf4p qb by vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbf4n qb clk bf3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbf5n bf3 by vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* synchroniser master, transparent while xp is low
+* 50 ua, 0.35 v swing
+* the hold-side clock device is twice the data side, so a master opens late and closes early and
+* never overlaps its slave on the slow sine clock
+xrsmp lt sm_p vss sky130_fd_pr__res_high_po w=0.35 l=6
+xrsmn lt sm_n vss sky130_fd_pr__res_high_po w=0.35 l=6
+xmsmdp sm_n out_en smd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsmdn sm_p d0 smd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsmlp sm_n sm_p sml vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsmln sm_p sm_n sml vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsmcd smd ckn smt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsmcl sml ckp smt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsmt smt nb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+cw_sm_p sm_p vss 2f
+cw_sm_n sm_n vss 2f
 
-* switch drivers
-* about 80 ff of switch gate on en and 40 ff on enb
-* sized so that the closing switch moves first in both directions
-xmenbn enb qa vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmenbp enb qa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmenn en qb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xmenp en qb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-cw_en en vss 5f
-cw_enb enb vss 5f
+* synchroniser slave, transparent while xp is high
+* weighted like the masters, because out_en can change at any phase
+xrssp lt ss_p vss sky130_fd_pr__res_high_po w=0.35 l=6
+xrssn lt ss_n vss sky130_fd_pr__res_high_po w=0.35 l=6
+xmssdp ss_n sm_p ssd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmssdn ss_p sm_n ssd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsslp ss_n ss_p ssl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmssln ss_p ss_n ssl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsscd ssd ckp sst vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsscl ssl ckn sst vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsst sst nb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+cw_ss_p ss_p vss 2f
+cw_ss_n ss_n vss 2f
+
+* retiming master, transparent while xp is low
+xrrmp lt rm_p vss sky130_fd_pr__res_high_po w=0.35 l=6
+xrrmn lt rm_n vss sky130_fd_pr__res_high_po w=0.35 l=6
+xmrmdp rm_n ss_p rmd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrmdn rm_p ss_n rmd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrmlp rm_n rm_p rml vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrmln rm_p rm_n rml vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrmcd rmd ckn rmt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrmcl rml ckp rmt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrmt rmt nb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+cw_rm_p rm_p vss 2f
+cw_rm_n rm_n vss 2f
+
+* retiming slave, transparent while xp is high
+* 100 ua and an even clock pair, so that it opens at the rising crossing of xp and settles early in
+* the half-period in which the pair already steers to out_n
+xrrsp lt rs_p vss sky130_fd_pr__res_high_po w=0.35 l=3
+xrrsn lt rs_n vss sky130_fd_pr__res_high_po w=0.35 l=3
+xmrsdp rs_n rm_p rsd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrsdn rs_p rm_n rsd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrslp rs_n rs_p rsl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrsln rs_p rs_n rsl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrscd rsd ckp rst vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrscl rsl ckn rst vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrst rst nb vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
+cw_rs_p rs_p vss 2f
+cw_rs_n rs_n vss 2f
+
+* steering driver
+* 0.4 ma into 2 kohm, 0.8 v below vdd, which keeps the off half of the steering pair below 1% of the
+* tail at ff and 125 c
+* 8 um standard threshold pair, whose common source stays below en and enb and high enough that the
+* off side is cut at ff and 125 c
+xrstp vdd en vss sky130_fd_pr__res_high_po w=1 l=5
+xrstn vdd enb vss sky130_fd_pr__res_high_po w=1 l=5
+xmstp enb rs_p stt vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xmstn en rs_n stt vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xmstt stt nb vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=32 ad=23.2 as=23.2 pd=164.6 ps=164.6
+cw_en en vss 3f
+cw_enb enb vss 3f
+
+* hold switch driver
+* hq rises once enb has fallen while out_en is high, and falls with out_en
+* minimum lvt pull-up, because enb only falls to 1 v
+xmhp1 hp enb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhp2 hq d0 hp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmhn hq d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* matching gate load on en
+xmhdm vdd en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhb1n hqb hq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmhb1p hqb hq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* about 80 ff of switch gate
+xmhb2n hold hqb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmhb2p hold hqb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_hq hq vss 1f
+cw_hold hold vss 5f
 
 .ends out_driver

@@ -190,3 +190,77 @@ def test_missing_and_garbled_waves_fail(tmp_path, monkeypatch):
     (tmp_path / gate.WAVES).write_text("0 0.1 0.2 0\n2e-12 0.1 0.2 0\n")
     with pytest.raises(MeasureError):
         gate.main()
+
+
+def gated_wave(notches, step=1e-12):
+    """Whole half-periods, a level held for four and a half periods as while gated, then half-periods again,
+    each (time, depth, width) notch pulling the magnitude toward zero."""
+    half = PERIOD / 2
+    crossings = [1e-9 + index * half for index in range(6)]
+    crossings += [crossings[-1] + 9 * half + index * half for index in range(6)]
+    times, values = square(crossings, 0.5e-9, 5e-9, step=step, first=-AMPLITUDE)
+    shaped = []
+    for time, value in zip(times, values):
+        for centre, depth, width in notches:
+            value -= math.copysign(depth, value) * math.exp(-((time - centre) / width) ** 2)
+        shaped.append(value)
+    return times, shaped, crossings
+
+
+def test_notch_of_known_depth_while_parked():
+    _, _, crossings = gated_wave([])
+    centre = crossings[5] + 2 * PERIOD
+    times, values, _ = gated_wave([(centre, 0.1, 15e-12)])
+    assert gate.lowest_level(times, values, 0.5e-9, PERIOD / 4) == pytest.approx(AMPLITUDE - 0.1, abs=1e-3)
+    times, values, _ = gated_wave([(centre, 0.05, 15e-12)])
+    assert gate.lowest_level(times, values, 0.5e-9, PERIOD / 4) == pytest.approx(AMPLITUDE - 0.05, abs=1e-3)
+
+
+def test_dip_near_a_crossing_does_not_count():
+    _, _, crossings = gated_wave([])
+    times, values, _ = gated_wave([(crossings[5] + 40e-12, 0.12, 10e-12), (crossings[6] - 40e-12, 0.12, 10e-12)])
+    assert gate.lowest_level(times, values, 0.5e-9, PERIOD / 4) == pytest.approx(AMPLITUDE, abs=1e-3)
+
+
+def test_deeper_of_two_notches_in_both_orders():
+    _, _, crossings = gated_wave([])
+    early, late = crossings[5] + 140e-12, crossings[6] - 140e-12
+    for first, second in ((0.12, 0.06), (0.06, 0.12)):
+        times, values, _ = gated_wave([(early, first, 10e-12), (late, second, 10e-12)])
+        assert gate.lowest_level(times, values, 0.5e-9, PERIOD / 4) == pytest.approx(AMPLITUDE - 0.12, abs=1e-3)
+
+
+def test_notch_before_the_start_is_left_out():
+    _, _, crossings = gated_wave([])
+    centre = crossings[5] + 2 * PERIOD
+    times, values, _ = gated_wave([(centre, 0.1, 15e-12)])
+    assert gate.lowest_level(times, values, centre + 100e-12, PERIOD / 4) == pytest.approx(AMPLITUDE, abs=1e-3)
+
+
+def test_notch_in_the_deck_figure():
+    waves, _ = deck_waves(4.03125, retimed=True)
+    times, vd = waves["vd"]
+    centre = 3.85e-9
+    vd = [value - math.copysign(0.1, value) * math.exp(-((time - centre) / 15e-12) ** 2)
+          for time, value in zip(times, vd)]
+    waves["vd"] = (times, vd)
+    assert gate.figures(waves)["lowest_level_mv"] == pytest.approx(1000 * (AMPLITUDE - 0.1), abs=2)
+
+
+def test_lowest_level_of_missing_or_flat_input_fails():
+    with pytest.raises(MeasureError):
+        gate.lowest_level([], [], 0.0, PERIOD / 4)
+    times, values, _ = gated_wave([])
+    with pytest.raises(MeasureError):
+        gate.lowest_level(times, values, times[-1] + 1e-9, PERIOD / 4)
+    with pytest.raises(MeasureError):
+        gate.lowest_level(times, [AMPLITUDE] * len(times), 0.5e-9, PERIOD / 4)
+
+
+@pytest.mark.xfail(strict=True, reason="a whole half-period pulse has no sample a full quarter period from both of "
+                   "its crossings, so a notch at its centre is not judged; the parked level and the handover are")
+def test_notch_at_the_centre_of_a_half_period_pulse():
+    _, _, crossings = gated_wave([])
+    centre = (crossings[2] + crossings[3]) / 2
+    times, values, _ = gated_wave([(centre, 0.1, 15e-12)])
+    assert gate.lowest_level(times, values, 0.5e-9, PERIOD / 4) == pytest.approx(AMPLITUDE - 0.1, abs=1e-3)
