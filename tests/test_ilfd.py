@@ -1,12 +1,15 @@
 import math
+from pathlib import Path
 
+import numpy as np
 import pytest
 
 import measure
-from ilfd import (BenchError, count, find_edge, largest_step, lock_decision, output_phases, phase_lead, pick_trim,
-                  shift_edges)
+from ilfd import (GATE_BULK, BenchError, count, device_voltage, find_edge, judged_devices, largest_step, lock_decision,
+                  output_phases, parse_netlist, phase_lead, pick_trim, shift_edges)
 
 GHZ = 1e9
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def edges_at(frequency, start, stop, phase=0.0):
@@ -113,27 +116,101 @@ def test_output_phases_unwrap():
     assert all(step == pytest.approx(-360 * 10e6 / (fin / 2 + 10e6), abs=1e-6) for step in steps)
 
 
-@pytest.mark.parametrize("guess", [4.60e9, 4.65e9, 4.70e9])
-def test_low_edge_from_either_side(guess):
-    edge = 4.627e9
-    locked, unlocked = find_edge(lambda frequency: frequency >= edge, 4.80e9, guess)
+def recorded(name):
+    """Probe decisions of a case file as a probe: a frequency between two recorded points that agree takes
+    their decision, and one outside the table or between points that disagree gets no answer."""
+    points = []
+    for line in (CASES / name).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            frequency, decision = line.split(",")
+            points.append((float(frequency) * GHZ, {"locked": True, "unlocked": False}[decision.strip()]))
+    points.sort()
+    asked = []
+
+    def probe(frequency):
+        asked.append(frequency)
+        for (below, first), (above, second) in zip(points, points[1:]):
+            if below - 1 <= frequency <= above + 1:
+                if abs(frequency - below) <= 1:
+                    return first
+                if abs(frequency - above) <= 1:
+                    return second
+                return first if first == second else None
+        return None
+
+    return probe, asked
+
+
+@pytest.mark.parametrize("direction", [-1, 1])
+def test_recorded_edges_do_not_depend_on_the_start(direction):
+    probe, _ = recorded("ilfd_probes_tt.csv")
+    first = find_edge(probe, 4.80 * GHZ, direction)
+    assert find_edge(probe, 4.83 * GHZ, direction) == pytest.approx(first)
+    assert find_edge(probe, 4.80 * GHZ, direction, stride=80e6) == pytest.approx(first)
+    assert abs(first[1] - first[0]) == pytest.approx(10e6)
+
+
+def test_recorded_edges_are_the_bench_edges():
+    probe, _ = recorded("ilfd_probes_tt.csv")
+    low = find_edge(probe, 4.80 * GHZ, -1)
+    high = find_edge(probe, 4.80 * GHZ, 1)
+    assert low == pytest.approx((4.57 * GHZ, 4.56 * GHZ))
+    assert high == pytest.approx((5.09 * GHZ, 5.10 * GHZ))
+
+
+@pytest.mark.parametrize("edge", [4.627e9, 4.551e9, 4.7901e9])
+def test_low_edge_of_a_threshold(edge):
+    locked, unlocked = find_edge(lambda frequency: frequency >= edge, 4.80e9, -1)
     assert unlocked < edge <= locked
-    assert locked - unlocked <= 10e6 + 1
+    assert locked - unlocked == pytest.approx(10e6)
 
 
-@pytest.mark.parametrize("guess", [4.90e9, 4.95e9, 5.00e9])
-def test_high_edge_from_either_side(guess):
-    edge = 4.963e9
-    locked, unlocked = find_edge(lambda frequency: frequency <= edge, 4.80e9, guess)
+@pytest.mark.parametrize("edge", [4.963e9, 5.155e9, 4.8101e9])
+def test_high_edge_of_a_threshold(edge):
+    locked, unlocked = find_edge(lambda frequency: frequency <= edge, 4.80e9, 1)
     assert locked <= edge < unlocked
-    assert unlocked - locked <= 10e6 + 1
+    assert unlocked - locked == pytest.approx(10e6)
+
+
+def test_an_island_beyond_a_gap_gives_the_inner_edge():
+    probe, asked = recorded("ilfd_probes_island.csv")
+    locked, unlocked = find_edge(probe, 4.80 * GHZ, -1)
+    assert (locked, unlocked) == pytest.approx((4.65 * GHZ, 4.64 * GHZ))
+    assert all(frequency > 4.40 * GHZ for frequency in asked)
+
+
+def test_every_probe_inside_the_edge_is_locked():
+    decisions = {}
+
+    def probe(frequency):
+        decisions[round(frequency / 1e6)] = 4.70e9 <= frequency <= 4.95e9 or 4.55e9 <= frequency <= 4.61e9
+        return decisions[round(frequency / 1e6)]
+
+    locked, unlocked = find_edge(probe, 4.80e9, -1)
+    assert not decisions[round(unlocked / 1e6)]
+    assert all(decision for megahertz, decision in decisions.items() if megahertz * 1e6 >= locked)
+    assert locked == pytest.approx(4.70e9)
 
 
 def test_edge_search_gives_up_and_catches_a_bad_probe():
     with pytest.raises(BenchError):
-        find_edge(lambda frequency: True, 4.80e9, 4.70e9)
+        find_edge(lambda frequency: True, 4.80e9, -1)
     with pytest.raises(BenchError):
-        find_edge(lambda frequency: None, 4.80e9, 4.70e9)
+        find_edge(lambda frequency: None, 4.80e9, -1)
+    with pytest.raises(BenchError):
+        find_edge(lambda frequency: "locked", 4.80e9, 1)
+    with pytest.raises(BenchError):
+        find_edge(lambda frequency: 1, 4.80e9, 1)
+    with pytest.raises(BenchError):
+        find_edge(lambda frequency: True, 4.80e9, 0)
+    with pytest.raises(BenchError):
+        find_edge(lambda frequency: True, 4.80e9, 1, stride=15e6)
+
+
+def test_a_recorded_case_with_a_hole_fails():
+    probe, _ = recorded("ilfd_probes_hole.csv")
+    with pytest.raises(BenchError):
+        find_edge(probe, 4.80 * GHZ, -1)
 
 
 def test_phase_lead_sign():
@@ -144,3 +221,125 @@ def test_phase_lead_sign():
     assert phase_lead(first, [edge - quarter for edge in first], frequency) == pytest.approx(-90)
     with pytest.raises(BenchError):
         phase_lead(first[:2], first[:2], frequency)
+
+
+TIMES = np.linspace(0, 2e-9, 401)
+SINE = 1.8 + 0.7 * np.sin(2 * np.pi * 2.4e9 * TIMES)
+
+
+def waves_of(**nodes):
+    return {name: (TIMES, np.broadcast_to(values, TIMES.shape)) for name, values in nodes.items()}
+
+
+def test_device_voltage_of_a_swinging_gate():
+    devices = {"x1": {"d": "drain", "g": "gate", "s": "0", "b": "0"}}
+    waves = waves_of(drain=np.full_like(TIMES, 0.3), gate=SINE)
+    volts, device, pair = device_voltage(devices, waves, 0, 2e-9)
+    assert volts == pytest.approx(2.5, abs=1e-3)
+    assert (device, pair) == ("x1", "gs")
+
+
+def test_device_voltage_skips_the_junctions():
+    devices = {"x1": {"d": "drain", "g": "gate", "s": "source", "b": "0"}}
+    waves = waves_of(drain=np.full_like(TIMES, 3.0), gate=np.full_like(TIMES, 2.0), source=np.full_like(TIMES, 1.5))
+    volts, _, pair = device_voltage(devices, waves, 0, 2e-9)
+    assert volts == pytest.approx(1.5)
+    assert pair == "ds"
+
+
+def test_gate_to_bulk_is_its_own_figure():
+    devices = {"x1": {"d": "drain", "g": "gate", "s": "drain", "b": "0"}}
+    waves = waves_of(drain=np.full_like(TIMES, 1.5), gate=SINE)
+    volts, _, pair = device_voltage(devices, waves, 0, 2e-9)
+    assert volts == pytest.approx(1.0, abs=1e-3)
+    assert pair in ("gs", "gd")
+    volts, _, pair = device_voltage(devices, waves, 0, 2e-9, GATE_BULK)
+    assert volts == pytest.approx(2.5, abs=1e-3)
+    assert pair == "gb"
+
+
+def test_device_voltage_takes_the_drain_below_the_gate():
+    devices = {"x1": {"d": "drain", "g": "gate", "s": "gate", "b": "gate"}}
+    waves = waves_of(drain=1.8 - 0.7 * np.sin(2 * np.pi * 2.4e9 * TIMES), gate=np.full_like(TIMES, 0.2))
+    volts, _, pair = device_voltage(devices, waves, 0, 2e-9)
+    assert volts == pytest.approx(2.3, abs=1e-3)
+    assert pair in ("gd", "ds")
+
+
+@pytest.mark.parametrize("order", [("small", "large"), ("large", "small")])
+def test_device_voltage_picks_the_worst_in_either_order(order):
+    terminals = {"small": {"d": "a", "g": "b", "s": "0", "b": "0"}, "large": {"d": "c", "g": "d", "s": "0", "b": "0"}}
+    devices = {name: terminals[name] for name in order}
+    waves = waves_of(a=np.full_like(TIMES, 1.0), b=np.full_like(TIMES, 1.2), c=np.full_like(TIMES, 0.1), d=SINE)
+    volts, device, pair = device_voltage(devices, waves, 0, 2e-9)
+    assert device == "large"
+    assert volts == pytest.approx(2.5, abs=1e-3)
+    assert pair == "gs"
+
+
+def test_device_voltage_looks_only_inside_its_window():
+    devices = {"x1": {"d": "drain", "g": "0", "s": "0", "b": "0"}}
+    waves = waves_of(drain=np.where(TIMES < 1e-9, 2.5, 1.0))
+    volts, _, _ = device_voltage(devices, waves, 1.2e-9, 2e-9)
+    assert volts == pytest.approx(1.0)
+
+
+def test_device_voltage_fails_on_a_missing_node():
+    devices = {"x1": {"d": "drain", "g": "gate", "s": "0", "b": "0"}}
+    with pytest.raises(BenchError):
+        device_voltage(devices, waves_of(drain=SINE), 0, 2e-9)
+    with pytest.raises(BenchError):
+        device_voltage({}, waves_of(drain=SINE), 0, 2e-9)
+    with pytest.raises(BenchError):
+        device_voltage(devices, waves_of(drain=SINE, gate=SINE), 3e-9, 4e-9)
+
+
+LOAD = """* load
+.subckt load in_p in_n vdd vss
+xcin in_p ck sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xrck bias ck vss sky130_fd_pr__res_high_po w=0.35 l=14
+xmclock drain ck tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+xmdirect out in_n tail vss sky130_fd_pr__nfet_01v8_lvt w=4
++ l=0.15
+xmlatch out drain tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+xmtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+cw_ck ck vss 4f
+.ends load
+.subckt divider p n vss
+xmcore p n tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15
+xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5
+.ends divider
+"""
+
+TOP = """* top
+xilfd i_p i_n 0 divider
+xload i_p i_n vdd 0 load
+vdd vdd 0 1.8
+.control
+run
+.endc
+"""
+
+
+def test_judged_devices_follow_the_netlist():
+    subckts, _ = parse_netlist(LOAD)
+    _, top = parse_netlist(TOP)
+    judged = judged_devices(subckts, top, divider=("divider",))
+    assert set(judged) == {"xilfd.xmcore", "xilfd.xmtail", "xload.xmclock", "xload.xmdirect"}
+    assert judged["xload.xmclock"] == {"d": "xload.drain", "g": "xload.ck", "s": "xload.tail", "b": "0"}
+    assert judged["xload.xmdirect"]["g"] == "i_n"
+    assert judged["xilfd.xmtail"]["d"] == "xilfd.tail"
+
+
+def test_judged_devices_refuse_a_broken_netlist():
+    with pytest.raises(BenchError):
+        parse_netlist(LOAD.replace(".ends divider", ""))
+    with pytest.raises(BenchError):
+        parse_netlist("xm1 a b sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+    subckts, _ = parse_netlist(LOAD)
+    _, top = parse_netlist(TOP.replace("0 load", "0 missing"))
+    with pytest.raises(BenchError):
+        judged_devices(subckts, top, divider=("missing",))
+    _, top = parse_netlist("xload i_p i_n vdd load\n")
+    with pytest.raises(BenchError):
+        judged_devices(subckts, top)
