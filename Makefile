@@ -9,9 +9,13 @@ all: loop
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# ten reference cycles of the transistor loop, the settling run and the model against it, at the typical corner
+# ten reference cycles of the transistor loop, the settling run and the model against it, at the typical corner;
+# signoff prints the figures only at the end, so the bench's stage lines are followed from its run folder meanwhile
+PROGRESS := build/signoff/davquad/spec/loop/tt/progress.log
 loop: deps gds
-	signoff sim $(CONFIG) loop --corner tt
+	rm -f $(PROGRESS)
+	signoff sim $(CONFIG) loop --corner tt & sim=$$!; \
+	tail -n +1 -F --pid=$$sim $(PROGRESS) 2>/dev/null; wait $$sim
 
 # the drawn ccmilfd core, built from its script and never committed
 gds: deps

@@ -13,6 +13,7 @@ import subprocess
 import sys
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import measure
@@ -38,15 +39,34 @@ TOPS = {"transistor": ["netlist/ccmilfd.spice", "netlist/davquad.spice"],
 SUBCIRCUITS = {"transistor": "davquad", "behavioural": "davquad_behavioural"}
 VECTORS = {"transistor": ["vco", "ref", "fb", "supply", "vctrl"], "behavioural": ["ref", "fb", "vctrl"]}
 
-# the settling run: 180 reference periods are 1.2 us, three times the slowest time constant of a 2 to 3 MHz loop,
-# whose zero is near 400 kHz. It holds no tank, so its step is set by the pump's pulses: the error of each period
-# moves by about 1.5 ps from 25 ps to 12.5 ps
-SETTLE_PERIODS = 180
+# the settling run: 160 reference periods are 1.07 us, past the undershoot and far into the slow tail of the filter
+# zero near 400 kHz, which is still decaying; 180 periods read the last 20 about 1.6 ps lower at tt. It holds no
+# tank, so its step is set by the pump's pulses: the error of each period moves by about 1.5 ps from 25 ps to 12.5 ps
+SETTLE_PERIODS = 160
 SETTLE_STEP = 25e-12
 
 
 class BenchError(RuntimeError):
     pass
+
+
+class Progress:
+    """Stage lines with the time since the bench started, on stderr and in progress.log of the run folder, which
+    signoff keeps until the bench ends and make loop follows meanwhile."""
+
+    def __init__(self, folder):
+        self.started = time.monotonic()
+        self.path = folder / "progress.log"
+        self.path.write_text("")
+        self.lock = threading.Lock()
+
+    def __call__(self, text):
+        elapsed = time.monotonic() - self.started
+        line = f"loop bench, {elapsed // 60:.0f} min {elapsed % 60:02.0f} s: {text}"
+        with self.lock:
+            print(line, file=sys.stderr, flush=True)
+            with open(self.path, "a") as stream:
+                stream.write(line + "\n")
 
 
 FIT_FAILURES = (settle.BenchError, settle.fit.FitError, measure.MeasureError)
@@ -120,7 +140,8 @@ def deck(settings, vctrl, ref_delay, close_at, stop, waves):
         lines.append(f".ic v(xdut.tank_p)={vdd + 0.05} v(xdut.tank_n)={vdd - 0.05} "
                      f"v(xdut.i_p)={vdd + 0.2} v(xdut.i_n)={vdd - 0.2}")
     lines += [
-        ".option method=trap",
+        # klu gives the same edges and takes about a fifth less cpu on the whole loop
+        ".option method=trap klu",
         f".tran {settings['step']:.3e} {stop:.6e} 0 {settings['step']:.3e}",
         ".control",
         "set wr_singlescale",
@@ -164,6 +185,10 @@ def finish(run):
     if code != 0 or failed:
         raise BenchError(f"ngspice failed on {run['name']}: {failed[:3] or 'exit ' + str(code)}; see {run['log'].name}")
     return measure.read_wrdata(run["waves"], VECTORS[run["settings"]["top"]]), seconds
+
+
+def cpu_of(settings, prefix):
+    return sum(seconds for name, seconds in settings["cpu"].items() if name.startswith(prefix))
 
 
 def simulate(settings, name, **arguments):
@@ -324,12 +349,21 @@ def main():
                     folder=Path(os.environ["SIGNOFF_DIR"]), warm=options.warm, step=options.step,
                     slots=threading.BoundedSemaphore(options.processes), cpu={})
 
-    # block runs for the behavioural chain and the model beside the open-loop runs
-    fitting = settle.Fitting(settings["band"], settings["trim"], settings["vctrl"], settings["slots"])
+    progress = Progress(settings["folder"])
+    waiter = ThreadPoolExecutor(max_workers=1)
+
+    # block runs for the behavioural chain and the model beside the open-loop runs, then the ten-cycle run
+    progress("settling fit started (VCO, CCMILFD, divider, filter and pump block runs)")
+    fitting = settle.Fitting(settings["band"], settings["trim"], settings["vctrl"], settings["slots"], progress)
     fitting.start()
     if not options.settling_only:
+        progress("presets started (two open-loop runs of the whole transistor deck)")
         vctrl, first_edge, reference, open_seconds = preset(settings)
         print(f"preset_vctrl_v = {vctrl:.6f}")
+        progress(f"presets done, vctrl {vctrl:.4f} V, {cpu_of(settings, 'open_'):.0f} s cpu")
+        closed = placement(settings, first_edge, reference, CYCLES)
+        closed_run = launch(settings, "closed", vctrl=vctrl, **closed)
+        progress(f"ten-cycle run started ({CYCLES} reference periods of the whole transistor deck)")
     fitting.join()
 
     # a fit that fails leaves the settling run and the comparison unprinted, so their rows fail as not measured
@@ -342,22 +376,26 @@ def main():
               f"not given: {fitting.error}", file=sys.stderr)
     else:
         behavioural = dict(settings, top="behavioural", step=SETTLE_STEP, chain=fitting.result["chain"])
+        progress(f"settling run started ({SETTLE_PERIODS} reference periods, behavioural oscillator chain)")
         settling = settling_start(behavioural)
-        settling_run = launch(behavioural, "settle", vctrl=behavioural["chain"]["vlock"], **settling)
+        settling_run = waiter.submit(finish, launch(behavioural, "settle", vctrl=behavioural["chain"]["vlock"], **settling))
+        settling_run.add_done_callback(lambda run: progress(f"settling run {'failed' if run.exception() else 'done'}, "
+                                                            f"{cpu_of(settings, 'settle'):.0f} s cpu"))
 
-    # the ten-cycle run beside the settling run
     ten_cycle = []
     if not options.settling_only:
-        closed = placement(settings, first_edge, reference, CYCLES)
-        closed_run = launch(settings, "closed", vctrl=vctrl, **closed)
         waves, closed_seconds = finish(closed_run)
+        progress(f"ten-cycle run done, {settings['cpu']['closed']:.0f} s cpu")
         ten_cycle = ten_cycle_figures(settings, waves, closed)
         print(f"tran_open_seconds = {open_seconds:.1f}")
         print(f"tran_closed_seconds = {closed_seconds:.1f}")
         transistor = sum(seconds for name, seconds in settings["cpu"].items() if not name.startswith("settle"))
         print(f"tran_cpu_seconds = {transistor:.1f}")
     if not fitting.error:
-        settling_end(settings, behavioural, settling, finish(settling_run)[0], fitting.result, ten_cycle)
+        waves = settling_run.result()[0]
+        progress("model comparison started")
+        settling_end(settings, behavioural, settling, waves, fitting.result, ten_cycle)
+        progress("model comparison done")
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_seconds = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
 

@@ -337,12 +337,14 @@ def model_parameters(bench, measured):
 class Fitting(threading.Thread):
     """Every block run of the settling run and the model in one thread, beside the open-loop runs."""
 
-    def __init__(self, band, trim, guess, slots):
+    def __init__(self, band, trim, guess, slots, report=None):
         super().__init__()
         self.band, self.trim, self.guess, self.slots = band, trim, guess, slots
+        self.report = report or (lambda text: None)
         self.result, self.error = None, None
 
     def run(self):
+        bench = None
         try:
             bench = SettleBench(self.slots)
             chain, points = chain_fit(bench, self.band, self.trim, self.guess)
@@ -353,3 +355,5 @@ class Fitting(threading.Thread):
                            "model_vctrl": measured["vctrl"], "cpu": bench.cpu}
         except Exception as error:
             self.error = error
+        spent = bench.cpu + bench.jitter_cpu if bench else 0.0
+        self.report(f"settling fit {'failed' if self.error else 'done'}, {spent:.0f} s cpu")

@@ -200,3 +200,19 @@ def test_cycle_mean_averages_over_the_window_only():
     assert settle.cycle_mean(times, ramp, 0.5e-9, 1.5e-9) == pytest.approx(1.0, abs=1e-9)
     with pytest.raises(fit.FitError):
         settle.cycle_mean(times, values, 1.5e-9, 2.5e-9)
+
+
+def test_stage_lines_reach_the_progress_file_and_never_read_as_figures(tmp_path):
+    import re
+
+    import loop
+
+    progress = loop.Progress(tmp_path)
+    progress("presets started")
+    progress("presets done, vctrl 0.8593 V, 321 s cpu")
+    lines = (tmp_path / "progress.log").read_text().splitlines()
+    assert [line.split(": ", 1)[1] for line in lines] == ["presets started", "presets done, vctrl 0.8593 V, 321 s cpu"]
+    assert all(line.startswith("loop bench, 0 min 0") for line in lines)
+    assert not any(re.match(r"\s*[A-Za-z_]\w*\s*=", line) for line in lines)
+    loop.Progress(tmp_path)
+    assert (tmp_path / "progress.log").read_text() == ""
