@@ -56,6 +56,9 @@ EDGE_RESOLUTION = 10e6
 # the first step is 40 MHz, so the walk reaches either edge in three or four probes
 EDGE_STRIDE = 40e6
 EDGE_PROBES = 12
+# the bank reaches 10% either side of 4.80 GHz, so the divider is never driven beyond, and a range wider
+# than that reads as the bound
+EDGE_REACH = 0.10
 
 # voltage pairs of a MOS device that are not junctions
 # gate to bulk is printed on its own: every gate on I or Q sits at VDD plus the swing against the substrate,
@@ -159,7 +162,8 @@ def lock_decision(edges, input_frequency, start, stop):
     return late <= RATE_LIMIT and late <= early / 2 + RATE_FLOOR
 
 
-def find_edge(probe, start, direction, stride=EDGE_STRIDE, resolution=EDGE_RESOLUTION, limit=EDGE_PROBES):
+def find_edge(probe, start, direction, stride=EDGE_STRIDE, resolution=EDGE_RESOLUTION, limit=EDGE_PROBES,
+              reach=EDGE_REACH):
     """Last locked and first unlocked input frequency walking out from start, a locked frequency.
 
     probe(frequency) says whether the divider locks there. The walk steps away from start in the given
@@ -167,6 +171,8 @@ def find_edge(probe, start, direction, stride=EDGE_STRIDE, resolution=EDGE_RESOL
     the bracket down to resolution. Every frequency lies on a grid of resolution from start, so any start
     on that grid inside the same locked stretch gives the same edge. A locked island beyond the first
     unlocked probe is never reached, while a gap narrower than the bracket at that point can be missed.
+    The walk goes no further than reach times start; where the divider still locks there, the bound is
+    returned as the locked end with None as the unlocked one.
     """
     if direction not in (1, -1):
         raise BenchError(f"a direction of {direction}, where +1 or -1 was expected")
@@ -181,13 +187,16 @@ def find_edge(probe, start, direction, stride=EDGE_STRIDE, resolution=EDGE_RESOL
             raise BenchError(f"the probe at {frequency / 1e9:.4f} GHz gave no answer")
         return result
 
+    bound = math.floor(reach * start / resolution + 1e-9)
     locked, unlocked, probes = 0, None, 0
     steps = units
     while unlocked is None or unlocked - locked > 1:
         if probes == limit:
             raise BenchError(f"no lock edge within {limit} probes of {start / 1e9:.3f} GHz")
+        if unlocked is None and locked == bound:
+            return start + direction * bound * resolution, None
         if unlocked is None:
-            trial = locked + steps
+            trial = min(locked + steps, bound)
             steps *= 2
         else:
             trial = (locked + unlocked) // 2
@@ -581,13 +590,9 @@ def main(swing_only=False):
     def probe(frequency, side):
         return probe_run(settings, code, frequency, f"probe_{side}_{next(names)}")[0]
 
-    # 4.80 GHz, once from the operating point with no kick and once as a kicked probe
-    with ThreadPoolExecutor(RUNNERS) as pool:
-        quiet = pool.submit(simulate, settings, "locked", code, VCO_HZ, LOCKED_STOP, False, nodes)
-        kicked = None if swing_only else pool.submit(probe, VCO_HZ, "centre")
-        waves = quiet.result()
-        quiet_locked = locked_at(waves, VCO_HZ, LOCKED_STOP)
-        centre_locked = swing_only or kicked.result()
+    # 4.80 GHz from the operating point with no kick, judged as the edge probes are
+    waves = simulate(settings, "locked", code, VCO_HZ, LOCKED_STOP, False, nodes)
+    quiet_locked = locked_at(waves, VCO_HZ, LOCKED_STOP)
     print(f"run locked: {VCO_HZ / 1e9:.4f} GHz {'locked' if quiet_locked else 'not locked'}", file=sys.stderr)
     start = LOCKED_STOP - PROBE_WINDOW
     swing = min(peak(*waves["vi"], start, LOCKED_STOP), peak(*waves["vq"], start, LOCKED_STOP))
@@ -606,15 +611,19 @@ def main(swing_only=False):
 
     # both edges side by side, walked out from 4.80 GHz
     edges = None
-    if quiet_locked and centre_locked:
+    if quiet_locked:
         with ThreadPoolExecutor(RUNNERS) as pool:
             jobs = [pool.submit(find_edge, lambda frequency, side=side: probe(frequency, side), VCO_HZ, direction)
                     for side, direction in (("low", -1), ("high", 1))]
-            edges = [job.result()[0] for job in jobs]
+            results = [job.result() for job in jobs]
+        edges = [locked for locked, _ in results]
+        for (locked, unlocked), side in zip(results, ("low", "high")):
+            if unlocked is None:
+                print(f"ilfd bench: still locked at {locked / 1e9:.2f} GHz, the walk's bound, so the {side} edge "
+                      "reads as the bound", file=sys.stderr)
     else:
-        print(f"ilfd bench: code {code} does not lock at {VCO_HZ / 1e9:.2f} GHz (kicked probe "
-              f"{'locked' if centre_locked else 'not locked'}, run from the operating point "
-              f"{'locked' if quiet_locked else 'not locked'}), so no lock edges are given", file=sys.stderr)
+        print(f"ilfd bench: code {code} does not lock at {VCO_HZ / 1e9:.2f} GHz from the operating point, "
+              "so no lock edges are given", file=sys.stderr)
 
     free = frequencies[code]
     residual = free / TARGET_HZ - 1
@@ -632,7 +641,8 @@ def main(swing_only=False):
         print(f"lock_high_raw_ghz = {high / 1e9:.4f}")
         print(f"lock_low_ghz = {low_moved / 1e9:.4f}")
         print(f"lock_high_ghz = {high_moved / 1e9:.4f}")
-        print(f"centre_offset_pct = {((low + high) / 4 / free - 1) * 100:.3f}")
+        if all(unlocked is not None for _, unlocked in results):
+            print(f"centre_offset_pct = {((low + high) / 4 / free - 1) * 100:.3f}")
     print(f"swing_v = {swing:.4f}")
     print(f"i_lead_deg = {lead:.2f}")
     print(f"current_ma = {current * 1e3:.4f}")

@@ -151,8 +151,8 @@ def drive_deck(settings, code, frequency, amplitude, stop, waves, probes, stoppe
     vdd = settings["vdd"]
     text = ilfd.deck(settings, code, frequency, stop, waves, kick=not stopped)
     if stopped:
-        text = replace_once(text, ".option method=trap\n",
-                            f"rstop_i i_p i_n {STOPPING_OHMS}\nrstop_q q_p q_n {STOPPING_OHMS}\n\n.option method=trap\n")
+        text = replace_once(text, ".option method=trap klu\n",
+                            f"rstop_i i_p i_n {STOPPING_OHMS}\nrstop_q q_p q_n {STOPPING_OHMS}\n\n.option method=trap klu\n")
     if frequency is not None:
         for phase in ("0", "180"):
             old = f"sin({vdd} {ilfd.SMALLEST_AMPLITUDE} {frequency:.6e} 0 0 {phase})"

@@ -51,7 +51,7 @@ class Bench:
 # longest first; ilfd runs its two edge searches side by side
 BENCHES = [
     Bench("ilfd", CONFIG, 2, ["trim_code", "lock_low_ghz", "lock_high_ghz", "centre_offset_pct", "swing_v",
-                              "i_lead_deg", "current_ma"],
+                              "i_lead_deg", "current_ma", "device_voltage_max_v", "gate_bulk_max_v"],
           about="CCMILFD with its extracted core and every load of I and Q"),
     Bench("pump", CONFIG, 1, ["vpreset_v", "charge_gain_min", "charge_gain_max", "static_offset_ps",
                               "closing_pulse_error_ps", "kvco_mhz_per_v", "ref_spur_dbc", "cp_supply_ua"],
@@ -66,7 +66,7 @@ BENCHES = [
     Bench("monitor", CONFIG, 1, ["wrong_flags", "wrong_rotations"], about="quadrature comparator and rot_det"),
     Bench("gate", CONFIG, 1, ["min_pulse_pct", "swing_mv", "lowest_level_mv", "supply_ungated_ma"],
           about="output driver and its tail gate"),
-    Bench("quad", CONFIG, 1, ["error_deg", "i_ghz"], ["--samples", "0"],
+    Bench("quad", CONFIG, 1, ["trim_code", "error_deg", "lock_ns", "i_ghz"], ["--samples", "0"],
           about="CCMILFD quadrature at the nominal sample"),
     Bench("bias_quick", CONFIG, 1, ["ib_min_ua", "ib_max_ua", "ivdd_ma"], about="bias block"),
 ]
@@ -373,8 +373,8 @@ def record(runs, made_from):
         "rather than a block, and the blocks it fits are run here on their own benches. The loop bench takes",
         "about 45 minutes a corner. The quad deck runs its nominal sample alone (``--samples 0``), which leaves out",
         "the quadrature rows, since those are judged over 30 mismatch samples, so its error is recorded as a figure.",
-        "The deck holds one trim code, which each crossing sets (``trim_code`` in sweep/crossings.toml) to the code",
-        "that the ilfd bench's trim search picks there.",
+        "The quad bench runs the trim search on its own sample before the locked run, so each crossing is locked at",
+        "the code picked there, and lock_ns is the time at which that run settled.",
         "",
         "Results",
         "-------",

@@ -194,7 +194,7 @@ def test_every_probe_inside_the_edge_is_locked():
 
 def test_edge_search_gives_up_and_catches_a_bad_probe():
     with pytest.raises(BenchError):
-        find_edge(lambda frequency: True, 4.80e9, -1)
+        find_edge(lambda frequency: True, 4.80e9, -1, limit=2)
     with pytest.raises(BenchError):
         find_edge(lambda frequency: None, 4.80e9, -1)
     with pytest.raises(BenchError):
@@ -343,3 +343,24 @@ def test_judged_devices_refuse_a_broken_netlist():
     _, top = parse_netlist("xload i_p i_n vdd load\n")
     with pytest.raises(BenchError):
         judged_devices(subckts, top)
+
+
+def test_edge_walk_stops_at_its_reach():
+    asked = []
+
+    def probe(frequency):
+        asked.append(frequency)
+        return frequency >= 3.60 * GHZ
+
+    locked, unlocked = find_edge(probe, 4.80 * GHZ, -1)
+    assert unlocked is None
+    assert locked == pytest.approx(4.32 * GHZ)
+    assert min(asked) == pytest.approx(4.32 * GHZ)
+    locked, unlocked = find_edge(lambda frequency: frequency <= 6.0 * GHZ, 4.80 * GHZ, 1)
+    assert (locked, unlocked) == (pytest.approx(5.28 * GHZ), None)
+
+
+def test_edge_walk_inside_its_reach_is_unchanged():
+    locked, unlocked = find_edge(lambda frequency: frequency >= 4.335 * GHZ, 4.80 * GHZ, -1)
+    assert locked == pytest.approx(4.34 * GHZ)
+    assert unlocked == pytest.approx(4.33 * GHZ)
