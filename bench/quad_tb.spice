@@ -1,18 +1,5 @@
-ccmilfd quadrature error under mismatch, with every load of i and q attached
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../netlist/coil.spice
-.include ../netlist/ccmilfd_core.spice
-.include ../netlist/ccmilfd.spice
-.include ../netlist/ilfd_trim.spice
-.include ../netlist/cml_div2.spice
-.include ../netlist/dummy_load.spice
-.include ../netlist/out_driver.spice
-.include ../netlist/xor_pd.spice
-.include ../netlist/quad_cmp.spice
-.include ../netlist/rot_det.spice
-.param trim_code=4
-* klu halves the run time of this deck, which holds some 300 devices
-.option method=trap klu
+* ccmilfd with every load of i and q, included by bench/quad.py below the corner's models and cells
+* bench/quad.py adds the trim level sources (trim0_level to trim2_level), the run and its amplitude
 
 * the ccmilfd has its own supply, so i(vddl) is the block alone
 vdd vdd 0 {vdd}
@@ -28,16 +15,13 @@ iixq vdd ib_xorq 20u
 iic vdd ib_cmp 20u
 iir vdd ib_rot 20u
 
-* vco tank at its smallest swing, 0.5 v a side through 150 ohm
-vtp tank_p_src 0 sin({vdd} 0.5 4.8g 0 0 0)
-vtn tank_n_src 0 sin({vdd} 0.5 4.8g 0 0 180)
+* vco tank through 150 ohm, at its smallest swing in the locked run and stopped in the sweep
+vtp tank_p_src 0 sin({vdd} {amplitude} 4.8g 0 0 0)
+vtn tank_n_src 0 sin({vdd} {amplitude} 4.8g 0 0 180)
 rtp tank_p_src tank_p 150
 rtn tank_n_src tank_n 150
 
 * trim code, the same on both tanks, from logic levels through 1 kohm
-vt0 trim0_level 0 {vdd*(trim_code-2*floor(trim_code/2))}
-vt1 trim1_level 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
-vt2 trim2_level 0 {vdd*floor(trim_code/4)}
 rt0 trim0_level trim0 1k
 rt1 trim1_level trim1 1k
 rt2 trim2_level trim2 1k
@@ -73,18 +57,5 @@ cw_d2_n d2_n 0 5f
 cw_quad_flag quad_flag 0 2f
 cw_rotation rotation 0 2f
 
-* no initial condition, so the oscillation grows from the operating point and the sample picks its own mode
-* 10 ps steps give the error of 5 ps steps within 0.01 degree, because both tanks see the same integration error
-* the oscillation grows for 4 to 6 ns, and 30 samples settled within 0.02 degree by 12 ns
-.control
-set wr_singlescale
-save v(i_p) v(i_n) v(q_p) v(q_n) i(vddl)
-tran 10p 17n 0 10p
-let vi = v(i_p)-v(i_n)
-let vq = v(q_p)-v(q_n)
-wrdata quad.txt vi vq
-meas tran iilfd avg i(vddl) from=14n to=17n
-let ilfd_ma = -1000*iilfd
-print ilfd_ma
-.endc
-.end
+* klu factors this circuit about a quarter faster than sparse, but the device models take three quarters of the run
+.option method=trap klu
