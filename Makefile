@@ -46,8 +46,9 @@ plots: gds
 
 # every block's shortest bench at the crossings of the supply, temperature and process ranges, outside ci;
 # writes doc/crossings.rst, failures included
+CROSSING_PROCESSES ?= 2
 crossings: deps gds
-	$(PYTHON) sweep/crossings.py
+	$(PYTHON) sweep/crossings.py --processes $(CROSSING_PROCESSES)
 
 # the ccmilfd's input sensitivity against its locking-range equation at tt, and its plot
 ilfd_sensitivity: deps gds

@@ -231,8 +231,23 @@ Start from the operating point
 
 ilfd bench run time
    The output drivers take most of the run time: a 15 ns run took 26 s with every load and 7 s
-   without the drivers. The edge search starts from per-corner guesses, walks by doubling steps and
-   stops at a 10 MHz bracket.
+   without the drivers. The edge search then started from per-corner guesses, walked by doubling steps
+   and stopped at a 10 MHz bracket. The guesses are gone (see The ilfd bench took 4.80 GHz as locked).
+
+The ilfd bench took 4.80 GHz as locked
+   At ss, -40 C, 1.71 V (extracted core, trim 2) the edge search used 4.80 GHz as its locked start
+   without probing it and placed its first probe from a table keyed by corner, so its edges (4.76 or
+   4.80 GHz raw) changed with the table. The bench now decides lock at 4.80 GHz twice, in a run from
+   the operating point with no kick and in a kicked probe like the edge probes, and gives no edges
+   unless both lock, so the six edge rows fail where the divider does not lock there. The search
+   walks out from 4.80 GHz in doubling steps on a 10 MHz grid, so its edges depend only on the
+   circuit.
+
+Edge probes too short for a slow slip
+   Probes of 14 ns judged from their last 8 ns could not see a slip that starts after 12 ns. Probes
+   now last 20 ns and are judged from their last 10 ns. At tt (extracted core, trim 4) the raw low
+   edge stays at 4.57 GHz and the raw high edge moves from 5.07 to 5.09 GHz, because a probe at 5.08
+   GHz now completes its pull-in.
 
 Pump, filter and bias
 ---------------------
@@ -331,6 +346,54 @@ Dip when the pair takes the current back
    feeds the tail for tens of picoseconds and the output dips toward zero inside a pulse. A 4 um
    always-on device from the common source to the tail holds it near its working level, which leaves
    about 25 mV of 2.4 GHz ripple on the parked level.
+
+Notch at the tail handover
+   The gate bench read lowest_level_mv = 58.5 mV at tt, 16.0 mV at ff_cold and 8.6 mV at ss, -40 C
+   and 1.71 V, against a far-end peak near 175 mV. Probes of the internal nodes showed two causes. The
+   CMOS en and enb crossed near mid-supply, so xmen and xmpk were both half on for 20 to 30 ps, the
+   tail node fell from 0.67 to 0.28 V at tt (0.13 V at ss and -40 C), and both outputs rose together.
+   The path from in_n to en took 259 ps at ff_cold and 438 ps at ss and -40 C, which spread the
+   handover over most of the 208 ps half-period in which the pair steers to out_n (+5 ps into it when
+   enabling at ff_cold, +192 ps when gating at ss and -40 C). No fixed CMOS delay fits that window.
+   The tail is now steered by a differential pair, driven 0.8 V below vdd by a CML stage behind two
+   CML flip-flops clocked by the input stage's own outputs xp and xn, so the handover tracks the
+   signal that steers the output pair. It lands 96 to 144 ps after the rising crossing of xp at the
+   five conditions of the gate rows, and lowest_level_mv reads 112.6 to 138.1 mV there (gate bench
+   through ``signoff sim``, schematic). The CMOS clock recovery on in_n and its dummy on in_p went
+   with it.
+
+Swing lost to the narrow steering switch
+   With xmen at 24 um the enabled tail sat about 0.15 V lower than with the 48 um switch, and the
+   mirror's output conductance took the far-end swing at tt from 371 to 336 mV. A 48 um hold switch
+   beside xmen, opened straight from out_en and closed after the steering, restores the tail level
+   without moving current between legs.
+
+Latch clocks load the input stage
+   Every 10 fF on xp and xn costs about 9 mV of far-end swing at ff, 125 C and 1.71 V, where 309 mV
+   left 9 mV of margin, and the first clocking (100 fF couplings, a 12 um clock pair in the steering
+   latch) gave 289 mV there. The clocks are now coupled through 55 fF, the steering driver is
+   separate from the latches, and the tail mirror is 186 times the reference (306 mV there).
+
+Race-through on the sine clock
+   With equal clock devices, a master and its slave were both partly transparent near each crossing of
+   the 0.27 V clock at ff, 125 C and 1.71 V. A slave drifted toward balance while its master opened,
+   and a gating edge left a 38.9% pulse. The hold-side clock devices of the masters and of the
+   synchroniser slave are now twice the data side, so each master opens late and closes early.
+
+Latch tails out of saturation
+   Tails mirrored from ib need about 0.5 V at ff and 125 C, because the reference diode runs at 0.9 V.
+   The steering driver's tail sat at 0.30 V and en and enb kept only 0.6 V of swing. The latch tails
+   are now mirrored from a copy of the reference into an 8 um lvt diode.
+
+Slow synchroniser at ss_hot
+   An out_en edge 80 ps before the synchroniser closed resolved so slowly that the steering moved
+   314 ps after xp rose, and the gate bench saw a 22.5% pulse at ss_hot. With the synchroniser slave
+   weighted like the masters the shortest pulse is 47.8%.
+
+Steering driver leak at ff and 125 C
+   A 4 um standard-threshold driver pair at 0.5 mA sat with its common source at 0.30 V, so its off
+   device conducted, en rose only to 1.60 V and xmpk stayed partly on while the hold switch was open.
+   The pulses after gating fell to 45.0% at ff, 125 C and 1.71 V. An 8 um pair at 0.4 mA gives 46.9%.
 
 Supply overridden in block decks
    The first driver, monitor, quad and bias decks set .param vdd=1.8 after the corner's own value,
@@ -743,16 +806,68 @@ Down dump switch at ss and -40 C
    refilled from vcp. A 6 kohm poly resistor in the dump switch's gate holds it closed a little longer
    (-10.0 fC, 31 ps of static offset).
 
-CCMILFD at ss and -40 C (open)
-   The trim search picks code 2, whose locking range runs from 4.76 to 5.04 GHz, 1.0% below and 4.9%
-   above twice its free-running frequency, so the low edge moved by the residual reads 4.797 GHz. The
-   range is the narrowest of any corner while the locked swing is the largest (0.82 V), and at 4.80
-   GHz I leads Q by only 65 degrees. The likely fix is more injection at ss and cold, which changes the
-   drawn core, and it is not made.
+CCMILFD at ss and -40 C
+   The trim search picked code 2 (2.403 GHz), the raw locking range ran from 4.76 to 5.04 GHz with
+   its centre 1.95% above twice the free-running frequency, and at 4.80 GHz I led Q by 65 degrees
+   (ilfd bench, extracted core, ss, 1.71 V, -40 C, slow passives). The channels of the gate-oxide
+   tank capacitors were biased from the mirror gate, 0.87 V there against 0.83 V at tt, so each gate
+   sat only 0.83 V above its channel, on the steep part of the lvt C-V curve. The per-side swing
+   grows from 0.27 V while running free to 0.36 V (I) and 0.56 V (Q) at 4.80 GHz, and over that rise
+   one capacitor's large-signal value at 2.4 GHz falls from 77.9 to 75.4 and 73.2 fF (3.3 and 6.1%),
+   against 84.1 to 83.0 fF (1.2%) at tt. The oxide is about 70% of the tank capacitance, so the
+   injected tank ran about 2% faster than the free-running one that the trim search reads. The tail
+   headroom, the injection tail (tj at 0.26 V) and the injection gate bias were ruled out: with only
+   the capacitor bias changed the centre came back to +0.30% and I led Q by 89.8 degrees. The
+   channels are now held at 0.3 of vdd from a tap of the injection gate divider, so every gate stays
+   between 0.81 and 1.66 V above its channel over the whole swing at every corner and crossing, where
+   the same rise of swing costs 0.45%. The capacitors went from 11.2 to 10.7 um to keep the trim
+   range centred. At ss and -40 C the search now picks code 5, the raw range runs from 4.57 to 5.09
+   GHz with its centre 0.26% above twice the free-running frequency, and I leads Q by 89.8 degrees.
+   The drawn core did not change.
 
-Quad deck at 125 C with fast passives (open)
-   The deck runs 17 ns from the operating point. At ff_hot and ss_lowrc the CCMILFD has not locked by
-   then at the searched code, though a 34 ns scratch run locks (-0.067 and -0.099 degrees).
+Trim switch above 1.95 V
+   With its bit set, each open trim branch was held at the bit level through 26 kohm, so the drain of
+   the off switch carried the tank swing on vdd and reached 2.07 V against its grounded gate (ilfd
+   bench, extracted core, tt, code 4, xtrim_q.xs2). Each branch node now takes half the bit level
+   from two 52 kohm resistors, which leaves 26 kohm for settling and keeps the node between 0 and
+   1.18 V at every corner and crossing. The dividers draw 64 uA from each set bit across both trims
+   at tt, from the trim pins.
+
+Gate to bulk on the tanks (open)
+   The tanks of the CCMILFD sit at vdd from the coil centre taps, so every gate on I or Q (the core
+   and coupling pairs, the gate-oxide capacitors, the first stages of the loads) reaches vdd plus the
+   swing against the grounded bulk: 2.02 to 2.23 V over the corners and crossings (ilfd bench,
+   gate_bulk_max_v). While the channel is inverted the oxide sees gate to source and gate to drain,
+   which stay at or below 1.91 V, and those pairs with drain to source make the judged figure
+   device_voltage_max_v. Holding gate to bulk below 1.95 V would take a lower tank common mode, which
+   changes the core's topology and every load coupled to I and Q, and is not made.
+
+Lock range to 3.66 GHz at ff and -40 C
+   With the new capacitor bias and the drivers' CMOS clock recovery still on I and Q, every probe
+   from 4.80 GHz down to 3.66 GHz locked at ff and -40 C (ff_cold, and ff_highrc with slow
+   passives), so the centre of the range read 8.5% below twice the free-running frequency. A probe at
+   4.20 GHz on the old capacitor bias locked at 2.100 GHz too. Once the clock recovery and its dummy
+   left the drivers, the raw low edge at ff_cold reads 4.53 GHz and the centre +0.47% (ilfd bench at
+   ff_cold through ``signoff sim``, extracted core). The self-biased inverters that loaded I and Q
+   are the likely cause, which was not traced further. The edge walk now stops 10% from 4.80 GHz,
+   where the VCO's bank ends, and a range that reaches beyond reads as that bound.
+
+Quad deck held a typed trim code
+   The quad deck ran trim code 4 and each crossing typed its own code into sweep/crossings.toml, so a
+   change of the core moved the pick while the deck stayed. The quad bench now sweeps the eight codes
+   free-running on its own sample, picks the code with the ilfd bench's trim search and runs the
+   locked deck at that code from the operating point with no kick. Both decks take the sample's seed
+   from the header, and the bench fails when their operating points differ. Against a sweep at the
+   ilfd bench's 10 and 2.6 ns, the shorter sweep (9 ns, then 2 ns a code) read every code within
+   0.09% and picked the same code at tt (4) and ff_hot (2), nominal sample, extracted core.
+
+Quad run ended before lock
+   With the lock judged, the 17 ns run failed at tt on the nominal sample, because I still moved
+   0.135 degree a ns against the input over its 14 to 17 ns window. The oscillation grows from
+   numerical noise to full swing by 10 ns at tt and 17 ns at ff_hot, then settles in about 3 ns. A
+   sample now fails unless I against the input (1 degree) and I against Q (0.2 degree) have settled
+   to the window's mean before its 3 ns window, with under 0.1 degree a ns of drift, and the run is
+   long enough for every corner and crossing (QUAD_LENGTH).
 
 CCMILFD input sensitivity
 -------------------------

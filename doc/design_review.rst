@@ -277,3 +277,153 @@ Review of the revised plan
      - The budget is kept from measured currents, and every block change reports its current.
      - Every block bench prints its supply current, and the ``loop`` bench measures the power row at
        tt with both drivers ungated and the CCMILFD locked.
+
+Review of the first release
+---------------------------
+
+The first release, signed off at tt, ss_hot and ff_cold, was rerun on a clean clone and its benches
+were run again at the crossings of the specification's ranges. The cases below come from those runs
+(schematic with the extracted CCMILFD core, and the model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 25 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At ss, 1.71 V, -40 C with slow passives the trim search picks code 2, the moved lock edges are
+       4.797 and 4.988 GHz, the range's centre sits 1.95% above twice the free-running frequency, and
+       at 4.80 GHz I leads Q by 65 degrees, so the CCMILFD does not lock.
+     - critical
+     - Find what moves the centre at -40 C and mend it in the CCMILFD.
+     - The ``ilfd`` bench at both crossings (rows ilfd_lock_low_slow_cold, ilfd_lock_high_slow_cold,
+       ilfd_quadrature_slow_cold and the three _fast_hot rows). CAUSE_AND_FIX
+   * - P2
+     - At ss_hot the moved edges are 54 and 41 MHz inside their limits, and the drawn core had
+       already moved them by 13 to 33 MHz.
+     - major
+     - The design aims at 48 MHz on every moved edge at every corner and crossing, and the margins
+       are reported.
+     - The ``ilfd`` bench's edges at every corner and at both crossing rows. The margins of every
+       corner and crossing are in the design notes (Margins of the lock edges).
+   * - P3
+     - The whole deck's open-loop runs read 512 MHz/V at tt where the VCO decks that fit the model
+       read 604 MHz/V, so the model corrects a phase step faster than the transistors.
+     - major
+     - Find the cause and fit the gain where the loop lives.
+     - Later work with the drawn VCO core. Until then the loop bench's lock_correction and the
+       model's ten-cycle ratio are both printed at every corner.
+   * - P4
+     - 35.73 mW of transistors and 5.48 mW of routed logic with the flow's default activity make
+       about 41.2 mW.
+     - major
+     - Clock-gate the parts that idle in lock, measure the logic with the locked state's activity,
+       and hold it at 1.5 mW (row logic_power).
+     - Later work. Row logic_power and the item power_with_logic stand on ``signoff/pending``.
+   * - P5
+     - The jitter estimate has no PFD gates, bias block or supply, and the CCMILFD's ISF deck lacks
+       the drivers, XOR detectors and rot_det, so it runs free at 2.48 instead of 2.41 GHz.
+     - major
+     - Every source in the estimate by name, and the supply as a sensitivity in ps per mV.
+     - Later work with the quadrature trim. The item jitter_sources stands on ``signoff/pending``.
+   * - P6
+     - The quad deck runs a trim code typed by hand, and its 17 ns run ends before the CCMILFD
+       locks at three crossings.
+     - minor
+     - The deck locks within its run at every corner and crossing at the code that the trim search
+       picks there.
+     - QUAD_COVER
+   * - P7
+     - Over all 16 codes the VCO's swing runs 0.90 to 1.62 V, and no bench reports the voltages
+       across the devices on the tanks.
+     - minor
+     - The vco and ilfd benches report the largest voltage across every device on or coupled to a
+       tank (see S4).
+     - The ``ilfd`` bench at every corner for the CCMILFD (row ilfd_device_voltage). The VCO's
+       devices come with the drawn VCO core, and vco_swing_bank stands on ``signoff/pending``.
+   * - P8
+     - ``make loop`` prints nothing for six minutes, and CI had 11.5 of its 150 core-minutes left
+       before nine new rows.
+     - minor
+     - The loop bench prints each stage as it starts and ends, and runs that repeat work are
+       merged.
+     - PROGRESS_COVER
+   * - P9
+     - The ilfd bench takes 4.80 GHz as locked without probing it and places its first probe from a
+       table keyed by the corner's name, so at ss_cold it reported edges (4.76 or 4.80 GHz raw, by
+       the guess) around a frequency at which the divider does not lock.
+     - critical
+     - Probe 4.80 GHz first and fail the edges when it does not lock, search the edges from 4.80 GHz
+       outward with no table, and probe long enough to see a slow slip.
+     - Row ilfd_quadrature at every corner and the crossing rows, which judge the I-to-Q phase at
+       4.80 GHz, and the tests of the edge search in ``tests/test_ilfd.py`` (a recorded case from two
+       starts, and a case whose lock decisions are not monotonic).
+   * - P10
+     - The gate's far-end output falls to 16.0 mV at ff_cold and 8.6 mV at ss, -40 C, 1.71 V inside
+       a pulse, without crossing zero, so gated_output_pulse passes while a receiver with 20 mV of
+       offset sees two extra edges.
+     - major
+     - The retimed gate moves the tail only while the pair steers to the leg that it moves to, and
+       the notch is held at 75 mV or more.
+     - Rows gated_output_notch, gated_output_notch_slow_cold and gated_output_notch_fast_hot of the
+       ``gate`` bench. GATE_COVER
+
+Review of the plan for the crossings, the quadrature trim, the drawn VCO core and the logic's power
+---------------------------------------------------------------------------------------------------
+
+The plan as revised for P1 to P8 was read by one reviewer who had no part in it, with the
+specification and the plan. Each fault was checked against the netlists and the flow's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 25 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Inverting Q after its limiter flips the error and every delay ahead of the inversion
+       together, so the paths' delay difference is written into the clocks (0.87 ps is 0.75 degree
+       at 2.4 GHz).
+     - critical
+     - Chop at the monitor's input, ahead of both limiters, through identical switches.
+     - Later work: the trimmed row's samples with mismatch in the chop switches. Row
+       quadrature_error_trimmed stands on ``signoff/pending``.
+   * - S2
+     - About 4.4 mV a degree turns a 13 mV monitor offset into 3 degrees, more than the trim range,
+       and moves the 6 degree flag.
+     - critical
+     - An offset DAC nulled by a chopped search with qtrim held, then one qtrim search in each chop
+       state, qtrim of sign and five bits, and a trim-failure flag at either range end.
+     - Later work: the trimmed row and a logic bench case of a trim that cannot succeed. Row
+       quadrature_error_trimmed stands on ``signoff/pending``.
+   * - S3
+     - The 1% margin rests on the lopsided range of the phase model, while at ss_cold the range was
+       191 MHz wide where about 400 MHz is needed with the margin.
+     - major
+     - The margin is a design aim that is reported, the locked crossing rows hold the
+       specification's own limits there, and the plan states the measured shape of the range.
+     - The crossing rows of the ``ilfd`` bench and the margins in the design notes (Margins of the
+       lock edges).
+   * - S4
+     - An off bank switch of the VCO reaches VDD + A against a gate at 0 V (2.64 V at 1.89 V), and the
+       tail drain follows the higher gate, near 2.0 V.
+     - major
+     - The vco and ilfd benches report the largest voltage across every device on or coupled to a
+       tank, at every code and corner, including the first stage of every load on I and Q.
+     - The CCMILFD's part: the ``ilfd`` bench at every corner (row ilfd_device_voltage). The VCO's
+       part is later work with the drawn VCO core, and vco_swing_bank stands on
+       ``signoff/pending``.
+   * - S5
+     - With pclk running only during a transfer, a two-flop synchroniser hands the host the value of
+       the previous access, and an activity file cannot remove clock power.
+     - major
+     - Synchronisers and handshakes on an ungated pclk branch, and gating of the idle clk75 parts and
+       of the 600 MHz capture.
+     - Later work. Row logic_power stands on ``signoff/pending``.
