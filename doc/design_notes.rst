@@ -646,6 +646,41 @@ CPU time of the whole sign-off
    239 s, because sign-off ran eight jobs at once and the loop bench four simulations of its own, well
    beyond the eight cores. Sign-off now runs four jobs at once and the loop bench two simulations.
 
+Loop decks on KLU
+   At tt, on the same netlists and back to back, an open-loop run of the whole deck at 0.83 V took
+   121.7 s of CPU with the default solver and 95.9 s with KLU. Both read 4.7849767 GHz and put the
+   feedback edges at 5.08737 and 11.78749 ns. The ten-cycle run with KLU gave the same start error
+   (137.953 ps), end error (33.034 ps), 320 cycles, error ratio 0.2395 and 35.727 mW. In the loop
+   bench the presets and the ten-cycle run took 604 s at tt and 534 s at ss_hot, against 864 and
+   634 s before, with every figure unchanged. The whole loop and the behavioural settling deck run
+   on KLU.
+
+KLU crashed on the VCO block deck
+   With KLU, ngspice stopped with a segmentation fault on settle_vco0, the VCO loaded by the CCMILFD
+   and the divider chain at 0.45 V on vcp, at tt. Its initial solution listed vdd at 0 V. The
+   settling fit's block decks and the model bench's decks stay on the default solver.
+
+Settling run shortened to 160 periods
+   The settling run's error still falls at its end (at tt -12.0 ps after 100 periods, -6.7 ps after
+   160 and -5.6 ps after 180), so the run's length moves its figure, and a shorter run can only raise
+   it. The last 20 of 160 periods read 8.324 ps against 6.731 ps for 180 at tt and 19.193 ps against
+   18.497 ps at ss_hot, at most 3.7% of the margin to 50 ps, and the model's agreement (8.97 and
+   3.9%) does not change. A 50 ps step, which took 125 s of CPU against about 230 s, read a settled
+   error of 13.16 ps and a model agreement of 11.10% at tt, so the step stays at 25 ps.
+
+Ten-cycle run waited for the settling fit
+   The ten-cycle run started only once the settling fit had ended, 1.5 minutes after the presets at
+   tt. It now starts as soon as the presets are known, beside the fit's remaining block runs, still
+   with two processes. The loop bench took 454 s of wall time at ss_hot, against 609 s before.
+
+Preset missed the start error at tt (open)
+   The two open-loop runs at tt put the first feedback edge after warm-up at 11.7875 and 11.3239 ns,
+   464 ps apart for 40 mV of vctrl, where the difference in frequency accounts for about 47 ps.
+   Their earlier feedback edges (5.087 and 4.630 ns) show that the divider chain started about two
+   VCO cycles apart. The interpolated edge set the reference 250 ps ahead, and the ten-cycle run
+   started at 137.95 ps. At ss_hot and ff_cold it started at 249.84 and 250.03 ps. The ten-cycle rows
+   are ratios, and the miss is not mended.
+
 Run time of the quad deck
    With every load attached, the quad deck took 68 s a sample at 4 ps steps. KLU roughly halves the
    run time, and 10 ps steps change the error by 0.01 degree against 5 ps, because both tanks carry
@@ -842,6 +877,26 @@ Gate to bulk on the tanks (open)
    device_voltage_max_v. Holding gate to bulk below 1.95 V would take a lower tank common mode, which
    changes the core's topology and every load coupled to I and Q, and is not made.
 
+Two-stage locked run of the quad bench
+   The locked run of every quad sample ran to 32 ns for the sake of late locks, while every sample
+   at tt locked by 10.8 ns. The run now stops at 19.5 ns, and a sample that has not locked 3 ns
+   before that run's window opens is run again from the operating point to 32 ns. On the same cells
+   the 30 samples at tt were all kept at 19.5 ns with the same lock times, each error within 0.0091
+   degree of its 32 ns run, and the 3 sigma figure read -1.178 degree against -1.183. The nominal
+   sample at ss_hot locked at 15.6 ns and read 0.011 degree off at 19.5 ns, so a lock inside the
+   lead is run to 32 ns. The two stops are ten 1.25 ns periods of the input and the 10 ps grid
+   apart, because on the same waves a first stop of 18 ns moved the figure by up to 0.015 degree
+   through edge interpolation alone. The locked run fell from 24.5 to 15.3 s of CPU a sample.
+
+Cost of the quad bench's trim sweep
+   The sweep of 23 ns at the ilfd bench's 7 ps spends three quarters of its time evaluating devices
+   and about a tenth factoring and solving, on KLU. The sparse solver gave the same eight
+   frequencies with 4.9 s of factoring against 3.6 s, and saving only I changed neither the
+   frequencies nor the run time. Holding code 0 for 8 ns in place of 9 ns kept every pick on five
+   samples at tt and the nominal samples at ss_hot and ff_cold, but moved the frequencies by up to
+   0.12% at tt and 0.21% at ss_hot, because the frequency of code 0 still moves by about 0.1% a ns
+   at 9 ns. The sweep is unchanged, and a sample at tt costs about 39 s of CPU.
+
 Lock range to 3.66 GHz at ff and -40 C
    With the new capacitor bias and the drivers' CMOS clock recovery still on I and Q, every probe
    from 4.80 GHz down to 3.66 GHz locked at ff and -40 C (ff_cold, and ff_highrc with slow
@@ -867,7 +922,7 @@ Quad run ended before lock
    numerical noise to full swing by 10 ns at tt and 17 ns at ff_hot, then settles in about 3 ns. A
    sample now fails unless I against the input (1 degree) and I against Q (0.2 degree) have settled
    to the window's mean before its 3 ns window, with under 0.1 degree a ns of drift, and the run is
-   long enough for every corner and crossing (QUAD_LENGTH).
+   long enough for every corner and crossing (see Two-stage locked run of the quad bench).
 
 CCMILFD input sensitivity
 -------------------------

@@ -301,7 +301,9 @@ were run again at the crossings of the specification's ranges. The cases below c
      - critical
      - Find what moves the centre at -40 C and mend it in the CCMILFD.
      - The ``ilfd`` bench at both crossings (rows ilfd_lock_low_slow_cold, ilfd_lock_high_slow_cold,
-       ilfd_quadrature_slow_cold and the three _fast_hot rows). CAUSE_AND_FIX
+       ilfd_quadrature_slow_cold and the three _fast_hot rows). The cause was the gate-oxide tank
+       capacitors, biased near the lvt threshold at ss and -40 C, whose capacitance followed the
+       swing; their channels are now held at 0.3 of vdd (design notes, CCMILFD at ss and -40 C).
    * - P2
      - At ss_hot the moved edges are 54 and 41 MHz inside their limits, and the drawn core had
        already moved them by 13 to 33 MHz.
@@ -336,7 +338,10 @@ were run again at the crossings of the specification's ranges. The cases below c
      - minor
      - The deck locks within its run at every corner and crossing at the code that the trim search
        picks there.
-     - QUAD_COVER
+     - The ``quad`` bench at tt, which sweeps the trim codes and picks its code on each sample and
+       fails a sample that has not locked, and the crossings sweep (``make crossings``), which runs
+       the same bench at every crossing (doc/crossings.rst), with the ilfd bench's I-to-Q rows at
+       both crossings.
    * - P7
      - Over all 16 codes the VCO's swing runs 0.90 to 1.62 V, and no bench reports the voltages
        across the devices on the tanks.
@@ -351,7 +356,9 @@ were run again at the crossings of the specification's ranges. The cases below c
      - minor
      - The loop bench prints each stage as it starts and ends, and runs that repeat work are
        merged.
-     - PROGRESS_COVER
+     - ``make loop`` follows the loop bench's stage lines (presets, ten-cycle run, settling fit,
+       settling run, model) with their elapsed time while the bench runs. CI's CPU and wall time, and
+       each bench's CPU time, are in the README.
    * - P9
      - The ilfd bench takes 4.80 GHz as locked without probing it and places its first probe from a
        table keyed by the corner's name, so at ss_cold it reported edges (4.76 or 4.80 GHz raw, by
@@ -370,7 +377,8 @@ were run again at the crossings of the specification's ranges. The cases below c
      - The retimed gate moves the tail only while the pair steers to the leg that it moves to, and
        the notch is held at 75 mV or more.
      - Rows gated_output_notch, gated_output_notch_slow_cold and gated_output_notch_fast_hot of the
-       ``gate`` bench. GATE_COVER
+       ``gate`` bench. The tail is steered by a differential pair behind CML flip-flops clocked by the
+       driver's own input stage (design notes, Notch at the tail handover).
 
 Review of the plan for the crossings, the quadrature trim, the drawn VCO core and the logic's power
 ---------------------------------------------------------------------------------------------------
