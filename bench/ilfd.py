@@ -590,9 +590,14 @@ def main(swing_only=False):
     def probe(frequency, side):
         return probe_run(settings, code, frequency, f"probe_{side}_{next(names)}")[0]
 
-    # 4.80 GHz from the operating point with no kick, judged as the edge probes are
-    waves = simulate(settings, "locked", code, VCO_HZ, LOCKED_STOP, False, nodes)
-    quiet_locked = locked_at(waves, VCO_HZ, LOCKED_STOP)
+    # 4.80 GHz, once from the operating point with no kick and once as a kicked probe; the run from the
+    # operating point can hold the input while I and Q sit far from quadrature, where the probe slips
+    with ThreadPoolExecutor(RUNNERS) as pool:
+        quiet = pool.submit(simulate, settings, "locked", code, VCO_HZ, LOCKED_STOP, False, nodes)
+        kicked = None if swing_only else pool.submit(probe, VCO_HZ, "centre")
+        waves = quiet.result()
+        quiet_locked = locked_at(waves, VCO_HZ, LOCKED_STOP)
+        centre_locked = swing_only or kicked.result()
     print(f"run locked: {VCO_HZ / 1e9:.4f} GHz {'locked' if quiet_locked else 'not locked'}", file=sys.stderr)
     start = LOCKED_STOP - PROBE_WINDOW
     swing = min(peak(*waves["vi"], start, LOCKED_STOP), peak(*waves["vq"], start, LOCKED_STOP))
@@ -611,7 +616,7 @@ def main(swing_only=False):
 
     # both edges side by side, walked out from 4.80 GHz
     edges = None
-    if quiet_locked:
+    if quiet_locked and centre_locked:
         with ThreadPoolExecutor(RUNNERS) as pool:
             jobs = [pool.submit(find_edge, lambda frequency, side=side: probe(frequency, side), VCO_HZ, direction)
                     for side, direction in (("low", -1), ("high", 1))]
@@ -622,8 +627,9 @@ def main(swing_only=False):
                 print(f"ilfd bench: still locked at {locked / 1e9:.2f} GHz, the walk's bound, so the {side} edge "
                       "reads as the bound", file=sys.stderr)
     else:
-        print(f"ilfd bench: code {code} does not lock at {VCO_HZ / 1e9:.2f} GHz from the operating point, "
-              "so no lock edges are given", file=sys.stderr)
+        print(f"ilfd bench: code {code} does not lock at {VCO_HZ / 1e9:.2f} GHz (kicked probe "
+              f"{'locked' if centre_locked else 'not locked'}, run from the operating point "
+              f"{'locked' if quiet_locked else 'not locked'}), so no lock edges are given", file=sys.stderr)
 
     free = frequencies[code]
     residual = free / TARGET_HZ - 1

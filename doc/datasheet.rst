@@ -34,50 +34,58 @@ corner, the logic's RTL, or the routed logic. The jitter figures are estimates f
 impulse sensitivity function. Stretch rows are marked and gate nothing. n/a marks a corner that a row
 does not name. The tables in the sections below come from the same run unless they name another.
 
+Part of the design changed after that run: the CCMILFD's tank capacitor bias and trim bias (the
+CCMILFD change, e215d30), the output driver's tail gate (the driver change, 1b23535), and the methods
+of the ilfd, loop and quad benches (the bench changes, 4b5999f, ab24830, a509891 and 80daa73). A
+Source that names one of these changes marks a figure from the release run of 6189262 that the next
+clean-clone run replaces. The rows added to the specification since (ilfd_quadrature,
+ilfd_device_voltage, the ilfd rows ending in _slow_cold and _fast_hot, and the gated_output_notch
+rows) are not in this table, and the CCMILFD and Output drivers sections give their figures.
+
 .. csv-table::
    :header: "Row", "Limit", "Unit", "tt", "ss_hot", "ff_cold", "Bench", "Source"
 
-   "vco_covers_4g80", "at least 0", "MHz", "213.6", "199", "182.1", "vco", "schematic, extracted ccmilfd_core"
-   "vco_band_4g68_4g92", "at least 120", "MHz", "213.6", "199", "182.1", "vco", "schematic, extracted ccmilfd_core"
-   "vco_bank_overlap", "at least 30", "%", "714.4", "690.8", "650", "vco", "schematic, extracted ccmilfd_core"
-   "ilfd_lock_low", "at most 4.7", "GHz", "4.589", "4.646", "4.541", "ilfd", "schematic, extracted ccmilfd_core"
-   "ilfd_lock_high", "at least 4.9", "GHz", "5.016", "4.941", "5.076", "ilfd", "schematic, extracted ccmilfd_core"
-   "quadrature_error", "at least -3, at most 3 (3sigma of 30 samples)", "deg", "-1.196 to 1.077", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core"
-   "quadrature_error_stretch (stretch)", "at least -1.5, at most 1.5 (3sigma of 30 samples)", "deg", "-1.196 to 1.077", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core"
+   "vco_covers_4g80", "at least 0", "MHz", "213.6", "199", "182.1", "vco", "schematic, extracted ccmilfd_core, before the CCMILFD change"
+   "vco_band_4g68_4g92", "at least 120", "MHz", "213.6", "199", "182.1", "vco", "schematic, extracted ccmilfd_core, before the CCMILFD change"
+   "vco_bank_overlap", "at least 30", "%", "714.4", "690.8", "650", "vco", "schematic, extracted ccmilfd_core, before the CCMILFD change"
+   "ilfd_lock_low", "at most 4.7", "GHz", "4.589", "4.646", "4.541", "ilfd", "schematic, extracted ccmilfd_core, before the CCMILFD, driver and bench changes"
+   "ilfd_lock_high", "at least 4.9", "GHz", "5.016", "4.941", "5.076", "ilfd", "schematic, extracted ccmilfd_core, before the CCMILFD, driver and bench changes"
+   "quadrature_error", "at least -3, at most 3 (3sigma of 30 samples)", "deg", "-1.196 to 1.077", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core, before the CCMILFD, driver and bench changes"
+   "quadrature_error_stretch (stretch)", "at least -1.5, at most 1.5 (3sigma of 30 samples)", "deg", "-1.196 to 1.077", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core, before the CCMILFD, driver and bench changes"
    "reference_spur", "at most -42", "dBc", "-79.29", "-73.32", "-79.14", "pump", "schematic"
-   "jitter", "at most 1.5", "ps", "0.3156", "0.4006", "0.2589", "model", "model, estimate from .noise and the ISF"
-   "jitter_stretch (stretch)", "at most 1.2", "ps", "0.3156", "0.4006", "0.2589", "model", "model, estimate from .noise and the ISF"
-   "cold_start", "at most 30", "us", "14.11", "14.11", "14.09", "model", "model"
-   "loss_of_reference_flag", "at most 16", "periods", "9.273", "9.064", "11.43", "model", "model"
-   "gated_output_pulse", "at least 45", "%", "49.87", "49.91", "48.36", "gate", "schematic"
-   "power", "at most 40", "mW", "35.73", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core"
-   "lock_count_typical", "320", "cycles", "320", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core"
-   "lock_correction_typical", "at most 0.8", "ratio", "0.2395", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core"
-   "lock_count", "320", "cycles", "320", "320", "320", "loop", "schematic, extracted ccmilfd_core"
-   "lock_correction", "at most 0.8", "ratio", "0.2395", "0.1731", "0.3653", "loop", "schematic, extracted ccmilfd_core"
-   "settled_lock", "at most 50", "ps", "6.731", "18.5", "9.938", "loop", "settling run"
-   "model_agreement", "at most 20", "%", "8.97", "3.9", "10.89", "loop", "model against settling run"
+   "jitter", "at most 1.5", "ps", "0.3156", "0.4006", "0.2589", "model", "model, estimate from .noise and the ISF, before the CCMILFD and driver changes"
+   "jitter_stretch (stretch)", "at most 1.2", "ps", "0.3156", "0.4006", "0.2589", "model", "model, estimate from .noise and the ISF, before the CCMILFD and driver changes"
+   "cold_start", "at most 30", "us", "14.11", "14.11", "14.09", "model", "model, before the CCMILFD and driver changes"
+   "loss_of_reference_flag", "at most 16", "periods", "9.273", "9.064", "11.43", "model", "model, before the CCMILFD and driver changes"
+   "gated_output_pulse", "at least 45", "%", "49.87", "49.91", "48.36", "gate", "schematic, before the driver change"
+   "power", "at most 40", "mW", "35.73", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core, before the CCMILFD, driver and bench changes"
+   "lock_count_typical", "320", "cycles", "320", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core, before the CCMILFD, driver and bench changes"
+   "lock_correction_typical", "at most 0.8", "ratio", "0.2395", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core, before the CCMILFD, driver and bench changes"
+   "lock_count", "320", "cycles", "320", "320", "320", "loop", "schematic, extracted ccmilfd_core, before the CCMILFD, driver and bench changes"
+   "lock_correction", "at most 0.8", "ratio", "0.2395", "0.1731", "0.3653", "loop", "schematic, extracted ccmilfd_core, before the CCMILFD, driver and bench changes"
+   "settled_lock", "at most 50", "ps", "6.731", "18.5", "9.938", "loop", "settling run, before the CCMILFD, driver and bench changes"
+   "model_agreement", "at most 20", "%", "8.97", "3.9", "10.89", "loop", "model against settling run, before the CCMILFD, driver and bench changes"
    "logic_bench", "at most 0", "failures", "0", "n/a", "n/a", "logic", "RTL"
    "logic_reset", "at most 0", "outputs", "0", "n/a", "n/a", "logic", "RTL"
    "flow_routing", "at most 0", "violations", "0", "n/a", "n/a", "flow", "RTL through the flow"
    "flow_setup_slack", "at least 0", "ns", "0.0737", "n/a", "n/a", "flow", "RTL through the flow"
    "flow_hold_slack", "at least 0", "ns", "0.0954", "n/a", "n/a", "flow", "RTL through the flow"
-   "model_phase_margin", "at least 45", "deg", "63.42", "58.81", "64.75", "model", "model"
-   "model_phase_margin_typical", "at least 45", "deg", "63.42", "n/a", "n/a", "model", "model"
-   "ilfd_swing", "at least 0.5", "V", "0.7408", "0.7737", "0.661", "ilfd", "schematic, extracted ccmilfd_core"
+   "model_phase_margin", "at least 45", "deg", "63.42", "58.81", "64.75", "model", "model, before the CCMILFD and driver changes"
+   "model_phase_margin_typical", "at least 45", "deg", "63.42", "n/a", "n/a", "model", "model, before the CCMILFD and driver changes"
+   "ilfd_swing", "at least 0.5", "V", "0.7408", "0.7737", "0.661", "ilfd", "schematic, extracted ccmilfd_core, before the CCMILFD, driver and bench changes"
    "divider_points", "at most 0", "points", "0", "0", "0", "dividers", "schematic"
    "divider_points_typical", "at most 0", "points", "0", "n/a", "n/a", "dividers", "schematic"
    "divider_start", "at most 0", "points", "0", "0", "0", "dividers", "schematic"
-   "driver_swing", "at least 300", "mV", "370.8", "345.7", "349.4", "gate", "schematic"
+   "driver_swing", "at least 300", "mV", "370.8", "345.7", "349.4", "gate", "schematic, before the driver change"
    "monitor_flag", "at most 0", "decisions", "0", "0", "0", "monitor", "schematic"
    "monitor_rotation", "at most 0", "samples", "0", "0", "0", "monitor", "schematic"
    "pump_closing", "at least 1", "flag", "1", "1", "1", "pump", "schematic"
    "pump_closing_lag", "at most 100", "ps", "8.719", "1.539", "6.608", "pump", "schematic"
    "pump_closing_lead", "at least 1", "flag", "1", "1", "1", "pump", "schematic"
-   "gated_output_pulse_typical", "at least 45", "%", "49.87", "n/a", "n/a", "gate", "schematic"
-   "driver_swing_fast_hot", "at least 300", "mV", "n/a", "n/a", "309.1", "gate", "schematic"
-   "gated_output_pulse_slow_cold", "at least 45", "%", "n/a", "49.92", "n/a", "gate", "schematic"
-   "locked_swing", "at least 0.5", "V", "0.7408", "0.7737", "0.661", "core", "extracted"
+   "gated_output_pulse_typical", "at least 45", "%", "49.87", "n/a", "n/a", "gate", "schematic, before the driver change"
+   "driver_swing_fast_hot", "at least 300", "mV", "n/a", "n/a", "309.1", "gate", "schematic, before the driver change"
+   "gated_output_pulse_slow_cold", "at least 45", "%", "n/a", "49.92", "n/a", "gate", "schematic, before the driver change"
+   "locked_swing", "at least 0.5", "V", "0.7408", "0.7737", "0.661", "core", "extracted, before the CCMILFD, driver and bench changes"
 
 Analog pins
 -----------
@@ -99,7 +107,8 @@ Analog pins
      - VCO bank code, a set bit adds capacitance (code 15 is the lowest band)
    * - trim0 to trim2
      - in
-     - CCMILFD tank trim, a set bit removes capacitance (code 7 is the fastest)
+     - CCMILFD tank trim, a set bit removes capacitance (code 7 is the fastest) and feeds the bias
+       dividers of its branches in both trims
    * - vco_en
      - in
      - high runs the VCO; low stops it, so the CCMILFD runs free for the trim search
@@ -113,7 +122,8 @@ Analog pins
        that may be driven through 1 kohm
    * - out_en_i, out_en_q
      - in
-     - driver enables, retimed inside each driver on the clock it carries
+     - driver enables, asynchronous, synchronised and retimed inside each driver on the clock it
+       carries (see Start-up and modes)
    * - outi_p, outi_n, outq_p, outq_n
      - out
      - 2.4 GHz I and Q, CML into a far-end 100 ohm
@@ -195,6 +205,18 @@ at the levels named, and the logic bench runs the sequence against the loop mode
 
 The model bench runs this sequence in the RTL against the loop model fitted at each corner. Cold
 start to lock takes about 14.1 us at every corner (see Performance).
+
+The logic's out_en drives both driver enables, and each driver times the enable on its own clock. The
+enable passes a CML synchroniser and then a CML retiming flip-flop, both clocked by the driver's
+input-stage outputs xp and xn through 55 fF. An out_en edge is taken at a rising crossing of xp and
+moves the tail current after the next one, in the half-period in which the output pair already steers
+the current to out_n, the leg on which a gated driver parks it. The handover lands 96 to 144 ps after
+that crossing of xp, inside the 208 ps half-period, at the five conditions of the gate rows (gate bench
+through ``signoff sim`` on the driver of 1b23535, schematic), so the first and last pulses are whole
+half-periods. When the driver is gated, its hold switch opens straight from out_en, at least a period
+before the steering pair parks the current. When it is enabled, the hold switch closes only after the
+steering has moved the current back to the output pair, so the switch never moves current between the
+legs. out_en may change at any phase of the clock.
 
 .. list-table::
    :header-rows: 1
@@ -293,7 +315,7 @@ the CCMILFD's I output (2.4 GHz), two CML dividers (1.2 GHz and 600 MHz), the CM
 a 300 uA cascoded pump into a passive third-order filter (R1 4 kohm, C1 100 pF, C2 2.5 pF, R3 2 kohm,
 C3 0.2 pF), to which the VCO's varactor wells add about 0.6 pF on vctrl.
 
-.. list-table:: Loop figures, model bench, fitted to block runs of each corner
+.. list-table:: Loop figures, model bench, fitted to block runs of each corner, before the CCMILFD and driver changes
    :header-rows: 1
 
    * - Figure
@@ -335,10 +357,19 @@ ohm and the monitor on, and starts from the band and trim codes that the block b
 vctrl preset from two open-loop runs of the same deck and the reference ahead of the feedback. The
 settling run keeps the transistor bias, reference buffer, PFD, pump and filter, and replaces the VCO,
 CCMILFD and feedback divider by a behavioural chain fitted in the same bench from block runs at the
-corner. It starts 250 ps late and runs 180 reference periods. The loop model, fitted from the same
-block runs, is run on the same phase step.
+corner. It starts 250 ps late and runs 160 reference periods. The loop model, fitted from the same
+block runs, is run on the same phase step. The presets, the ten-cycle run and the settling run are
+solved with KLU, and the ten-cycle run starts as soon as the presets are known, beside the settling
+fit's block runs.
 
-.. list-table:: Lock runs, loop bench
+``make loop`` runs the loop bench at tt and shows its stage lines while it runs (presets, ten-cycle
+run, settling fit, settling run and model comparison, each with the time since the bench started).
+The bench writes them to ``progress.log`` in its run folder, which the make target follows.
+
+The settling figures below come from a settling run of 180 periods. The error still falls at the end
+of the run, so the shorter run can only raise the figure.
+
+.. list-table:: Lock runs, loop bench, before the CCMILFD, driver and bench changes
    :header-rows: 1
 
    * - Figure
@@ -372,7 +403,7 @@ and MOS varactors coupled to the tank through MIM capacitors. The band search pi
 4.80 GHz with vctrl held at vpreset. The vco bench runs every code across the vctrl window with the
 coil and the CCMILFD as load.
 
-.. list-table:: vco bench
+.. list-table:: vco bench, before the CCMILFD change
    :header-rows: 1
 
    * - Figure
@@ -400,41 +431,217 @@ CCMILFD
 The CCMILFD is two current-mode ILFD cores joined by coupling pairs, on two 20 nH coils with a 3-bit
 trim bank each. The VCO's tank drives an injection device whose current reaches each core's source
 node through a MIM capacitor, so the cores' DC current does not change with the injection. The trim
-search centres its free-running frequency on 2.40 GHz, and the ilfd bench measures the locking range
-at the picked code at the VCO's smallest swing, with both edges moved inward by the worst trim residual
-and the count error.
+search centres the free-running frequency on 2.40 GHz.
 
-.. list-table:: ilfd and quad benches, extracted core
+The fixed part of each tank is the gate oxide of nfet_01v8_lvt devices (w = 10.7 um, l = 1), whose
+corners move the tank far less than those of MIM. The channels of each tank's capacitors share one
+node, held at 0.3 of vdd from a tap of the divider that sets the injection gates at 0.7 of vdd and
+decoupled by MIM against the tanks' second harmonic. Every gate then stays 0.81 to 1.66 V above its
+channel over the whole swing at every corner and crossing, on the flat part of the C-V curve and
+below 1.95 V. With the channels near the lvt threshold the capacitance falls as the swing grows, and
+the injected tank runs faster than the free-running tank that the trim search reads. At ss and
+-40 C that put the centre of the locking range about 2% above twice the free-running frequency.
+With the channels at 0.3 of vdd the same rise of swing moves the tank by 0.45%.
+
+Each trim bit is a MIM capacitor on each side of the tank (about 10 fF a side for bit 0, twice and
+four times that for bits 1 and 2) joined by an NMOS switch. A set bit opens the switch. Each branch
+node takes half the bit level from two 52 kohm resistors, which leaves 26 kohm for settling within a
+nanosecond of a code change and keeps the node between 0 and 1.18 V at every corner and crossing. At
+the full bit level the drain of the open switch would carry the tank swing on vdd, about 2.07 V
+against its grounded gate at tt. The dividers draw 64 uA from each set bit across both trims at tt,
+from the trim pins. Over the corners and crossings the trim search picks codes 2 to 5, which leaves
+codes 0, 1, 6 and 7 spare, and the largest step between adjacent codes is 1.10% (ilfd bench through
+``signoff sim`` at every corner and crossing, extracted core).
+
+The ilfd bench drives the CCMILFD from a sine at the VCO's smallest swing through 150 ohm, with every
+load of I and Q attached: the first divider, the dummy load, both drivers into 100 ohm, both XOR
+detectors and rot_det. It sweeps the eight codes free-running with the VCO stopped and picks the code
+as the trim search does. Lock at 4.80 GHz is then decided in one run from the operating point with
+no kick, 29 ns long and judged on its last 10 ns, and the I-to-Q phase, the swing, the current and
+the device voltages are taken in that run. If it does not lock, the bench gives no edges and the edge
+rows fail. Otherwise each edge is walked out from 4.80 GHz on a 10 MHz grid, in steps that double
+from 40 MHz until a probe fails, and the bracket is then halved to 10 MHz. Each probe starts with a
+1 mA, 150 ps kick on I, which excites both rotations equally, lasts 20 ns and is judged on its last
+10 ns, long enough to see a slip that starts after 12 ns. A probe is locked when the phase of I
+against half the input moves by at most 1 degree a ns over the last third of its window, and at
+most half as fast as over the first third plus 0.2 degree a ns. The walk stops 10% from 4.80 GHz,
+the reach of the VCO's bank, and a range that reaches beyond reads as that bound. Both edges are then
+moved against the picked code's residual and inward by half the largest trim step plus the count
+error (0.25%).
+
+Row ilfd_quadrature holds I ahead of Q by 87 to 93 degrees at 4.80 GHz at every corner, and row
+ilfd_device_voltage holds the largest gate-source, gate-drain or drain-source voltage of every device
+of the CCMILFD and its trims, and of the first stage of every load on I and Q, at or below 1.95 V.
+The design aims at 48 MHz (1%) of margin on each moved edge, and only the specification's limits
+gate.
+
+.. list-table:: ilfd bench, schematic with the extracted ccmilfd_core
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss_hot
      - ff_cold
+     - ff_hot
+     - ss_cold
    * - trim code picked
      - 4
-     - 4
-     - 3
-   * - divides from, to (GHz)
-     - 4.589, 5.016
-     - 4.646, 4.941
-     - 4.541, 5.076
+     - 2
+     - 2
+     - 5
+   * - largest step between codes (%)
+     - 0.88
+     - 0.75
+     - 0.83
+     - 1.10
+   * - raw lock range (GHz)
+     - 4.57 to 5.08
+     - 4.53 to 5.13
+     - 4.57 to 5.00
+     - 4.57 to 5.09
+   * - centre against twice the free-running frequency (%)
+     - +0.25
+     - +0.47
+     - -0.07
+     - +0.26
+   * - moved edges (GHz)
+     - 4.5890, 5.0310
+     - 4.5513, 5.0902
+     - 4.6115, 4.9789
+     - 4.5898, 5.0306
+   * - margin to 4.70 and 4.90 GHz (MHz)
+     - 111.0, 131.0
+     - 148.7, 190.2
+     - 88.5, 78.9
+     - 110.2, 130.6
+   * - I ahead of Q at 4.80 GHz (deg)
+     - 89.89
+     - 89.93
+     - 89.92
+     - 89.81
    * - swing at the VCO's smallest (V differential peak)
-     - 0.74
-     - 0.77
-     - 0.66
-   * - quadrature error, 3 sigma of 30 mismatch samples (deg)
-     - -1.20 to +1.08
-     - not run
-     - not run
+     - 0.72
+     - 0.68
+     - 0.62
+     - 0.75
+   * - largest gate-source, gate-drain or drain-source (V)
+     - 1.81
+     - 1.91
+     - 1.72
+     - 1.72
+   * - largest gate to bulk (V)
+     - 2.15
+     - 2.23
+     - 2.02
+     - 2.07
+   * - current, locked, with both trims (mA)
+     - 3.35
+     - 3.45
+     - 3.14
+     - 3.48
+
+The tt, ff_cold and ff_hot columns come from ``signoff sim signoff/davquad.toml ilfd`` at tt and at
+ff_cold on a509891, where ff_hot is the row condition of ff_cold at 125 C and 1.71 V. The ss_cold
+column is the run quoted in the design notes (CCMILFD at ss and -40 C), made on the same CCMILFD
+with an earlier version of the bench, while the drivers still carried their CMOS clock recovery on I
+and Q. The crossings record gives the other crossings, and the next clean-clone run gives ss_hot.
+
+Gate to bulk is printed on its own (gate_bulk_max_v) and is not judged. The tanks sit at vdd from the
+coil centre taps, so every gate on I or Q (the core and coupling pairs, the gate-oxide capacitors
+and the first stages of the loads) reaches vdd plus the swing against the grounded bulk, 2.02 to
+2.23 V over the corners and crossings. While the channel is inverted the oxide sees the gate-source
+and gate-drain voltages, which ilfd_device_voltage judges. Holding gate to bulk below 1.95 V would
+take a lower tank common mode, which changes the core's topology and every load on I and Q, so it
+is not made and stands open on ``signoff/pending`` (ccmilfd_gate_bulk).
+
+The quad bench runs one mismatch sample a run, with every load of I and Q attached and quad_cmp on
+the detectors. It sweeps the eight codes free-running on its own sample at the ilfd bench's time
+step (code 0 for 9 ns, then 2 ns a code), picks the code with the ilfd bench's trim search, and runs
+the locked deck at that code from the operating point with no kick, so a sample that prefers the
+reverse rotation reads near 180 degrees. Both decks take the sample's seed, and the bench fails when
+their operating points differ. A sample is locked when both waves run within 0.1% of 2.40 GHz over
+the last 3 ns, I against the input and I against Q have settled within 1 and 0.2 degree of that
+window's mean before it starts, and I drifts against the input by less than 0.1 degree a ns. The
+locked run stops at 19.5 ns, and a sample that locked less than 3 ns before its window is run again
+from the operating point to 32 ns. A sample that does not lock gives no error, and the row fails.
+
+.. list-table:: quad bench at tt, 30 mismatch samples, schematic with the extracted ccmilfd_core
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - quadrature error, mean less and plus 3 sigma (deg)
+     - -1.178 to +1.04
+   * - codes picked
+     - 3 and 4
+   * - lock time (ns)
+     - 7.5 to 10.4
+   * - samples run to 32 ns
+     - 0
+
+These figures come from ``signoff sim`` of the quad bench at tt on the work tree, with the CCMILFD,
+trim and driver netlists as committed, where the quadrature_error row reads -1.178 degrees.
 
 The input sensitivity, the smallest drive that locks across input frequency, is measured by ``make
 ilfd_sensitivity`` at tt and set against the locking-range equation of Design of 24-GHz 0.8-V 1.51-mW
 Coupling Current-Mode Injection-Locked Frequency Divider With Wide Locking Range (Section II-A). At
 the measured tank Q of 6.93 the divider needs 1.7 to 2.7 times the injection ratio that the equation
-gives between 4.60 and 5.00 GHz, and both are lopsided the same way (``ilfd_sensitivity.rst``).
+gives between 4.60 and 5.00 GHz, and both are lopsided the same way (``ilfd_sensitivity.rst``). That
+run was made before the CCMILFD change.
 
 .. image:: ilfd_sensitivity.png
+
+Output drivers
+--------------
+
+Each driver has an input stage that stays biased, so the CCMILFD sees the same load whether the
+driver is gated or not, and a CML output stage: a 48 um lvt pair with 200 ohm poly loads into the
+far-end 100 ohm, on a tail mirrored at 186 times the 20 uA reference. The input stage's outputs xp
+and xn drive the output pair, and through 55 fF they also clock the enable path. No CMOS clock
+recovery loads in_p or in_n.
+
+The tail reaches the output pair through a CML steering pair. xmen passes it to the output pair and
+xmpk parks it on out_n while the driver is gated. A steering driver pulls en or enb 0.8 V below vdd,
+which keeps the off half of the steering pair below 1% of the tail at ff and 125 C. It sits behind
+the synchroniser and the retiming flip-flop described in Start-up and modes, and all of them take
+their tails from a copy of the reference in an 8 um lvt diode, because tails mirrored from ib need
+about 0.5 V at ff and 125 C. A 48 um hold switch beside xmen, opened and closed as described there,
+keeps the enabled tail as high as one wide switch would. A 4 um device that is always on holds the
+pair's common source near its working level while gated, so the output does not dip when the pair
+takes the current back.
+
+The gate bench opens and closes the gate at 16 clock phases each way into the far-end 100 ohm. Row
+gated_output_notch takes the smallest magnitude of the far-end output at least a quarter period from
+every zero crossing, which must stay at or above 75 mV at every corner and at ss_cold and ff_hot.
+
+.. list-table:: gate bench, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_cold
+     - ff_hot
+   * - shortest pulse after an enable edge (% of a period)
+     - 48.9
+     - 49.6
+     - 47.3
+   * - lowest level a quarter period from every crossing (mV)
+     - 127.9
+     - 121.8
+     - 112.6
+   * - far-end swing, ungated (mV peak-to-peak)
+     - 369.9
+     - 353.4
+     - 306.3
+   * - supply, ungated and gated (mA)
+     - 5.42, 5.66
+     - 5.34, 5.53
+     - 5.15, 5.29
+
+These come from ``signoff sim signoff/davquad.toml gate`` at tt and at ff_cold on 1b23535, where
+ff_hot is the row condition of ff_cold at 125 C and 1.71 V. Over the five conditions of the gate
+rows (tt, ss_hot, ff_cold, ss_cold and ff_hot) the lowest level reads 112.6 to 138.1 mV, the
+shortest pulse 47.3 to 49.6% and the swing 306 to 413 mV (gate bench through ``signoff sim``,
+schematic).
 
 Phase noise and jitter
 ----------------------
@@ -486,7 +693,7 @@ pins. The reference source is taken as ideal, and the PFD's own gates, the bias 
 are left out. The VCO's 1/f^3 corner rests on the small even part of its ISF and moves between about
 50 and 500 kHz from run to run, which moves its share by about 0.01 ps.
 
-.. list-table:: Jitter estimate by source, model bench (ps rms, 10 kHz to 40 MHz at 2.4 GHz)
+.. list-table:: Jitter estimate by source, model bench (ps rms, 10 kHz to 40 MHz at 2.4 GHz), before the CCMILFD and driver changes
    :header-rows: 1
 
    * - Source
@@ -569,15 +776,18 @@ Power
 
 The power row is measured in the ten-cycle run of the ``loop`` bench, with every analog block as
 transistors, both drivers ungated into 100 ohm, the monitor on and the CCMILFD locked: 35.73 mW at tt
-against the 40 mW limit. The logic is not in that run. The flow puts it at 5.48 mW at tt (see Logic
-implementation), which brings the whole IP to about 41.2 mW, above the 40 mW limit. This stands on
-``signoff/pending`` (power_with_logic).
+against the 40 mW limit in the release run of 6189262, before the CCMILFD and driver changes. Since
+the driver change each driver draws about 0.34 mA more ungated at tt in the gate bench (see Output
+drivers), and the next clean-clone run gives the row again. The logic is not in the loop bench. The
+flow puts it at 5.48 mW at tt (see Logic implementation), which with the release run's 35.73 mW
+brings the whole IP to about 41.2 mW, above the 40 mW limit. This stands on ``signoff/pending``
+(power_with_logic).
 
 Block currents are from the schematic, with the CCMILFD core extracted, in the block benches named
 below as they ran in the clean-clone run of 6189262. The bias figure is from ``signoff sim
 signoff/davquad.toml bias_quick --corner tt`` on the same commit, because no row uses that bench and
 ``signoff run`` skips it. Each figure includes the block's own 20 uA bias input where the bench feeds
-one.
+one. The CCMILFD and Output drivers sections give those two blocks' currents since their changes.
 
 .. list-table::
    :header-rows: 1
@@ -592,7 +802,7 @@ one.
      - 2.97
      - 2.92
      - vco
-   * - ccmilfd, locked, with both trims
+   * - ccmilfd, locked, with both trims, before the CCMILFD change
      - 3.38
      - 3.27
      - 3.47
@@ -622,7 +832,7 @@ one.
      - 0.04
      - 0.04
      - dividers
-   * - out_driver, each of two, ungated
+   * - out_driver, each of two, ungated, before the driver change
      - 5.08
      - 4.86
      - 5.03
@@ -667,14 +877,20 @@ Corners and crossings
 ---------------------
 
 Sign-off runs every bench at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors
-high) and ff_cold (ff, 1.89 V, -40 C, resistors and capacitors low). ``make crossings`` runs every
-block's shortest bench once at the other crossings that the ranges allow: ss_cold (ss, 1.71 V, -40 C,
-passives high), ff_hot (ff, 1.71 V, 125 C, passives low), ss_lowrc (ss, 1.71 V, 125 C, passives low)
-and ff_highrc (ff, 1.89 V, -40 C, passives high). The record is ``crossings.rst``. The driver's two
-crossing cases are rows of the sign-off (driver_swing_fast_hot, gated_output_pulse_slow_cold). Two
-cases stay open: at ss_cold the CCMILFD's low edge is 4.797 GHz, above the 4.70 GHz it must reach, and
-I leads Q by 65 degrees there, and the quad deck's 17 ns run ends before the CCMILFD locks at
-ss_cold, ff_hot and ss_lowrc.
+high) and ff_cold (ff, 1.89 V, -40 C, resistors and capacitors low). Rows that name a crossing run
+their bench again inside sign-off, ss_cold as ss_hot at -40 C and ff_hot as ff_cold at 125 C and
+1.71 V. These rows hold the CCMILFD's lock edges and I-to-Q phase (the ilfd rows ending in _slow_cold
+and _fast_hot), the gate's notch (gated_output_notch_slow_cold and gated_output_notch_fast_hot), the
+driver's swing at ff_hot (driver_swing_fast_hot) and its shortest pulse at ss_cold
+(gated_output_pulse_slow_cold). The CCMILFD locks at both crossings with I close to 90 degrees ahead
+of Q (see CCMILFD), and the gate holds its notch rows at both (see Output drivers).
+
+``make crossings`` runs every block's shortest bench once at the crossings that the ranges allow:
+ss_cold (ss, 1.71 V, -40 C, passives high), ff_hot (ff, 1.71 V, 125 C, passives low), ss_lowrc (ss,
+1.71 V, 125 C, passives low) and ff_highrc (ff, 1.89 V, -40 C, passives high). There the CCMILFD
+locks at the code that the trim search picks, and the quad bench locks on its nominal sample at the
+code that its own sweep picks. The results, failures included, are recorded in ``crossings.rst``,
+which the target writes.
 
 Coils
 -----

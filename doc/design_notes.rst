@@ -238,10 +238,12 @@ The ilfd bench took 4.80 GHz as locked
    At ss, -40 C, 1.71 V (extracted core, trim 2) the edge search used 4.80 GHz as its locked start
    without probing it and placed its first probe from a table keyed by corner, so its edges (4.76 or
    4.80 GHz raw) changed with the table. The bench now decides lock at 4.80 GHz twice, in a run from
-   the operating point with no kick and in a kicked probe like the edge probes, and gives no edges
-   unless both lock, so the six edge rows fail where the divider does not lock there. The search
-   walks out from 4.80 GHz in doubling steps on a 10 MHz grid, so its edges depend only on the
-   circuit.
+   the operating point with no kick and in a kicked probe like the edge probes, with the same
+   decision over windows of the same length, and gives no edges unless both lock, so the six edge
+   rows fail where the divider does not lock there. Both are needed: at ss and -40 C the run from the
+   operating point held the input's phase while I led Q by 65 degrees, and only the kicked probe
+   slipped. The search walks out from 4.80 GHz in doubling steps on a 10 MHz grid, so its edges
+   depend only on the circuit.
 
 Edge probes too short for a slow slip
    Probes of 14 ns judged from their last 8 ns could not see a slip that starts after 12 ns. Probes
