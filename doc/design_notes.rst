@@ -397,6 +397,19 @@ Steering driver leak at ff and 125 C
    device conducted, en rose only to 1.60 V and xmpk stayed partly on while the hold switch was open.
    The pulses after gating fell to 45.0% at ff, 125 C and 1.71 V. An 8 um pair at 0.4 mA gives 46.9%.
 
+Parking device leak with fast poly
+   At ss, 125 C and 1.71 V with fast passives (ss_lowrc of the crossings) the shortest pulse read
+   44.99%. The steering driver's loads dropped only 0.63 V there, so enb sat near 1.05 V while the
+   driver was enabled. Until the hold switch closed the tail sat at 0.32 V, and the lvt xmpk still
+   carried 1.1 mA when xp fell after the steering crossing and about 0.3 mA until the hold switch
+   closed, some 700 ps later. The extra current on out_n offset the pulses after enabling (45.9,
+   52.6 and 47.6%, and 45.0% after the latest edge), and the hold switch, which opens with out_en,
+   did the same to the last pulse before gating (45.3%). A hold pull-up four times stronger closed
+   the switch inside the first pulse and shortened it to 43.8%. A standard-threshold xmpk raised the
+   supply at tt by 0.13 mA and left 2.9 mV of notch margin at ff, 125 C and 1.71 V. The driver loads
+   are now 2.4 kohm, which holds enb about 0.75 V below vdd there, and the shortest pulse reads
+   46.6% at the same current (gate bench through ``signoff sim``, schematic).
+
 Supply overridden in block decks
    The first driver, monitor, quad and bias decks set .param vdd=1.8 after the corner's own value,
    and the driver deck was found running its ss_hot and ff_cold cases at 1.8 V. Those lines are gone,

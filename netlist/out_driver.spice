@@ -139,12 +139,13 @@ cw_rs_p rs_p vss 2f
 cw_rs_n rs_n vss 2f
 
 * steering driver
-* 0.4 ma into 2 kohm, 0.8 v below vdd, which keeps the off half of the steering pair below 1% of the
-* tail at ff and 125 c
+* 0.4 ma into 2.4 kohm, about 0.95 v below vdd
+* the low level must stay near 0.75 v below vdd with fast poly at ss and 125 c, or the lvt xmpk keeps
+* about 0.3 ma of the enabled tail while the hold switch is open
 * 8 um standard threshold pair, whose common source stays below en and enb and high enough that the
 * off side is cut at ff and 125 c
-xrstp vdd en vss sky130_fd_pr__res_high_po w=1 l=5
-xrstn vdd enb vss sky130_fd_pr__res_high_po w=1 l=5
+xrstp vdd en vss sky130_fd_pr__res_high_po w=1 l=6
+xrstn vdd enb vss sky130_fd_pr__res_high_po w=1 l=6
 xmstp enb rs_p stt vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xmstn en rs_n stt vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xmstt stt nb vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=32 ad=23.2 as=23.2 pd=164.6 ps=164.6
