@@ -694,7 +694,21 @@ Preset missed the start error at tt (open)
    Their earlier feedback edges (5.087 and 4.630 ns) show that the divider chain started about two
    VCO cycles apart. The interpolated edge set the reference 250 ps ahead, and the ten-cycle run
    started at 137.95 ps. At ss_hot and ff_cold it started at 249.84 and 250.03 ps. The ten-cycle rows
-   are ratios, and the miss is not mended.
+   are ratios, and the miss is not mended. With the present CCMILFD and drivers the clean-clone run
+   of 7e0d9b1 started at 250.04 ps at tt, so the case depends on where the chain starts and can
+   return with any change of the netlists.
+
+CI time with the crossing rows
+   The clean-clone run of 7e0d9b1 took 164.4 core-minutes and 2142 s on 8 cores with four jobs,
+   against 138.5 core-minutes for the release run of 6189262 on another machine. The loop bench fell
+   from about 1000 to 838 to 978 s a corner, while the ilfd bench rose from about 280 s at three
+   corners to 359 to 499 s at five conditions (probes of 20 ns, the search walked from 4.80 GHz and
+   the kicked probe beside the run from the operating point) and the quad bench from about 13 to 25
+   core-minutes (its own trim sweep in every sample). The machine's load raised the CPU time of the
+   same runs by a fifth to a quarter against runs with fewer jobs beside them. Signoff started the
+   loop bench about 11 minutes into the run, after the ilfd, model, pump, quad and vco benches, so
+   the load stayed near four of the eight cores for its first part and the wall time ran past 30
+   minutes.
 
 Run time of the quad deck
    With every load attached, the quad deck took 68 s a sample at 4 ps steps. KLU roughly halves the
@@ -882,6 +896,14 @@ Trim switch above 1.95 V
    from two 52 kohm resistors, which leaves 26 kohm for settling and keeps the node between 0 and
    1.18 V at every corner and crossing. The dividers draw 64 uA from each set bit across both trims
    at tt, from the trim pins.
+
+Margins of the lock edges
+   The design aims at 48 MHz (1%) on every moved lock edge against 4.70 and 4.90 GHz. In the
+   clean-clone run of 7e0d9b1 (ilfd bench, extracted core) the low and high margins are 111 and 131
+   MHz at tt, 61 and 63 MHz at ss_hot, 149 and 190 MHz at ff_cold, 112 and 145 MHz at ss, 1.71 V,
+   -40 C with slow passives, and 88 and 79 MHz at ff, 1.71 V, 125 C with fast passives. The crossings
+   sweep on c3f357d gives 67 and 64 MHz at ss, 125 C with fast passives and 144 and 182 MHz at ff,
+   1.89 V, -40 C with slow passives. Every edge clears the aim; ss_hot, at 61 MHz, has the least.
 
 Gate to bulk on the tanks (open)
    The tanks of the CCMILFD sit at vdd from the coil centre taps, so every gate on I or Q (the core

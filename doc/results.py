@@ -114,10 +114,10 @@ def table(paths):
             measured = values.get(row["name"], {})
             corners = row.get("corners", CORNERS)
             cells = [cell(measured.get(corner, [])) if corner in corners else "n/a" for corner in CORNERS]
-            if row.get("samples"):
-                cells = [text or "samples at tt" for text in cells]
             if not any(cells[index] for index, corner in enumerate(CORNERS) if corner in corners):
                 cells = [text or "not measured" for text in cells]
+            if row.get("samples"):
+                cells = [text or "samples at tt" for text in cells]
             title = row["name"] + (" (stretch)" if row.get("stretch") else "")
             drawn = benches.get(bench, [])
             # a configuration of kind analog simulates only its drawn cells, all extracted

@@ -29,145 +29,203 @@ manual is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure in the table comes from one run of `.ci/run` on a clean clone of commit 6189262 (8 cores,
-empty HOME), which ran `signoff run signoff/ccmilfd_core.toml` (the drawn core alone) and `signoff run
-signoff/davquad.toml`, both with the verdict SIGNOFF PASS, and was printed from the two runs'
-`spec/values.csv` by `python3 doc/results.py`. Source says where a figure comes from: the schematic,
-the schematic with the extracted CCMILFD core (every bench that holds the CCMILFD), the extracted core
-alone, the settling run, the loop model fitted to block runs of the same corner, the logic's RTL, or
-the RTL through the stock flow (routed layout). The jitter rows are estimates from `.noise` and the
-impulse sensitivity functions, made by the model bench. Stretch rows are printed and gate nothing; both
-are met. Open items of the design, which no row of the sign-off catches, stand on `signoff/pending`.
+Every figure in the table comes from one run of `.ci/run` on a clean clone of commit 7e0d9b1 (8 cores,
+empty HOME), which ran `signoff run signoff/ccmilfd_core.toml` (the drawn core alone), with the
+verdict SIGNOFF PASS, and `signoff run signoff/davquad.toml`, with the verdict SIGNOFF OPEN: the only
+two rows that fail, quadrature_error_trimmed and logic_power, stand on `signoff/pending`, because the
+quadrature trim and the clock gating of the logic are not built yet. The four planted faults were
+caught. The table was printed from the two runs' `spec/values.csv` by `python3 doc/results.py`.
+Source says where a figure comes from: the schematic, the schematic with the extracted CCMILFD core
+(every bench that holds the CCMILFD), the extracted core alone, the settling run, the loop model
+fitted to block runs of the same corner, the logic's RTL, or the RTL through the stock flow (routed
+layout). The jitter rows are estimates from `.noise` and the impulse sensitivity functions, made by
+the model bench. Stretch rows are printed and gate nothing; quadrature_error_stretch and
+jitter_stretch are met, and quadrature_error_trimmed_stretch is not measured. Rows with `_slow_cold`
+run at ss, 1.71 V, -40 C with slow passives and are printed under ss_hot, and rows with `_fast_hot`
+at ff, 1.71 V, 125 C with fast passives under ff_cold. Open items of the design, which no row of the
+sign-off catches, stand on `signoff/pending` too.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| vco_covers_4g80 | at least 0 | MHz | 213.6 | 199 | 182.1 | vco | schematic, extracted ccmilfd_core |
-| vco_band_4g68_4g92 | at least 120 | MHz | 213.6 | 199 | 182.1 | vco | schematic, extracted ccmilfd_core |
-| vco_bank_overlap | at least 30 | % | 714.4 | 690.8 | 650 | vco | schematic, extracted ccmilfd_core |
-| ilfd_lock_low | at most 4.7 | GHz | 4.589 | 4.646 | 4.541 | ilfd | schematic, extracted ccmilfd_core |
-| ilfd_lock_high | at least 4.9 | GHz | 5.016 | 4.941 | 5.076 | ilfd | schematic, extracted ccmilfd_core |
-| quadrature_error | at least -3, at most 3 (3sigma of 30 samples) | deg | -1.196 to 1.077 | samples at tt | samples at tt | quad | schematic, extracted ccmilfd_core |
-| quadrature_error_stretch (stretch) | at least -1.5, at most 1.5 (3sigma of 30 samples) | deg | -1.196 to 1.077 | samples at tt | samples at tt | quad | schematic, extracted ccmilfd_core |
+| vco_covers_4g80 | at least 0 | MHz | 213.8 | 199.2 | 182.5 | vco | schematic, extracted ccmilfd_core |
+| vco_band_4g68_4g92 | at least 120 | MHz | 213.8 | 199.2 | 182.5 | vco | schematic, extracted ccmilfd_core |
+| vco_bank_overlap | at least 30 | % | 713.8 | 687 | 649.2 | vco | schematic, extracted ccmilfd_core |
+| ilfd_lock_low | at most 4.7 | GHz | 4.589 | 4.639 | 4.551 | ilfd | schematic, extracted ccmilfd_core |
+| ilfd_lock_high | at least 4.9 | GHz | 5.031 | 4.963 | 5.09 | ilfd | schematic, extracted ccmilfd_core |
+| quadrature_error | at least -3, at most 3 (3sigma of 30 samples) | deg | -1.178 to 1.04 | samples at tt | samples at tt | quad | schematic, extracted ccmilfd_core |
+| quadrature_error_stretch (stretch) | at least -1.5, at most 1.5 (3sigma of 30 samples) | deg | -1.178 to 1.04 | samples at tt | samples at tt | quad | schematic, extracted ccmilfd_core |
 | reference_spur | at most -42 | dBc | -79.29 | -73.32 | -79.14 | pump | schematic |
-| jitter | at most 1.5 | ps | 0.3156 | 0.4006 | 0.2589 | model | model, estimate from .noise and the ISF |
-| jitter_stretch (stretch) | at most 1.2 | ps | 0.3156 | 0.4006 | 0.2589 | model | model, estimate from .noise and the ISF |
-| cold_start | at most 30 | us | 14.11 | 14.11 | 14.09 | model | model |
-| loss_of_reference_flag | at most 16 | periods | 9.273 | 9.064 | 11.43 | model | model |
-| gated_output_pulse | at least 45 | % | 49.87 | 49.91 | 48.36 | gate | schematic |
-| power | at most 40 | mW | 35.73 | n/a | n/a | loop | schematic, extracted ccmilfd_core |
+| jitter | at most 1.5 | ps | 0.3125 | 0.4002 | 0.2578 | model | model, estimate from .noise and the ISF |
+| jitter_stretch (stretch) | at most 1.2 | ps | 0.3125 | 0.4002 | 0.2578 | model | model, estimate from .noise and the ISF |
+| cold_start | at most 30 | us | 14.1 | 14.12 | 14.92 | model | model |
+| loss_of_reference_flag | at most 16 | periods | 9.168 | 11.23 | 11.44 | model | model |
+| gated_output_pulse | at least 45 | % | 49.48 | 48.45 | 49.7 | gate | schematic |
+| power | at most 40 | mW | 37.32 | n/a | n/a | loop | schematic, extracted ccmilfd_core |
 | lock_count_typical | 320 | cycles | 320 | n/a | n/a | loop | schematic, extracted ccmilfd_core |
-| lock_correction_typical | at most 0.8 | ratio | 0.2395 | n/a | n/a | loop | schematic, extracted ccmilfd_core |
+| lock_correction_typical | at most 0.8 | ratio | 0.286 | n/a | n/a | loop | schematic, extracted ccmilfd_core |
 | lock_count | 320 | cycles | 320 | 320 | 320 | loop | schematic, extracted ccmilfd_core |
-| lock_correction | at most 0.8 | ratio | 0.2395 | 0.1731 | 0.3653 | loop | schematic, extracted ccmilfd_core |
-| settled_lock | at most 50 | ps | 6.731 | 18.5 | 9.938 | loop | settling run |
-| model_agreement | at most 20 | % | 8.97 | 3.9 | 10.89 | loop | model against settling run |
+| lock_correction | at most 0.8 | ratio | 0.286 | 0.1691 | 0.397 | loop | schematic, extracted ccmilfd_core |
+| settled_lock | at most 50 | ps | 8.435 | 19.33 | 10.83 | loop | settling run |
+| model_agreement | at most 20 | % | 8.66 | 5.23 | 11.1 | loop | model against settling run |
 | logic_bench | at most 0 | failures | 0 | n/a | n/a | logic | RTL |
 | logic_reset | at most 0 | outputs | 0 | n/a | n/a | logic | RTL |
 | flow_routing | at most 0 | violations | 0 | n/a | n/a | flow | RTL through the flow |
 | flow_setup_slack | at least 0 | ns | 0.0737 | n/a | n/a | flow | RTL through the flow |
 | flow_hold_slack | at least 0 | ns | 0.0954 | n/a | n/a | flow | RTL through the flow |
-| model_phase_margin | at least 45 | deg | 63.42 | 58.81 | 64.75 | model | model |
-| model_phase_margin_typical | at least 45 | deg | 63.42 | n/a | n/a | model | model |
-| ilfd_swing | at least 0.5 | V | 0.7408 | 0.7737 | 0.661 | ilfd | schematic, extracted ccmilfd_core |
+| ilfd_quadrature | at least 87, at most 93 | deg | 89.89 | 89.75 | 89.93 | ilfd | schematic, extracted ccmilfd_core |
+| ilfd_lock_low_slow_cold | at most 4.7 | GHz | n/a | 4.588 | n/a | ilfd | schematic, extracted ccmilfd_core |
+| ilfd_lock_high_slow_cold | at least 4.9 | GHz | n/a | 5.045 | n/a | ilfd | schematic, extracted ccmilfd_core |
+| ilfd_quadrature_slow_cold | at least 87, at most 93 | deg | n/a | 89.83 | n/a | ilfd | schematic, extracted ccmilfd_core |
+| ilfd_lock_low_fast_hot | at most 4.7 | GHz | n/a | n/a | 4.612 | ilfd | schematic, extracted ccmilfd_core |
+| ilfd_lock_high_fast_hot | at least 4.9 | GHz | n/a | n/a | 4.979 | ilfd | schematic, extracted ccmilfd_core |
+| ilfd_quadrature_fast_hot | at least 87, at most 93 | deg | n/a | n/a | 89.92 | ilfd | schematic, extracted ccmilfd_core |
+| quadrature_error_trimmed | at least -0.75, at most 0.75 (3sigma of 30 samples) | deg | not measured | not measured | not measured | quad | schematic, extracted ccmilfd_core |
+| quadrature_error_trimmed_stretch (stretch) | at least -0.4, at most 0.4 (3sigma of 30 samples) | deg | not measured | not measured | not measured | quad | schematic, extracted ccmilfd_core |
+| logic_power | at most 1.5 | mW | not measured | n/a | n/a | flow | RTL through the flow |
+| gated_output_notch | at least 75 | mV | 123.4 | 112.5 | 119.2 | gate | schematic |
+| gated_output_notch_slow_cold | at least 75 | mV | n/a | 131.3 | n/a | gate | schematic |
+| gated_output_notch_fast_hot | at least 75 | mV | n/a | n/a | 110 | gate | schematic |
+| model_phase_margin | at least 45 | deg | 63.44 | 58.86 | 64.74 | model | model |
+| model_phase_margin_typical | at least 45 | deg | 63.44 | n/a | n/a | model | model |
+| ilfd_swing | at least 0.5 | V | 0.7198 | 0.7081 | 0.681 | ilfd | schematic, extracted ccmilfd_core |
 | divider_points | at most 0 | points | 0 | 0 | 0 | dividers | schematic |
 | divider_points_typical | at most 0 | points | 0 | n/a | n/a | dividers | schematic |
 | divider_start | at most 0 | points | 0 | 0 | 0 | dividers | schematic |
-| driver_swing | at least 300 | mV | 370.8 | 345.7 | 349.4 | gate | schematic |
+| driver_swing | at least 300 | mV | 370.2 | 338.8 | 353.4 | gate | schematic |
 | monitor_flag | at most 0 | decisions | 0 | 0 | 0 | monitor | schematic |
 | monitor_rotation | at most 0 | samples | 0 | 0 | 0 | monitor | schematic |
 | pump_closing | at least 1 | flag | 1 | 1 | 1 | pump | schematic |
 | pump_closing_lag | at most 100 | ps | 8.719 | 1.539 | 6.608 | pump | schematic |
 | pump_closing_lead | at least 1 | flag | 1 | 1 | 1 | pump | schematic |
-| gated_output_pulse_typical | at least 45 | % | 49.87 | n/a | n/a | gate | schematic |
-| driver_swing_fast_hot | at least 300 | mV | n/a | n/a | 309.1 | gate | schematic |
-| gated_output_pulse_slow_cold | at least 45 | % | n/a | 49.92 | n/a | gate | schematic |
-| locked_swing | at least 0.5 | V | 0.7408 | 0.7737 | 0.661 | core | extracted |
+| gated_output_pulse_typical | at least 45 | % | 49.48 | n/a | n/a | gate | schematic |
+| driver_swing_fast_hot | at least 300 | mV | n/a | n/a | 307.8 | gate | schematic |
+| gated_output_pulse_slow_cold | at least 45 | % | n/a | 49.44 | n/a | gate | schematic |
+| ilfd_device_voltage | at most 1.95 | V | 1.812 | 1.72 | 1.908 | ilfd | schematic, extracted ccmilfd_core |
+| locked_swing | at least 0.5 | V | 0.7198 | 0.7081 | 0.681 | core | extracted |
 
 The ten-cycle runs (bench `loop`) hold the whole top netlist as transistors, with the extracted
 CCMILFD core, both drivers ungated into 100 ohm and the monitor on. Each starts from the band and trim
-codes that the block benches pick (band 7, 5 and 10, trim 4, 4 and 3 at tt, ss_hot and ff_cold), with
-vctrl preset from two open-loop runs of the same deck (0.859, 0.830, 0.897 V). The reference starts ahead of the
-feedback by 138, 250 and 250 ps, and the error after ten periods was 33.0, 43.3 and 91.3 ps. The first feedback edge is not
-smooth in vctrl, so the start at tt lies 112 ps short of the 250 ps aimed at (design notes, Loop bench).
-The settling runs (same bench) keep the transistor bias, reference buffer, PFD, pump, filter and last
-TSPC stage, and replace the VCO, CCMILFD and feedback divider by a behavioural chain fitted in the same
-bench from block runs at the corner. They start 250 ps late and run 180 reference periods, and the
-largest error over the last 20 periods is the settled_lock figure. The model, fitted from the same block
-runs, is run on the same phase step, and model_agreement is the largest difference between the two,
-over the periods until the settling run is within 10% of its start, as a share of the start error.
-`doc/lock_transient.png` shows both runs at tt.
+codes that the bench's own block runs pick (the vco and ilfd benches pick band 7, 5 and 10 and trim 4,
+5 and 2 at tt, ss_hot and ff_cold), with vctrl preset from two open-loop runs of the same deck (0.860,
+0.832 and 0.898 V). The reference starts ahead of the feedback by 250.0, 249.8 and 250.0 ps, and the
+error after ten periods was 71.5, 42.2 and 99.3 ps. The settling runs (same bench) keep the
+transistor bias, reference buffer, PFD, pump, filter and last TSPC stage, and replace the VCO,
+CCMILFD and feedback divider by a behavioural chain fitted in the same bench from block runs at the
+corner. They start 250 ps late and run 160 reference periods, and the largest error over the last 20
+periods is the settled_lock figure. The model, fitted from the same block runs, is run on the same
+phase step, and model_agreement is the largest difference between the two, over the periods until
+the settling run is within 10% of its start, as a share of the start error. `doc/lock_transient.png`
+shows both runs at tt.
 
-The power row holds the analog blocks as transistors. The flow puts the logic at 5.48 mW at tt
-with the tool's default activity, which brings the whole IP to about 41.2 mW, above the 40 mW
-of the power row; this stands on `signoff/pending` (power_with_logic).
+The power row holds the analog blocks as transistors: 37.32 mW at tt, with both drivers ungated. The
+flow puts the logic at 5.48 mW at tt with the tool's default activity, which brings the whole IP to
+about 42.8 mW, above the 40 mW of the power row. This stands on `signoff/pending` (power_with_logic)
+until the logic's idle parts are clock-gated.
 
 Block figures of the same CI run, from the schematic with the extracted CCMILFD core except the
 model's and the flow's:
 
 | Block | Figure | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| vco | band picked, vctrl at 4.80 GHz | 7, 0.851 V | 5, 0.825 V | 10, 0.885 V | vco |
-| vco | gain at the lock point | 573 MHz/V | 540 MHz/V | 539 MHz/V | vco |
+| vco | band picked, vctrl at 4.80 GHz | 7, 0.852 V | 5, 0.826 V | 10, 0.886 V | vco |
+| vco | gain at the lock point | 575 MHz/V | 542 MHz/V | 534 MHz/V | vco |
 | vco | varactor wells on vctrl | 0.50 pF | 0.47 pF | 0.51 pF | vco |
-| vco | tank swing at the lock point | 1.31 V | 1.27 V | 1.30 V | vco |
-| ccmilfd | trim code picked, residual | 4, +0.32% | 4, +0.31% | 3, +0.20% | ilfd |
-| ccmilfd | largest trim step | 0.98% | 1.23% | 0.83% | ilfd |
-| ccmilfd | centre of the locking range against free running | +0.10% | -0.10% | +0.22% | ilfd |
-| ccmilfd | I ahead of Q | 89.89 deg | 89.61 deg | 89.94 deg | ilfd |
+| vco | tank swing at the lock point | 1.31 V | 1.26 V | 1.30 V | vco |
+| ccmilfd | trim code picked, residual | 4, +0.27% | 5, +0.16% | 2, +0.15% | ilfd |
+| ccmilfd | largest trim step | 0.88% | 1.07% | 0.75% | ilfd |
+| ccmilfd | centre of the locking range against free running | +0.25% | +0.05% | +0.47% | ilfd |
+| ccmilfd | I ahead of Q at 4.80 GHz | 89.89 deg | 89.75 deg | 89.93 deg | ilfd |
+| ccmilfd | largest gate-source, gate-drain or drain-source voltage | 1.81 V | 1.72 V | 1.91 V | ilfd |
+| ccmilfd | largest gate to bulk | 2.15 V | 2.06 V | 2.23 V | ilfd |
+| ccmilfd | supply current, locked at 4.80 GHz | 3.35 mA | 3.22 mA | 3.45 mA | ilfd |
+| driver | shortest pulse, notch level, far-end swing | 49.5%, 123 mV, 370 mV | 48.5%, 113 mV, 339 mV | 49.7%, 119 mV, 353 mV | gate |
+| driver | supply ungated and gated, one driver | 5.43, 5.66 mA | 5.16, 5.58 mA | 5.35, 5.52 mA | gate |
 | dividers | delay from the 2.4 GHz input to fb | 0.83 ns | 1.06 ns | 0.66 ns | dividers |
 | cp | up and down mismatch over 0.4 to 1.3 V | 3.2% | 3.0% | 2.9% | pump |
 | cp | net charge over 300 uA times the error, 20 ps to 1 ns | 0.90 to 1.01 | 0.91 to 0.99 | 0.89 to 1.01 | pump |
 | cp | vpreset, its Thevenin resistance | 0.847 V, 3.9 kohm | 0.805 V, 4.6 kohm | 0.889 V, 3.3 kohm | pump |
 | loop | net charge at zero error, model bench's pump table | -0.5 fC | +1.9 fC | -0.1 fC | model |
-| loop | bandwidth at the fitted lock point | 2.93 MHz | 2.96 MHz | 2.45 MHz | model |
-| loop | ten-cycle ratio of the model | 0.210 | 0.182 | 0.294 | model |
+| loop | bandwidth and phase margin at the fitted lock point | 2.92 MHz, 63.4 deg | 2.95 MHz, 58.9 deg | 2.44 MHz, 64.7 deg | model |
+| loop | ten-cycle ratio of the model, against the transistors | 0.212, 0.286 | 0.184, 0.169 | 0.297, 0.397 | model, loop |
 | logic | standard-cell area, power at tt (routed) | 31810 um2, 5.48 mW | n/a | n/a | flow |
 
+The CCMILFD holds at every corner and at every crossing of the specification's ranges. The design aims
+at 48 MHz (1%) of margin on each moved lock edge against 4.70 and 4.90 GHz; only the limits gate.
+Margins of the moved edges, low and high, from the ilfd bench (schematic with the extracted core):
+
+| Condition | Trim code | Moved edges | Margins | Run |
+|---|---|---|---|---|
+| tt | 4 | 4.589, 5.031 GHz | 111, 131 MHz | CI run of 7e0d9b1 |
+| ss_hot | 5 | 4.639, 4.963 GHz | 61, 63 MHz | CI run of 7e0d9b1 |
+| ff_cold | 2 | 4.551, 5.090 GHz | 149, 190 MHz | CI run of 7e0d9b1 |
+| ss, 1.71 V, -40 C, slow passives | 4 | 4.588, 5.045 GHz | 112, 145 MHz | CI run of 7e0d9b1 |
+| ff, 1.71 V, 125 C, fast passives | 2 | 4.612, 4.979 GHz | 88, 79 MHz | CI run of 7e0d9b1 |
+| ss, 1.71 V, 125 C, fast passives | 3 | 4.633, 4.964 GHz | 67, 64 MHz | make crossings on c3f357d |
+| ff, 1.89 V, -40 C, slow passives | 4 | 4.556, 5.082 GHz | 144, 182 MHz | make crossings on c3f357d |
+
 Integrated jitter, estimated by source at the 2.4 GHz output from 10 kHz to 40 MHz (model bench of the
-same run, ps rms):
+same run, ps rms). The estimate leaves out the PFD's gates, the bias block and the supply, and its
+CCMILFD deck lacks the drivers, XOR detectors and rot_det (jitter_sources on `signoff/pending`):
 
 | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| total | 0.316 | 0.401 | 0.259 |
+| total | 0.313 | 0.400 | 0.258 |
 | pump | 0.184 | 0.244 | 0.139 |
 | filter resistors | 0.150 | 0.170 | 0.121 |
 | reference buffer | 0.009 | 0.010 | 0.009 |
 | dividers | 0.187 | 0.251 | 0.157 |
-| VCO | 0.086 | 0.091 | 0.088 |
-| CCMILFD | 0.022 | 0.026 | 0.021 |
+| VCO | 0.076 | 0.091 | 0.086 |
+| CCMILFD | 0.023 | 0.027 | 0.021 |
 
-The drawn core moved the CCMILFD's figures as follows. These come from the clean-clone run of 010512d
-(extracted) and from `signoff sim signoff/davquad.toml BENCH --schematic` (and `signoff/ccmilfd_core.toml
-core --schematic`) on that commit; the CCMILFD, its core and the loads on I and Q that these benches
-hold have not changed since, apart from the output drivers' tail, which sits behind their input stage.
-
-| Figure | Schematic tt / ss_hot / ff_cold | Extracted tt / ss_hot / ff_cold | Bench |
-|---|---|---|---|
-| trim code picked | 2 / 2 / 2 | 4 / 4 / 3 | ilfd |
-| ilfd_lock_low (GHz) | 4.577 / 4.629 / 4.539 | 4.590 / 4.646 / 4.541 | ilfd |
-| ilfd_lock_high (GHz) | 5.049 / 4.960 / 5.092 | 5.016 / 4.941 / 5.076 | ilfd |
-| ilfd_swing (V) | 0.712 / 0.723 / 0.700 | 0.741 / 0.774 / 0.661 | ilfd |
-| locked_swing (V) | 0.712 / 0.723 / 0.700 | 0.741 / 0.774 / 0.661 | core |
-| quadrature_error, 3sigma of 30 samples at tt (deg) | -1.581 to +1.435 | -1.196 to +1.077 | quad |
-
-The drawn core adds about 12.4 fF of wiring on each of I and Q, which lowers the free-running frequency
-by about two trim codes. The quad deck runs at the extracted core's code (trim 4), so its schematic
-figure comes from two codes above the schematic's own pick. Every binding row is met on both; the
-quadrature stretch row (1.5 degrees) is missed on the schematic at that code.
+The drawn core's effect on the CCMILFD was compared against its schematic on 010512d (design notes,
+Layout): about 12.4 fF of wiring on each of I and Q, about two trim codes. That comparison was not
+repeated after the change of the tank capacitors' bias and the trim branches.
 
 The crossings of the supply, temperature and process ranges that the sign-off corners leave out are
-run by `make crossings` (doc/crossings.rst, make crossings on 6189262). Two cases stay open there and stand on
-`signoff/pending`: at ss, -40 C and slow passives the CCMILFD's low edge is 4.797 GHz, and the quad
-deck's 17 ns run ends before the CCMILFD locks at three crossings. The CCMILFD's input sensitivity is
-measured by `make ilfd_sensitivity` against the locking-range equation of its paper
-(doc/ilfd_sensitivity.rst, a run on the work tree at a2ab6b5 whose cells have not changed since): the divider needs 1.7 to 2.7 times the injection ratio that the
-equation gives between 4.60 and 5.00 GHz. `signoff run --release` on the same commit is recorded in
-the design notes (Release run).
+run by `make crossings` (doc/crossings.rst), here on c3f357d with seven ngspice processes at once, and
+its gate runs again on c7c372e after the drivers' steering loads changed, which the other benches
+hold only behind the drivers' input stage. Every run finished and every row was met at the four
+crossings. The CCMILFD's input sensitivity (`make ilfd_sensitivity`, doc/ilfd_sensitivity.rst) was
+measured on a2ab6b5, before the change of the CCMILFD's tank capacitors, and is not repeated here:
+the divider then needed 1.7 to 2.7 times the injection ratio that the locking-range equation of its
+paper gives between 4.60 and 5.00 GHz.
 
 Block currents and the reference manual are in `doc/datasheet.rst`. `doc/lock_transient.png` (the tt
 ten-cycle and settling runs), `doc/vco_tuning.png` (the vco bench at tt) and `doc/phase_noise.png` (the
 model bench at ss_hot, the corner with the most jitter) were drawn from the CI run's build folder by
 `make plots`, and `doc/layout.png` from the GDS by `layout/plot.py`.
+
+### CI time
+
+The clean-clone run above took 2142 s of wall time on 8 cores and 164.4 core-minutes of CPU (user plus
+system), with four sign-off jobs at once. That is above the 30 minutes and the 120 core-minutes aimed
+at, and above the 150 core-minutes that a machine of 2 cores can finish within CI's 120 minutes, by
+14.4 core-minutes. The benches printed this CPU time of their own (`doc/cpu.py`, in seconds):
+
+| Bench | tt | ss_hot | ff_cold | Crossing rows |
+|---|---|---|---|---|
+| loop | 838 | 856 | 978 | |
+| ilfd | 359 | 453 | 499 | 449 (ss, -40 C), 409 (ff, 125 C, 1.71 V) |
+| quad, 30 samples | 1523 | | | |
+| model | 260 | 226 | 277 | |
+| flow | 711 | | | |
+| vco | 143 | 140 | 161 | |
+| pump | 136 | 134 | 135 | |
+| core (ccmilfd_core.toml) | 71 | 71 | 67 | |
+| dividers | 61 | 63 | 69 | |
+| logic | 102 | | | |
+
+They add up to 9189 s (153 core-minutes). The gate, monitor and bias decks print no CPU time; the
+rest (about 11 core-minutes) went to those decks, the four faults' reruns (the model bench at tt, the
+dividers, gate and logic benches), DRC, LVS, extraction and pytest. The time goes mainly to the loop
+bench (44.5 core-minutes), the ilfd bench's edge searches at five conditions (36 core-minutes, 16 to
+18 probes of 20 ns a run, each with every load of I and Q), the quad bench's 30 samples, each with its
+own trim sweep (25 core-minutes), and the flow (12 core-minutes). The same benches run through
+`signoff sim` with fewer jobs beside them took a fifth to a quarter less (the ilfd bench at tt 286 s,
+the quad bench's 30 samples 1169 s), so CPU time here rises with the load. The loop bench's decks moved to KLU, its settling run to 160
+periods and the quad bench's locked run to two stages (design notes, Simulation time); the ilfd
+bench's longer probes and search from 4.80 GHz, the quad bench's own trim sweeps and the two crossing
+conditions added more than that saved.
 
 ## Set-up and use
 
@@ -184,7 +242,9 @@ run and the model against it), after building the core's GDS:
 
     make loop
 
-It prints the loop's figures and the rows that they feed.
+While it runs it prints each stage of the bench as it starts and ends (presets, ten-cycle run,
+settling fit, settling run, model) with the elapsed time and CPU, followed from `progress.log` in
+the run folder, and at the end the loop's figures and the rows that they feed.
 
 Pass the tests (pytest on the measurement, layout, flow and model code, then `signoff run` whole on
 `signoff/ccmilfd_core.toml` and on `signoff/davquad.toml`):
@@ -194,8 +254,8 @@ Pass the tests (pytest on the measurement, layout, flow and model code, then `si
 Both install the Python packages they need first (`requirements.txt`; gdstk draws the core, cocotb
 drives the logic against the loop model). CI runs `.ci/run`, which installs make, Icarus, Magic and
 netgen where they are missing, calls `make test`, prints `signoff/pending`, the CPU time of the whole
-run and the run times of the ten-cycle runs, and fails unless both verdicts are `SIGNOFF PASS` or
-`SIGNOFF OPEN`.
+run, each bench's CPU time at each condition (`doc/cpu.py`) and the run times of the ten-cycle runs,
+and fails unless both verdicts are `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 Longer sweeps are make targets outside CI, and their results, failures included, are recorded in
 `doc/`: `make crossings` runs every block's shortest bench at the crossings of the supply,
@@ -203,13 +263,9 @@ temperature and process ranges (`doc/crossings.rst`), and `make ilfd_sensitivity
 CCMILFD's input sensitivity against its locking-range equation (`doc/ilfd_sensitivity.rst`). `make
 plots` redraws the datasheet's plots from the last `signoff run` in `build/`.
 
-The clean-clone run named above took 2093 s on 8 cores and 138.5 core-minutes of CPU (user plus
-system), under the 150 core-minutes that a 2-core machine can finish within CI's 120 minutes. Sign-off
-runs four jobs at once (`JOBS` in the Makefile) and the loop bench two simulations, because the same
-run with eight jobs and four simulations took 1790 s but 154 core-minutes, the benches' CPU time
-growing by about a third on a machine loaded beyond its cores (design notes, Simulation time). In this
-run the loop bench took 1021, 993 and 1076 s of CPU at tt, ss_hot and ff_cold, the model bench 310,
-312 and 351 s, and the flow 749 s.
+Sign-off runs four jobs at once (`JOBS` in the Makefile) and the loop and ilfd benches two simulations
+each; CI's time is under Results. `make crossings CROSSING_PROCESSES=N` sets the sweep's number of
+ngspice processes (two by default).
 
 ## Layout of the tree
 
@@ -225,4 +281,4 @@ run the loop bench took 1021, 993 and 1076 s of CPU at tt, ss_hot and ff_cold, t
 | `sweep/` | the crossings sweep and the configurations of the two sweeps, which add their corners or bench to the project's configurations |
 | `signoff/` | the two configurations (the whole design, and the drawn core alone), the locked limits copies and the pending list |
 | `tests/` | pytest tests of the measurement, layout, fitting and model code, with `cases/` and the planted faults in `faults/` |
-| `doc/` | datasheet, design review, design notes, the records of the two sweeps, plots and their scripts, and the script that prints the results table |
+| `doc/` | datasheet, design review, design notes, the records of the two sweeps, plots and their scripts, the script that prints the results table and the one that prints each bench's CPU time |
