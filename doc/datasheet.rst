@@ -25,67 +25,81 @@ is 1.8 V within 5%, over -40 to 125 C, on the SKY130 PDK.
 Performance
 -----------
 
-Every figure in this table comes from one clean-clone run of ``.ci/run`` on commit 6189262, which
-ran ``signoff run`` on ``signoff/davquad.toml`` and on ``signoff/ccmilfd_core.toml``, and was printed
-from their ``spec/values.csv`` by ``python3 doc/results.py --rst``. Source says where each figure
-comes from: the schematic, the schematic with the extracted CCMILFD core (every bench that holds the
-CCMILFD), the extracted core alone, the settling run, the loop model fitted to block runs of the same
-corner, the logic's RTL, or the routed logic. The jitter figures are estimates from ``.noise`` and the
-impulse sensitivity function. Stretch rows are marked and gate nothing. n/a marks a corner that a row
-does not name. The tables in the sections below come from the same run unless they name another.
+Every figure in this table comes from one clean-clone run of ``.ci/run`` on commit 7e0d9b1 (8 cores,
+empty HOME), which ran ``signoff run`` on ``signoff/davquad.toml`` and on ``signoff/ccmilfd_core.toml``,
+and was printed from their ``spec/values.csv`` by ``python3 doc/results.py --rst``. Source says where
+each figure comes from: the schematic, the schematic with the extracted CCMILFD core (every bench that
+holds the CCMILFD), the extracted core alone, the settling run, the loop model fitted to block runs of
+the same corner, the logic's RTL, or the routed logic. The jitter figures are estimates from ``.noise``
+and the impulse sensitivity function. Stretch rows are marked and gate nothing. n/a marks a corner that
+a row does not name. A row ending in _slow_cold is shown under ss_hot and one ending in _fast_hot under
+ff_cold, the corners that their crossings start from (see Corners and crossings). The tables and plots in
+the sections below come from the same run unless they name another.
 
-Part of the design changed after that run: the CCMILFD's tank capacitor bias and trim bias (the
-CCMILFD change, e215d30), the output driver's tail gate (the driver change, 1b23535), and the methods
-of the ilfd, loop and quad benches (the bench changes, 4b5999f, ab24830, a509891 and 80daa73). A
-Source that names one of these changes marks a figure from the release run of 6189262 that the next
-clean-clone run replaces. The rows added to the specification since (ilfd_quadrature,
-ilfd_device_voltage, the ilfd rows ending in _slow_cold and _fast_hot, and the gated_output_notch
-rows) are not in this table, and the CCMILFD and Output drivers sections give their figures.
+Two rows are not met yet and stand on ``signoff/pending``. quadrature_error_trimmed is not measured
+because the quadrature trim is not built yet, so the quad bench prints no trimmed error, and its stretch
+row quadrature_error_trimmed_stretch is not measured for the same reason. logic_power is not measured
+because the clock gating of the parts that idle in lock, and with it the flow's power at the locked
+state's activity, is not built yet.
 
 .. csv-table::
    :header: "Row", "Limit", "Unit", "tt", "ss_hot", "ff_cold", "Bench", "Source"
 
-   "vco_covers_4g80", "at least 0", "MHz", "213.6", "199", "182.1", "vco", "schematic, extracted ccmilfd_core, before the CCMILFD change"
-   "vco_band_4g68_4g92", "at least 120", "MHz", "213.6", "199", "182.1", "vco", "schematic, extracted ccmilfd_core, before the CCMILFD change"
-   "vco_bank_overlap", "at least 30", "%", "714.4", "690.8", "650", "vco", "schematic, extracted ccmilfd_core, before the CCMILFD change"
-   "ilfd_lock_low", "at most 4.7", "GHz", "4.589", "4.646", "4.541", "ilfd", "schematic, extracted ccmilfd_core, before the CCMILFD, driver and bench changes"
-   "ilfd_lock_high", "at least 4.9", "GHz", "5.016", "4.941", "5.076", "ilfd", "schematic, extracted ccmilfd_core, before the CCMILFD, driver and bench changes"
-   "quadrature_error", "at least -3, at most 3 (3sigma of 30 samples)", "deg", "-1.196 to 1.077", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core, before the CCMILFD, driver and bench changes"
-   "quadrature_error_stretch (stretch)", "at least -1.5, at most 1.5 (3sigma of 30 samples)", "deg", "-1.196 to 1.077", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core, before the CCMILFD, driver and bench changes"
+   "vco_covers_4g80", "at least 0", "MHz", "213.8", "199.2", "182.5", "vco", "schematic, extracted ccmilfd_core"
+   "vco_band_4g68_4g92", "at least 120", "MHz", "213.8", "199.2", "182.5", "vco", "schematic, extracted ccmilfd_core"
+   "vco_bank_overlap", "at least 30", "%", "713.8", "687", "649.2", "vco", "schematic, extracted ccmilfd_core"
+   "ilfd_lock_low", "at most 4.7", "GHz", "4.589", "4.639", "4.551", "ilfd", "schematic, extracted ccmilfd_core"
+   "ilfd_lock_high", "at least 4.9", "GHz", "5.031", "4.963", "5.09", "ilfd", "schematic, extracted ccmilfd_core"
+   "quadrature_error", "at least -3, at most 3 (3sigma of 30 samples)", "deg", "-1.178 to 1.04", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core"
+   "quadrature_error_stretch (stretch)", "at least -1.5, at most 1.5 (3sigma of 30 samples)", "deg", "-1.178 to 1.04", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core"
    "reference_spur", "at most -42", "dBc", "-79.29", "-73.32", "-79.14", "pump", "schematic"
-   "jitter", "at most 1.5", "ps", "0.3156", "0.4006", "0.2589", "model", "model, estimate from .noise and the ISF, before the CCMILFD and driver changes"
-   "jitter_stretch (stretch)", "at most 1.2", "ps", "0.3156", "0.4006", "0.2589", "model", "model, estimate from .noise and the ISF, before the CCMILFD and driver changes"
-   "cold_start", "at most 30", "us", "14.11", "14.11", "14.09", "model", "model, before the CCMILFD and driver changes"
-   "loss_of_reference_flag", "at most 16", "periods", "9.273", "9.064", "11.43", "model", "model, before the CCMILFD and driver changes"
-   "gated_output_pulse", "at least 45", "%", "49.87", "49.91", "48.36", "gate", "schematic, before the driver change"
-   "power", "at most 40", "mW", "35.73", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core, before the CCMILFD, driver and bench changes"
-   "lock_count_typical", "320", "cycles", "320", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core, before the CCMILFD, driver and bench changes"
-   "lock_correction_typical", "at most 0.8", "ratio", "0.2395", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core, before the CCMILFD, driver and bench changes"
-   "lock_count", "320", "cycles", "320", "320", "320", "loop", "schematic, extracted ccmilfd_core, before the CCMILFD, driver and bench changes"
-   "lock_correction", "at most 0.8", "ratio", "0.2395", "0.1731", "0.3653", "loop", "schematic, extracted ccmilfd_core, before the CCMILFD, driver and bench changes"
-   "settled_lock", "at most 50", "ps", "6.731", "18.5", "9.938", "loop", "settling run, before the CCMILFD, driver and bench changes"
-   "model_agreement", "at most 20", "%", "8.97", "3.9", "10.89", "loop", "model against settling run, before the CCMILFD, driver and bench changes"
+   "jitter", "at most 1.5", "ps", "0.3125", "0.4002", "0.2578", "model", "model, estimate from .noise and the ISF"
+   "jitter_stretch (stretch)", "at most 1.2", "ps", "0.3125", "0.4002", "0.2578", "model", "model, estimate from .noise and the ISF"
+   "cold_start", "at most 30", "us", "14.1", "14.12", "14.92", "model", "model"
+   "loss_of_reference_flag", "at most 16", "periods", "9.168", "11.23", "11.44", "model", "model"
+   "gated_output_pulse", "at least 45", "%", "49.48", "48.45", "49.7", "gate", "schematic"
+   "power", "at most 40", "mW", "37.32", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core"
+   "lock_count_typical", "320", "cycles", "320", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core"
+   "lock_correction_typical", "at most 0.8", "ratio", "0.286", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core"
+   "lock_count", "320", "cycles", "320", "320", "320", "loop", "schematic, extracted ccmilfd_core"
+   "lock_correction", "at most 0.8", "ratio", "0.286", "0.1691", "0.397", "loop", "schematic, extracted ccmilfd_core"
+   "settled_lock", "at most 50", "ps", "8.435", "19.33", "10.83", "loop", "settling run"
+   "model_agreement", "at most 20", "%", "8.66", "5.23", "11.1", "loop", "model against settling run"
    "logic_bench", "at most 0", "failures", "0", "n/a", "n/a", "logic", "RTL"
    "logic_reset", "at most 0", "outputs", "0", "n/a", "n/a", "logic", "RTL"
    "flow_routing", "at most 0", "violations", "0", "n/a", "n/a", "flow", "RTL through the flow"
    "flow_setup_slack", "at least 0", "ns", "0.0737", "n/a", "n/a", "flow", "RTL through the flow"
    "flow_hold_slack", "at least 0", "ns", "0.0954", "n/a", "n/a", "flow", "RTL through the flow"
-   "model_phase_margin", "at least 45", "deg", "63.42", "58.81", "64.75", "model", "model, before the CCMILFD and driver changes"
-   "model_phase_margin_typical", "at least 45", "deg", "63.42", "n/a", "n/a", "model", "model, before the CCMILFD and driver changes"
-   "ilfd_swing", "at least 0.5", "V", "0.7408", "0.7737", "0.661", "ilfd", "schematic, extracted ccmilfd_core, before the CCMILFD, driver and bench changes"
+   "ilfd_quadrature", "at least 87, at most 93", "deg", "89.89", "89.75", "89.93", "ilfd", "schematic, extracted ccmilfd_core"
+   "ilfd_lock_low_slow_cold", "at most 4.7", "GHz", "n/a", "4.588", "n/a", "ilfd", "schematic, extracted ccmilfd_core"
+   "ilfd_lock_high_slow_cold", "at least 4.9", "GHz", "n/a", "5.045", "n/a", "ilfd", "schematic, extracted ccmilfd_core"
+   "ilfd_quadrature_slow_cold", "at least 87, at most 93", "deg", "n/a", "89.83", "n/a", "ilfd", "schematic, extracted ccmilfd_core"
+   "ilfd_lock_low_fast_hot", "at most 4.7", "GHz", "n/a", "n/a", "4.612", "ilfd", "schematic, extracted ccmilfd_core"
+   "ilfd_lock_high_fast_hot", "at least 4.9", "GHz", "n/a", "n/a", "4.979", "ilfd", "schematic, extracted ccmilfd_core"
+   "ilfd_quadrature_fast_hot", "at least 87, at most 93", "deg", "n/a", "n/a", "89.92", "ilfd", "schematic, extracted ccmilfd_core"
+   "quadrature_error_trimmed", "at least -0.75, at most 0.75 (3sigma of 30 samples)", "deg", "not measured", "not measured", "not measured", "quad", "schematic, extracted ccmilfd_core"
+   "quadrature_error_trimmed_stretch (stretch)", "at least -0.4, at most 0.4 (3sigma of 30 samples)", "deg", "not measured", "not measured", "not measured", "quad", "schematic, extracted ccmilfd_core"
+   "logic_power", "at most 1.5", "mW", "not measured", "n/a", "n/a", "flow", "RTL through the flow"
+   "gated_output_notch", "at least 75", "mV", "123.4", "112.5", "119.2", "gate", "schematic"
+   "gated_output_notch_slow_cold", "at least 75", "mV", "n/a", "131.3", "n/a", "gate", "schematic"
+   "gated_output_notch_fast_hot", "at least 75", "mV", "n/a", "n/a", "110", "gate", "schematic"
+   "model_phase_margin", "at least 45", "deg", "63.44", "58.86", "64.74", "model", "model"
+   "model_phase_margin_typical", "at least 45", "deg", "63.44", "n/a", "n/a", "model", "model"
+   "ilfd_swing", "at least 0.5", "V", "0.7198", "0.7081", "0.681", "ilfd", "schematic, extracted ccmilfd_core"
    "divider_points", "at most 0", "points", "0", "0", "0", "dividers", "schematic"
    "divider_points_typical", "at most 0", "points", "0", "n/a", "n/a", "dividers", "schematic"
    "divider_start", "at most 0", "points", "0", "0", "0", "dividers", "schematic"
-   "driver_swing", "at least 300", "mV", "370.8", "345.7", "349.4", "gate", "schematic, before the driver change"
+   "driver_swing", "at least 300", "mV", "370.2", "338.8", "353.4", "gate", "schematic"
    "monitor_flag", "at most 0", "decisions", "0", "0", "0", "monitor", "schematic"
    "monitor_rotation", "at most 0", "samples", "0", "0", "0", "monitor", "schematic"
    "pump_closing", "at least 1", "flag", "1", "1", "1", "pump", "schematic"
    "pump_closing_lag", "at most 100", "ps", "8.719", "1.539", "6.608", "pump", "schematic"
    "pump_closing_lead", "at least 1", "flag", "1", "1", "1", "pump", "schematic"
-   "gated_output_pulse_typical", "at least 45", "%", "49.87", "n/a", "n/a", "gate", "schematic, before the driver change"
-   "driver_swing_fast_hot", "at least 300", "mV", "n/a", "n/a", "309.1", "gate", "schematic, before the driver change"
-   "gated_output_pulse_slow_cold", "at least 45", "%", "n/a", "49.92", "n/a", "gate", "schematic, before the driver change"
-   "locked_swing", "at least 0.5", "V", "0.7408", "0.7737", "0.661", "core", "extracted, before the CCMILFD, driver and bench changes"
+   "gated_output_pulse_typical", "at least 45", "%", "49.48", "n/a", "n/a", "gate", "schematic"
+   "driver_swing_fast_hot", "at least 300", "mV", "n/a", "n/a", "307.8", "gate", "schematic"
+   "gated_output_pulse_slow_cold", "at least 45", "%", "n/a", "49.44", "n/a", "gate", "schematic"
+   "ilfd_device_voltage", "at most 1.95", "V", "1.812", "1.72", "1.908", "ilfd", "schematic, extracted ccmilfd_core"
+   "locked_swing", "at least 0.5", "V", "0.7198", "0.7081", "0.681", "core", "extracted"
 
 Analog pins
 -----------
@@ -204,7 +218,7 @@ at the levels named, and the logic bench runs the sequence against the loop mode
 5. Locked: the drivers are enabled and the monitors armed.
 
 The model bench runs this sequence in the RTL against the loop model fitted at each corner. Cold
-start to lock takes about 14.1 us at every corner (see Performance).
+start to lock takes 14.1 us at tt and ss_hot and 14.9 us at ff_cold (see Performance).
 
 The logic's out_en drives both driver enables, and each driver times the enable on its own clock. The
 enable passes a CML synchroniser and then a CML retiming flip-flop, both clocked by the driver's
@@ -212,11 +226,11 @@ input-stage outputs xp and xn through 55 fF. An out_en edge is taken at a rising
 moves the tail current after the next one, in the half-period in which the output pair already steers
 the current to out_n, the leg on which a gated driver parks it. The handover lands 96 to 144 ps after
 that crossing of xp, inside the 208 ps half-period, at the five conditions of the gate rows (gate bench
-through ``signoff sim`` on the driver of 1b23535, schematic), so the first and last pulses are whole
-half-periods. When the driver is gated, its hold switch opens straight from out_en, at least a period
-before the steering pair parks the current. When it is enabled, the hold switch closes only after the
-steering has moved the current back to the output pair, so the switch never moves current between the
-legs. out_en may change at any phase of the clock.
+through ``signoff sim`` on the driver of 1b23535, before its steering loads went to 2.4 kohm,
+schematic), so the first and last pulses are whole half-periods. When the driver is gated, its hold
+switch opens straight from out_en, at least a period before the steering pair parks the current. When
+it is enabled, the hold switch closes only after the steering has moved the current back to the output
+pair, so the switch never moves current between the legs. out_en may change at any phase of the clock.
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +329,7 @@ the CCMILFD's I output (2.4 GHz), two CML dividers (1.2 GHz and 600 MHz), the CM
 a 300 uA cascoded pump into a passive third-order filter (R1 4 kohm, C1 100 pF, C2 2.5 pF, R3 2 kohm,
 C3 0.2 pF), to which the VCO's varactor wells add about 0.6 pF on vctrl.
 
-.. list-table:: Loop figures, model bench, fitted to block runs of each corner, before the CCMILFD and driver changes
+.. list-table:: Loop figures, model bench, fitted to block runs of each corner
    :header-rows: 1
 
    * - Figure
@@ -327,9 +341,9 @@ C3 0.2 pF), to which the VCO's varactor wells add about 0.6 pF on vctrl.
      - 5, 0.807 V
      - 10, 0.882 V
    * - VCO gain at the lock point (MHz/V)
-     - 593
-     - 552
-     - 543
+     - 591
+     - 550
+     - 540
    * - pump charge gain over the first 150 ps (uA)
      - 263
      - 248
@@ -339,17 +353,17 @@ C3 0.2 pF), to which the VCO's varactor wells add about 0.6 pF on vctrl.
      - +1.9
      - -0.1
    * - bandwidth (MHz)
-     - 2.93
-     - 2.96
-     - 2.45
+     - 2.92
+     - 2.95
+     - 2.44
    * - phase margin (deg)
      - 63.4
-     - 58.8
-     - 64.8
+     - 58.9
+     - 64.7
    * - cold start to lock (us)
      - 14.1
      - 14.1
-     - 14.1
+     - 14.9
 
 Lock is shown on transistors in two runs of the ``loop`` bench at each corner. The ten-cycle run holds
 the whole top netlist as transistors, with the extracted CCMILFD core, both drivers ungated into 100
@@ -366,10 +380,7 @@ fit's block runs.
 run, settling fit, settling run and model comparison, each with the time since the bench started).
 The bench writes them to ``progress.log`` in its run folder, which the make target follows.
 
-The settling figures below come from a settling run of 180 periods. The error still falls at the end
-of the run, so the shorter run can only raise the figure.
-
-.. list-table:: Lock runs, loop bench, before the CCMILFD, driver and bench changes
+.. list-table:: Lock runs, loop bench
    :header-rows: 1
 
    * - Figure
@@ -377,21 +388,21 @@ of the run, so the shorter run can only raise the figure.
      - ss_hot
      - ff_cold
    * - ten-cycle run: error at closing, after ten periods (ps)
-     - 138, 33
-     - 250, 43
-     - 250, 91
+     - 250, 71.5
+     - 250, 42.2
+     - 250, 99.3
    * - ten-cycle run: VCO cycles in ten periods
      - 320
      - 320
      - 320
-   * - settling run: largest error over the last 20 periods (ps)
-     - 6.7
-     - 18.5
-     - 9.9
+   * - settling run: largest error over the last 20 of 160 periods (ps)
+     - 8.4
+     - 19.3
+     - 10.8
    * - model against the settling run (% of the step)
-     - 9.0
-     - 3.9
-     - 10.9
+     - 8.7
+     - 5.2
+     - 11.1
 
 .. image:: lock_transient.png
 
@@ -403,25 +414,33 @@ and MOS varactors coupled to the tank through MIM capacitors. The band search pi
 4.80 GHz with vctrl held at vpreset. The vco bench runs every code across the vctrl window with the
 coil and the CCMILFD as load.
 
-.. list-table:: vco bench, before the CCMILFD change
+.. list-table:: vco bench
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_hot
      - ff_cold
+   * - code picked, vctrl at 4.80 GHz
+     - 7, 0.852 V
+     - 5, 0.826 V
+     - 10, 0.886 V
    * - margin of the picked code's range beyond 4.68 to 4.92 GHz (MHz)
      - 214
      - 199
      - 182
    * - overlap of adjacent codes (% of a step)
      - 714
-     - 691
-     - 650
+     - 687
+     - 649
    * - gain at the lock point (MHz/V)
-     - 573
-     - 540
-     - 539
+     - 574.5
+     - 542.0
+     - 534.1
+   * - tank swing at the lock point (V differential peak)
+     - 1.31
+     - 1.26
+     - 1.30
 
 .. image:: vco_tuning.png
 
@@ -450,8 +469,8 @@ nanosecond of a code change and keeps the node between 0 and 1.18 V at every cor
 the full bit level the drain of the open switch would carry the tank swing on vdd, about 2.07 V
 against its grounded gate at tt. The dividers draw 64 uA from each set bit across both trims at tt,
 from the trim pins. Over the corners and crossings the trim search picks codes 2 to 5, which leaves
-codes 0, 1, 6 and 7 spare, and the largest step between adjacent codes is 1.10% (ilfd bench through
-``signoff sim`` at every corner and crossing, extracted core).
+codes 0, 1, 6 and 7 spare. The largest step between adjacent codes is 1.07%, at ss_hot and ss_cold in
+the ilfd table below.
 
 The ilfd bench drives the CCMILFD from a sine at the VCO's smallest swing through 150 ohm, with every
 load of I and Q attached: the first divider, the dummy load, both drivers into 100 ohm, both XOR
@@ -480,70 +499,79 @@ gate.
 
    * - Figure
      - tt
+     - ss_hot
      - ff_cold
-     - ff_hot
      - ss_cold
+     - ff_hot
    * - trim code picked
      - 4
-     - 2
-     - 2
      - 5
+     - 2
+     - 4
+     - 2
    * - largest step between codes (%)
      - 0.88
+     - 1.07
      - 0.75
+     - 1.07
      - 0.83
-     - 1.10
    * - raw lock range (GHz)
      - 4.57 to 5.08
+     - 4.61 to 5.01
      - 4.53 to 5.13
+     - 4.53 to 5.06
      - 4.57 to 5.00
-     - 4.57 to 5.09
    * - centre against twice the free-running frequency (%)
      - +0.25
+     - +0.05
      - +0.47
+     - +0.39
      - -0.07
-     - +0.26
    * - moved edges (GHz)
      - 4.5890, 5.0310
+     - 4.6389, 4.9629
      - 4.5513, 5.0902
+     - 4.5878, 5.0451
      - 4.6115, 4.9789
-     - 4.5898, 5.0306
    * - margin to 4.70 and 4.90 GHz (MHz)
      - 111.0, 131.0
+     - 61.1, 62.9
      - 148.7, 190.2
+     - 112.2, 145.1
      - 88.5, 78.9
-     - 110.2, 130.6
    * - I ahead of Q at 4.80 GHz (deg)
      - 89.89
+     - 89.75
      - 89.93
+     - 89.83
      - 89.92
-     - 89.81
    * - swing at the VCO's smallest (V differential peak)
      - 0.72
+     - 0.71
      - 0.68
+     - 0.72
      - 0.62
-     - 0.75
    * - largest gate-source, gate-drain or drain-source (V)
      - 1.81
-     - 1.91
      - 1.72
+     - 1.91
+     - 1.73
      - 1.72
    * - largest gate to bulk (V)
      - 2.15
+     - 2.06
      - 2.23
+     - 2.06
      - 2.02
-     - 2.07
    * - current, locked, with both trims (mA)
      - 3.35
+     - 3.22
      - 3.45
-     - 3.14
      - 3.48
+     - 3.14
 
-The tt, ff_cold and ff_hot columns come from ``signoff sim signoff/davquad.toml ilfd`` at tt and at
-ff_cold on a509891, where ff_hot is the row condition of ff_cold at 125 C and 1.71 V. The ss_cold
-column is the run quoted in the design notes (CCMILFD at ss and -40 C), made on the same CCMILFD
-with an earlier version of the bench, while the drivers still carried their CMOS clock recovery on I
-and Q. The crossings record gives the other crossings, and the next clean-clone run gives ss_hot.
+The ss_cold and ff_hot columns are the conditions of the ilfd rows ending in _slow_cold and _fast_hot
+(see Corners and crossings). The crossings record gives ss_lowrc and ff_highrc.
 
 Gate to bulk is printed on its own (gate_bulk_max_v) and is not judged. The tanks sit at vdd from the
 coil centre taps, so every gate on I or Q (the core and coupling pairs, the gate-oxide capacitors
@@ -578,15 +606,15 @@ from the operating point to 32 ns. A sample that does not lock gives no error, a
    * - samples run to 32 ns
      - 0
 
-These figures come from ``signoff sim`` of the quad bench at tt on the work tree, with the CCMILFD,
-trim and driver netlists as committed, where the quadrature_error row reads -1.178 degrees.
+Every sample locked.
 
 The input sensitivity, the smallest drive that locks across input frequency, is measured by ``make
 ilfd_sensitivity`` at tt and set against the locking-range equation of Design of 24-GHz 0.8-V 1.51-mW
 Coupling Current-Mode Injection-Locked Frequency Divider With Wide Locking Range (Section II-A). At
 the measured tank Q of 6.93 the divider needs 1.7 to 2.7 times the injection ratio that the equation
 gives between 4.60 and 5.00 GHz, and both are lopsided the same way (``ilfd_sensitivity.rst``). That
-run was made before the CCMILFD change.
+run was made before the tank capacitors' channels and the trim branches were biased as above
+(e215d30).
 
 .. image:: ilfd_sensitivity.png
 
@@ -618,30 +646,37 @@ every zero crossing, which must stay at or above 75 mV at every corner and at ss
 
    * - Figure
      - tt
+     - ss_hot
      - ff_cold
+     - ss_cold
      - ff_hot
-   * - shortest pulse after an enable edge (% of a period)
-     - 48.9
-     - 49.6
-     - 47.3
+   * - shortest pulse while the gate opens or closes (% of a period)
+     - 49.5
+     - 48.5
+     - 49.7
+     - 49.4
+     - 48.6
    * - lowest level a quarter period from every crossing (mV)
-     - 127.9
-     - 121.8
-     - 112.6
+     - 123.4
+     - 112.5
+     - 119.2
+     - 131.3
+     - 110.0
    * - far-end swing, ungated (mV peak-to-peak)
-     - 369.9
+     - 370.2
+     - 338.8
      - 353.4
-     - 306.3
+     - 412.7
+     - 307.8
    * - supply, ungated and gated (mA)
-     - 5.42, 5.66
-     - 5.34, 5.53
-     - 5.15, 5.29
+     - 5.43, 5.66
+     - 5.16, 5.58
+     - 5.35, 5.52
+     - 5.49, 5.90
+     - 5.16, 5.28
 
-These come from ``signoff sim signoff/davquad.toml gate`` at tt and at ff_cold on 1b23535, where
-ff_hot is the row condition of ff_cold at 125 C and 1.71 V. Over the five conditions of the gate
-rows (tt, ss_hot, ff_cold, ss_cold and ff_hot) the lowest level reads 112.6 to 138.1 mV, the
-shortest pulse 47.3 to 49.6% and the swing 306 to 413 mV (gate bench through ``signoff sim``,
-schematic).
+The ss_cold and ff_hot columns are the conditions of the gate rows ending in _slow_cold and _fast_hot
+(see Corners and crossings).
 
 Phase noise and jitter
 ----------------------
@@ -690,10 +725,11 @@ block's held output pins and dt the part of the window that each kick stands for
 edge jitter is sigma^2 = sum of h^2 S dt / 2. The noise is taken at the output crossing for the whole
 window, where the sensitivity is largest, and the stages inside a block count only through its output
 pins. The reference source is taken as ideal, and the PFD's own gates, the bias block and the supply
-are left out. The VCO's 1/f^3 corner rests on the small even part of its ISF and moves between about
-50 and 500 kHz from run to run, which moves its share by about 0.01 ps.
+are left out. The VCO's 1/f^3 corner rests on the small even part of its ISF and moves from run to run
+(0.05, 192 and 416 kHz at tt, ss_hot and ff_cold in the run of 7e0d9b1), which moves its share by
+about 0.01 ps.
 
-.. list-table:: Jitter estimate by source, model bench (ps rms, 10 kHz to 40 MHz at 2.4 GHz), before the CCMILFD and driver changes
+.. list-table:: Jitter estimate by source, model bench (ps rms, 10 kHz to 40 MHz at 2.4 GHz)
    :header-rows: 1
 
    * - Source
@@ -701,35 +737,35 @@ are left out. The VCO's 1/f^3 corner rests on the small even part of its ISF and
      - ss_hot
      - ff_cold
    * - total
-     - 0.316
-     - 0.401
-     - 0.259
+     - 0.3125
+     - 0.4002
+     - 0.2578
    * - pump
-     - 0.184
-     - 0.244
-     - 0.139
+     - 0.1840
+     - 0.2441
+     - 0.1391
    * - filter resistors
-     - 0.150
-     - 0.170
-     - 0.121
+     - 0.1502
+     - 0.1695
+     - 0.1211
    * - reference buffer
-     - 0.009
-     - 0.010
-     - 0.009
+     - 0.0086
+     - 0.0096
+     - 0.0085
    * - dividers
-     - 0.187
-     - 0.251
-     - 0.157
+     - 0.1865
+     - 0.2505
+     - 0.1568
    * - VCO
-     - 0.086
-     - 0.091
-     - 0.088
+     - 0.0762
+     - 0.0911
+     - 0.0859
    * - CCMILFD
-     - 0.022
-     - 0.026
-     - 0.021
+     - 0.0232
+     - 0.0268
+     - 0.0207
    * - L at 100 kHz, 1 MHz, 10 MHz (dBc/Hz)
-     - -116.1, -116.4, -128.2
+     - -116.2, -116.5, -128.3
      - -114.0, -114.6, -126.9
      - -117.5, -117.1, -130.7
 
@@ -775,19 +811,17 @@ Power
 -----
 
 The power row is measured in the ten-cycle run of the ``loop`` bench, with every analog block as
-transistors, both drivers ungated into 100 ohm, the monitor on and the CCMILFD locked: 35.73 mW at tt
-against the 40 mW limit in the release run of 6189262, before the CCMILFD and driver changes. Since
-the driver change each driver draws about 0.34 mA more ungated at tt in the gate bench (see Output
-drivers), and the next clean-clone run gives the row again. The logic is not in the loop bench. The
-flow puts it at 5.48 mW at tt (see Logic implementation), which with the release run's 35.73 mW
-brings the whole IP to about 41.2 mW, above the 40 mW limit. This stands on ``signoff/pending``
-(power_with_logic).
+transistors, both drivers ungated into 100 ohm, the monitor on and the CCMILFD locked. It reads
+37.32 mW at tt against the 40 mW limit, and 34.60 mW at ss_hot and 38.93 mW at ff_cold, where the
+row is not judged. The logic is not in the loop bench. The flow puts it at 5.48 mW at tt with the
+tool's default activity (see Logic implementation), which brings the whole IP to about 42.8 mW at tt,
+above the 40 mW limit. This stands on ``signoff/pending`` (power_with_logic).
 
 Block currents are from the schematic, with the CCMILFD core extracted, in the block benches named
-below as they ran in the clean-clone run of 6189262. The bias figure is from ``signoff sim
-signoff/davquad.toml bias_quick --corner tt`` on the same commit, because no row uses that bench and
-``signoff run`` skips it. Each figure includes the block's own 20 uA bias input where the bench feeds
-one. The CCMILFD and Output drivers sections give those two blocks' currents since their changes.
+below. Each figure includes the block's own 20 uA bias input where the bench feeds one. No bench of the
+sign-off prints the bias block's current, because no row uses bias_quick and ``signoff run`` skips it.
+Its figure is from ``signoff sim signoff/davquad.toml bias_quick --corner tt`` on commit 6189262, and
+the bias netlist and its deck have not changed since.
 
 .. list-table::
    :header-rows: 1
@@ -802,10 +836,10 @@ one. The CCMILFD and Output drivers sections give those two blocks' currents sin
      - 2.97
      - 2.92
      - vco
-   * - ccmilfd, locked, with both trims, before the CCMILFD change
-     - 3.38
-     - 3.27
-     - 3.47
+   * - ccmilfd, locked, with both trims
+     - 3.35
+     - 3.22
+     - 3.45
      - ilfd
    * - cml_div2, first
      - 0.22
@@ -832,10 +866,15 @@ one. The CCMILFD and Output drivers sections give those two blocks' currents sin
      - 0.04
      - 0.04
      - dividers
-   * - out_driver, each of two, ungated, before the driver change
-     - 5.08
-     - 4.86
-     - 5.03
+   * - out_driver, each of two, ungated
+     - 5.43
+     - 5.16
+     - 5.35
+     - gate
+   * - out_driver, each of two, gated
+     - 5.66
+     - 5.58
+     - 5.52
      - gate
    * - xor_pd, each of two
      - 0.50
