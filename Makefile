@@ -11,10 +11,11 @@ deps:
 
 # ten reference cycles of the transistor loop, the settling run and the model against it, at the typical corner;
 # signoff prints the figures only at the end, so the bench's stage lines are followed from its run folder meanwhile
-PROGRESS := build/signoff/davquad/spec/loop/tt/progress.log
+LOOP_OUT := build/loop
+PROGRESS := $(LOOP_OUT)/spec/loop/tt/progress.log
 loop: deps gds
 	rm -f $(PROGRESS)
-	signoff sim $(CONFIG) loop --corner tt & sim=$$!; \
+	signoff sim $(CONFIG) loop --corner tt --out $(LOOP_OUT) & sim=$$!; \
 	tail -n +1 -F --pid=$$sim $(PROGRESS) 2>/dev/null; wait $$sim
 
 # the drawn ccmilfd core, built from its script and never committed
