@@ -27,9 +27,9 @@ test: deps gds pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run even when the first fails, and make fails if either does; four jobs at once, because
-# a machine loaded beyond its cores charged the benches about a third more cpu time
-JOBS ?= 4
+# both configurations run even when the first fails, and make fails if either does; two jobs at once, because
+# the same loop bench took 488 s of cpu alone and 838 s beside three other jobs on eight cores
+JOBS ?= 2
 signoff: gds
 	status=0; signoff run -j $(JOBS) $(CORE) || status=1; signoff run -j $(JOBS) $(CONFIG) || status=1; exit $$status
 

@@ -710,6 +710,15 @@ CI time with the crossing rows
    the load stayed near four of the eight cores for its first part and the wall time ran past 30
    minutes.
 
+Progress of make loop
+   ``signoff sim`` keeps a bench's output in its command.log and prints the figures only at the end,
+   so ``make loop`` showed nothing for six minutes. The loop bench writes each stage with its elapsed
+   time and CPU to progress.log in its run folder, and the make target follows that file while the
+   bench runs. Its first version followed build/signoff/davquad, while ``signoff sim`` writes to
+   build/signoff/davquad.sim.loop by default, so a fresh clone's ``make loop`` still printed
+   nothing. The target now names the run folder (build/loop), and a fresh clone of f537c69 printed
+   the stage lines as they came.
+
 Run time of the quad deck
    With every load attached, the quad deck took 68 s a sample at 4 ps steps. KLU roughly halves the
    run time, and 10 ps steps change the error by 0.01 degree against 5 ps, because both tanks carry
