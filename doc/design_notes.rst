@@ -708,7 +708,10 @@ CI time with the crossing rows
    same runs by a fifth to a quarter against runs with fewer jobs beside them. Signoff started the
    loop bench about 11 minutes into the run, after the ilfd, model, pump, quad and vco benches, so
    the load stayed near four of the eight cores for its first part and the wall time ran past 30
-   minutes.
+   minutes. The loop bench at tt took 488 s of CPU in ``make loop`` alone on the machine, 541 s in a
+   clean-clone run with two jobs and 838 s with four, with the same figures. With two jobs (96cc48f)
+   CI took 113.0 core-minutes and 2692 s, and every row's value was unchanged, so sign-off now runs
+   two jobs and the wall time stays open.
 
 Progress of make loop
    ``signoff sim`` keeps a bench's output in its command.log and prints the figures only at the end,

@@ -34,7 +34,9 @@ empty HOME), which ran `signoff run signoff/ccmilfd_core.toml` (the drawn core a
 verdict SIGNOFF PASS, and `signoff run signoff/davquad.toml`, with the verdict SIGNOFF OPEN: the only
 two rows that fail, quadrature_error_trimmed and logic_power, stand on `signoff/pending`, because the
 quadrature trim and the clock gating of the logic are not built yet. The four planted faults were
-caught. The table was printed from the two runs' `spec/values.csv` by `python3 doc/results.py`.
+caught. The table was printed from the two runs' `spec/values.csv` by `python3 doc/results.py`. A
+second clean-clone run, of 96cc48f with two sign-off jobs instead of four, gave every value again
+(see CI time).
 Source says where a figure comes from: the schematic, the schematic with the extracted CCMILFD core
 (every bench that holds the CCMILFD), the extracted core alone, the settling run, the loop model
 fitted to block runs of the same corner, the logic's RTL, or the RTL through the stock flow (routed
@@ -197,35 +199,37 @@ model bench at ss_hot, the corner with the most jitter) were drawn from the CI r
 
 ### CI time
 
-The clean-clone run above took 2142 s of wall time on 8 cores and 164.4 core-minutes of CPU (user plus
-system), with four sign-off jobs at once. That is above the 30 minutes and the 120 core-minutes aimed
-at, and above the 150 core-minutes that a machine of 2 cores can finish within CI's 120 minutes, by
-14.4 core-minutes. The benches printed this CPU time of their own (`doc/cpu.py`, in seconds):
+Sign-off runs two jobs at once (`JOBS` in the Makefile). A second clean-clone run of `.ci/run`, on
+96cc48f, which differs from 7e0d9b1 by that setting, the `make loop` target and documents, gave the
+same verdicts and every row's value unchanged (`spec/values.csv` equal line for line), in 2692 s of
+wall time on 8 cores and 113.0 core-minutes of CPU (user plus system). That meets the 120
+core-minutes aimed at, and the 150 that a machine of 2 cores can finish within CI's 120 minutes, but
+not the 30 minutes of wall time aimed at on 8 cores, by 15 minutes. The run of 7e0d9b1 with four jobs
+took 2142 s but 164.4 core-minutes, because the same benches charged up to 1.7 times the CPU time
+beside each other (the loop bench at tt took 488 s alone, 541 s with two jobs and 838 s with four).
+With two jobs about two to three cores were busy, and signoff started the loop bench and the flow
+about 25 minutes into the run. The benches of the 96cc48f run printed this CPU time of their own
+(`doc/cpu.py`, in seconds):
 
 | Bench | tt | ss_hot | ff_cold | Crossing rows |
 |---|---|---|---|---|
-| loop | 838 | 856 | 978 | |
-| ilfd | 359 | 453 | 499 | 449 (ss, -40 C), 409 (ff, 125 C, 1.71 V) |
-| quad, 30 samples | 1523 | | | |
-| model | 260 | 226 | 277 | |
-| flow | 711 | | | |
-| vco | 143 | 140 | 161 | |
-| pump | 136 | 134 | 135 | |
-| core (ccmilfd_core.toml) | 71 | 71 | 67 | |
-| dividers | 61 | 63 | 69 | |
-| logic | 102 | | | |
+| loop | 541 | 533 | 572 | |
+| ilfd | 239 | 232 | 249 | 248 (ss, -40 C), 322 (ff, 125 C, 1.71 V) |
+| quad, 30 samples | 811 | | | |
+| model | 210 | 216 | 228 | |
+| flow | 569 | | | |
+| vco | 103 | 102 | 120 | |
+| pump | 90 | 88 | 91 | |
+| dividers | 57 | 66 | 71 | |
+| core (ccmilfd_core.toml) | 37 | 38 | 38 | |
+| logic | 79 | | | |
 
-They add up to 9189 s (153 core-minutes). The gate, monitor and bias decks print no CPU time; the
-rest (about 11 core-minutes) went to those decks, the four faults' reruns (the model bench at tt, the
-dividers, gate and logic benches), DRC, LVS, extraction and pytest. The time goes mainly to the loop
-bench (44.5 core-minutes), the ilfd bench's edge searches at five conditions (36 core-minutes, 16 to
-18 probes of 20 ns a run, each with every load of I and Q), the quad bench's 30 samples, each with its
-own trim sweep (25 core-minutes), and the flow (12 core-minutes). The same benches run through
-`signoff sim` with fewer jobs beside them took a fifth to a quarter less (the ilfd bench at tt 286 s,
-the quad bench's 30 samples 1169 s), so CPU time here rises with the load. The loop bench's decks moved to KLU, its settling run to 160
-periods and the quad bench's locked run to two stages (design notes, Simulation time); the ilfd
-bench's longer probes and search from 4.80 GHz, the quad bench's own trim sweeps and the two crossing
-conditions added more than that saved.
+They add up to 5950 s (99 core-minutes). The gate, monitor and bias decks print no CPU time; the
+rest (about 14 core-minutes) went to those decks, the four faults' reruns (the model bench at tt,
+the dividers, gate and logic benches), DRC, LVS, extraction, pytest and signoff itself. Most of the
+time goes to the loop bench (27 core-minutes), the ilfd bench's edge searches at five conditions
+(22 core-minutes, 16 to 18 probes of 20 ns a run, each with every load of I and Q), the quad bench's
+30 samples, each with its own trim sweep (14 core-minutes), the model bench (11) and the flow (9.5).
 
 ## Set-up and use
 
@@ -263,7 +267,7 @@ temperature and process ranges (`doc/crossings.rst`), and `make ilfd_sensitivity
 CCMILFD's input sensitivity against its locking-range equation (`doc/ilfd_sensitivity.rst`). `make
 plots` redraws the datasheet's plots from the last `signoff run` in `build/`.
 
-Sign-off runs four jobs at once (`JOBS` in the Makefile) and the loop and ilfd benches two simulations
+Sign-off runs two jobs at once (`JOBS` in the Makefile) and the loop and ilfd benches two simulations
 each; CI's time is under Results. `make crossings CROSSING_PROCESSES=N` sets the sweep's number of
 ngspice processes (two by default).
 
