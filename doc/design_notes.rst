@@ -659,7 +659,8 @@ CPU time of the whole sign-off
    the flow's 13 minutes and the jitter estimate's runs new in it. The loop bench took 1147 s of CPU at
    tt there against 873 s for the same bench alone on the machine, and the model bench 345 s against
    239 s, because sign-off ran eight jobs at once and the loop bench four simulations of its own, well
-   beyond the eight cores. Sign-off now runs four jobs at once and the loop bench two simulations.
+   beyond the eight cores. Sign-off then ran four jobs at once and the loop bench two simulations (see
+   CI time with the crossing rows for two jobs).
 
 Loop decks on KLU
    At tt, on the same netlists and back to back, an open-loop run of the whole deck at 0.83 V took
