@@ -475,10 +475,11 @@ the ilfd table below.
 The ilfd bench drives the CCMILFD from a sine at the VCO's smallest swing through 150 ohm, with every
 load of I and Q attached: the first divider, the dummy load, both drivers into 100 ohm, both XOR
 detectors and rot_det. It sweeps the eight codes free-running with the VCO stopped and picks the code
-as the trim search does. Lock at 4.80 GHz is then decided in one run from the operating point with
-no kick, 29 ns long and judged on its last 10 ns, and the I-to-Q phase, the swing, the current and
-the device voltages are taken in that run. If it does not lock, the bench gives no edges and the edge
-rows fail. Otherwise each edge is walked out from 4.80 GHz on a 10 MHz grid, in steps that double
+as the trim search does. Lock at 4.80 GHz is then decided twice, in a run from the operating point
+with no kick, 29 ns long and judged on its last 10 ns, and in a kicked probe like the edge probes
+below. The I-to-Q phase, the swing, the current and the device voltages are taken in the run with no
+kick. Unless both lock, the bench gives no edges and the edge rows fail, because a run from the
+operating point can hold the input's phase while I and Q sit far from quadrature. Otherwise each edge is walked out from 4.80 GHz on a 10 MHz grid, in steps that double
 from 40 MHz until a probe fails, and the bracket is then halved to 10 MHz. Each probe starts with a
 1 mA, 150 ps kick on I, which excites both rotations equally, lasts 20 ns and is judged on its last
 10 ns, long enough to see a slip that starts after 12 ns. A probe is locked when the phase of I
