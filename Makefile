@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/davquad.toml
-CORE := signoff/ccmilfd_core.toml
+CORES := signoff/ccmilfd_core.toml signoff/vco_core.toml
 
 .PHONY: all deps gds loop test pytest signoff pending plots crossings ilfd_sensitivity clean
 
@@ -18,20 +18,22 @@ loop: deps gds
 	signoff sim $(CONFIG) loop --corner tt --out $(LOOP_OUT) & sim=$$!; \
 	tail -n +1 -F --pid=$$sim $(PROGRESS) 2>/dev/null; wait $$sim
 
-# the drawn ccmilfd core, built from its script and never committed
+# the drawn ccmilfd and vco cores, built from their scripts and never committed
 gds: deps
 	$(PYTHON) layout/ccmilfd_core.py build/gds/ccmilfd_core.gds
+	$(PYTHON) layout/vco_core.py build/gds/vco_core.gds
 
 test: deps gds pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run even when the first fails, and make fails if either does; two jobs at once, because
+# every configuration runs even when an earlier one fails, and make fails if any does; two jobs at once, because
 # the same loop bench took 488 s of cpu alone and 838 s beside three other jobs on eight cores
 JOBS ?= 2
 signoff: gds
-	status=0; signoff run -j $(JOBS) $(CORE) || status=1; signoff run -j $(JOBS) $(CONFIG) || status=1; exit $$status
+	status=0; for core in $(CORES); do signoff run -j $(JOBS) $$core || status=1; done; \
+	signoff run -j $(JOBS) $(CONFIG) || status=1; exit $$status
 
 pending:
 	@cat signoff/pending
@@ -41,9 +43,10 @@ RUN ?= signoff run
 plots: gds
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) layout/plot.py build/gds/ccmilfd_core.gds doc/layout.png
-	$(PYTHON) doc/plots.py lock build/signoff/davquad/spec/loop/tt "$(RUN), schematic with the extracted ccmilfd core, tt"
-	$(PYTHON) doc/plots.py tuning build/signoff/davquad/spec/vco/tt/command.log "$(RUN), schematic with the extracted ccmilfd core, tt"
-	$(PYTHON) doc/phase_noise.py build/signoff/davquad/spec/model/ss_hot/phase_noise.csv "$(RUN), schematic with the extracted ccmilfd core" ss_hot
+	$(PYTHON) layout/plot.py build/gds/vco_core.gds doc/vco_layout.png
+	$(PYTHON) doc/plots.py lock build/signoff/davquad/spec/loop/tt "$(RUN), schematic with the extracted ccmilfd and vco cores, tt"
+	$(PYTHON) doc/plots.py tuning build/signoff/davquad/spec/vco/tt/command.log "$(RUN), schematic with the extracted ccmilfd and vco cores, tt"
+	$(PYTHON) doc/phase_noise.py build/signoff/davquad/spec/model/ss_hot/phase_noise.csv "$(RUN), schematic with the extracted ccmilfd and vco cores" ss_hot
 
 # every block's shortest bench at the crossings of the supply, temperature and process ranges, outside ci;
 # writes doc/crossings.rst, failures included

@@ -546,11 +546,11 @@ def probe_run(settings, code, input_frequency, name, stop=PROBE_STOP, kick=True,
     return locked, waves
 
 
-def deck_devices(settings, code):
-    """The judged devices of the deck at code, read from the netlists that it includes."""
+def netlist_subckts(paths, header):
+    """Subcircuits of the netlists, and of the project's own files that the signoff header includes."""
     root = NETLISTS.parent.resolve()
-    paths = [Path(settings["netlist"]), PARENT, *settings["loads"]]
-    for line in spice_lines(Path(settings["header"]).read_text()):
+    paths = list(paths)
+    for line in spice_lines(Path(header).read_text()):
         words = line.split()
         if words[0] == ".include" and len(words) == 2:
             included = Path(words[1].strip("'\""))
@@ -558,7 +558,13 @@ def deck_devices(settings, code):
                 paths.append(included)
     subckts = {}
     for path in paths:
-        parse_netlist(path.read_text(), subckts)
+        parse_netlist(Path(path).read_text(), subckts)
+    return subckts
+
+
+def deck_devices(settings, code):
+    """The judged devices of the deck at code, read from the netlists that it includes."""
+    subckts = netlist_subckts([settings["netlist"], PARENT, *settings["loads"]], settings["header"])
     _, top = parse_netlist(deck(settings, code, VCO_HZ, LOCKED_STOP, settings["folder"] / "unused.txt", False))
     return judged_devices(subckts, top)
 

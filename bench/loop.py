@@ -27,14 +27,15 @@ VCO_HZ = 32 * REFERENCE_HZ
 START_ERROR = 250e-12
 CYCLES = 10
 WINDOW = (0.4, 1.3)
+# before closing, the ten-cycle run must run as its open-loop runs do at its preset; at ff_cold it once came up with
+# 0.1 V less swing and 9 MHz faster, which corrects the phase error without the loop
+EARLY_WINDOW = (4e-9, 8e-9)
+EARLY_TOLERANCE = 1e6
 
-# band and trim codes at each corner from the block benches, and the vctrl around which the open-loop runs search
-CODES = {
-    "tt": {"band": 7, "trim": 4, "vctrl": 0.85},
-    "ss_hot": {"band": 5, "trim": 4, "vctrl": 0.83},
-    "ff_cold": {"band": 10, "trim": 3, "vctrl": 0.88},
-}
-TOPS = {"transistor": ["netlist/ccmilfd.spice", "netlist/davquad.spice"],
+# trim codes at each corner from the ilfd bench. The band code and the vctrl around which the open-loop runs search
+# come from the bench's own band search, because the bank moves with the drawn core
+TRIMS = {"tt": 4, "ss_hot": 4, "ff_cold": 3}
+TOPS = {"transistor": ["netlist/vco.spice", "netlist/ccmilfd.spice", "netlist/davquad.spice"],
         "behavioural": ["bench/behavioural/oscillator_chain.spice", "bench/behavioural/davquad_behavioural.spice"]}
 SUBCIRCUITS = {"transistor": "davquad", "behavioural": "davquad_behavioural"}
 VECTORS = {"transistor": ["vco", "ref", "fb", "supply", "vctrl"], "behavioural": ["ref", "fb", "vctrl"]}
@@ -133,7 +134,9 @@ def deck(settings, vctrl, ref_delay, close_at, stop, waves):
         f".ic v(xdut.vcp)={vctrl:.6f} v(xdut.vctrl)={vctrl:.6f} v(xdut.xlpf.nz)={vctrl:.6f}",
     ]
     if top == "behavioural":
-        lines.append(f".ic v(xdut.xchain.phase)=0 v(xdut.xchain.slow)={vctrl:.6f}")
+        lock = settings["chain"]["vlock"]
+        lines.append(f".ic v(xdut.xchain.phase)=0 v(xdut.xchain.slow)={vctrl:.6f} v(xdut.xchain.gate)={lock:.6f} "
+                     f"v(xdut.xchain.bias)={lock:.6f}")
     if top == "transistor":
         # the i tank starts at its peak and q at its crossing, the phases of the locked state, so every run
         # of the deck starts its divider chain on the same input cycle
@@ -210,16 +213,21 @@ def preset(settings):
             for index, vctrl in enumerate(trials)]
     results = [finish(run) for run in runs]
     seconds = max(spent for _, spent in results)
-    frequencies, first_edges = [], []
+    frequencies, first_edges, means, early = [], [], [], []
     for vctrl, (waves, _) in zip(trials, results):
         vco = [edge for edge in edges(waves, "vco", 0.0) if edge > settings["warm"] - 2e-9]
         frequencies.append(measure.mean_frequency(vco))
+        early.append(early_frequency(waves))
+        means.append(settle.cycle_mean(*waves["vctrl"], vco[0], vco[-1]))
         feedback = [edge for edge in edges(waves, "fb", settings["vdd"] / 2) if edge > settings["warm"]]
         if not feedback:
             raise BenchError(f"no feedback edge after warm-up in the open-loop run at vctrl {vctrl:.3f} V")
         first_edges.append(feedback[0])
         print(f"open loop: vctrl {vctrl:.4f} V, VCO {frequencies[-1] / 1e9:.6f} GHz, first feedback edge {feedback[0] * 1e9:.4f} ns",
               file=sys.stderr)
+    # the VCO's own vctrl sits a few millivolts off the preset, by an amount that differs between the runs
+    print(f"tran_open_gain_mhz_per_v = {(frequencies[1] - frequencies[0]) / (means[1] - means[0]) / 1e6:.1f}")
+    print(f"tran_preset_gain_mhz_per_v = {(frequencies[1] - frequencies[0]) / (trials[1] - trials[0]) / 1e6:.1f}")
     vctrl = measure.line_root(list(zip(trials, frequencies)), VCO_HZ)
     if not WINDOW[0] <= vctrl <= WINDOW[1] or abs(vctrl - centre) > 0.15:
         raise BenchError(f"4.80 GHz needs vctrl {vctrl:.3f} V at band {settings['band']}, too far from {centre} V")
@@ -227,7 +235,12 @@ def preset(settings):
         raise BenchError("the open-loop runs do not agree on the first feedback edge")
     edge = measure.line_at(trials, first_edges, vctrl)
     reference = edges(results[0][0], "ref", settings["vdd"] / 2)
+    settings["early_hz"] = measure.line_at(trials, early, vctrl)
     return vctrl, edge, reference, seconds
+
+
+def early_frequency(waves):
+    return measure.mean_frequency([edge for edge in edges(waves, "vco", 0.0) if EARLY_WINDOW[0] <= edge < EARLY_WINDOW[1]])
 
 
 def placement(settings, first_edge, reference, cycles):
@@ -263,19 +276,32 @@ def ten_cycle_figures(settings, waves, closed):
     print(f"tran_vco_cycles = {cycles}")
     print(f"tran_error_ratio = {ratio:.4f}")
     print(f"tran_power_mw = {power * 1e3:.3f}")
+    offset = early_frequency(waves) - settings["early_hz"]
+    print(f"tran_closing_offset_mhz = {offset / 1e6:.2f}")
+    if abs(offset) > EARLY_TOLERANCE:
+        print(f"loop bench: before closing, the ten-cycle run's VCO runs {offset / 1e6:+.2f} MHz off its open-loop runs at "
+              f"the same preset, so part of its correction is not the loop's", file=sys.stderr)
     for index, error in enumerate(errors):
         print(f"ten-cycle error {index}: {error * 1e12:.2f} ps", file=sys.stderr)
     return errors
 
 
 def settling_start(settings):
-    """Reference and feedback timing of the behavioural loop held open at the fitted lock point."""
+    """Preset, reference and feedback timing of the behavioural loop held open at the fitted lock point.
+
+    The pump's preset path holds vctrl a few millivolts off vpreset, so a first open run measures that offset and
+    a second one, preset against it, starts the VCO at its lock point, as the ten-cycle run's presets do."""
     stop = settings["warm"] + PERIOD + 1e-9
-    waves, _ = simulate(settings, "settle_open", vctrl=settings["chain"]["vlock"], ref_delay=1e-9, close_at=None, stop=stop)
+    lock = settings["chain"]["vlock"]
+    waves, _ = simulate(settings, "settle_offset", vctrl=lock, ref_delay=1e-9, close_at=None, stop=stop)
+    offset = settle.cycle_mean(*waves["vctrl"], settings["warm"] - 2e-9, stop) - lock
+    preset = lock - offset
+    waves, _ = simulate(settings, "settle_open", vctrl=preset, ref_delay=1e-9, close_at=None, stop=stop)
     feedback = [edge for edge in edges(waves, "fb", settings["vdd"] / 2) if edge > settings["warm"]]
     if not feedback:
         raise BenchError("no feedback edge after warm-up in the open behavioural run")
-    return placement(settings, feedback[0], edges(waves, "ref", settings["vdd"] / 2), SETTLE_PERIODS)
+    print(f"settle_preset_offset_mv = {offset * 1e3:.2f}")
+    return preset, placement(settings, feedback[0], edges(waves, "ref", settings["vdd"] / 2), SETTLE_PERIODS)
 
 
 def settling_figures(settings, waves, closed):
@@ -285,9 +311,12 @@ def settling_figures(settings, waves, closed):
           "dividers fitted at this corner): settle_*", file=sys.stderr)
     print(f"settle_vctrl_v = {chain['vlock']:.5f}")
     print(f"settle_gain_mhz_per_v = {chain['k1'] / 1e6:.1f}")
-    print(f"settle_fast_share = {chain['fast']:.4f}")
+    print(f"settle_gate_share = {chain['gate_share']:.4f}")
+    print(f"settle_gate_ns = {chain['gate_tau'] * 1e9:.2f}")
+    print(f"settle_bias_share = {chain['bias_share']:.4f}")
+    print(f"settle_bias_ns = {chain['bias_tau'] * 1e9:.0f}")
     print(f"settle_input_pf = {(chain['cfast'] + chain['cslow']) * 1e12:.4f}")
-    print(f"settle_bias_ns = {chain['tau'] * 1e9:.2f}")
+    print(f"settle_input_ns = {chain['tau'] * 1e9:.2f}")
     print(f"settle_delay_ps = {chain['delay'] * 1e12:.1f}")
     print(f"settle_edge_ps = {chain['edge'] * 1e12:.1f}")
     print(f"settle_start_error_ps = {errors[0] * 1e12:.3f}")
@@ -296,9 +325,14 @@ def settling_figures(settings, waves, closed):
     return errors
 
 
-def comparison(fitted, errors):
-    """The model's response to the settling run's phase step, and their agreement."""
+def comparison(fitted, errors, ten_cycle):
+    """The model's response to the settling run's phase step, and their agreement; with the ten-cycle run, the
+    model's ratio from that run's own starting error."""
     started = time.process_time()
+    if ten_cycle:
+        steps = settle.fit.phase_step_errors(fitted["parameters"], fitted["model_band"], fitted["model_vctrl"],
+                                             start_error=ten_cycle[0], periods=CYCLES)
+        print(f"model_ten_cycle_ratio = {measure.error_ratio(steps, CYCLES):.4f}")
     periods = max(settle.compared_periods(errors), max(settle.REPORT_PERIODS))
     model = settle.fit.phase_step_errors(fitted["parameters"], fitted["model_band"], fitted["model_vctrl"],
                                          start_error=errors[0], periods=periods)
@@ -321,11 +355,11 @@ def settling_end(settings, behavioural, settling, waves, fitted, ten_cycle):
               f"{len(ten_cycle) - 1} periods", file=sys.stderr)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"settle_fit_cpu_s = {children.ru_utime + children.ru_stime - sum(settings['cpu'].values()):.1f}")
-    print(f"settle_run_cpu_s = {settings['cpu']['settle_open'] + settings['cpu']['settle']:.1f}")
+    print(f"settle_run_cpu_s = {cpu_of(settings, 'settle'):.1f}")
     for index, error in enumerate(errors):
         print(f"settling error {index}: {error * 1e12:.2f} ps", file=sys.stderr)
     try:
-        comparison(fitted, errors)
+        comparison(fitted, errors, ten_cycle)
     except (settle.fit.FitError, measure.MeasureError) as error:
         print(f"loop bench: the model gives no phase step, so model_error_pct is not given: {error}", file=sys.stderr)
 
@@ -342,15 +376,20 @@ def main():
 
     corner = os.environ.get("SIGNOFF_CORNER", "")
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
-    if missing or corner not in CODES:
-        raise BenchError(f"run by signoff at one of the corners {', '.join(CODES)}; missing {missing or 'corner'}")
-    settings = dict(CODES[corner], corner=corner, vdd=float(os.environ["SIGNOFF_VDD"]), top="transistor",
+    if missing or corner not in TRIMS:
+        raise BenchError(f"run by signoff at one of the corners {', '.join(TRIMS)}; missing {missing or 'corner'}")
+    settings = dict(trim=TRIMS[corner], corner=corner, vdd=float(os.environ["SIGNOFF_VDD"]), top="transistor",
                     header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                     folder=Path(os.environ["SIGNOFF_DIR"]), warm=options.warm, step=options.step,
                     slots=threading.BoundedSemaphore(options.processes), cpu={})
 
     progress = Progress(settings["folder"])
     waiter = ThreadPoolExecutor(max_workers=1)
+
+    progress("band search started (VCO loaded by the CCMILFD at vpreset)")
+    searching = settle.SettleBench(settings["slots"])
+    settings["band"], settings["vctrl"] = settle.pick_band(searching, settings["trim"], progress)
+    print(f"tran_band = {settings['band']}")
 
     # block runs for the behavioural chain and the model beside the open-loop runs, then the ten-cycle run
     progress("settling fit started (VCO, CCMILFD, divider, filter and pump block runs)")
@@ -377,8 +416,8 @@ def main():
     else:
         behavioural = dict(settings, top="behavioural", step=SETTLE_STEP, chain=fitting.result["chain"])
         progress(f"settling run started ({SETTLE_PERIODS} reference periods, behavioural oscillator chain)")
-        settling = settling_start(behavioural)
-        settling_run = waiter.submit(finish, launch(behavioural, "settle", vctrl=behavioural["chain"]["vlock"], **settling))
+        start, settling = settling_start(behavioural)
+        settling_run = waiter.submit(finish, launch(behavioural, "settle", vctrl=start, **settling))
         settling_run.add_done_callback(lambda run: progress(f"settling run {'failed' if run.exception() else 'done'}, "
                                                             f"{cpu_of(settings, 'settle'):.0f} s cpu"))
 

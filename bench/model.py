@@ -14,6 +14,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "bench"), str(ROOT / "model")]
+# the levels above the drawn cores, which signoff does not supply
+PARENTS = [ROOT / "netlist" / "vco.spice", ROOT / "netlist" / "ccmilfd.spice"]
 
 import fit  # noqa: E402
 import jitter  # noqa: E402
@@ -42,6 +44,16 @@ ILFD_STEP = 5e-12
 # 20 ps steps hold every pulse's charge within about 1 fC of a 10 ps run
 PUMP_STEP = 20e-12
 SMALLEST_SWING = 1.0
+# the gain step: two copies of the VCO on their coils held at the lock point, one of them stepped down by GAIN_DELTA
+# at GAIN_STEP_AT, and a short run held GAIN_DELTA below for the static gain. The two copies start alike, so the
+# start-up drops out of their difference. The step is that of the ten-cycle run, because at 8 ps the trapezoidal
+# rule slows the gates' recovery threefold
+GAIN_DELTA = 0.03
+GAIN_STEP = 4e-12
+GAIN_STATIC = (2.5e-9, 4e-9)
+GAIN_STEP_AT = 4e-9
+GAIN_STOP = 18e-9
+GAIN_WINDOW = 2e-9
 
 
 class BenchError(RuntimeError):
@@ -63,7 +75,9 @@ class Bench:
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.folder = Path(os.environ["SIGNOFF_DIR"])
-        self.ports = subckt_ports(Path(self.netlist)) | subckt_ports(ROOT / "netlist" / "ccmilfd.spice")
+        self.ports = subckt_ports(Path(self.netlist))
+        for parent in PARENTS:
+            self.ports |= subckt_ports(parent)
         self.coils = coil_values(ROOT / "netlist" / "davquad.spice")
         self.cpu = 0.0
         self.jitter_cpu = 0.0
@@ -87,7 +101,7 @@ class Bench:
             f"* {title}, {self.corner}",
             f'.include "{self.header}"',
             f'.include "{self.netlist}"',
-            f'.include "{ROOT / "netlist" / "ccmilfd.spice"}"',
+            *[f'.include "{parent}"' for parent in PARENTS],
             f"vsupply vdd 0 {self.vdd}",
             *lines,
             ".option method=trap",
@@ -210,32 +224,36 @@ class Bench:
         """VCO frequency at each tuning point of one band, each in its own run after 3 ns of start-up, with vctrl
         through the loop filter and the CCMILFD running on the tank as in the loop.
 
-        Every point has its own run, because the varactor gates follow a step of vctrl through their 50 kohm feeds for
-        some 45 ns, and a run that inherits the last point's state can bring the CCMILFD up in the other rotation.
+        Every point has its own run, because the varactor gates follow a step of vctrl through their bias for some
+        10 ns, and a run that inherits the last point's state can bring the CCMILFD up in the other rotation.
         The CCMILFD gets the rotation-neutral kick on i. The step is 5 ps and each frequency is corrected for the
         trapezoidal rule's known lowering, which holds the absolute frequency to about 1 MHz at a fifth of the cost of
         a 1 ps run.
         """
-        warm, stop = 3e-9, 4.5e-9
         points, swing = [], 0.0
         for index, vctrl in enumerate(TUNING_POINTS):
-            name = f"vco_band{band}_{index}"
-            lines = self.vco_lines(band)
-            lines += self.ilfd_lines(trim, chain=False, outputs=False)
-            lines += [f"vtune tune 0 {vctrl}", "rtune tune vcp 100", "cw_vcp vcp 0 10f", "cw_vctrl vctrl 0 15f",
-                      self.instance("lpf", "lpf", {"vcp": "vcp", "vctrl": "vctrl", "vss": "0"}),
-                      "ikick 0 tank_p pwl(0 0 20p 1m 200p 1m 220p 0)", "ikick_i 0 i_p pwl(0 0 20p 1m 170p 1m 190p 0)"]
-            analysis = [f"tran {VCO_STEP:.1e} {stop:.4e} {warm - 0.5e-9:.4e} {VCO_STEP:.1e}", "set wr_singlescale",
-                        "let tank = v(tank_p) - v(tank_n)", f"wrdata {name}.txt tank"]
-            self.simulate(name, self.deck(f"vco tuning at {vctrl} V with the CCMILFD as load", lines, analysis))
-            times, tank = self.waves(name, ["tank"])["tank"]
-            edges = [edge for edge in measure.crossings(times, tank, 0.0) if warm <= edge <= stop]
-            frequency = fit.trapezoid_corrected(fit.mean_frequency(edges), VCO_STEP)
+            frequency, peak = self.probe(band, trim, vctrl, f"vco_band{band}_{index}")
             points.append((vctrl, frequency))
-            swing = max(swing, max(abs(value) for t, value in zip(times, tank) if t >= warm))
+            swing = max(swing, peak)
             print(f"vco band {band} at {vctrl:.3f} V: {frequency / 1e9:.5f} GHz", file=sys.stderr)
         print(f"vco swing at band {band}: {swing:.3f} V", file=sys.stderr)
         return points
+
+    def probe(self, band, trim, vctrl, name):
+        """Frequency and peak swing of the VCO at one band and vctrl, loaded by the CCMILFD as in band_run."""
+        warm, stop = 3e-9, 4.5e-9
+        lines = self.vco_lines(band)
+        lines += self.ilfd_lines(trim, chain=False, outputs=False)
+        lines += [f"vtune tune 0 {vctrl}", "rtune tune vcp 100", "cw_vcp vcp 0 10f", "cw_vctrl vctrl 0 15f",
+                  self.instance("lpf", "lpf", {"vcp": "vcp", "vctrl": "vctrl", "vss": "0"}),
+                  "ikick 0 tank_p pwl(0 0 20p 1m 200p 1m 220p 0)", "ikick_i 0 i_p pwl(0 0 20p 1m 170p 1m 190p 0)"]
+        analysis = [f"tran {VCO_STEP:.1e} {stop:.4e} {warm - 0.5e-9:.4e} {VCO_STEP:.1e}", "set wr_singlescale",
+                    "let tank = v(tank_p) - v(tank_n)", f"wrdata {name}.txt tank"]
+        self.simulate(name, self.deck(f"vco tuning at {vctrl} V with the CCMILFD as load", lines, analysis))
+        times, tank = self.waves(name, ["tank"])["tank"]
+        edges = [edge for edge in measure.crossings(times, tank, 0.0) if warm <= edge <= stop]
+        frequency = fit.trapezoid_corrected(fit.mean_frequency(edges), VCO_STEP)
+        return frequency, max(abs(value) for t, value in zip(times, tank) if t >= warm)
 
     def tuning(self, trim):
         """Tuning curves of the two adjacent bands whose frequencies at the window centre bracket 4.80 GHz, found
@@ -252,6 +270,70 @@ class Bench:
             measured[other] = self.band_run(other, trim)
         table, step = fit.tuning_table(measured, CENTRE)
         return table, step, sorted(measured)
+
+    def gain_step(self, band, vctrl, name="gain_step"):
+        """Shares and time constants of the tuning gain's lags behind vctrl at one band and vctrl, and the static
+        gain of the same deck.
+
+        Frequencies come from the tank crossings and vctrl is averaged over whole VCO cycles. The decks run with KLU,
+        as the loop bench's do, which cuts the CPU time of the extracted core.
+        """
+        runs = {name: (GAIN_STOP, {"": f"dc {vctrl:.6f}", "_b": f"dc {vctrl:.6f} ac 1"}),
+                f"{name}_static": (GAIN_STATIC[1], {"": f"dc {vctrl - GAIN_DELTA:.6f}"})}
+        waves = {}
+        for run, (stop, sources) in runs.items():
+            lines = []
+            for tag, source in sources.items():
+                node = f"vctrl{tag}"
+                lines += self.vco_lines(band, vctrl=node, tag=tag)
+                lines += [f"vtune{tag} tune{tag}_level 0 {source}", f"rtune{tag} tune{tag} {node} 100",
+                          f"cw_{node} {node} 0 15f", f"ikick{tag} 0 tank{tag}_p pwl(0 0 20p 1m 200p 1m 220p 0)"]
+            lines += ["vstep tune tune_level 0", ".option klu"]
+            vectors = ["tank", "vctrl"]
+            analysis = [f"tran {GAIN_STEP:.1e} {stop:.4e} 0 {GAIN_STEP:.1e}", "set wr_singlescale",
+                        "let tank = v(tank_p) - v(tank_n)"]
+            if "_b" in sources:
+                lines.append(f"vstep_b tune_b tune_b_level pulse(0 {-GAIN_DELTA:.4f} {GAIN_STEP_AT:.4e} 100p 100p 1 2)")
+                vectors += ["tank_b", "vctrl_b"]
+                analysis.append("let tank_b = v(tank_b_p) - v(tank_b_n)")
+            analysis.append(f"wrdata {run}.txt {' '.join(vectors)}")
+            if "_b" in sources:
+                analysis += ["ac dec 10 1e4 1e8", "let hi = v(xvco_b.bias_hi) / v(vctrl_b)",
+                             "let lo = v(xvco_b.bias_lo) / v(vctrl_b)", f"wrdata {run}_ac.txt real(hi) imag(hi) real(lo) imag(lo)"]
+            self.simulate(run, self.deck("vco gain against time after a vctrl step", lines, analysis))
+            read = self.waves(run, vectors)
+            for tag, suffix in (("a", ""), ("b", "_b")):
+                if f"tank{suffix}" in read:
+                    waves[(run, tag)] = (measure.crossings(*read[f"tank{suffix}"], 0.0), read[f"vctrl{suffix}"])
+
+        def window(key, start, stop):
+            edges, control = waves[key]
+            inside = [edge for edge in edges if start <= edge < stop]
+            return fit.mean_frequency(inside), cycle_mean(*control, inside[0], inside[-1])
+
+        (held_hz, held_v), (low_hz, low_v) = window((name, "a"), *GAIN_STATIC), window((f"{name}_static", "a"), *GAIN_STATIC)
+        static = (held_hz - low_hz) / (held_v - low_v)
+        if static <= 0 or held_v - low_v < GAIN_DELTA / 2:
+            raise fit.FitError(f"the VCO gain at band {band} reads {static / 1e6:.1f} MHz/V over {(held_v - low_v) * 1e3:.1f} mV")
+        delays, ratios = [], []
+        for start in numpy.arange(GAIN_STEP_AT + 1e-9, GAIN_STOP - GAIN_WINDOW / 2, GAIN_WINDOW):
+            (held_hz, held_v), (stepped_hz, stepped_v) = (window((name, tag), start, start + GAIN_WINDOW) for tag in "ab")
+            delays.append(start + GAIN_WINDOW / 2 - GAIN_STEP_AT)
+            ratios.append((held_hz - stepped_hz) / (held_v - stepped_v) / static)
+        # the bias nodes follow vctrl by a plateau share between the divider's pole and the gates', and the gates
+        # follow the bias there, so that share is the divider's share of the gain
+        rows = read_table(self.folder / f"{name}_ac.txt", 5)
+        frequencies = [row[0] for row in rows]
+        poles = [fit.bias_pole(frequencies, [complex(row[1 + 2 * side], row[2 + 2 * side]) for row in rows]) for side in (0, 1)]
+        bias_tau, slow = (float(numpy.mean(values)) for values in zip(*poles))
+        share, tau = fit.gain_lags(delays, ratios, slow)
+        for delay, ratio in zip(delays, ratios):
+            print(f"gain step at band {band}, {delay * 1e9:.0f} ns after: {ratio * static / 1e6:.1f} MHz/V", file=sys.stderr)
+        print(f"gain step at band {band}: static {static / 1e6:.1f} MHz/V, gate share {share:.3f} over {tau * 1e9:.2f} ns, "
+              f"bias_hi and bias_lo {poles[0][1]:.3f} and {poles[1][1]:.3f} of vctrl over {poles[0][0] * 1e9:.0f} and "
+              f"{poles[1][0] * 1e9:.0f} ns", file=sys.stderr)
+        return {"static": static, "share": share, "tau": tau, "slow": slow, "bias_tau": bias_tau,
+                "lags": fit.vco_lags(share, tau, slow, bias_tau)}
 
     # filter
 
@@ -463,6 +545,15 @@ class Bench:
         return own_free, fits
 
 
+def cycle_mean(times, values, start, stop):
+    """Time average of a wave from start to stop, by the trapezoidal rule."""
+    times, values = fit.finite(times, "times"), fit.finite(values, "values")
+    if not times[0] <= start < stop <= times[-1]:
+        raise fit.FitError(f"{start:.4g} to {stop:.4g} s lies outside the wave")
+    grid = [start] + [t for t in times if start < t < stop] + [stop]
+    return float(numpy.trapezoid(numpy.interp(grid, times, values), grid)) / (stop - start)
+
+
 def coil_values(path):
     """Parameters of the VCO's and the CCMILFD's coils as the top netlist places them."""
     if not path.is_file():
@@ -585,6 +676,12 @@ def loop_figures(bench, trim):
     print(f"vco_lock_band = {band}")
     print(f"vco_lock_vctrl_v = {vctrl:.4f}")
     print(f"vco_gain_mhz_per_v = {gain / 1e6:.1f}")
+    response = bench.gain_step(band, vctrl)
+    lags = response["lags"]
+    print(f"vco_gate_share = {response['share']:.4f}")
+    print(f"vco_gate_ns = {response['tau'] * 1e9:.2f}")
+    print(f"vco_bias_share = {response['slow']:.4f}")
+    print(f"vco_bias_ns = {response['bias_tau'] * 1e9:.0f}")
 
     wells_at = (0.4, 0.625, 0.85, 1.075, 1.3)
     frequencies, vcp_admittance, vctrl_admittance, impedance, wells = bench.filter_ac(band, vctrl, wells_at)
@@ -604,7 +701,8 @@ def loop_figures(bench, trim):
     print(f"pump_up_ua = {currents[0] * 1e6:.1f}")
     print(f"pump_down_ua = {currents[1] * 1e6:.1f}")
 
-    crossover, margin = fit.loop_figures(slope, gain, frequencies, impedance)
+    crossover, margin = fit.loop_figures(slope, gain, frequencies, impedance, lags=lags)
+    print(f"vco_loop_gain_mhz_per_v = {gain * abs(fit.lag_response(lags, crossover)) / 1e6:.1f}")
     print(f"bandwidth_mhz = {crossover / 1e6:.3f}")
     print(f"phase_margin_deg = {margin:.2f}")
 
@@ -619,7 +717,7 @@ def loop_figures(bench, trim):
         print(f"vpreset_v = {vpreset:.4f}")
         print(f"vpreset_kohm = {thevenin / 1e3:.3f}")
     return {"table": table, "band": band, "vctrl": vctrl, "gain": gain, "slope": slope, "errors": errors, "charges": charges,
-            "currents": currents, "elements": elements, "wells": wells, "preset": preset}
+            "currents": currents, "elements": elements, "wells": wells, "preset": preset, "lags": lags}
 
 
 # jitter
@@ -688,7 +786,8 @@ def jitter_spectra(bench, loop, results, lock_low, lock_high):
     frequencies = jitter.grid()
     well = interpolate(loop["wells"], loop["vctrl"])
     impedances = [fit.transimpedance(loop["elements"], f, well) for f in frequencies]
-    gain = jitter.open_loop(frequencies, loop["slope"], loop["gain"], impedances, reference_hz=REFERENCE_HZ)
+    lags = numpy.array([fit.lag_response(loop["lags"], f) for f in frequencies])
+    gain = jitter.open_loop(frequencies, loop["slope"], loop["gain"], impedances, reference_hz=REFERENCE_HZ) * lags
     half_width = jitter.lock_half_width(lock_low, lock_high)
     spectra, figures = {}, {}
 
@@ -785,7 +884,7 @@ def model_figures(bench, loop, runs):
 
     parameters = fit.model_parameters(bench.corner, bench.vdd, loop["table"], CENTRE, (0.3, 1.5), free_table, lock_low,
                                       lock_high, loop["errors"], loop["charges"], loop["currents"], loop["elements"],
-                                      loop["wells"], loop["preset"], delays)
+                                      loop["wells"], loop["preset"], delays, lags=loop["lags"])
     parameters_path = bench.folder / "parameters.json"
     parameters_path.write_text(json.dumps(parameters, indent=1) + "\n")
 

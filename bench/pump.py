@@ -14,6 +14,12 @@ import sys
 from pathlib import Path
 
 import measure
+from settle import NOMINAL_GAIN, RESET_BAND, nearest_band  # puts model/ on the path
+
+import fit  # noqa: E402
+
+# the vco level above the drawn core, which signoff does not supply
+PARENT = Path(__file__).resolve().parent.parent / "netlist" / "vco.spice"
 
 REFERENCE_HZ = 150e6
 PERIOD = 1 / REFERENCE_HZ
@@ -23,20 +29,14 @@ ERRORS_PS = [20, 50, 100, 250, 1000]
 CLOSING_LAGS_PS = [0, 50, 250, 1000]
 CLOSING_LEADS_PS = [1000, 3000]
 
-# band code and vctrl for 4.80 GHz, as the vco bench picks them (the loop bench's codes at the signed-off corners)
-LOCK_POINTS = {
-    "tt": {"band": 7, "vctrl": 0.85},
-    "ss_hot": {"band": 5, "vctrl": 0.83},
-    "ff_cold": {"band": 10, "vctrl": 0.88},
-    # the crossings that make crossings runs, from the vco bench there
-    "ss_cold": {"band": 3, "vctrl": 0.89},
-    "ff_hot": {"band": 15, "vctrl": 0.87},
-    "ss_lowrc": {"band": 15, "vctrl": 0.87},
-    "ff_highrc": {"band": 2, "vctrl": 0.89},
-}
-# the band and vctrl where the loop locks at each corner; any other corner takes the point of the signed-off
-# corner nearest in temperature, which sets the band far more than process does
-TEMPERATURES = {"tt": 27.0, "ss_hot": 125.0, "ff_cold": -40.0}
+# the band search holds vctrl at vpreset and keeps the code nearest 4.80 GHz there, starting from the logic's reset
+# code; this bench's VCO carries its coil alone, so its code can sit one away from the loop's
+VCO_HZ = 32 * REFERENCE_HZ
+VPRESET = 0.85
+SEARCH_WARM = 4e-9
+SEARCH_STOP = 6.5e-9
+SEARCH_STEP = 4e-12
+SEARCH_DELTA = 0.02
 KVCO_STEP = 0.01
 SOURCE_EDGE = 100e-12
 
@@ -286,7 +286,7 @@ def vco_instance(settings, name, vctrl, enabled):
              "vco_en": "level_on" if enabled else "0"}
     for bit in range(4):
         nodes[f"band{bit}"] = "level_on" if (settings["band"] >> bit) & 1 else "0"
-    ports = subckt_ports(settings["netlist"], "vco")
+    ports = subckt_ports(PARENT, "vco")
     unknown = [port for port in ports if port not in nodes]
     if unknown:
         raise BenchError(f"vco ports {unknown} are unknown to the pump bench")
@@ -303,7 +303,7 @@ def vco_instance(settings, name, vctrl, enabled):
 def head(settings, title):
     vdd = settings["vdd"]
     return [f"* pump bench, {title}, {settings['corner']}", f'.include "{settings["header"]}"', f'.include "{settings["netlist"]}"',
-            f"vsupply vdd 0 {vdd}", f"vlevel level_on 0 {vdd}"]
+            f'.include "{PARENT}"', f"vsupply vdd 0 {vdd}", f"vlevel level_on 0 {vdd}"]
 
 
 def edge_pwl(vdd, rises):
@@ -487,6 +487,54 @@ def lock_deck(settings, waves, start, offset, periods):
     return "\n".join(lines) + "\n"
 
 
+def vco_deck(settings, points, stop, waves):
+    """VCOs at (band, vctrl) points, each through 1 kohm, all at one fixed step."""
+    lines = head(settings, "vco frequencies")
+    names = []
+    for index, (band, vctrl) in enumerate(points):
+        name = f"vco{index}"
+        lines += [f"v{name}_level {name}_level 0 {vctrl:.4f}", f"r{name}_tune {name}_level {name}_ctrl 1k",
+                  *vco_instance(dict(settings, band=band), name, f"{name}_ctrl", True)]
+        names.append(name)
+    lines += [".option method=trap", f".tran {SEARCH_STEP:.1e} {stop:.6e} 0 {SEARCH_STEP:.1e}",
+              ".control", "set wr_singlescale", "run",
+              *[f"let {name}_v = v({name}_p) - v({name}_n)" for name in names],
+              f"wrdata {waves} {' '.join(name + '_v' for name in names)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", [name + "_v" for name in names]
+
+
+def frequencies_at(settings, name, points, warm=SEARCH_WARM, stop=SEARCH_STOP):
+    """Frequency of each (band, vctrl) point after warm, corrected for the trapezoidal rule's lowering."""
+    text, vectors = vco_deck(settings, points, stop, "WAVES")
+    waves, _ = simulate(settings, name, text, vectors)
+    frequencies = []
+    for vector in vectors:
+        edges = [edge for edge in measure.crossings(*waves[vector], 0.0) if edge > warm]
+        frequencies.append(fit.trapezoid_corrected(measure.mean_frequency(edges), SEARCH_STEP))
+    return frequencies
+
+
+def lock_point(settings):
+    """The band code that the band search would keep at vpreset, and the vctrl for 4.80 GHz there."""
+    probes, band = {}, RESET_BAND
+    while True:
+        probes[band], = frequencies_at(settings, f"search{band}", [(band, VPRESET)])
+        chosen, band = nearest_band(probes, VCO_HZ)
+        if chosen is not None:
+            break
+    guess = VPRESET + (VCO_HZ - probes[chosen]) / NOMINAL_GAIN
+    trials = [guess - SEARCH_DELTA, guess + SEARCH_DELTA]
+    low, high = frequencies_at(settings, "lock_vctrl", [(chosen, vctrl) for vctrl in trials])
+    if high <= low:
+        raise BenchError(f"the VCO does not tune up with vctrl at band {chosen}")
+    vctrl = trials[0] + (VCO_HZ - low) * (trials[1] - trials[0]) / (high - low)
+    if not WINDOW[0] <= vctrl <= WINDOW[1]:
+        raise BenchError(f"4.80 GHz needs vctrl {vctrl:.3f} V at band {chosen}, outside the window")
+    show("lock_band", chosen)
+    show("lock_vctrl_v", vctrl)
+    return {"band": chosen, "vctrl": vctrl}
+
+
 def gain_deck(settings, waves, stop):
     """Two VCOs held at the lock vctrl less and plus KVCO_STEP, through 1 kohm each.
 
@@ -495,18 +543,8 @@ def gain_deck(settings, waves, stop):
     same step, so the tank's integration error is common to both and drops out of the difference.
     """
     low, high = settings["vctrl"] - KVCO_STEP, settings["vctrl"] + KVCO_STEP
-    lines = head(settings, "vco gain") + [
-        f"vlow low_level 0 {low:.4f}", "rlow low_level vctrl_low 1k",
-        f"vhigh high_level 0 {high:.4f}", "rhigh high_level vctrl_high 1k",
-        *vco_instance(settings, "vlo", "vctrl_low", True),
-        *vco_instance(settings, "vhi", "vctrl_high", True),
-        ".option method=trap",
-        f".tran 2p {stop:.6e} 0 4p",
-        ".control", "set wr_singlescale", "run",
-        "let low_v = v(vlo_p) - v(vlo_n)", "let high_v = v(vhi_p) - v(vhi_n)",
-        f"wrdata {waves} low_v high_v",
-        ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    text, vectors = vco_deck(settings, [(settings["band"], low), (settings["band"], high)], stop, waves)
+    return text, vectors
 
 
 # runs
@@ -642,11 +680,12 @@ def closing_figures(settings):
 
 def gain_figure(settings):
     warm, measured = 8e-9, 6e-9
-    waves, _ = simulate(settings, "gain", gain_deck(settings, "WAVES", warm + measured), ["low_v", "high_v"])
+    text, vectors = gain_deck(settings, "WAVES", warm + measured)
+    waves, _ = simulate(settings, "gain", text, vectors)
     frequencies = []
-    for name in ("low_v", "high_v"):
+    for name in vectors:
         edges = [edge for edge in measure.crossings(*waves[name], 0.0) if edge > warm]
-        frequencies.append(measure.mean_frequency(edges))
+        frequencies.append(fit.trapezoid_corrected(measure.mean_frequency(edges), SEARCH_STEP))
     gain = (frequencies[1] - frequencies[0]) / (2 * KVCO_STEP)
     show("vco_ghz", sum(frequencies) / 2e9)
     show("kvco_mhz_per_v", gain / 1e6)
@@ -674,27 +713,14 @@ def lock_figures(settings, offset, gain):
     show("ref_spur_dbc", spur_dbc(gain, amplitude))
 
 
-def lock_point(corner, temperature):
-    if corner in LOCK_POINTS:
-        return LOCK_POINTS[corner]
-    try:
-        temperature = float(temperature)
-    except ValueError:
-        raise BenchError(f"corner {corner!r} has no lock point and no temperature to choose one by") from None
-    nearest = min(TEMPERATURES, key=lambda name: abs(TEMPERATURES[name] - temperature))
-    print(f"pump bench: corner {corner} takes the lock point of {nearest}", file=sys.stderr)
-    return LOCK_POINTS[nearest]
-
-
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
     if missing:
         raise BenchError(f"run by signoff; missing {missing}")
-    point = lock_point(corner, os.environ.get("SIGNOFF_TEMP", ""))
-    settings = dict(point, corner=corner, vdd=float(os.environ["SIGNOFF_VDD"]),
-                    header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                    folder=Path(os.environ["SIGNOFF_DIR"]))
+    settings = dict(corner=corner, vdd=float(os.environ["SIGNOFF_VDD"]), header=os.environ["SIGNOFF_HEADER"],
+                    netlist=os.environ["SIGNOFF_NETLIST"], folder=Path(os.environ["SIGNOFF_DIR"]))
+    settings.update(lock_point(settings))
     capacitance = static_figures(settings)
     offset, opened = charge_figures(settings, capacitance)
     opened += closing_figures(settings)
@@ -708,6 +734,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, measure.MeasureError, fit.FitError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         sys.exit(1)

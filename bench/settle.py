@@ -7,7 +7,7 @@ import math
 import sys
 import threading
 
-from model import CENTRE, TUNING_POINTS, WINDOW, Bench, BenchError  # puts model/ on the path
+from model import CENTRE, TUNING_POINTS, WINDOW, Bench, BenchError, cycle_mean  # puts model/ on the path
 
 import fit  # noqa: E402
 import measure  # noqa: E402
@@ -28,11 +28,16 @@ NEAR_DELTA = 0.03
 NEAR_STOP = 8e-9
 NEAR_WINDOW = (6e-9, 8e-9)
 
-# the run at the guess steps down to the lower point; 4 to 7 ns after the step the gate bias has recovered only
-# a little, so the frequency there shows the fast share of the gain
-STEP_AT = 8e-9
-STEP_WINDOW = (12e-9, 15e-9)
+# the run at the guess lasts until the divider chain has given fb edges after CHAIN_START
 CHAIN_START = 4e-9
+CHAIN_STOP = 12e-9
+
+# the band search holds vctrl at vpreset and keeps the code nearest 4.80 GHz there; the search starts from the
+# logic's reset code, and the first step toward 4.80 GHz assumes a bank step of 55 MHz
+RESET_BAND = 8
+BANK_STEP = 55e6
+# the vctrl guess for the lock point assumes 600 MHz/V; the open-loop runs and the tuning fit find the point itself
+NOMINAL_GAIN = 600e6
 
 # the settling run's figure and the comparison
 SETTLED_PERIODS = 20
@@ -139,23 +144,33 @@ def input_network(frequencies, admittances):
     raise fit.FitError("the input capacitance never crosses half way")
 
 
-def fast_share(before, after, low, tau, window, step_at):
-    """Share of the static tuning gain that acts at once after a vctrl step.
-
-    before is the frequency before the step, low the static frequency at the new vctrl and after the mean frequency
-    over window. The slow share recovers as exp(-t / tau) after the step, so its mean over the window is taken out.
-    """
-    if low == before:
-        raise fit.FitError("the step does not move the static frequency")
-    start, stop = window[0] - step_at, window[1] - step_at
-    if not 0 <= start < stop or tau <= 0:
-        raise fit.FitError("the window must follow the step, and tau must be positive")
-    remaining = tau * (math.exp(-start / tau) - math.exp(-stop / tau)) / (stop - start)
-    moved = (after - before) / (low - before)
-    share = 1 - (1 - moved) / remaining
-    if not 0.2 <= share <= 1.05:
-        raise fit.FitError(f"the fast share of the tuning gain comes out at {share:.3f}")
-    return min(share, 1.0)
+def nearest_band(probes, target=VCO_HZ):
+    """The code whose frequency at vpreset is nearest target, once codes on both sides of target are measured;
+    otherwise None and the next code to probe. A higher code must run slower."""
+    codes = sorted(probes)
+    frequencies = fit.finite([probes[code] for code in codes], "probe frequencies")
+    if any(later >= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise fit.FitError("a higher band code does not run slower")
+    above = [code for code in codes if probes[code] >= target]
+    below = [code for code in codes if probes[code] < target]
+    if above and below and below[0] == above[-1] + 1:
+        return min((above[-1], below[0]), key=lambda code: (abs(probes[code] - target), code)), None
+    if len(codes) > 1:
+        step = (frequencies[0] - frequencies[-1]) / (codes[-1] - codes[0])
+    else:
+        step = BANK_STEP
+    if below and not above:
+        following = below[0] - max(1, round((target - probes[below[0]]) / step))
+    elif above and not below:
+        following = above[-1] + max(1, round((probes[above[-1]] - target) / step))
+    else:
+        following = above[-1] + round((probes[above[-1]] - target) / step)
+        following = min(max(following, above[-1] + 1), below[0] - 1)
+    following = min(max(following, 0), 15)
+    if following in probes:
+        raise fit.FitError(f"no band code brings the VCO to {target / 1e9:.4f} GHz at vpreset "
+                           f"({', '.join(f'{code}: {probes[code] / 1e9:.4f} GHz' for code in codes)})")
+    return None, following
 
 
 def nearest_errors(reference, feedback):
@@ -221,13 +236,13 @@ def vco_run(bench, name, band, trim, vctrl, stop, step_at=None):
 
 
 def vco_runs(bench, band, trim, guess):
-    """Static frequency against the mean vctrl, the CCMILFD's delay near the guess, the tank to fb delay and fb's
-    edge, and the frequency after a step down from the guess."""
-    runs = [(vctrl, FAR_STOP, FAR_WINDOW, None) for vctrl in FAR_POINTS]
-    runs += [(guess - NEAR_DELTA, NEAR_STOP, NEAR_WINDOW, None), (guess, STEP_WINDOW[1], NEAR_WINDOW, STEP_AT)]
+    """Static frequency against the mean vctrl, the CCMILFD's delay near the guess, and the tank to fb delay and
+    fb's edge at the guess."""
+    runs = [(vctrl, FAR_STOP, FAR_WINDOW) for vctrl in FAR_POINTS]
+    runs += [(guess - NEAR_DELTA, NEAR_STOP, NEAR_WINDOW), (guess, CHAIN_STOP, NEAR_WINDOW)]
     points, delays = [], []
-    for index, (drive, stop, window, step_at) in enumerate(runs):
-        waves = vco_run(bench, f"settle_vco{index}", band, trim, drive, stop, step_at)
+    for index, (drive, stop, window) in enumerate(runs):
+        waves = vco_run(bench, f"settle_vco{index}", band, trim, drive, stop)
         tank = measure.crossings(*waves["tank"], 0.0)
         frequency = fit.trapezoid_corrected(fit.window_frequencies(tank, [window])[0], STEP)
         inside = [edge for edge in tank if window[0] <= edge < window[1]]
@@ -239,21 +254,24 @@ def vco_runs(bench, band, trim, guess):
             continue
         outputs = [edge for edge in measure.crossings(*waves["iout"], 0.0) if window[0] <= edge < window[1]]
         delays.append((frequency, delay_after(inside, outputs, 1 / frequency)))
-        if step_at:
-            chain = chain_delay(bench, waves, frequency)
-            after = fit.trapezoid_corrected(fit.window_frequencies(tank, [STEP_WINDOW])[0], STEP)
-    return points, delays, after, chain
+    return points, delays, chain_delay(bench, waves, frequency)
 
 
-def cycle_mean(times, values, start, stop):
-    """Time average of a wave from start to stop, by the trapezoidal rule."""
-    times, values = fit.finite(times, "times"), fit.finite(values, "values")
-    if not times[0] <= start < stop <= times[-1]:
-        raise fit.FitError(f"{start:.4g} to {stop:.4g} s lies outside the wave")
-    grid = [start] + [t for t in times if start < t < stop] + [stop]
-    return float(numpy.trapezoid(numpy.interp(grid, times, values), grid)) / (stop - start)
-
-
+def pick_band(bench, trim, report=None):
+    """The band code that the band search would keep and a vctrl guess for 4.80 GHz there, from probes of the VCO
+    loaded by the CCMILFD at vpreset."""
+    probes, band = {}, RESET_BAND
+    while True:
+        probes[band], _ = bench.probe(band, trim, CENTRE, f"settle_band{band}")
+        print(f"band search: band {band} at {CENTRE} V: {probes[band] / 1e9:.5f} GHz", file=sys.stderr)
+        chosen, band = nearest_band(probes)
+        if chosen is not None:
+            break
+    guess = CENTRE + (VCO_HZ - probes[chosen]) / NOMINAL_GAIN
+    guess = min(max(guess, WINDOW[0] + NEAR_DELTA), WINDOW[1])
+    if report:
+        report(f"band search done, band {chosen} ({probes[chosen] / 1e9:.4f} GHz at {CENTRE} V), vctrl guess {guess:.3f} V")
+    return chosen, guess
 def chain_delay(bench, waves, frequency):
     """Delay from a tank crossing to fb, modulo one VCO period, and fb's rising edge from 10 to 90%."""
     tank = [edge for edge in measure.crossings(*waves["tank"], 0.0) if edge >= CHAIN_START]
@@ -287,25 +305,28 @@ def read_admittance(path):
 
 
 def chain_fit(bench, band, trim, guess):
-    """Parameters of the behavioural oscillator chain, and the tuning points."""
-    points, delays, after, (delay, edge) = vco_runs(bench, band, trim, guess)
+    """Parameters of the behavioural oscillator chain, the tuning points and the gain's lags."""
+    points, delays, (delay, edge) = vco_runs(bench, band, trim, guess)
     lock, coefficients = tuning_curve(points, guess)
     residual = max(abs(fit.evaluate(coefficients, vctrl - lock) + VCO_HZ - frequency) for vctrl, frequency in points)
     fast, slow, tau = input_run(bench, band, lock)
+    response = bench.gain_step(band, lock, "settle_gain_step")
+    gate_share, gate_tau, bias_share, bias_tau = (response[key] for key in ("share", "tau", "slow", "bias_tau"))
     (low_hz, low_delay), (chain_hz, chain_delay) = delays
-    share = fast_share(chain_hz, after, low_hz, tau, STEP_WINDOW, STEP_AT)
     slope = (chain_delay - near(low_delay, chain_delay, 1 / low_hz)) / (chain_hz - low_hz)
     chain = {"vlock": lock, "k0": coefficients[0], "k1": coefficients[1], "k2": coefficients[2], "k3": coefficients[3],
-             "vlow": WINDOW[0], "vhigh": WINDOW[1], "fast": share, "cfast": fast, "cslow": slow, "tau": tau,
+             "vlow": WINDOW[0], "vhigh": WINDOW[1], "gate_share": gate_share, "gate_tau": gate_tau,
+             "bias_share": bias_share, "bias_tau": bias_tau, "cfast": fast, "cslow": slow, "tau": tau,
              "delay": delay - slope * (chain_hz - VCO_HZ), "slope": slope, "edge": edge}
     print(f"settling fit: lock at {lock:.4f} V, static gain {coefficients[1] / 1e6:.1f} MHz/V, largest residual "
-          f"{residual / 1e6:.2f} MHz; fast share {share:.3f} after the step ({after / 1e9:.5f} GHz); input "
-          f"{fast * 1e12:.3f} pF and {slow * 1e12:.3f} pF behind {tau * 1e9:.1f} ns; tank to fb {delay * 1e12:.1f} ps at "
-          f"{chain_hz / 1e9:.5f} GHz, CCMILFD {slope * 1e18:+.3f} ps/MHz; fb edge {edge * 1e12:.1f} ps", file=sys.stderr)
-    return chain, points
+          f"{residual / 1e6:.2f} MHz; gain lags {gate_share:.3f} over {gate_tau * 1e9:.1f} ns and {bias_share:.3f} over "
+          f"{bias_tau * 1e9:.0f} ns; input {fast * 1e12:.3f} pF and {slow * 1e12:.3f} pF behind {tau * 1e9:.1f} ns; tank to "
+          f"fb {delay * 1e12:.1f} ps at {chain_hz / 1e9:.5f} GHz, CCMILFD {slope * 1e18:+.3f} ps/MHz; fb edge "
+          f"{edge * 1e12:.1f} ps", file=sys.stderr)
+    return chain, points, response["lags"]
 
 
-def model_measurements(bench, band, points):
+def model_measurements(bench, band, points, lags):
     """The model bench's filter, pump and preset runs at the lock point of the loop's band. The tuning points are
     the chain's own, taken with the CCMILFD running."""
     table, _ = fit.tuning_table({band: points}, CENTRE)
@@ -318,7 +339,7 @@ def model_measurements(bench, band, points):
     preset = {"vpreset_v": vpreset, "thevenin_ohm": thevenin}
     if not WINDOW[0] <= vpreset <= WINDOW[1] or not 0 < thevenin <= 5e3:
         preset = {"vpreset_v": CENTRE, "thevenin_ohm": 5e3}
-    return {"table": table, "band": band, "vctrl": vctrl, "errors": errors, "charges": charges,
+    return {"table": table, "band": band, "vctrl": vctrl, "errors": errors, "charges": charges, "lags": lags,
             "currents": fit.outer_currents(errors, charges), "elements": elements, "wells": wells, "preset": preset}
 
 
@@ -331,7 +352,7 @@ def model_parameters(bench, measured):
     return fit.model_parameters(bench.corner, bench.vdd, measured["table"], CENTRE, (0.3, 1.5), [VCO_HZ / 2] * 8,
                                 ilfd["lock_low_pct"], ilfd["lock_high_pct"], measured["errors"], measured["charges"],
                                 measured["currents"], measured["elements"], measured["wells"], measured["preset"],
-                                defaults["dividers"])
+                                defaults["dividers"], lags=measured["lags"])
 
 
 class Fitting(threading.Thread):
@@ -347,8 +368,8 @@ class Fitting(threading.Thread):
         bench = None
         try:
             bench = SettleBench(self.slots)
-            chain, points = chain_fit(bench, self.band, self.trim, self.guess)
-            measured = model_measurements(bench, self.band, points)
+            chain, points, lags = chain_fit(bench, self.band, self.trim, self.guess)
+            measured = model_measurements(bench, self.band, points, lags)
             parameters = model_parameters(bench, measured)
             (bench.folder / "settle_parameters.json").write_text(json.dumps({"chain": chain, "model": parameters}, indent=1) + "\n")
             self.result = {"chain": chain, "parameters": parameters, "model_band": measured["band"],

@@ -120,7 +120,17 @@ def pick_code(bank, target, vpreset):
     """The code the band search keeps: a 4-bit binary search on the frequency at vpreset, then the nearest of the
     code it ends on and both neighbours."""
     bank = check_bank(bank)
-    middle = {code: frequency_at(points, vpreset, f"code {code}") for code, points in bank.items()}
+    return search(bank_middle(bank, vpreset), target)
+
+
+def bank_middle(bank, vpreset):
+    return {code: frequency_at(points, vpreset, f"code {code}") for code, points in bank.items()}
+
+
+def search(middle, target, codes=16):
+    """The band search on the frequency of every code at vpreset alone, as pick_code."""
+    if sorted(middle) != list(range(codes)):
+        raise MeasureError(f"the bank holds codes {sorted(middle)}, not 0 to {codes - 1}")
     code = 0
     for bit in (8, 4, 2, 1):
         if middle[code | bit] >= target:

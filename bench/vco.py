@@ -5,21 +5,34 @@ Run by signoff as a command bench: it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST
 prints its figures as 'name = number'.
 """
 
+import argparse
 import os
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 import measure
 import tuning
+from ilfd import GATE_BULK, BenchError, device_voltage, judged_devices, netlist_subckts, parse_netlist
 
-# the ccmilfd level above the drawn core, which signoff does not supply
-PARENT = Path(__file__).resolve().parent.parent / "netlist" / "ccmilfd.spice"
+# the levels above the drawn cores, which signoff does not supply
+NETLISTS = Path(__file__).resolve().parent.parent / "netlist"
+PARENTS = [NETLISTS / name for name in ("vco.spice", "ccmilfd.spice")]
+# the load's cells, from their schematics when the configuration does not list them
+LOADS = ("ccmilfd_core", "ilfd_trim")
 
 TARGET = 4.8e9
 WINDOW = (0.4, 1.3)
 VPRESET = 0.85
+# nine points a code at tt, where the datasheet draws the curves, and at the other corners both ends and the
+# middle, which hold the cover, the overlap and the largest swing
+CURVE_CORNER = "tt"
+CURVE_POINTS = np.linspace(WINDOW[0], WINDOW[1], 9)
+CORNER_POINTS = np.array([WINDOW[0], VPRESET, WINDOW[1]])
 CODES = range(16)
 TRIM_CODE = 4
 SOURCE_RESISTANCE = 2e3
@@ -32,9 +45,11 @@ STOP = 4e-9
 GAIN_DELTA = 0.03
 
 # the capacitance run steps vctrl down by two gain deltas and integrates the charge through the source resistor.
-# the varactor gate bias (50 kohm, about 0.9 pF) recovers over some 45 ns, so the frequency 4 to 8 ns after the
-# step gives the gain that the loop sees above a few MHz, not the static gain
-CAPACITANCE_STOP = 12e-9
+# the varactor gates first follow the step by about a quarter and return to their bias over some 10 ns, drawing
+# charge through vctrl meanwhile, so the run lasts 30 ns; the frequency 4 to 8 ns after the step gives the gain
+# before the gates have returned
+CAPACITANCE_STOP = 30e-9
+GAIN_FAST = (4e-9, 8e-9)
 
 # the restart run only times the envelope, so it takes a coarse step
 RESTART_STEP = 20e-12
@@ -44,6 +59,7 @@ RESTART_STOP = 100e-9
 EDGE = 100e-12
 
 VECTORS = ["vco", "vctrl", "supply", "tune_current"]
+PROCESSES = 3
 
 NETS = {
     "vco": {"vctrl": "vctrl", "band0": "band0", "band1": "band1", "band2": "band2", "band3": "band3",
@@ -51,10 +67,6 @@ NETS = {
     "ccmilfd": {"tank_p": "tank_p", "tank_n": "tank_n", "inj_en": "inj_en", "i_p": "i_p", "i_n": "i_n",
                 "q_p": "q_p", "q_n": "q_n", "ib": "ib_ilfd", "vdd": "vdd", "vss": "0"},
 }
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def subcircuit_ports(text, name):
@@ -84,14 +96,14 @@ def levels(code, width, name, vdd):
     return {f"{name}{bit}": vdd * ((code >> bit) & 1) for bit in range(width)}
 
 
-def deck(settings, runs):
+def deck(settings, runs, nodes=()):
     vdd = settings["vdd"]
-    text = Path(settings["netlist"]).read_text() + PARENT.read_text()
+    includes = [Path(settings["netlist"]), *settings["loads"], *PARENTS]
+    text = "".join(path.read_text() for path in includes)
     lines = [
         f"* vco bench, {settings['corner']}",
         f'.include "{settings["header"]}"',
-        f'.include "{settings["netlist"]}"',
-        f'.include "{PARENT}"',
+        *[f'.include "{path}"' for path in includes],
         "",
         "* supplies, the vco's own for its current",
         f"vsupply vdd 0 {vdd}",
@@ -146,21 +158,21 @@ def deck(settings, runs):
             "let vco = v(tank_p) - v(tank_n)",
             "let supply = -i(vvco)",
             "let tune_current = (v(tune) - v(vctrl))/" + f"{SOURCE_RESISTANCE:g}",
-            f"wrdata {run['waves']} vco v(vctrl) supply tune_current",
+            f"wrdata {run['waves']} vco v(vctrl) supply tune_current " + " ".join(f"v({node})" for node in nodes),
             "destroy all",
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(settings, name, runs):
-    """One ngspice process for a list of runs; each run's waves are read back."""
+def simulate(settings, name, runs, nodes=()):
+    """One ngspice process for a list of runs; each run's waves, and the voltages of nodes, are read back."""
     folder = settings["folder"]
     for index, run in enumerate(runs):
         run["waves"] = folder / f"{name}_{index:02d}.txt"
         run["waves"].unlink(missing_ok=True)
     path = folder / f"{name}.sp"
-    path.write_text(deck(settings, runs))
+    path.write_text(deck(settings, runs, nodes))
     with open(folder / f"{name}.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     text = (folder / f"{name}.log").read_text()
@@ -168,7 +180,15 @@ def simulate(settings, name, runs):
     if code != 0 or failed:
         raise BenchError(f"ngspice failed on {name}: {failed[:3] or 'exit ' + str(code)}; see {name}.log")
     for run in runs:
-        run["data"] = measure.read_wrdata(run["waves"], VECTORS)
+        run["data"] = measure.read_wrdata(run["waves"], VECTORS + list(nodes))
+
+
+def simulate_split(settings, name, runs, nodes=(), processes=PROCESSES):
+    """The runs shared out over a few ngspice processes, each with its own deck and log."""
+    shares = [runs[index::processes] for index in range(processes)]
+    with ThreadPoolExecutor(processes) as pool:
+        for future in [pool.submit(simulate, settings, f"{name}{index}", share, nodes) for index, share in enumerate(shares)]:
+            future.result()
 
 
 def window(wave, start, stop):
@@ -195,27 +215,60 @@ def integral(wave, start, stop):
     return sum((t1 - t0) * (v0 + v1) / 2 for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:]))
 
 
+def deck_devices(settings):
+    """Every MOS device of the VCO, and of its loads every one on a tank node or coupled to one by a kit capacitor."""
+    subckts = netlist_subckts([settings["netlist"], *settings["loads"], *PARENTS], settings["header"])
+    _, top = parse_netlist(deck(settings, [steady(0, VPRESET, waves="unused.txt")]))
+    return judged_devices(subckts, top, ("tank_p", "tank_n"), ("vco",))
+
+
 def steady(code, vctrl, **extra):
     return {"code": code, "vctrl": vctrl, "step": STEP, "start": WARM, "stop": STOP} | extra
 
 
-def main():
+def main(core=False):
     corner = os.environ.get("SIGNOFF_CORNER", "")
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
     if missing or not corner:
         raise BenchError(f"run by signoff at a corner; missing {missing or 'SIGNOFF_CORNER'}")
     settings = {"corner": corner, "vdd": float(os.environ["SIGNOFF_VDD"]), "header": os.environ["SIGNOFF_HEADER"],
                 "netlist": os.environ["SIGNOFF_NETLIST"], "folder": Path(os.environ["SIGNOFF_DIR"])}
+    listed = Path(settings["netlist"]).read_text().lower()
+    settings["loads"] = [NETLISTS / f"{name}.spice" for name in LOADS if f".subckt {name} " not in listed]
 
-    # every code at both ends and the middle of the window
-    sweep = [steady(code, vctrl) for code in CODES for vctrl in (WINDOW[0], VPRESET, WINDOW[1])]
-    simulate(settings, "sweep", sweep)
+    # the drawn core alone: the band search on every code at vpreset, then its code at both ends of the window
+    if core:
+        middle = [steady(code, VPRESET) for code in CODES]
+        simulate_split(settings, "middle", middle)
+        code = tuning.search({run["code"]: oscillation(run, WARM, STOP)["frequency"] for run in middle}, TARGET)
+        ends = [steady(code, WINDOW[0]), steady(code, WINDOW[1])]
+        simulate(settings, "ends", ends)
+        curve = [(run["vctrl"], oscillation(run, WARM, STOP)["frequency"]) for run in middle[code:code + 1] + ends]
+        bank = {code: curve}
+        print(f"code = {code}")
+        print(f"cover_margin_mhz = {tuning.cover_margin(bank[code], TARGET, WINDOW) / 1e6:.2f}")
+        for vctrl in (WINDOW[0], VPRESET, WINDOW[1]):
+            print(f"freq_mv{round(vctrl * 1000)}_ghz = {tuning.frequency_at(bank[code], vctrl) / 1e9:.4f}")
+        print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+        return
+
+    # every code over the window, with the voltages of every device on or coupled to a tank
+    devices = deck_devices(settings)
+    nodes = sorted({node for terminals in devices.values() for node in terminals.values()} - {"0"})
+    points = CURVE_POINTS if corner == CURVE_CORNER else CORNER_POINTS
+    sweep = [steady(code, float(vctrl)) for code in CODES for vctrl in points]
+    simulate_split(settings, "sweep", sweep, nodes)
     bank = {code: [] for code in CODES}
     swings = {code: [] for code in CODES}
+    stress = (-1.0, None, None, None)
+    gate_bulk = (-1.0, None, None, None)
     for run in sweep:
         result = oscillation(run, WARM, STOP)
         bank[run["code"]].append((run["vctrl"], result["frequency"]))
         swings[run["code"]].append(result["swing"])
+        stress = max(stress, (*device_voltage(devices, run["data"], WARM, STOP), run["code"]), key=lambda item: item[0])
+        gate_bulk = max(gate_bulk, (*device_voltage(devices, run["data"], WARM, STOP, GATE_BULK), run["code"]),
+                        key=lambda item: item[0])
 
     code = tuning.pick_code(bank, TARGET, VPRESET)
     guess, _ = tuning.crossing(bank[code], TARGET, f"code {code}")
@@ -242,7 +295,7 @@ def main():
     if abs(settled) > 0.02:
         raise BenchError(f"vctrl has not settled after the step ({settled:.1%} of it remains)")
     capacitance = charge / (-2 * GAIN_DELTA)
-    after = oscillation(high_run, CAPACITANCE_STOP - 4e-9, CAPACITANCE_STOP)["frequency"]
+    after = oscillation(high_run, STOP + GAIN_FAST[0], STOP + GAIN_FAST[1])["frequency"]
     fast_gain = (high["frequency"] - after) / (2 * GAIN_DELTA)
 
     # restart
@@ -284,18 +337,24 @@ def main():
     print(f"ivdd_ma = {(low['current'] + high['current']) / 2 * 1e3:.3f}")
     print(f"step_max_mhz = {max(steps) / 1e6:.1f}")
     print(f"range_min_mhz = {min(ranges.values()) / 1e6:.1f}")
+    print(f"device_voltage_max_v = {stress[0]:.4f}")
+    print(f"gate_bulk_max_v = {gate_bulk[0]:.4f}")
+    print(f"largest across a device: {stress[0]:.4f} V, {stress[2]} of {stress[1]} at code {stress[3]}", file=sys.stderr)
+    print(f"largest gate to bulk: {gate_bulk[0]:.4f} V on {gate_bulk[1]} at code {gate_bulk[3]}", file=sys.stderr)
     print(f"off_swing_mv = {max(off) * 1e3:.2f}")
     print(f"restart_ns = {(restarted[0] - ENABLE_RISE) * 1e9:.2f}")
     print(f"restart_swing_v = {final['swing']:.3f}")
     for other in CODES:
-        for vctrl in (WINDOW[0], VPRESET, WINDOW[1]):
+        for vctrl in points:
             print(f"freq_code{other}_mv{round(vctrl * 1000)}_ghz = {tuning.frequency_at(bank[other], vctrl) / 1e9:.4f}")
     print(f"cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--core", action="store_true", help="the band search's code alone, for the drawn core")
     try:
-        main()
+        main(parser.parse_args().core)
     except (BenchError, measure.MeasureError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -36,11 +36,12 @@ a row does not name. A row ending in _slow_cold is shown under ss_hot and one en
 ff_cold, the corners that their crossings start from (see Corners and crossings). The tables and plots in
 the sections below come from the same run unless they name another.
 
-Two rows are not met yet and stand on ``signoff/pending``. quadrature_error_trimmed is not measured
-because the quadrature trim is not built yet, so the quad bench prints no trimmed error, and its stretch
-row quadrature_error_trimmed_stretch is not measured for the same reason. logic_power is not measured
-because the clock gating of the parts that idle in lock, and with it the flow's power at the locked
-state's activity, is not built yet.
+Two rows are not met in that run, and both stand on ``signoff/pending``. quadrature_error_trimmed is
+not measured because the quadrature trim is not built yet, so the quad bench prints no trimmed error,
+and its stretch row quadrature_error_trimmed_stretch is not measured for the same reason. logic_power
+reads not measured because the run came before the clock gating of the parts that idle in lock. With
+the gating, ``signoff sim signoff/davquad.toml flow --corner tt`` on 7afc009 plus the working tree puts
+the logic at 1.078 mW in lock at tt against the limit of 1.5 mW (see Logic implementation).
 
 .. csv-table::
    :header: "Row", "Limit", "Unit", "tt", "ss_hot", "ff_cold", "Bench", "Source"
@@ -780,9 +781,71 @@ Logic implementation
 derate. The clocks are clk75 at 75 MHz, pclk at 50 MHz, ref_clk at 150 MHz (falling edge) and c600 at
 600 MHz. Only the synchronised crossings are cut in ``flow/davquad_logic.sdc``. The clk75 counter copies
 that the capture samples by phase are held to 3.5 c600 periods, the c300, fb and clk75 levels are
-timed as inputs behind c600, and the outputs to the analog blocks are held to one clk75 period. The
-logic's power at tt is read from the routed layout with its extracted parasitics and the kit's tt
-library, with the tool's default activity.
+timed as inputs behind c600, and the outputs to the analog blocks are held to one clk75 period.
+
+The parts that idle in lock are clock-gated with the kit's latch-based gate (sky130_fd_sc_hd__dlclkp_1),
+instantiated through ``rtl/clock_gate.sv``. The lock detector, the slip counter, the clk75 cycle
+counters, the reference prescaler, the sequencer's flags and every synchroniser and handshake stay on
+their clocks' ungated branches.
+
+.. list-table:: clock gates
+   :header-rows: 1
+
+   * - Gate
+     - Clock
+     - Registers
+     - Clock runs
+   * - capture.capture_gate
+     - c600
+     - count capture, 600 MHz side
+     - from two reference periods before each window boundary to two after it
+   * - trim_searcher.search_gate, band_searcher.search_gate
+     - clk75
+     - trim and band searches
+     - while a search runs
+   * - control.steps_gate
+     - clk75
+     - sequencer steps, timers, codes and controls
+     - outside the locked step, and on a restart, a loss of reference or a slip
+   * - capture.window_gate
+     - clk75
+     - boundary stamp and window count
+     - at each boundary of a running window
+   * - registers.config_gate
+     - clk75
+     - configuration word
+     - when a transfer arrives, and once more to end the command pulses
+   * - registers.status_gate
+     - clk75
+     - status word
+     - when a status request finds the word changed
+   * - registers.bank_gate
+     - pclk
+     - register bank
+     - on a write or a pending transfer
+   * - registers.copy_gate
+     - pclk
+     - status copy
+     - when an acknowledge offers a word that differs from the copy
+
+The status handshake runs continuously on the ungated pclk branch, so a single read returns the
+current status, while the two copies of the status word are clocked only when it changes. Each side
+compares the word it is offered with its own copy, so a copy left wrong by a reset of either side is
+mended at the next acknowledge.
+
+The capture gate and the two flip-flops of its enable synchroniser are the only ungated loads of c600.
+They are placed beside the port, and ``flow/post_cts.tcl`` removes the clock buffers that clock tree
+synthesis puts ahead of them, so the port drives them directly. The flip-flops that sample the c300,
+fb and clk75 levels sit behind the gate. They hold only while their clock arrives less than about half
+a c600 period after the port's, plus the delay of the c300 input, because c300 moves 0.13 ns after
+c600 rises and is sampled on the falling edge.
+
+The logic's power is read from the routed layout with its extracted parasitics and the kit's tt
+library. The power in lock takes the activity of the RTL bench's typical cold start over four windows
+from one window after lock, annotated on every port, flip-flop output and gate enable (599 pins). The
+power with the tool's default activity has every clock running and every other input toggling at a
+tenth of the fastest clock. The figures below come from ``signoff sim signoff/davquad.toml flow
+--corner tt`` on 7afc009 plus the working tree.
 
 .. list-table:: flow bench, routed layout
    :header-rows: 1
@@ -792,31 +855,33 @@ library, with the tool's default activity.
    * - routing violations after detailed routing (DRC and antenna)
      - 0
    * - worst setup slack, slow and fast (ns)
-     - 0.074, 0.129
+     - 0.166, 0.345
    * - worst hold slack, slow and fast (ns)
-     - 0.182, 0.095
+     - 0.171, 0.054
    * - standard-cell area (um2), utilisation
-     - 31810, 36%
-   * - power at tt (mW): total, sequential, combinational, clock
-     - 5.48, 2.22, 1.04, 2.22
-   * - clock trees at tt (mW): c600, clk75, ref_clk, pclk
-     - 0.62, 1.16, 0.14, 0.30
-   * - power at the slow and fast corners (mW)
-     - 4.32, 6.30
+     - 30710, 35%
+   * - power in lock at tt (mW): total, sequential, combinational, clock
+     - 1.078, 0.564, 0.111, 0.404
+   * - each clock's tree and registers in lock at tt (mW): c600, clk75, ref_clk, pclk
+     - 0.111, 0.509, 0.300, 0.047
+   * - of which clock trees (mW): c600, clk75, ref_clk, pclk
+     - 0.035, 0.229, 0.110, 0.030
+   * - power at tt with the default activity (mW): total, sequential, combinational, clock
+     - 2.96, 1.15, 1.15, 0.66
+   * - power at the slow and fast corners with the default activity (mW)
+     - 2.33, 3.38
 
-About 4.4 mW of the power at tt is driven by the clocks (the trees and the flip-flops' clock pins), so
-it does not depend on the activity assumed. The 600 MHz capture and the bus registers clock every
-cycle, and gating them is the likely saving.
+In lock, clk75 takes about half of the power, because its cycle counter, the boundary stamp, the lock
+detector and the synchronisers run on every cycle.
 
 Power
 -----
 
 The power row is measured in the ten-cycle run of the ``loop`` bench, with every analog block as
-transistors, both drivers ungated into 100 ohm, the monitor on and the CCMILFD locked. It reads
-37.32 mW at tt against the 40 mW limit, and 34.60 mW at ss_hot and 38.93 mW at ff_cold, where the
-row is not judged. The logic is not in the loop bench. The flow puts it at 5.48 mW at tt with the
-tool's default activity (see Logic implementation), which brings the whole IP to about 42.8 mW at tt,
-above the 40 mW limit. This stands on ``signoff/pending`` (power_with_logic).
+transistors, both drivers ungated into 100 ohm, the monitor on and the CCMILFD locked. It reads 37.32 mW
+at tt against the 40 mW limit, and 34.60 mW at ss_hot and 38.93 mW at ff_cold, where the row is not
+judged. The logic is not in the loop bench. The flow puts it at 1.078 mW in lock at tt in the run named
+under Logic implementation, which brings the whole IP to about 38.4 mW at tt, below the 40 mW limit.
 
 Block currents are from the schematic, with the CCMILFD core extracted, in the block benches named
 below. Each figure includes the block's own 20 uA bias input where the bench feeds one. No bench of the

@@ -150,17 +150,39 @@ Varactor bias recovers slowly
    this pole-zero pair near 3.5 MHz costs about 5 degrees of phase margin at a 3 MHz crossover. The
    vco bench reports both gains.
 
-Tank swing across the whole bank (open)
-   Over all 16 codes and the whole window the tank swing is 0.90 V (code 15, 0.4 V, ss_hot) to
+Tank swing across the whole bank
+   Over all 16 codes and the whole window the tank swing ran from 0.90 V (code 15, 0.4 V, ss_hot) to
    1.64 V (code 0, 1.3 V, tt), against the plan's 1.0 to 1.5 V. The tank's parallel resistance grows
-   with the square of the frequency, and the varactors lose Q at the bottom of the window. The code
-   that the band search picks stays within 1.13 to 1.43 V over its whole window at every corner. No
-   mend was tried. A tail current that follows the bank code would hold every code in range.
+   with the square of the frequency, and the varactors lose Q at the bottom of the window. What the
+   swing must not do is overstress a device, so the vco bench now reports the largest voltage across
+   every device on or coupled to the tank at every code (row vco_device_voltage), and the bank and
+   tail were changed until it held (next entry). The code that the band search picks stays within the
+   plan's range.
 
 Step size of the vco bench
    At 4 ps steps the trapezoidal rule reads every frequency 0.12% (about 6 MHz) low, the same for
    every code. The cover margin moves by up to 6 MHz, the lock point by about 11 mV, and overlap and
    gain by under 0.3%. Each point runs 4 ns, which keeps the bench near 100 CPU seconds a corner.
+
+Voltages across the bank, the tail and the varactors
+   An off bank switch had its drains pulled to vdd, so with the tank's swing on them they reached vdd
+   plus the amplitude against a gate at 0 V (2.64 V at 1.89 V), and the tail's drain followed the
+   higher gate less a threshold, near 2.0 V at ff_cold. The off drains are now held at bias_lo (0.49
+   of vdd) by long nfets on the bit's off level, and the tail has a cascode at bias_hi that takes all
+   but about 0.4 V of it. The vco bench then found the upper varactors' gates at 2.08 V against their
+   source and drain at vss, at the largest swing at tt. Their source and drain are on vctrl now, where
+   the gate's trough stays about 0.6 V short of inversion and the curves keep falling monotonically
+   (schematic core). The bits' off levels carried 66 mV of ripple above vdd from the pull devices'
+   channels, and each now holds 50 fF. The largest voltage is then an on switch's gate at vdd against
+   its drain, which carries the bank's ripple of about 40 mV.
+
+Mirror ratio with wide tail fingers
+   The drawn tail has fingers of 28 um where the schematic's had 2 um like the reference device, and
+   the VCO drew 3.16 mA at tt against 2.66 mA, with the picked code's swing reaching 1.53 V at
+   ff_cold (vco bench, extracted core). At its operating point the wide tail carries about 5% more
+   current a um than one of 2 um fingers (the kit's narrow-width shift). The rest of the rise comes
+   with the oscillation and was not separated. The reference device is 2.2 um wide now, and at
+   ff_cold the VCO draws 2.96 mA with the picked code's swing at most 1.43 V.
 
 CCMILFD
 -------
@@ -1008,3 +1030,317 @@ signoff/ccmilfd_core.toml, with every figure equal to the CI run's. The release 
 because no row of the specification stands on signoff/pending. The four items there (ilfd_slow_cold,
 quad_run_length, power_with_logic and vco_swing_bank) are open design items that no row of the sign-off
 judges, and they stay open with their best figures.
+
+Clock gating of the logic
+-------------------------
+
+SystemVerilog keyword as an instance name
+   The clock gate wrapper first named its kit cell instance ``cell``, which slang rejects ("expected a
+   declaration name"), because ``cell`` is a configuration keyword in SystemVerilog. The instance is
+   named ``gate``.
+
+Window counts read one window late
+   With the boundary stamp and the count on a gated clock, every window count of the logic bench read
+   the previous window's (401 against 390 edges), because the harness read the count at the rising
+   edge of count_valid, before the gated flip-flops had taken their values in the same time step. The
+   harness reads the count in the read-only phase of that time step. The logic itself samples the
+   count one clk75 cycle later and was never affected.
+
+No dump under the cocotb runner
+   The activity run wrote no VCD ("dumping is suppressed"), because the runner passes vvp ``-none``
+   unless waveforms are asked for, and with them it writes FST. The flow bench sets SIM_CMD_SUFFIX to
+   ``-vcd``, which comes after ``-none`` on vvp's command line and overrides it.
+
+RTL activity reaches the ports only
+   ``read_vcd`` with the RTL bench's VCD annotated 102 of about 10,700 pins, the ports alone, because
+   OpenSTA matches a VCD or SAIF name to a leaf pin, and an RTL register is a net of the flattened
+   netlist. The flow bench writes the window as SAIF for the routed netlist: every flip-flop's Q takes
+   the activity of the register bit it is named after, every clock gate's GATE that of its wrapper's
+   enable, and the ports their own. It fails unless ``report_activity_annotation`` counts every pin
+   written.
+
+Recoded state registers
+   Two flip-flops of the routed netlist (capture.state[2] and control.attempt[2]) had no register bit
+   in the VCD, because synthesis had recoded those state machines. Synthesis runs with ``-nofsm``, so
+   every state register keeps the RTL's encoding.
+
+Delay cells taken for latches
+   The first activity file stopped on hold277 (dlygate4sd3_1), a hold-repair delay cell, because every
+   cell name starting with ``dl`` was taken for a latch. Latches are the dlx and dlr cells.
+
+Clock trees in lock
+   With the parts that idle in lock gated, the first routed layout drew 2.66 mW in lock at tt, 1.12 mW
+   of it in the c600 tree. Clock tree synthesis had built the ungated branch of c600 (the capture's
+   clock gate and the two flip-flops of its enable synchroniser) from nine clkbuf_16, three of them
+   delay buffers matching the gate's subtree, each about 0.12 mW at 600 MHz, and the ungated clk75
+   registers from nine more. The tree is built from clkbuf_2 to clkbuf_8 with no delay buffers and no
+   insertion delay of the gates' subtrees.
+
+Enable path of the capture gate
+   With the delay buffers, the enable synchroniser's clock came 0.9 ns after the gate's, and its last
+   flip-flop (dfstp_1, reset to 1, 1.17 ns from clock to output at the slow corner) missed the gate's
+   setup by 0.70 ns. Without the delay buffers, and with the synchroniser carrying the inverse of wake
+   so that it maps to a flip-flop with a reset, the path has 0.17 ns of slack at the slow corner.
+
+Hold of the level flip-flops behind the capture gate
+   c300 moves 0.13 ns after c600 rises and is sampled on the falling edge, so the level flip-flops
+   hold only while their clock arrives less than about half a c600 period after the port's, plus the
+   delay of the c300 input. Clock tree synthesis had put two clkbuf_8 (the root buffer and a
+   branch buffer) ahead of the capture gate, and with the gate's own subtree the clock of levels_raw[0]
+   arrived 1.43 ns after the port's at the slow corner. It missed hold by 0.096 ns there, and the
+   repair after clock tree synthesis could not close it. ``flow/post_cts.tcl`` removes the buffers
+   ahead of the gate and the enable synchroniser, which are placed beside the port, so the port drives
+   them directly. The clock now arrives 0.99 ns after the port's, and levels_raw[0] holds with 0.33 ns
+   to spare at the slow corner.
+
+Clock roots named to clock tree synthesis
+   Naming the clock roots without c600 (``-clk_nets``) left the c600 port unbuffered, but the tool then
+   built trees for the four named nets alone and none for the gates' outputs under clk75 and pclk
+   (4 of 13 clock nets). The buffers ahead of the capture gate are removed after clock tree synthesis
+   instead, and the step fails unless the port then drives exactly the gate and the two synchroniser
+   flip-flops.
+
+Power in lock above the limit
+   The first routed layout with the gating drew 1.554 mW in lock at tt against the 1.5 mW of
+   logic_power. 0.28 mW of it went to the four clkbuf_8 of the ungated c600 branch, one of them a dummy
+   load that balanced the branch holding a single synchroniser flip-flop. Another 0.09 mW went to the
+   two status copies (61 flip-flops each), which were clocked on every round trip of the continuous
+   status handshake, about every six clk75 cycles. With the c600 buffers removed and the status copies
+   clocked only when the status word changes, the logic draws 1.078 mW in lock at tt (``signoff sim
+   signoff/davquad.toml flow --corner tt`` on 7afc009 plus the working tree).
+
+Status copy empty after a bus reset
+   The bus copy of the status word was first clocked when a flag from clk75, sent with the acknowledge,
+   said that the word had changed. A bus reset alone then left the copy at zero until the word next
+   changed, so STATUS read 0x0 in lock, and the new logic case bus_reset_in_lock failed. A copy taken
+   while a reset of one side left the handshake out of step would have stayed wrong in the same way.
+   The bus side now compares the word it is offered with its copy at each acknowledge and takes it
+   when the two differ, so the flag is gone.
+
+VCO core layout
+---------------
+
+Via1 enclosure at the lane ends
+   The met2 lanes of the bank bits first ended 0.075 um past the via1 cuts of the drops that land
+   on their ends, and KLayout's m2.5 and Magic's met2.5 (0.085 um on two adjacent edges) flagged 40
+   and 160 places. Every lane now runs 0.175 um past its last cut.
+
+N-diffusion far from a tap
+   Magic's LU.2 found the pull devices and switches of bits 2 and 3 more than 15 um from a p-tap, and
+   once those had taps, the cascode as well. Each side of a bank bit has a tap beside its vss column,
+   tied to it in met1, and a tap column stands on each side of the cascode, joined to the vss bus.
+   One of the cascode taps was first given with its corners right to left, which drew its cut arrays
+   inverted (psdm.2 and licon.1). The cascode taps now take sorted corners.
+
+Tank capacitance of the drawn core
+   With the drawn core extracted and the fixed MIM at the schematic's 339 fF (drawn 9.5 um by 17.3 um),
+   the core bench's band search picked code 0 at tt, which ran at 4.78 GHz at vctrl 0.85 V. Each tank
+   node carried 134 fF of extracted wiring. Magic counts the met3 to met4 overlap over every MIM as
+   wiring beside the MIM device, about 0.09 fF/um2 of plate (31 fF on each coupling MIM), and the two
+   met4 tank sheets ran 0.6 um apart along the axis, which gave 15.2 fF between tank_p and tank_n. The
+   sheets now stop at the bank MIMs' inner edge, 3.1 um apart, which leaves 11.3 fF between the tanks
+   and 124 fF on each of them. The fixed MIM went to 9.5 um by 11.6 um (about 228 fF against 339 fF),
+   and the core bench picks code 8 at tt, 7 at ss_hot and 10 at ff_cold. The vco bench, with the
+   extracted CCMILFD as load, picks code 8 at tt and puts 4.80 GHz at vctrl 0.90 V.
+
+Finger widths of the drawn core
+   Drawn with narrow fingers, the core extracted to 188 MOS devices against 36 instances in the
+   schematic, one for every finger, and the vco bench took about 836 s of CPU time at tt. The fingers
+   are now as wide as each device's role allows, and the extracted core holds 120 devices. Every
+   instance keeps its total W, L, model and connections, and nf in netlist/vco_core.spice is the drawn
+   finger count.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Instances
+        - W/L (um)
+        - Fingers
+        - Finger width (um)
+      * - xtail
+        - 280/0.5
+        - 10
+        - 28
+      * - xcasc
+        - 140/0.15
+        - 7
+        - 20
+      * - xcore_p, xcore_n
+        - 24/0.15
+        - 6 each
+        - 4
+      * - xsw0 to xsw3
+        - 4, 8, 16, 32/0.15
+        - 1, 2, 4, 8
+        - 4
+      * - xvarhi_*, xvarlo_*
+        - 17.5/0.5
+        - 5 each
+        - 3.5
+      * - xpull_*
+        - 0.42/2
+        - 1 each
+        - 0.42
+
+   The gates of the core pair carry the tank swing and are contacted at both ends. The varactor gates
+   are contacted at both ends as well, and their fingers go no wider than 3.5 um, because the gate poly
+   sets the varactor's Q at 4.8 GHz.
+
+   The 28 um tail fingers do not fit below the cascode, so the tail is drawn in two halves of five
+   fingers either side of it, each with a substrate tap column on its outer side that stands on the
+   ring. The foot node and the tail node are joined in met3, and bias_hi leaves the cascode in met3 over
+   the tail halves. The tank tracks lie over the core pair. Both halves must still mirror each other,
+   so the seven cascode columns are drawn alike in met2 and only their via2 cuts tell sources from
+   drains, and both drops of bit 0's single switch finger reach lane 3.
+
+   The tank nodes kept their extracted wiring within 3 fF (127 fF each, 8.8 fF between them), but the
+   second gate bars add about 5 fF to each varactor gate node (63 fF against 58 fF). At ss_hot, where the
+   core bench picked code 7 with either drawing, the core ran 25 MHz lower at vctrl 0.85 V. The fixed MIM
+   went from 9.5 um by 11.6 um to 9.5 um by 11.35 um (about 223 fF), and moved up 1.3 um to keep
+   capm.11's 1.34 um from the met3 foot bar. The core bench picks code 8 at tt, 7 at ss_hot and 10 at
+   ff_cold, with core_band margins of 199, 159 and 160 MHz. The vco bench picks code 7 at tt, locks at
+   vctrl 0.81 V with a cover margin of 181 MHz and takes 546 s of CPU time.
+
+VCO gain in the loop
+--------------------
+
+Gain of the whole deck's open-loop runs
+   The first release's two open-loop runs at tt (loop bench, schematic) read 4.78498 and 4.80545 GHz with
+   vpreset at 0.83 and 0.87 V, which is 512 MHz/V against the presets. Averaged over whole VCO cycles of
+   the same window (8 to 17.7 ns), the VCO's own vctrl was 0.8331 and 0.8673 V, and against those the
+   runs read 598 MHz/V, the static gain of the VCO decks (604 MHz/V). The tank's start-up puts charge on
+   vctrl that leaves only through the preset path. It lifted vctrl by 14 and 12 mV 2 ns into the runs,
+   and by the window it held vctrl 3 mV above the lower preset and 3 mV below the upper one. With the
+   drawn core the open-loop runs at tt read 489 MHz/V against the presets and 566 MHz/V against their
+   own vctrl, against 570.5 MHz/V in the settling fit and 571.8 MHz/V in the model bench (loop and model
+   benches at tt, extracted core, band 8). The loop bench prints both (tran_preset_gain_mhz_per_v and
+   tran_open_gain_mhz_per_v). The preset vctrl is not affected, because the closed run starts from a
+   preset of the same deck.
+
+Varactor bias behind a vctrl step
+   A step of vctrl first moves each varactor gate by the share of the divider between the varactor and
+   its 0.7 pF coupling MIM, and the gate returns to its bias only as that charge leaves through the gate
+   resistor and then through the bias divider. With 200 fF at bias_hi and bias_lo the divider node moved
+   with the gates: 8 ns after a 30 mV step bias_hi had moved 3.9 mV and bias_lo 2.2 mV (13% and 7% of
+   the step), and 194 ns later they still stood at 1.6 and 1.9 mV. The gain was 567 MHz/V 8 ns after
+   the step, 584 MHz/V after 30 ns, 597 MHz/V after 70 ns and 607 MHz/V after 194 ns, against 654 MHz/V
+   static, so the loop saw about 0.9 of the static gain at its crossover (about 53 ns) and over the
+   ten-cycle run (67 ns). The model, fitted with the static gain, therefore corrected a phase step faster
+   than the transistors. The gate resistors are not the cause, since 50 and 10 kohm feed the same divider
+   node. These figures come from a scratch deck of two VCO copies on their coils, one held and one stepped
+   down at 40 ns (schematic core at tt, band 9, 4 ps steps, with signoff's start-up file).
+
+Start-up drift of the free-running frequency
+   The tank's swing pumps both bias nodes below the divider's levels at start-up (bias_lo 40 mV below
+   0.88 V 2 ns after the operating point), and with 200 fF they recover over several hundred ns. At
+   constant vctrl the free-running frequency fell by 4.9 MHz between 2 and 36 ns and by another 17 MHz
+   over the following 200 ns (same scratch deck), about 5 MHz during the ten-cycle run, which the loop
+   corrects on top of the phase error.
+
+Bias decoupling
+   xcdec_hi and xcdec_lo are 10 pF of MIM each (70.7 um square). The same step then moves bias_hi by
+   0.8 mV and bias_lo by 0.45 mV (2.7% and 1.5%), the divider's poles move to 0.44 and 1.2 us, and the
+   gain reaches 612 MHz/V 12 ns after the step and 628 to 632 MHz/V from 30 ns on, against 645 MHz/V
+   static. After the first 20 ns the free-running frequency drifts by 2.3 MHz over 214 ns. The cost is
+   2 x 5,000 um2 of MIM, about a tenth of C1 (half that on both MIM layers), and no current. A divider
+   stiff enough to put its pole above the crossover instead would need about 4 kohm at each node, or
+   some 100 uA more from the supply. With the extracted core the vco bench at tt keeps every row met
+   (code 8, 562.7 MHz/V static and 512.8 MHz/V 4 to 8 ns after its step, device voltages up to 1.855 V),
+   where the schematic core with 200 fF read 627 and 468 MHz/V.
+
+Gain lags in the model and the settling run
+   The model bench and the settling fit measure the gain the loop sees at the lock point. Two copies of
+   the VCO on their coils start at the lock vctrl, and one is stepped down by 30 mV at 4 ns. A third,
+   short run held 30 mV below gives the static gain between 2.5 and 4 ns. Their difference in 2 ns
+   windows up to 14 ns after the step, over the static gain, is fitted as 1 - s_b - s_g exp(-t / tau_g).
+   The same deck's ac run gives the divider's share s_b, as the plateau by which bias_hi and bias_lo
+   follow vctrl between the divider's pole and the gates', and its time constant tau_b from the
+   plateau's corner. tau_g comes from a grid of 0.5 to 40 ns, and a tau_g at either end of the grid fails
+   the fit. The loop model holds each lag as a state x behind vctrl with dx/dt = (vctrl - x) / tau, and
+   the VCO tunes on (1 - s_g - s_b) vctrl + s_g x_g + s_b x_b. The bandwidth and the phase margin take
+   the same lags in the open-loop gain, and the settling run's behavioural chain carries them as two RC
+   lags on copies of vctrl. Fitting the divider's share in the transient instead left it ill-defined
+   over 14 ns, and at ss_hot it came out at -2%.
+
+Time step of the gain step
+   The gates' recovery depends on the step. On the extracted core at tt, 18 ns after a step the gates
+   of the two copies still differed by 1.72 mV at 4 ps, 2.09 mV at 6 ps and 2.76 mV at 8 ps, and their
+   recovery was two to three times slower at 8 ps. On the schematic core 4 ps stays within 0.3 mV and 1%
+   of frequency of a 1 ps run. The gain step runs at 4 ps, the step of the ten-cycle run.
+
+CPU time of the gain step
+   Three copies of the extracted VCO over 36 ns took 149 s. Two copies over 18 ns with KLU and a 4 ns
+   run for the static gain take 18 to 32 s, against about 410 s for the rest of the model bench at tt.
+   The settling fit's run at the guess no longer carries the old step and stops at 12 ns instead of
+   15 ns (26.8 s), and the loop bench's band search takes two probes of 4 to 9 s. At tt the loop bench
+   took 891 s and the model bench 431 s, most of the growth over the 541 and 210 s of the CI run of
+   96cc48f coming from the extracted VCO core.
+
+Band code of the loop and pump benches
+   The loop bench took band 7 at tt from a table, and the drawn core moves the bank. It now makes the
+   band search's own choice: the VCO, loaded by the CCMILFD, is probed at vpreset (0.85 V) from the reset
+   code 8 toward 4.80 GHz until two adjacent codes bracket it, and the nearer one is kept (tran_band). A
+   bank that does not reach 4.80 GHz fails the bench. The trim stays the ilfd bench's code of each
+   corner. The pump bench's VCO ran at 4.91 GHz with a stale table. It searches the same way on its own
+   VCO, which carries its coil alone, so its code sits above the loop's, and then puts 4.80 GHz at the
+   vctrl found from two runs 40 mV apart (lock_band, lock_vctrl_v and vco_ghz, trapezoid-corrected).
+
+   ======== =========== ========== =============== ============== ============
+   Corner   lock_band   vco_ghz    kvco_mhz_per_v  ref_spur_dbc   cpu_s
+   ======== =========== ========== =============== ============== ============
+   tt       10          4.79902    568.7           -81.4          257
+   ss_hot   8           4.79905    546.9           -76.4          157
+   ff_cold  12          4.79779    480.0           -78.8          186
+   ======== =========== ========== =============== ============== ============
+
+Settling run preset
+   The pump's preset path holds vctrl a few millivolts off vpreset (6.9 mV below it at tt), and the
+   settling run was preset at the fitted lock point itself, so its VCO started about 4 MHz slow and the
+   settling run trailed the ten-cycle run by up to 44.8 ps. A first open behavioural run now measures
+   that offset (settle_preset_offset_mv) and the settling run is preset against it, as the ten-cycle run
+   is preset from its own open-loop runs. The two then agree within 10.1 ps over the ten periods at tt,
+   6.5 ps at ss_hot and 10.5 ps at ff_cold.
+
+Ten-cycle run against the model
+   The settling run carries the fitted lags behind the transistor PFD, pump and filter, and follows the
+   ten-cycle run, so the gain the loop sees is now the fitted one. At ff_cold the model agrees with both
+   (0.361 against 0.328 and 0.368), but at tt and ss_hot it still corrects far more slowly (table below),
+   and without any lag it reads 0.252 at tt, so the remaining difference is not in the VCO gain. It lies in
+   what the model does not take from the settling run's transistors, the PFD, the pump and the filter, or
+   in the CCMILFD's delay against frequency (0.3 ps/MHz), which the model leaves out: against the settling
+   run the model trails by 32 ps after ten periods at tt and overshoots by 16 ps where the settling run
+   overshoots by 70 ps. Scaling the model's pump table by 1.06 moves its ratio by only 0.03. This is open.
+   In an earlier run at ff_cold (band 9) the ten-cycle run came up in another state than its own open-loop
+   runs before the loop closed (1.343 V of swing and 20.77 mA from the supply against 1.443 to 1.449 V and
+   21.06 mA), and its VCO ran 8.5 to 9.2 MHz faster than the open-loop runs at its preset, which corrects
+   about 12 ps a period without the loop, and it read 0.076. The loop bench prints that offset
+   (tran_closing_offset_mhz, 4 to 8 ns) and warns beyond 1 MHz.
+
+Figures at each corner
+   Loop and model benches on the extracted core of each run's time (signoff sim, one corner a run).
+
+   ======================================== ================ ================ ================
+   Figure                                   tt               ss_hot           ff_cold
+   ======================================== ================ ================ ================
+   band (loop bench)                        8                7                10
+   band (model bench)                       8                7                10
+   static gain, settling fit (MHz/V)        570.5            533.7            502.6
+   static gain, model bench (MHz/V)         571.8            532.2            508.8
+   gates' share and lag (model bench)       0.138, 10.0 ns   0.117, 11.2 ns   0.153, 8.0 ns
+   divider's share and lag (model bench)    0.027, 0.83 us   0.018, 1.07 us   0.033, 0.64 us
+   gain at the crossover (MHz/V, model)     554.7            520.4            491.3
+   bandwidth_mhz (model)                    2.692            2.770            2.233
+   phase_margin_deg (model)                 61.48            56.59            62.29
+   tran_error_ratio (lock_correction)       0.108            0.099            0.328
+   settling run, ten-cycle ratio            0.144            0.125            0.368
+   model ten-cycle ratio (loop bench)       0.272            0.243            0.361
+   ten_cycle_ratio (model bench)            0.269            0.244            0.358
+   settle_error_ps (settled_lock)           10.1             22.4             11.0
+   model_error_pct (model_agreement)        14.5             13.3             1.9
+   tran_closing_offset_mhz                  0.03             -0.2             0.09
+   ======================================== ================ ================ ================
+
+   The model's bandwidth at tt is 2.69 MHz, because the extracted core's static gain is 572 MHz/V and the
+   pump's charge gain 258 uA, and the lags take the gain at the crossover down by 3%. The model bench's
+   runs took 431 s of CPU at tt, 452 s at ss_hot and 386 s at ff_cold, and the loop bench's 891 s at tt,
+   755 s at ss_hot and 985 s at ff_cold.

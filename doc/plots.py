@@ -10,6 +10,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy
 import matplotlib
 
 matplotlib.use("Agg")
@@ -72,15 +73,22 @@ def tuning(log, label):
         points.setdefault(int(code), []).append((int(millivolts) / 1000, float(value)))
     if not points:
         raise SystemExit(f"{log}: no tuning points")
-    figure, axes = plt.subplots(figsize=(6, 4))
-    for code, pairs in sorted(points.items()):
-        pairs.sort()
-        axes.plot([v for v, _ in pairs], [f for _, f in pairs], "o-", label=f"code {code}")
-    axes.axhline(4.8, color="grey", linewidth=0.5)
-    axes.set_xlabel("vctrl (V)")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"VCO tuning, transistors ({label})", fontsize=9)
-    axes.legend(fontsize=7)
+    short = [code for code, pairs in points.items() if len(pairs) < 9]
+    if short:
+        raise SystemExit(f"{log}: codes {short} have fewer than nine tuning points")
+    figure, (curves, gains) = plt.subplots(1, 2, figsize=(9, 4.2))
+    colours = plt.cm.viridis(numpy.linspace(0, 0.9, len(points)))
+    for colour, (code, pairs) in zip(colours, sorted(points.items())):
+        vctrl, frequency = numpy.array(sorted(pairs)).T
+        curves.plot(vctrl, frequency, ".-", color=colour, label=f"{code}", linewidth=1)
+        gains.plot(vctrl, numpy.gradient(frequency, vctrl) * 1e3, ".-", color=colour, linewidth=1)
+    curves.axhline(4.8, color="grey", linewidth=0.5)
+    curves.set_xlabel("vctrl (V)")
+    curves.set_ylabel("frequency (GHz)")
+    curves.legend(title="code", fontsize=6, title_fontsize=7, ncol=2)
+    gains.set_xlabel("vctrl (V)")
+    gains.set_ylabel("gain (MHz/V)")
+    figure.suptitle(f"VCO tuning and gain, every bank code\n{label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(HERE / "vco_tuning.png", dpi=90)
 

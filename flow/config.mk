@@ -6,6 +6,10 @@ export VERILOG_FILES = $(sort $(wildcard $(DAVQUAD_ROOT)/rtl/*.sv))
 export SDC_FILE = $(DAVQUAD_ROOT)/flow/davquad_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# state registers keep the RTL's encoding, so that every flip-flop takes its locked activity from the
+# register bit of the RTL bench that it is named after
+export SYNTH_ARGS = -nofsm
+
 # the platform's full-adder chains take over a nanosecond a bit at the slow corner, so abc builds the
 # adders and subtractors instead
 export ADDER_MAP_FILE :=
@@ -27,6 +31,14 @@ export CORE_MARGIN = 4
 
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.02
+
+# clock buffers of at most eight times drive, because clkbuf_16 everywhere made the trees of c600 and
+# clk75 most of the logic's power in lock, and no delay buffers ahead of the ungated branches, which
+# matched them to the clock gates' subtrees at the full clock rate and made the c600 gate's enable
+# path 0.7 ns too long
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -delay_buffer_derate 0 -no_insertion_delay \
+  -buf_list "sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8" \
+  -root_buf sky130_fd_sc_hd__clkbuf_8
 
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DAVQUAD_ROOT)/flow/post_cts.tcl

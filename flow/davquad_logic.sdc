@@ -45,7 +45,7 @@ set_input_delay -clock c600 -min [expr {2 * $stage_min}] [get_ports fb]
 set_false_path -from [get_ports {rst_n presetn}]
 
 # synchroniser first stages get one period of the capturing clock and no hold check
-set c600_synchronisers [get_pins capture.mark_synchroniser.first*/D]
+set c600_synchronisers [get_pins {capture.mark_synchroniser.first*/D capture.wake_synchroniser.first*/D}]
 set clk75_synchronisers [get_pins {
   capture.snapshot_synchroniser.first*/D capture.epoch_synchroniser.first*/D
   lock.tick_synchroniser.first*/D quad_synchroniser.first*/D rotation_synchroniser.first*/D

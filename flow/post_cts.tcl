@@ -24,6 +24,43 @@ if {$moved != 1} {
   error "the clk75 level flop was not found"
 }
 
+# the ungated c600 sinks (the capture's clock gate and the wake synchroniser) sit together by the port
+# and are driven by it directly, because each buffer of the tree built for them draws about 60 uW at
+# 600 MHz and adds a quarter of a nanosecond ahead of the flops that sample the divider levels
+set port_net [$block findNet c600]
+set removed 0
+while 1 {
+  set buffers {}
+  foreach iterm [$port_net getITerms] {
+    if {[string match sky130_fd_sc_hd__clkbuf_* [[[$iterm getInst] getMaster] getName]]} {
+      lappend buffers [$iterm getInst]
+    }
+  }
+  if {[llength $buffers] == 0} break
+  foreach buffer $buffers {
+    set output [$buffer findITerm X]
+    set leaf [$output getNet]
+    if {$leaf ne "NULL"} {
+      foreach sink [$leaf getITerms] {
+        if {$sink eq $output} continue
+        $sink disconnect
+        $sink connect $port_net
+      }
+    }
+    odb::dbInst_destroy $buffer
+    if {$leaf ne "NULL"} {
+      odb::dbNet_destroy $leaf
+    }
+    incr removed
+  }
+}
+set sinks [lsort [lmap iterm [$port_net getITerms] {string map {\\ {}} [[$iterm getInst] getName]}]]
+if {$removed == 0 || [llength $sinks] != 3 || [lindex $sinks 0] ne "capture.capture_gate.gate"
+    || ![string match {capture.wake_synchroniser.first*} [lindex $sinks 1]]
+    || ![string match {capture.wake_synchroniser.q*} [lindex $sinks 2]]} {
+  error "the c600 port drives $sinks after removing $removed buffers"
+}
+
 # port budgets follow the built tree, so the constraints are read again before timing repair
 set ::clock_tree_built 1
 source $::env(DAVQUAD_SDC)

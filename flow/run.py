@@ -8,9 +8,20 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
+VERIF = ROOT / "verif"
 CORNERS = ("slow", "fast")
 CLOCKS = ("c600", "clk75", "ref_clk", "pclk")
 GROUPS = {"Sequential": "seq", "Combinational": "comb", "Clock": "clock"}
+
+# the locked state's activity: one window after lock, then four whole windows of 128 reference periods,
+# inside the six windows that the typical cold start holds lock for
+WINDOW_PS = 128 * 1e12 / 150e6
+ACTIVITY_DELAY_PS = round(WINDOW_PS)
+ACTIVITY_LENGTH_PS = round(4 * WINDOW_PS)
+ACTIVITY_CASE = "cold_start_typical"
+
+sys.path[:0] = [str(FLOW), str(VERIF)]
+from activity import ActivityError, netlist_targets, read_vcd, saif_text  # noqa: E402
 
 NUMBER = r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 
@@ -89,26 +100,31 @@ def group_power(body):
     return total, groups
 
 
-def tree_power(text, clocks=CLOCKS):
-    """Power in watts of the buffers and inverters of each clock's tree."""
-    trees = {}
+def cell_rows(text, label, clocks=CLOCKS):
+    """Power in watts of the cells of one kind under each clock, from rows 'LABEL CLOCK cells N ...'."""
+    rows = {}
     for line in text.splitlines():
-        if not line.startswith("tree "):
+        if not line.startswith(label + " "):
             continue
-        found = re.fullmatch(r"tree (\S+) cells (\d+) internal " + NUMBER + " switching " + NUMBER
+        found = re.fullmatch(re.escape(label) + r" (\S+) cells (\d+) internal " + NUMBER + " switching " + NUMBER
                              + " leakage " + NUMBER + " total " + NUMBER, line.strip())
         if not found:
-            raise ReportError(f"unreadable tree row: {line.strip()}")
+            raise ReportError(f"unreadable {label} row: {line.strip()}")
         internal, switching, leakage, total = (float(value) for value in found.groups()[2:])
         if int(found.group(2)) == 0:
-            raise ReportError(f"clock {found.group(1)} has no tree cells")
+            raise ReportError(f"clock {found.group(1)} has no {label} cells")
         if abs(internal + switching + leakage - total) > 1e-3 * max(abs(total), 1e-12):
-            raise ReportError(f"the {found.group(1)} tree row does not add up")
-        trees[found.group(1)] = total
+            raise ReportError(f"the {found.group(1)} {label} row does not add up")
+        rows[found.group(1)] = total
     for clock in clocks:
-        if clock not in trees:
-            raise ReportError(f"clock {clock} has no tree row")
-    return trees
+        if clock not in rows:
+            raise ReportError(f"clock {clock} has no {label} row")
+    return rows
+
+
+def tree_power(text, clocks=CLOCKS):
+    """Power in watts of the buffers, inverters and clock gates of each clock's tree."""
+    return cell_rows(text, "tree", clocks)
 
 
 def typical_power(text):
@@ -121,6 +137,24 @@ def typical_power(text):
     if sum(trees.values()) > groups["Clock"] * (1 + 1e-3):
         raise ReportError("the clock trees take more than the clock group")
     return total, groups, trees
+
+
+def locked_power(text, annotated):
+    """Figures in watts in lock: total, groups, and each clock's tree and registers. Every pin that the
+    activity file names must have been annotated."""
+    if not re.search(r"^corner tt locked power\s*$", text, re.MULTILINE):
+        raise ReportError("the report has no locked power section")
+    pins = int(last_match(r"^saif\s+(\d+)\s*$", text, "activity annotation count"))
+    if pins != annotated:
+        raise ReportError(f"{pins} pins annotated from the activity file, which names {annotated}")
+    total, groups = group_power(text)
+    trees = cell_rows(text, "locked tree")
+    registers = cell_rows(text, "locked registers")
+    if sum(trees.values()) > groups["Clock"] * (1 + 1e-3):
+        raise ReportError("the clock trees take more than the clock group")
+    if sum(registers.values()) > groups["Sequential"] * (1 + 1e-3):
+        raise ReportError("the clocked registers take more than the sequential group")
+    return total, groups, trees, registers
 
 
 def corner_figures(text, corners=CORNERS):
@@ -143,10 +177,12 @@ def design_area(report_log):
     return float(area), float(utilisation)
 
 
-def figures(logs, reports):
+def figures(logs, reports, annotated):
     drc, antenna = route_violations((logs / "5_2_route.log").read_text())
     setup, hold, power = corner_figures((reports / "6_corners.rpt").read_text())
     typical, groups, trees = typical_power((reports / "6_power_tt.rpt").read_text())
+    locked, locked_groups, locked_trees, locked_registers = locked_power(
+        (reports / "6_power_locked.rpt").read_text(), annotated)
     area, utilisation = design_area((logs / "6_report.log").read_text())
     worst_power = max(power, key=power.get)
     lines = [
@@ -158,15 +194,21 @@ def figures(logs, reports):
     ]
     lines += [(f"setup_slack_{corner}_ns", setup[corner]) for corner in setup]
     lines += [(f"hold_slack_{corner}_ns", hold[corner]) for corner in hold]
-    lines += [
-        ("area_um2", area),
-        ("utilisation_pct", utilisation),
-        ("power_mw", power[worst_power] * 1e3),
-    ]
-    lines += [(f"power_{corner}_mw", power[corner] * 1e3) for corner in power]
-    lines.append(("power_tt_mw", typical * 1e3))
-    lines += [(f"power_tt_{name}_mw", groups[group] * 1e3) for group, name in GROUPS.items()]
-    lines += [(f"power_tt_tree_{clock}_mw", trees[clock] * 1e3) for clock in trees]
+    lines += [("area_um2", area), ("utilisation_pct", utilisation)]
+
+    # lock, with the activity of the RTL bench
+    lines.append(("power_locked_mw", locked * 1e3))
+    lines += [(f"power_locked_{name}_mw", locked_groups[group] * 1e3) for group, name in GROUPS.items()]
+    lines += [(f"power_locked_{clock}_mw", (locked_trees[clock] + locked_registers[clock]) * 1e3)
+              for clock in locked_trees]
+    lines += [(f"power_locked_tree_{clock}_mw", locked_trees[clock] * 1e3) for clock in locked_trees]
+
+    # the tool's default activity, every clock running
+    lines.append(("power_default_mw", power[worst_power] * 1e3))
+    lines += [(f"power_default_{corner}_mw", power[corner] * 1e3) for corner in power]
+    lines.append(("power_default_tt_mw", typical * 1e3))
+    lines += [(f"power_default_tt_{name}_mw", groups[group] * 1e3) for group, name in GROUPS.items()]
+    lines += [(f"power_default_tt_tree_{clock}_mw", trees[clock] * 1e3) for clock in trees]
     return lines
 
 
@@ -175,11 +217,57 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def locked_activity(build):
+    """The typical cold start of the logic bench, dumping the locked state's activity; returns the VCD."""
+    from cocotb_tools.runner import get_runner
+    from run_logic import read_outcomes
+
+    vcd = build / "locked.vcd"
+    results = build / "results.xml"
+    for path in (vcd, results):
+        path.unlink(missing_ok=True)
+    sys.path.append(str(ROOT / "model"))
+    runner = get_runner("icarus")
+    runner.build(sources=[*sorted((ROOT / "rtl").glob("*.sv")), VERIF / "activity_dump.sv"],
+                 hdl_toplevel="davquad_logic", build_dir=build / "sim", defines={"DAVQUAD_METASTABILITY": 1},
+                 timescale=("1ps", "1ps"), build_args=["-g2012", "-s", "activity_dump"], always=True,
+                 log_file=build / "build.log")
+    # the runner hands vvp -none, which suppresses every dump, unless a later option names the format
+    os.environ["SIM_CMD_SUFFIX"] = "-vcd"
+    runner.test(test_module="test_logic", hdl_toplevel="davquad_logic", testcase=ACTIVITY_CASE,
+                build_dir=build / "sim", test_dir=build, results_xml=str(results), seed=1,
+                timescale=("1ps", "1ps"), plusargs=[f"+activity_vcd={vcd}", f"+activity_delay_ps={ACTIVITY_DELAY_PS}",
+                                                    f"+activity_length_ps={ACTIVITY_LENGTH_PS}"],
+                log_file=build / "test.log")
+    outcomes = read_outcomes(results.read_text(), 1)
+    if outcomes != {ACTIVITY_CASE: "pass"}:
+        raise ActivityError(f"the activity run ended {outcomes}")
+    return vcd
+
+
+def activity_file(vcd, netlist, saif):
+    """The VCD's window written as SAIF for the routed netlist; returns the pins it names and the window."""
+    window = read_vcd(vcd.read_text(), "davquad_logic")
+    length_ps = window.duration * window.timescale_s / 1e-12
+    if abs(length_ps - ACTIVITY_LENGTH_PS) > 1:
+        raise ActivityError(f"the activity window lasts {length_ps:.0f} ps, not {ACTIVITY_LENGTH_PS} ps")
+    targets = netlist_targets(netlist.read_text(), CLOCKS)
+    saif.write_text(saif_text(window, targets, "davquad_logic"))
+    return len(targets), length_ps
+
+
 def main():
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-    work = ROOT / "build" / "flow"
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build")).resolve() / "flow"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
+
+    # the locked state's activity comes first, because without it the bench has no locked figure
+    try:
+        vcd = locked_activity(work / "activity")
+    except Exception as error:
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        sys.exit(f"activity run: {error}")
 
     environment = dict(os.environ, FLOW_HOME=str(flow_home), DAVQUAD_ROOT=str(ROOT),
                        DAVQUAD_FLOW=str(FLOW), DAVQUAD_SDC=str(FLOW / "davquad_logic.sdc"))
@@ -193,9 +281,17 @@ def main():
         print((work / "make.log").read_text()[-3000:], file=sys.stderr)
         sys.exit(f"the flow stopped with status {result.returncode}")
 
-    # typical corner
     base = Path("sky130hd") / "davquad_logic" / "base"
-    typical = dict(environment, RESULTS_DIR=str(work / "results" / base), REPORTS_DIR=str(work / "reports" / base))
+    saif = work / "locked.saif"
+    try:
+        annotated, length_ps = activity_file(vcd, work / "results" / base / "6_final.v", saif)
+    except (OSError, ActivityError) as error:
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        sys.exit(f"activity file: {error}")
+
+    # typical corner, default activity and lock
+    typical = dict(environment, RESULTS_DIR=str(work / "results" / base), REPORTS_DIR=str(work / "reports" / base),
+                   DAVQUAD_ACTIVITY=str(saif))
     typical_log = work / "logs" / base / "6_power_tt.log"
     with open(typical_log, "w") as log:
         result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "power_tt.tcl")],
@@ -206,9 +302,10 @@ def main():
         sys.exit(f"the typical power step stopped with status {result.returncode}")
 
     try:
-        lines = figures(work / "logs" / base, work / "reports" / base)
+        lines = figures(work / "logs" / base, work / "reports" / base, annotated)
     except (OSError, ReportError) as error:
         sys.exit(f"flow reports: {error}")
+    lines += [("activity_pins", annotated), ("activity_window_us", length_ps * 1e-6)]
     for name, value in lines:
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 

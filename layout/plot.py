@@ -1,4 +1,4 @@
-# generates doc/layout.png: $(PYTHON) layout/plot.py build/gds/ccmilfd_core.gds doc/layout.png
+# generates doc/layout.png and doc/vco_layout.png from the drawn cores, see make plots
 import sys
 
 import gdstk
@@ -10,6 +10,7 @@ from matplotlib.collections import PolyCollection
 
 # drawing order, bottom first: (gds layer, datatype), name, colour, opacity
 LAYERS = (
+    ((64, 20), "nwell", "#c7c7c7", 0.3),
     ((65, 44), "tap", "#1b7837", 0.6),
     ((65, 20), "diff", "#5aae61", 0.6),
     ((66, 20), "poly", "#d73027", 0.7),
@@ -38,6 +39,8 @@ def main():
     figure, axes = plt.subplots(figsize=(9.0, 6.2))
     for key, name, colour, alpha in LAYERS:
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == key]
+        if not shapes:
+            continue
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha,
                                            label=name))
 
@@ -56,7 +59,7 @@ def main():
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title(f"{cell.name}, {x1 - x0:.1f} um x {y1 - y0:.1f} um")
+    axes.set_title(f"{cell.name}, drawn by layout/{cell.name}.py, {x1 - x0:.1f} um x {y1 - y0:.1f} um")
     axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=8, frameon=False)
     figure.tight_layout()
     figure.savefig(sys.argv[2], dpi=110)

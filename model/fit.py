@@ -132,6 +132,64 @@ def lock_point(table, target, window, centre):
     return band, vctrl, gain
 
 
+def gain_lags(delays, ratios, slow=0.0, taus=numpy.geomspace(0.5e-9, 40e-9, 80)):
+    """Share of the static tuning gain that reaches the tank only through the varactor gates' own time constant, and
+    that time constant, from the gain of a vctrl step over the static gain at delays after the step.
+
+    ratio = 1 - slow - share exp(-delay / tau), where slow is the bias divider's share, whose time constant is far
+    longer than the run. For each tau of the grid the share comes from linear least squares.
+    """
+    delays, ratios = numpy.array(finite(delays, "delays")), numpy.array(finite(ratios, "gain ratios"))
+    if len(delays) < 4 or len(ratios) != len(delays):
+        raise FitError("four delays at least, each with its gain ratio")
+    if numpy.any(numpy.diff(delays) <= 0) or delays[0] < 0:
+        raise FitError("delays must rise from the step")
+    if not 0 <= slow < 0.5:
+        raise FitError(f"the divider's share of {slow:.3f} lies outside 0 to 0.5")
+    missing = 1 - slow - ratios
+    best = None
+    for tau in taus:
+        decay = numpy.exp(-delays / tau)
+        share = float(decay @ missing / (decay @ decay))
+        residual = float(numpy.sum((share * decay - missing) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, share, float(tau))
+    _, share, tau = best
+    if tau in (taus[0], taus[-1]):
+        raise FitError(f"the gates' time constant is not resolved inside {taus[0]:.3g} to {taus[-1]:.3g} s")
+    if not 0 <= share < 0.5 - slow:
+        raise FitError(f"the step's gain does not approach the static gain from below (share {share:.3f})")
+    return share, tau
+
+
+def bias_pole(frequencies, responses):
+    """Time constant and share of the varactor bias divider, from the response of a bias node to vctrl: the node
+    follows vctrl by a plateau share above the divider's pole and not at all at DC, and tau is where the magnitude
+    has risen to the plateau over root 2, interpolated in log frequency."""
+    frequencies = finite(frequencies, "frequencies")
+    magnitudes = [abs(complex(value)) for value in responses]
+    if len(frequencies) < 3 or len(magnitudes) != len(frequencies):
+        raise FitError("three frequencies at least, each with its response")
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise FitError("frequencies must rise")
+    finite(magnitudes, "responses")
+    plateau = max(magnitudes)
+    corner = plateau / math.sqrt(2)
+    if not 0 < plateau < 0.5 or magnitudes[0] >= corner:
+        raise FitError("the bias node does not rise from DC to a plateau inside the frequencies")
+    index = next(i for i, value in enumerate(magnitudes) if value >= corner)
+    x0, x1 = math.log(frequencies[index - 1]), math.log(frequencies[index])
+    y0, y1 = magnitudes[index - 1], magnitudes[index]
+    pole = math.exp(x0 + (x1 - x0) * (corner - y0) / (y1 - y0))
+    return 1 / (2 * math.pi * pole), plateau
+
+
+def vco_lags(share, tau, slow, bias_tau, smallest=0.002):
+    """The model's lags from the step's fit and the divider's pole; shares below smallest are left out."""
+    lags = [[share, tau], [slow, bias_tau]]
+    return [lag for lag in lags if lag[0] >= smallest]
+
+
 # pump
 
 def pulse_charges(times, currents, windows):
@@ -271,15 +329,22 @@ def transimpedance(values, frequency, well):
 
 # loop figures
 
-def open_loop(charge_gain_a, vco_gain_hz_per_v, impedance, frequency, ratio=32, reference_hz=150e6):
+def lag_response(lags, frequency):
+    """The VCO's tuning gain at one frequency over its static gain, for lags of (share, tau) behind vctrl."""
+    s = 2j * math.pi * frequency
+    return 1 - sum(share * s * tau / (1 + s * tau) for share, tau in lags)
+
+
+def open_loop(charge_gain_a, vco_gain_hz_per_v, impedance, frequency, ratio=32, reference_hz=150e6, lags=()):
     """Open-loop gain at one frequency; the pump's average current is charge_gain times the phase error in s,
     times the reference frequency, and the PFD samples with half a period of delay."""
     s = 2j * math.pi * frequency
     detector = charge_gain_a / (2 * math.pi)
-    return detector * impedance * 2 * math.pi * vco_gain_hz_per_v / (s * ratio) * cmath.exp(-s / (2 * reference_hz))
+    vco = 2 * math.pi * vco_gain_hz_per_v * lag_response(lags, frequency)
+    return detector * impedance * vco / (s * ratio) * cmath.exp(-s / (2 * reference_hz))
 
 
-def loop_figures(charge_gain_a, vco_gain_hz_per_v, frequencies, impedances, ratio=32, reference_hz=150e6):
+def loop_figures(charge_gain_a, vco_gain_hz_per_v, frequencies, impedances, ratio=32, reference_hz=150e6, lags=()):
     """Unity-gain frequency (Hz) and phase margin (degrees), interpolated in log frequency between measured points."""
     frequencies = finite(frequencies, "frequencies")
     if not charge_gain_a > 0 or not vco_gain_hz_per_v > 0:
@@ -288,7 +353,8 @@ def loop_figures(charge_gain_a, vco_gain_hz_per_v, frequencies, impedances, rati
         raise FitError("every frequency needs an impedance, two at least")
     if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
         raise FitError("frequencies must rise")
-    gains = [open_loop(charge_gain_a, vco_gain_hz_per_v, z, f, ratio, reference_hz) for f, z in zip(frequencies, impedances)]
+    gains = [open_loop(charge_gain_a, vco_gain_hz_per_v, z, f, ratio, reference_hz, lags)
+             for f, z in zip(frequencies, impedances)]
     magnitudes = [abs(g) for g in gains]
     phases = numpy.unwrap([cmath.phase(g) for g in gains])
     for index in range(1, len(frequencies)):
@@ -384,10 +450,10 @@ def divider_delays(ilfd_edges, levels, start, stop):
 # parameters
 
 def model_parameters(corner, vdd, tuning, centre, window, free_hz, lock_low_pct, lock_high_pct, errors, charges,
-                     currents, filter_values, wells, preset, dividers, vctrl_current=0.0):
+                     currents, filter_values, wells, preset, dividers, vctrl_current=0.0, lags=()):
     parameters = default_parameters()
     parameters.update(corner=corner, vdd_v=vdd)
-    parameters["vco"].update(centre_v=centre, range_v=list(window), bands=tuning)
+    parameters["vco"].update(centre_v=centre, range_v=list(window), bands=tuning, lags=[list(lag) for lag in lags])
     parameters["ilfd"] = {"free_hz": list(free_hz), "lock_low_pct": lock_low_pct, "lock_high_pct": lock_high_pct}
     parameters["pump"].update(error_s=list(errors), charge_c=list(charges), up_a=currents[0], down_a=currents[1],
                               ceiling_v=vdd - 0.25)

@@ -53,6 +53,7 @@ def default_parameters():
             "range_v": [0.3, 1.5],
             "bands": {str(band): default_tuning(band) for band in range(16)},
             "start_s": 50e-9,
+            "lags": [],
         },
         "ilfd": {
             "free_hz": [2.40e9 * (1 + 0.015 * (code - 4)) for code in range(8)],
@@ -134,36 +135,58 @@ class Tuning:
 
 class Filter:
     """The third-order filter with the preset path and the VCO's own current into vctrl, solved exactly between
-    events in modal form."""
+    events in modal form.
 
-    def __init__(self, values, preset):
+    The VCO tunes on its control, which is vctrl less the shares of a vctrl step that the varactor gate bias has
+    not yet recovered. Each lag k is a state x_k with dx_k/dt = (vctrl - x_k) / tau_k, and the control is
+    (1 - sum of shares) vctrl + sum of share_k x_k, which equals vctrl at rest.
+    """
+
+    def __init__(self, values, preset, lags=()):
         self.r1, self.c1, self.c2 = values["r1_ohm"], values["c1_f"], values["c2_f"]
         self.r3, self.c3 = values["r3_ohm"], values["c3_f"]
         self.well = sorted(tuple(point) for point in values["well_f"])
         self.vctrl_current = values.get("vctrl_current_a", 0.0)
         self.vpreset = preset["vpreset_v"]
         self.preset_siemens = 1 / preset["thevenin_ohm"]
+        self.lags = [(float(share), float(tau)) for share, tau in lags]
+        if any(tau <= 0 or not 0 <= share < 1 for share, tau in self.lags) or sum(s for s, _ in self.lags) >= 1:
+            raise ValueError(f"lags need shares from 0 to below 1 in sum and positive time constants: {self.lags}")
+        self.size = 3 + len(self.lags)
         self.cache = {}
 
     def vctrl_capacitance(self, vctrl):
         """C3 with the VCO's wells, rounded to 1 fF so that the modal forms can be kept."""
         return round((self.c3 + interpolate(self.well, vctrl)) * 1e15) / 1e15
 
+    def control_weights(self):
+        """Weights of the states in the VCO's control."""
+        weights = [0.0, 0.0, 1 - sum(share for share, _ in self.lags)]
+        return weights + [share for share, _ in self.lags]
+
+    def control(self, state):
+        return sum(w * v for w, v in zip(self.control_weights(), state))
+
     def modes(self, preset_on, c3_total):
         key = (preset_on, c3_total)
         if key not in self.cache:
             g1, g3 = 1 / self.r1, 1 / self.r3
             gp = self.preset_siemens if preset_on else 0.0
-            matrix = numpy.array([
+            matrix = numpy.zeros((self.size, self.size))
+            matrix[:3, :3] = [
                 [-g1 / self.c1, g1 / self.c1, 0.0],
                 [g1 / self.c2, -(g1 + g3 + gp) / self.c2, g3 / self.c2],
                 [0.0, g3 / c3_total, -g3 / c3_total],
-            ])
+            ]
+            for index, (_, tau) in enumerate(self.lags, 3):
+                matrix[index, 2], matrix[index, index] = 1 / tau, -1 / tau
             rates, vectors = numpy.linalg.eig(matrix)
             order = numpy.argsort(rates.real)
             rates, vectors = rates.real[order], vectors.real[:, order]
             inverse = numpy.linalg.inv(vectors)
-            self.cache[key] = ([float(r) for r in rates], vectors.tolist(), inverse.tolist(), gp, c3_total)
+            control = numpy.array(self.control_weights()) @ vectors
+            self.cache[key] = ([float(r) for r in rates], vectors.tolist(), inverse.tolist(), gp, c3_total,
+                               control.tolist())
         return self.cache[key]
 
 
@@ -171,23 +194,36 @@ class Interval:
     """Filter state and drive held from one event to the next, evaluated at an offset into it."""
 
     def __init__(self, modes, state, current, vpreset, c2, vctrl_current=0.0):
-        self.rates, self.vectors, inverse, gp, c3_total = modes
-        drive = [0.0, (current + gp * vpreset) / c2, vctrl_current / c3_total]
-        self.start = [sum(inverse[i][j] * state[j] for j in range(3)) for i in range(3)]
-        self.forcing = [sum(inverse[i][j] * drive[j] for j in range(3)) for i in range(3)]
+        self.rates, self.vectors, inverse, gp, c3_total, self.weights = modes
+        size = len(self.rates)
+        drive = [0.0, (current + gp * vpreset) / c2, vctrl_current / c3_total] + [0.0] * (size - 3)
+        self.start = [sum(inverse[i][j] * state[j] for j in range(size)) for i in range(size)]
+        self.forcing = [sum(inverse[i][j] * drive[j] for j in range(size)) for i in range(size)]
 
     def state(self, span):
         modal = [math.exp(r * span) * z + w * expm1_over(r, span)
                  for r, z, w in zip(self.rates, self.start, self.forcing)]
-        return [sum(self.vectors[i][j] * modal[j] for j in range(3)) for i in range(3)]
+        return [sum(row[j] * modal[j] for j in range(len(modal))) for row in self.vectors]
+
+    def combination(self, row, span):
+        return sum(row[j] * (math.exp(r * span) * z + w * expm1_over(r, span))
+                   for j, (r, z, w) in enumerate(zip(self.rates, self.start, self.forcing)))
+
+    def combination_integral(self, row, span):
+        return sum(row[j] * (z * expm1_over(r, span) + w * second_integral(r, span))
+                   for j, (r, z, w) in enumerate(zip(self.rates, self.start, self.forcing)))
 
     def vctrl(self, span):
-        return sum(self.vectors[2][j] * (math.exp(r * span) * z + w * expm1_over(r, span))
-                   for j, (r, z, w) in enumerate(zip(self.rates, self.start, self.forcing)))
+        return self.combination(self.vectors[2], span)
 
     def vctrl_integral(self, span):
-        return sum(self.vectors[2][j] * (z * expm1_over(r, span) + w * second_integral(r, span))
-                   for j, (r, z, w) in enumerate(zip(self.rates, self.start, self.forcing)))
+        return self.combination_integral(self.vectors[2], span)
+
+    def control(self, span):
+        return self.combination(self.weights, span)
+
+    def control_integral(self, span):
+        return self.combination_integral(self.weights, span)
 
 
 class LoopModel:
@@ -217,7 +253,7 @@ class LoopModel:
         self.floor, self.ceiling = pump["floor_v"], pump["ceiling_v"]
         self.tick = pump["tick_s"]
 
-        self.filter = Filter(settings["filter"], settings["preset"])
+        self.filter = Filter(settings["filter"], settings["preset"], settings["vco"].get("lags", []))
         self.c600_delay = settings["dividers"]["c600_delay_s"]
         self.tspc_delay = settings["dividers"]["tspc_delay_s"]
 
@@ -229,7 +265,7 @@ class LoopModel:
 
         # loop state at the last event
         self.time = 0.0
-        self.voltages = [self.filter.vpreset] * 3
+        self.voltages = [self.filter.vpreset] * self.filter.size
         self.ilfd_phase = generator.uniform(0, 2)
         self.vco_phase = generator.uniform(0, 1)
         self.crossings = 0
@@ -317,7 +353,7 @@ class LoopModel:
     def vco_hz(self):
         if not self.vco_running:
             return 0.0
-        return self.tuning.frequency(self.controls["band"], self.vctrl_v())
+        return self.tuning.frequency(self.controls["band"], self.interval.control(self.now - self.time))
 
     def ilfd_locked(self):
         return self.lock_state(self.vco_hz())
@@ -364,14 +400,15 @@ class LoopModel:
         self.interval = Interval(modes, self.voltages, self.pump_current(), self.filter.vpreset, self.filter.c2,
                                  self.filter.vctrl_current)
         band = self.controls["band"]
+        control = self.filter.control(self.voltages)
         if self.vco_running:
-            self.vco_start_hz = self.tuning.frequency(band, vctrl)
-            self.vco_gain = self.tuning.gain(band, vctrl)
+            self.vco_start_hz = self.tuning.frequency(band, control)
+            self.vco_gain = self.tuning.gain(band, control)
         else:
             self.vco_start_hz = self.vco_gain = 0.0
         self.locked = self.lock_state(self.vco_start_hz)
         self.ilfd_rate = None if self.locked else self.ilfd_hz(self.vco_start_hz)
-        self.vctrl_start = vctrl
+        self.control_start = control
 
     def pump_current(self):
         """Pump current while a pulse is open, cut back near the rails of its compliance."""
@@ -385,7 +422,7 @@ class LoopModel:
     def vco_phase_advance(self, span):
         if not self.vco_running:
             return 0.0
-        deviation = self.interval.vctrl_integral(span) - self.vctrl_start * span
+        deviation = self.interval.control_integral(span) - self.control_start * span
         return self.vco_start_hz * span + self.vco_gain * deviation
 
     def ilfd_phase_advance(self, span):
@@ -395,7 +432,7 @@ class LoopModel:
 
     def ilfd_rate_at(self, span):
         if self.locked:
-            return (self.vco_start_hz + self.vco_gain * (self.interval.vctrl(span) - self.vctrl_start)) / 2
+            return (self.vco_start_hz + self.vco_gain * (self.interval.control(span) - self.control_start)) / 2
         return self.ilfd_rate
 
     def advance(self, time):
@@ -536,6 +573,7 @@ class LoopModel:
         """End a pulse and add the table's charge less what the open pulse already delivered."""
         delivered = self.up_current * error if error > 0 else self.down_current * error
         correction = self.table_charge(error) - delivered
-        self.voltages = [self.voltages[0], self.voltages[1] + correction / self.filter.c2, self.voltages[2]]
+        self.voltages = list(self.voltages)
+        self.voltages[1] += correction / self.filter.c2
         self.last_error = error
         self.pfd = "idle"

@@ -7,6 +7,7 @@ module count_capture (
   input  logic        fb,
   input  logic        mark,
   input  logic        epoch,
+  input  logic        wake,
   input  logic        measure,
   input  logic        long_window,
   input  logic        abort,
@@ -26,22 +27,33 @@ module count_capture (
   logic [2:0] cycles_fall;
 
   // 600 MHz side
+  // the capture's clock runs only while the prescaler announces a boundary, which it does two reference
+  // periods ahead, so the gate opens well before the mark moves
+  // the gate's enable is synchronised on the rising edge, a whole period ahead of the gate's own check, and
+  // it comes out of reset open because the prescaler holds wake high until its own reset is released
+  // the synchroniser carries the inverse, because a flop with a set is 0.5 ns slower from clock to output
+  // at the slow corner and this path has one 600 MHz period
+  logic asleep, c600_gated;
+
+  synchroniser wake_synchroniser (.clk(c600), .rst_n(rst_n), .d(!wake), .q(asleep));
+  clock_gate capture_gate (.clk(c600), .enable(!asleep), .gated(c600_gated));
+
   // the reset is released on the rising edge, half a period ahead of the flops it frees, because at the
   // slow corner their removal time is longer than a flop's clock-to-output delay
   // every other flop runs on the falling edge, because no path fits half a period
-  reset_synchroniser reset600 (.clk(c600), .rst_n(rst_n), .rst_sync_n(rst600_n));
-  synchroniser mark_synchroniser (.clk(~c600), .rst_n(rst600_n), .d(mark), .q(mark_sync));
+  reset_synchroniser reset600 (.clk(c600_gated), .rst_n(rst_n), .rst_sync_n(rst600_n));
+  synchroniser mark_synchroniser (.clk(~c600_gated), .rst_n(rst600_n), .d(mark), .q(mark_sync));
 
   // the levels are sampled on every falling edge of c600, half a period after the edge that moves them,
   // when the ripple through the three TSPC stages has settled and the next edge has not started another one
   // a plain flop takes them first, because an enable flop's setup time leaves too little of the half period
-  always_ff @(negedge c600)
+  always_ff @(negedge c600_gated)
     levels_raw <= {clk75, fb, c300};
 
   // a new mark is held in take and acted on one edge later, because the compare and the capture do not
   // fit one 600 MHz period together at the slow corner
   // the extra period is the same at every boundary, so it drops out of every span
-  always_ff @(negedge c600 or negedge rst600_n)
+  always_ff @(negedge c600_gated or negedge rst600_n)
     if (!rst600_n) begin
       mark_seen <= 1'b0;
       snapshot <= 1'b0;
@@ -53,7 +65,7 @@ module count_capture (
   // the snapshot keeps the levels and both copies of the clk75 counter, and only the copy that is stable
   // at this phase is used
   // no reset here, so that each flop maps to an enable flop and take drives no mux
-  always_ff @(negedge c600) begin
+  always_ff @(negedge c600_gated) begin
     take <= mark_sync != mark_seen;
     if (take) begin
       snapshot_epoch <= epoch;
@@ -124,6 +136,23 @@ module count_capture (
 
   assign span = held_stamp - last_stamp;
 
+  // the boundary stamp and the count change only when a boundary of the running window arrives
+  logic boundary, window_clk75;
+
+  assign boundary = !abort && !measure && state == RUN && snapshot_sync != snapshot_seen
+                    && snapshot_epoch == request;
+  clock_gate window_gate (.clk(clk75), .enable(boundary), .gated(window_clk75));
+
+  always_ff @(posedge window_clk75 or negedge rst75_n)
+    if (!rst75_n) begin
+      last_stamp <= 16'd0;
+      count <= 11'd0;
+    end else begin
+      last_stamp <= held_stamp;
+      if (started)
+        count <= span[15:11] != 5'd0 ? 11'h7ff : span[10:0];
+    end
+
   always_ff @(posedge clk75 or negedge rst75_n)
     if (!rst75_n) begin
       state <= IDLE;
@@ -132,9 +161,7 @@ module count_capture (
       request <= 1'b0;
       request_long <= 1'b0;
       snapshot_seen <= 1'b0;
-      last_stamp <= 16'd0;
       count_valid <= 1'b0;
-      count <= 11'd0;
     end else begin
       snapshot_seen <= snapshot_sync;
       count_valid <= 1'b0;
@@ -156,13 +183,9 @@ module count_capture (
               state <= RUN;
             end
           RUN:
-            if (snapshot_sync != snapshot_seen && snapshot_epoch == request) begin
-              last_stamp <= held_stamp;
+            if (boundary) begin
               started <= 1'b1;
-              if (started) begin
-                count <= span[15:11] != 5'd0 ? 11'h7ff : span[10:0];
-                count_valid <= 1'b1;
-              end
+              count_valid <= started;
             end
           default: ;
         endcase

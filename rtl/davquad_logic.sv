@@ -30,7 +30,7 @@ module davquad_logic (
 );
 
   logic rst75_n;
-  logic tick, mark, epoch, request, request_long;
+  logic tick, mark, epoch, wake, request, request_long;
   logic measure, long_window, abort, count_valid;
   logic [10:0] count;
   logic ref_ready, lock_ok, slip, qualify, track;
@@ -47,18 +47,17 @@ module davquad_logic (
   logic [9:0] trim_target;
   logic quad_sync, rotation_sync;
   logic [1:0] sticky;
-  logic [10:0] last_count;
 
   reset_synchroniser reset75 (.clk(clk75), .rst_n(rst_n), .rst_sync_n(rst75_n));
 
   ref_prescaler prescaler (
     .rst_n(rst_n), .ref_clk(ref_clk), .request(request), .long_window(request_long),
-    .tick(tick), .mark(mark), .epoch(epoch)
+    .tick(tick), .mark(mark), .epoch(epoch), .wake(wake)
   );
 
   count_capture capture (
     .rst_n(rst_n), .clk75(clk75), .rst75_n(rst75_n), .c600(c600), .c300(c300), .fb(fb),
-    .mark(mark), .epoch(epoch), .measure(measure), .long_window(long_window), .abort(abort),
+    .mark(mark), .epoch(epoch), .wake(wake), .measure(measure), .long_window(long_window), .abort(abort),
     .request(request), .request_long(request_long), .count_valid(count_valid), .count(count)
   );
 
@@ -103,13 +102,6 @@ module davquad_logic (
     .sticky(sticky)
   );
 
-  // last window count for the status registers
-  always_ff @(posedge clk75 or negedge rst75_n)
-    if (!rst75_n)
-      last_count <= 11'd0;
-    else if (count_valid)
-      last_count <= count;
-
   regs registers (
     .pclk(pclk), .presetn(presetn), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr),
@@ -119,7 +111,7 @@ module davquad_logic (
     .status({quad_fail, cal_fail, slip_flag, ref_lost, locked, out_en, loop_open, vco_en,
              5'd0, trim, band, step}),
     .sticky(sticky),
-    .counts({last_count, 6'd0, free_count}),
+    .counts({count, 6'd0, free_count}),
     .search({slip_error, 4'd0, disagreements, chosen_band, search_band})
   );
 

@@ -5,15 +5,20 @@ module ref_prescaler (
   input  logic long_window,
   output logic tick,
   output logic mark,
-  output logic epoch
+  output logic epoch,
+  output logic wake
 );
 
   logic reset_first, reset_n;
   logic request_meta, request_sync;
   logic [1:0] phase;
-  logic active, long_held;
+  logic active, long_held, arming;
   logic [6:0] remaining;
   logic [3:0] quiet;
+  logic [1:0] lead;
+
+  localparam logic [1:0] LEAD_PERIODS = 2'd2;
+  localparam logic [3:0] TAIL_PERIODS = 4'd2;
 
   // every flop here runs on the falling edge, about 3.3 ns from any clk75 edge in lock
 
@@ -51,25 +56,38 @@ module ref_prescaler (
   // window boundaries, 100 or 128 periods apart from the request on
   // a request waits until 15 periods have passed since the last boundary, because two boundaries
   // closer than the snapshot handshake would merge into none on the clk75 side
+  // the first boundary of a request follows it by three periods, so that wake announces it like any other
   always_ff @(negedge ref_clk or negedge reset_n)
     if (!reset_n) begin
       epoch <= 1'b0;
       mark <= 1'b0;
       active <= 1'b0;
       long_held <= 1'b0;
+      arming <= 1'b0;
+      lead <= 2'd0;
       remaining <= 7'd0;
       quiet <= 4'd15;
-    end else if (request_sync != epoch && quiet == 4'd15) begin
-      epoch <= request_sync;
-      mark <= ~mark;
-      active <= 1'b1;
-      long_held <= long_window;
-      remaining <= long_window ? 7'd127 : 7'd99;
-      quiet <= 4'd0;
     end else begin
       if (quiet != 4'd15)
         quiet <= quiet + 4'd1;
-      if (active) begin
+
+      if (arming) begin
+        if (lead == 2'd0) begin
+          epoch <= request_sync;
+          mark <= ~mark;
+          active <= 1'b1;
+          arming <= 1'b0;
+          remaining <= long_held ? 7'd127 : 7'd99;
+          quiet <= 4'd0;
+        end else begin
+          lead <= lead - 2'd1;
+        end
+      end else if (request_sync != epoch && quiet == 4'd15) begin
+        active <= 1'b0;
+        arming <= 1'b1;
+        lead <= LEAD_PERIODS;
+        long_held <= long_window;
+      end else if (active) begin
         if (remaining == 7'd0) begin
           mark <= ~mark;
           remaining <= long_held ? 7'd127 : 7'd99;
@@ -79,5 +97,12 @@ module ref_prescaler (
         end
       end
     end
+
+  // the 600 MHz capture runs from two periods ahead of each boundary to two periods after it
+  always_ff @(negedge ref_clk or negedge reset_n)
+    if (!reset_n)
+      wake <= 1'b1;
+    else
+      wake <= arming || (active && remaining <= {5'd0, LEAD_PERIODS}) || quiet < TAIL_PERIODS;
 
 endmodule

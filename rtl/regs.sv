@@ -65,22 +65,41 @@ module regs (
   assign pready = 1'b1;
   assign pslverr = access && !mapped;
 
+  // handshakes, on the free-running bus clock so that the status copy follows clk75 between accesses
+  logic config_move, status_move;
+
+  assign config_move = config_pending && config_ack_sync == config_request;
+  assign status_move = status_ack_sync == status_request;
+
   always_ff @(posedge pclk or negedge preset_n)
+    if (!preset_n) begin
+      config_request <= 1'b0;
+      status_request <= 1'b0;
+    end else begin
+      if (config_move)
+        config_request <= ~config_request;
+      if (status_move)
+        status_request <= ~status_request;
+    end
+
+  // register bank, clocked for a write and while a configuration waits for its transfer
+  logic bank_enable, bank_pclk;
+
+  assign bank_enable = write || config_pending;
+  clock_gate bank_gate (.clk(pclk), .enable(bank_enable), .gated(bank_pclk));
+
+  always_ff @(posedge bank_pclk or negedge preset_n)
     if (!preset_n) begin
       control_reg <= {1'b0, 3'd4, 4'd8};
       target_reg <= TRIM_TARGET_RESET;
       step_reg <= STEP_MIN_RESET;
       command_pending <= 2'd0;
       config_pending <= 1'b0;
-      config_request <= 1'b0;
       config_hold <= {2'd0, STEP_MIN_RESET, TRIM_TARGET_RESET, 1'b0, 3'd4, 4'd8};
-      status_request <= 1'b0;
-      status_copy <= '0;
     end else begin
       // configuration toward clk75, one transfer at a time
-      if (config_pending && config_ack_sync == config_request) begin
+      if (config_move) begin
         config_hold <= {command_pending, step_reg, target_reg, control_reg};
-        config_request <= ~config_request;
         command_pending <= 2'd0;
         config_pending <= 1'b0;
       end
@@ -96,13 +115,21 @@ module regs (
         if (paddr == CONTROL || paddr == TRIM_TARGET || paddr == STEP_MIN || paddr == COMMAND)
           config_pending <= 1'b1;
       end
-
-      // status from clk75, refreshed continuously
-      if (status_ack_sync == status_request) begin
-        status_copy <= status_hold;
-        status_request <= ~status_request;
-      end
     end
+
+  // status copy, clocked only when a handshake offers a word that differs from it
+  // the compare, rather than a flag from clk75, also mends a copy taken while a reset of either side
+  // left the handshake out of step
+  logic copy_enable, copy_pclk;
+
+  assign copy_enable = status_move && status_hold != status_copy;
+  clock_gate copy_gate (.clk(pclk), .enable(copy_enable), .gated(copy_pclk));
+
+  always_ff @(posedge copy_pclk or negedge preset_n)
+    if (!preset_n)
+      status_copy <= '0;
+    else
+      status_copy <= status_hold;
 
   logic [23:0] status_read, search_read;
   logic [1:0] sticky_read;
@@ -135,31 +162,57 @@ module regs (
   assign manual_band = control_reg_75[3:0];
   assign manual_trim = control_reg_75[6:4];
 
+  logic config_arrived, status_wanted;
+
+  assign config_arrived = config_request_sync != config_seen;
+  assign status_wanted = status_request_sync != status_seen;
+
   always_ff @(posedge clk75 or negedge rst75_n)
     if (!rst75_n) begin
       config_seen <= 1'b0;
+      status_seen <= 1'b0;
+    end else begin
+      config_seen <= config_request_sync;
+      status_seen <= status_request_sync;
+    end
+
+  // configuration, clocked when a transfer arrives and once more to end the command pulses
+  logic config_enable, config_clk75;
+
+  assign config_enable = config_arrived || restart || clear_flags;
+  clock_gate config_gate (.clk(clk75), .enable(config_enable), .gated(config_clk75));
+
+  always_ff @(posedge config_clk75 or negedge rst75_n)
+    if (!rst75_n) begin
       control_reg_75 <= {1'b0, 3'd4, 4'd8};
       trim_target <= TRIM_TARGET_RESET;
       step_min <= STEP_MIN_RESET;
       restart <= 1'b0;
       clear_flags <= 1'b0;
-      status_seen <= 1'b0;
-      status_hold <= '0;
     end else begin
       restart <= 1'b0;
       clear_flags <= 1'b0;
-      if (config_request_sync != config_seen) begin
-        config_seen <= config_request_sync;
+      if (config_arrived) begin
         control_reg_75 <= config_hold[7:0];
         trim_target <= config_hold[17:8];
         step_min <= config_hold[21:18];
         restart <= config_hold[22];
         clear_flags <= config_hold[23];
       end
-      if (status_request_sync != status_seen) begin
-        status_seen <= status_request_sync;
-        status_hold <= {search, counts, sticky, status};
-      end
     end
+
+  // status word, clocked only when a request finds it changed
+  logic [STATUS_BITS-1:0] status_word;
+  logic status_enable, status_clk75;
+
+  assign status_word = {search, counts, sticky, status};
+  assign status_enable = status_wanted && status_word != status_hold;
+  clock_gate status_gate (.clk(clk75), .enable(status_enable), .gated(status_clk75));
+
+  always_ff @(posedge status_clk75 or negedge rst75_n)
+    if (!rst75_n)
+      status_hold <= '0;
+    else
+      status_hold <= status_word;
 
 endmodule

@@ -64,7 +64,35 @@ module sequencer (
   assign qualify = state == CLOSE;
   assign track = state == LOCKED;
 
+  // flags, on the free-running clock because the monitors move them at any time in lock
   always_ff @(posedge clk75 or negedge rst75_n)
+    if (!rst75_n) begin
+      slip_flag <= 1'b0;
+      quad_fail <= 1'b0;
+      sticky <= 2'd0;
+    end else begin
+      quad_fail <= state == LOCKED && (quad_flag || !rotation);
+      if (state == LOCKED && slip && !restart && !ref_lost)
+        slip_flag <= 1'b1;
+      else if (clear_flags)
+        slip_flag <= 1'b0;
+      if (clear_flags) begin
+        sticky <= 2'd0;
+      end else begin
+        if (ref_lost)
+          sticky[0] <= 1'b1;
+        if (quad_fail)
+          sticky[1] <= 1'b1;
+      end
+    end
+
+  // in lock every other flop holds until a restart, a loss of reference or a slip, so its clock stops
+  logic clock_enable, gated_clk75;
+
+  assign clock_enable = state != LOCKED || restart || ref_lost || slip;
+  clock_gate steps_gate (.clk(clk75), .enable(clock_enable), .gated(gated_clk75));
+
+  always_ff @(posedge gated_clk75 or negedge rst75_n)
     if (!rst75_n) begin
       state <= WAIT;
       timer <= 8'd0;
@@ -83,26 +111,11 @@ module sequencer (
       out_en <= 1'b0;
       locked <= 1'b0;
       cal_fail <= 1'b0;
-      slip_flag <= 1'b0;
-      quad_fail <= 1'b0;
-      sticky <= 2'd0;
     end else begin
       trim_start <= 1'b0;
       band_start <= 1'b0;
       abort <= 1'b0;
       lock_measure <= 1'b0;
-      quad_fail <= state == LOCKED && (quad_flag || !rotation);
-
-      // flags
-      if (clear_flags) begin
-        slip_flag <= 1'b0;
-        sticky <= 2'd0;
-      end else begin
-        if (ref_lost)
-          sticky[0] <= 1'b1;
-        if (quad_fail)
-          sticky[1] <= 1'b1;
-      end
 
       if (restart) begin
         state <= WAIT;
@@ -223,7 +236,6 @@ module sequencer (
           LOCKED:
             if (slip) begin
               // recalibrate from the reference wait
-              slip_flag <= 1'b1;
               abort <= 1'b1;
               out_en <= 1'b0;
               locked <= 1'b0;

@@ -23,7 +23,13 @@ module trim_search (
   assign tried_distance = tried_count > {1'b0, target} ? {1'b0, tried_count - {1'b0, target}}
                                                        : {1'b0, {1'b0, target} - tried_count};
 
-  always_ff @(posedge clk75 or negedge rst75_n)
+  // the clock stops once the search is idle and its pulses are back low, which holds every flop
+  logic clock_enable, gated_clk75;
+
+  assign clock_enable = start || state != IDLE || measure || done;
+  clock_gate search_gate (.clk(clk75), .enable(clock_enable), .gated(gated_clk75));
+
+  always_ff @(posedge gated_clk75 or negedge rst75_n)
     if (!rst75_n) begin
       state <= IDLE;
       decided <= 3'd0;

@@ -156,3 +156,108 @@ def test_an_unwritable_output_fails(tmp_path):
     result = build(blocker / "ccmilfd_core.gds")
     assert result.returncode != 0
     assert not (blocker / "ccmilfd_core.gds").exists()
+
+
+VCO_SCRIPT = ROOT / "layout" / "vco_core.py"
+VCO_NETLIST = ROOT / "netlist" / "vco_core.spice"
+# taps that join each half to its own tank or bank node, the one place where the halves differ
+VCO_TAPS = {(68, 44), (69, 44), (70, 44)}
+
+
+def vco_ports():
+    lines = VCO_NETLIST.read_text().splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith(".subckt vco_core"):
+            names = line.split()[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                names += more[1:].split()
+            return names
+    raise AssertionError("no .subckt vco_core line")
+
+
+@pytest.fixture(scope="module")
+def vco_cell(tmp_path_factory):
+    output = tmp_path_factory.mktemp("gds") / "vco_core.gds"
+    result = subprocess.run([sys.executable, str(VCO_SCRIPT), str(output)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    top = gdstk.read_gds(str(output)).top_level()
+    assert [c.name for c in top] == ["vco_core"]
+    return top[0]
+
+
+def test_vco_halves_mirror_each_other(vco_cell):
+    shapes = boxes(vco_cell)
+    assert len(shapes) > 20
+    for key, found in shapes.items():
+        mirrored = sorted((-x1, y0, -x0, y1) for x0, y0, x1, y1 in found)
+        if key in VCO_TAPS:
+            assert sum(x1 <= 0 for x0, y0, x1, y1 in found) == sum(x0 >= 0 for x0, y0, x1, y1 in found), key
+        else:
+            assert mirrored == sorted(found), f"layer {key} is not symmetric"
+
+
+def test_vco_taps_differ_between_halves(vco_cell):
+    shapes = boxes(vco_cell)
+    for key in VCO_TAPS:
+        mirrored = sorted((-x1, y0, -x0, y1) for x0, y0, x1, y1 in shapes[key])
+        assert mirrored != sorted(shapes[key]), f"layer {key} taps both halves alike"
+
+
+def test_vco_ports_are_labelled_once_on_metal(vco_cell):
+    shapes = {}
+    for polygon in vco_cell.get_polygons():
+        shapes.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
+    labels = []
+    for label in vco_cell.get_labels():
+        metal = LABEL_METAL.get((label.layer, label.texttype))
+        assert metal is not None, f"label {label.text} on layer {label.layer}/{label.texttype}"
+        assert any(p.contain(label.origin) for p in shapes.get(METALS[metal], [])), f"{label.text} is not on {metal}"
+        labels.append(label.text)
+    assert len(vco_ports()) == 15
+    assert sorted(labels) == sorted(vco_ports())
+
+
+def test_vco_fixed_mim_is_drawn_as_in_the_netlist(vco_cell):
+    sizes = {}
+    for polygon in vco_cell.get_polygons(layer=89, datatype=44):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        size = (round(x1 - x0, 3), round(y1 - y0, 3))
+        sizes[size] = sizes.get(size, 0) + 1
+    for line in VCO_NETLIST.read_text().splitlines():
+        if line.startswith("xcfix_p"):
+            values = dict(word.split("=") for word in line.split() if "=" in word)
+            assert sizes.get((float(values["w"]), float(values["l"]))) == 2, sizes
+            return
+    raise AssertionError("no xcfix_p line")
+
+
+@pytest.mark.parametrize("arguments", [[], ["one.gds", "two.gds"]])
+def test_vco_wrong_arguments_fail(tmp_path, arguments):
+    result = subprocess.run([sys.executable, str(VCO_SCRIPT), *arguments], capture_output=True, text=True,
+                            cwd=tmp_path)
+    assert result.returncode != 0
+    assert not list(tmp_path.iterdir())
+
+
+def test_vco_unwritable_output_fails(tmp_path):
+    blocker = tmp_path / "file"
+    blocker.write_text("")
+    result = subprocess.run([sys.executable, str(VCO_SCRIPT), str(blocker / "vco_core.gds")], capture_output=True,
+                            text=True)
+    assert result.returncode != 0
+    assert not (blocker / "vco_core.gds").exists()
+
+
+def test_vco_drawn_fingers_match_the_netlist(vco_cell):
+    poly = vco_cell.get_polygons(layer=66, datatype=20)
+    diff = vco_cell.get_polygons(layer=65, datatype=20)
+    drawn = len(gdstk.boolean(gdstk.boolean(poly, [], "or"), gdstk.boolean(diff, [], "or"), "and"))
+    fingers = 0
+    for line in VCO_NETLIST.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and any("fet" in word for word in words):
+            values = dict(word.split("=") for word in words if "=" in word)
+            fingers += int(values.get("nf", 1))
+    assert drawn == fingers == 120

@@ -327,3 +327,32 @@ def test_vco_current_into_vctrl_settles_the_phase_against_it(current):
     assert model.table_charge(error) == pytest.approx(-current * PERIOD, rel=0.1)
     assert error * current < 0
     assert abs(error) > 10e-12
+
+
+def test_control_follows_vctrl_through_the_lags():
+    values = default_parameters()["filter"]
+    share, tau = 0.2, 10e-9
+    network = Filter(values, {"vpreset_v": 0.9, "thevenin_ohm": 5e3}, lags=[(share, tau)])
+    # the filter rests at 1.0 V and the lag state still sits 0.1 V below it, as just after a step up
+    interval = Interval(network.modes(False, 0.8e-12), [1.0, 1.0, 1.0, 0.9], 0.0, 0.9, values["c2_f"])
+    for t in (0.0, 5e-9, 10e-9, 40e-9):
+        assert interval.vctrl(t) == pytest.approx(1.0, abs=1e-9)
+        assert interval.control(t) == pytest.approx(1 - share * 0.1 * math.exp(-t / tau), abs=1e-9)
+    span = 30e-9
+    expected = span - share * 0.1 * tau * (1 - math.exp(-span / tau))
+    assert interval.control_integral(span) == pytest.approx(expected, rel=1e-9)
+    with pytest.raises(ValueError):
+        Filter(values, {"vpreset_v": 0.9, "thevenin_ohm": 5e3}, lags=[(0.6, 1e-9), (0.5, 1e-9)])
+    with pytest.raises(ValueError):
+        Filter(values, {"vpreset_v": 0.9, "thevenin_ohm": 5e3}, lags=[(0.2, -1e-9)])
+
+
+def test_locked_loop_with_lags_holds_its_frequency():
+    parameters = default_parameters()
+    parameters["vco"]["lags"] = [[0.15, 12e-9], [0.03, 500e-9]]
+    model = LoopModel(parameters)
+    model.control(0.0, 8, 4, 1, 1)
+    model.control(0.5e-6, 8, 4, 1, 0)
+    model.run_until(8e-6)
+    assert model.vco_hz() == pytest.approx(4.8e9, rel=1e-5)
+    assert abs(model.phase_error_s()) < 2e-12

@@ -333,3 +333,89 @@ def test_phase_step_presets_against_the_vco_current_into_vctrl():
     assert errors[2e3] == pytest.approx(errors[4e3], abs=2e-12)
     plain = fit.phase_step_errors(default_parameters(), 8, 0.9)
     assert errors[2e3][10] < plain[10] - 5e-12
+
+
+def test_lag_response_between_its_limits():
+    lags = [(0.15, 12e-9), (0.03, 500e-9)]
+    assert fit.lag_response(lags, 1.0) == pytest.approx(1.0, abs=1e-6)
+    assert abs(fit.lag_response(lags, 1e11)) == pytest.approx(0.82, abs=1e-3)
+    # a lag alone at its own corner loses half its share in magnitude terms of the real part
+    assert fit.lag_response([(0.2, 10e-9)], 1 / (2 * math.pi * 10e-9)).real == pytest.approx(0.9, abs=1e-9)
+    assert fit.lag_response((), 3e6) == 1
+
+
+def test_lags_lower_the_crossover_and_the_margin():
+    impedances = [fit.transimpedance(PLAN, f, 0.0) for f in GRID]
+    plain = fit.loop_figures(300e-6, 520e6, GRID, impedances)
+    lagged = fit.loop_figures(300e-6, 520e6, GRID, impedances, lags=[(0.15, 12e-9)])
+    assert lagged[0] < plain[0]
+    assert plain[1] - lagged[1] == pytest.approx(1.7, abs=0.6)
+    # a gain that loses 12% at the crossover, as the 200 fF bias did, moves the crossover by about that much
+    slow = fit.loop_figures(300e-6, 520e6, GRID, impedances, lags=[(0.12, 200e-9)])
+    assert slow[0] / plain[0] == pytest.approx(0.88, abs=0.04)
+
+
+def test_gain_lags_recover_a_known_step_response():
+    delays = numpy.arange(2e-9, 14e-9, 2e-9)
+    ratios = 1 - 0.03 - 0.12 * numpy.exp(-delays / 9e-9)
+    share, tau = fit.gain_lags(delays, ratios, 0.03)
+    assert share == pytest.approx(0.12, abs=0.002)
+    assert tau == pytest.approx(9e-9, rel=0.03)
+    noisy = ratios + 0.002 * numpy.cos(numpy.arange(len(delays)) * 2.1)
+    assert fit.gain_lags(delays, noisy, 0.03)[0] == pytest.approx(0.12, abs=0.02)
+    # the divider's share taken as zero lengthens the gates' lag instead
+    assert fit.gain_lags(delays, ratios)[1] > 12e-9
+
+
+def test_gain_lags_reject_garbled_steps():
+    delays = numpy.arange(2e-9, 14e-9, 2e-9)
+    # a gain that falls after the step, as a step with the wrong sign reads
+    with pytest.raises(fit.FitError):
+        fit.gain_lags(delays, 1 + 0.15 * numpy.exp(-delays / 9e-9))
+    with pytest.raises(fit.FitError):
+        fit.gain_lags(delays, 0.4 * numpy.ones_like(delays))
+    # a lag far slower than the run cannot be told from the divider's share
+    with pytest.raises(fit.FitError):
+        fit.gain_lags(delays, 1 - 0.15 * numpy.exp(-delays / 300e-9))
+    with pytest.raises(fit.FitError):
+        fit.gain_lags(delays[:3], numpy.ones(3))
+    with pytest.raises(fit.FitError):
+        fit.gain_lags(delays[::-1], numpy.ones_like(delays))
+    with pytest.raises(fit.FitError):
+        fit.gain_lags(delays, [float("nan")] * len(delays))
+    with pytest.raises(fit.FitError):
+        fit.gain_lags(delays, numpy.ones_like(delays), slow=-0.1)
+
+
+def test_bias_pole_of_a_known_divider():
+    frequencies = list(numpy.geomspace(1e4, 1e8, 41))
+    for tau, gate in ((100e-9, 2e-9), (500e-9, 10e-9)):
+        responses = [0.03 * (2j * math.pi * f * tau) / (1 + 2j * math.pi * f * tau) / (1 + 2j * math.pi * f * gate)
+                     for f in frequencies]
+        found, plateau = fit.bias_pole(frequencies, responses)
+        assert found == pytest.approx(tau, rel=0.1)
+        assert plateau == pytest.approx(0.03, rel=0.1)
+    with pytest.raises(fit.FitError):
+        fit.bias_pole(frequencies, [0.03] * len(frequencies))
+    with pytest.raises(fit.FitError):
+        fit.bias_pole(frequencies, [0.0] * len(frequencies))
+    with pytest.raises(fit.FitError):
+        fit.bias_pole(frequencies[::-1], [0.03] * len(frequencies))
+    with pytest.raises(fit.FitError):
+        fit.bias_pole(frequencies[:2], [0.0, 0.03])
+
+
+def test_vco_lags_leave_out_negligible_shares():
+    assert fit.vco_lags(0.12, 9e-9, 0.001, 500e-9) == [[0.12, 9e-9]]
+    assert fit.vco_lags(0.12, 9e-9, 0.03, 500e-9) == [[0.12, 9e-9], [0.03, 500e-9]]
+
+
+def test_phase_step_with_lags_corrects_more_slowly():
+    from loop_model import default_parameters
+
+    plain = fit.phase_step_errors(default_parameters(), 8, 0.9)
+    parameters = default_parameters()
+    parameters["vco"]["lags"] = [[0.15, 12e-9], [0.1, 200e-9]]
+    lagged = fit.phase_step_errors(parameters, 8, 0.9)
+    assert lagged[0] == pytest.approx(plain[0], abs=1e-15)
+    assert lagged[10] / lagged[0] > plain[10] / plain[0] + 0.01

@@ -252,16 +252,27 @@ def test_closing_cases_close_before_their_edges():
     assert "wrdata WAVES up_v dn_v" in text
 
 
-def test_lock_point_of_other_corners_follows_temperature():
-    assert pump.lock_point("tt", "") == pump.LOCK_POINTS["tt"]
-    assert pump.lock_point("ss_cold", "-40") == pump.LOCK_POINTS["ss_cold"]
-    assert pump.lock_point("fast_cold", "-40") == pump.LOCK_POINTS["ff_cold"]
-    assert pump.lock_point("slow_hot", "125") == pump.LOCK_POINTS["ss_hot"]
-    assert pump.lock_point("warm", "30") == pump.LOCK_POINTS["tt"]
+def synthetic_bank(offset_hz=0.0, gain_hz_per_v=550e6):
+    def frequencies_at(settings, name, points, **_):
+        return [5.30e9 + offset_hz - 55e6 * band + gain_hz_per_v * (vctrl - 0.85) for band, vctrl in points]
+    return frequencies_at
 
 
-def test_lock_point_without_temperature_fails():
+def test_lock_point_searches_the_band_and_vctrl(monkeypatch, capsys):
+    monkeypatch.setattr(pump, "frequencies_at", synthetic_bank())
+    # code 9 runs 5 MHz above 4.80 GHz at vpreset, so 4.80 GHz needs vctrl 9 mV below it
+    point = pump.lock_point({})
+    assert point["band"] == 9
+    assert point["vctrl"] == pytest.approx(0.85 - 5e6 / 550e6, abs=1e-6)
+    assert "lock_band = 9" in capsys.readouterr().out
+    monkeypatch.setattr(pump, "frequencies_at", synthetic_bank(offset_hz=-200e6))
+    assert pump.lock_point({})["band"] == 5
+
+
+def test_lock_point_fails_without_a_band_or_a_tuning_gain(monkeypatch):
+    monkeypatch.setattr(pump, "frequencies_at", synthetic_bank(offset_hz=-1e9))
+    with pytest.raises(pump.fit.FitError):
+        pump.lock_point({})
+    monkeypatch.setattr(pump, "frequencies_at", synthetic_bank(gain_hz_per_v=-550e6))
     with pytest.raises(pump.BenchError):
-        pump.lock_point("slow_cold", "")
-    with pytest.raises(pump.BenchError):
-        pump.lock_point("slow_cold", "cold")
+        pump.lock_point({})

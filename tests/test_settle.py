@@ -2,6 +2,7 @@ import math
 import subprocess
 from pathlib import Path
 
+import numpy
 import pytest
 
 import fit
@@ -86,18 +87,21 @@ def test_input_network_recovers_the_pole():
         settle.input_network(frequencies[::-1], admittances[::-1])
 
 
-def test_fast_share_takes_out_the_recovery_inside_the_window():
-    tau, step_at, window = 100e-9, 8e-9, (12e-9, 16e-9)
-    remaining = tau * (math.exp(-4e-9 / tau) - math.exp(-8e-9 / tau)) / 4e-9
-    before, low = 4.82e9, 4.79e9
-    after = before + (low - before) * (1 - 0.2 * remaining)
-    assert settle.fast_share(before, after, low, tau, window, step_at) == pytest.approx(0.8, abs=1e-9)
-    rising = 4.76e9 + (4.79e9 - 4.76e9) * (1 - 0.3 * remaining)
-    assert settle.fast_share(4.76e9, rising, 4.79e9, tau, window, step_at) == pytest.approx(0.7, abs=1e-9)
+def test_nearest_band_keeps_the_code_nearest_the_target_once_it_is_bracketed():
+    bank = {code: 5.40e9 - 55e6 * code for code in range(16)}
+    assert settle.nearest_band({8: bank[8]}) == (None, 11)
+    assert settle.nearest_band({8: bank[8], 11: bank[11]}) == (None, 10)
+    # 4.80 GHz falls 50 MHz below code 10 and 5 MHz above code 11
+    assert settle.nearest_band({10: bank[10], 11: bank[11]}) == (11, None)
+    assert settle.nearest_band({10: bank[10] - 40e6, 11: bank[11] - 40e6}) == (10, None)
+    slow = {code: 4.70e9 - 55e6 * code for code in range(16)}
+    assert settle.nearest_band({8: slow[8]}) == (None, 0)
     with pytest.raises(fit.FitError):
-        settle.fast_share(before, before + (before - low), low, tau, window, step_at)
+        settle.nearest_band({0: slow[0]})
     with pytest.raises(fit.FitError):
-        settle.fast_share(before, after, low, tau, (6e-9, 9e-9), step_at)
+        settle.nearest_band({10: bank[11], 11: bank[10]})
+    with pytest.raises(fit.FitError):
+        settle.nearest_band({5: float("nan")})
 
 
 def test_nearest_errors_pair_every_reference_edge_even_when_the_loop_slips():
@@ -151,14 +155,16 @@ def test_chain_divides_by_its_ratio_and_follows_vctrl(tmp_path):
         "vdd vdd 0 1.8",
         "vtune tune 0 pwl(0 0.85 100n 0.85 100.1n 0.86)",
         "rtune tune vctrl 100",
-        "xchain vctrl fb vdd 0 oscillator_chain vlock=0.85 k1=5e8 fast=1 cslow=1f tau=1n delay=100p",
+        "xchain vctrl fb vdd 0 oscillator_chain vlock=0.85 k1=5e8 gate_share=0.2 gate_tau=20n bias_share=0 cslow=1f",
+        "+ tau=1n delay=100p",
         "cload fb 0 20f",
-        ".ic v(xchain.phase)=0 v(xchain.slow)=0.85 v(vctrl)=0.85",
+        ".ic v(xchain.phase)=0 v(xchain.slow)=0.85 v(xchain.gate)=0.85 v(xchain.bias)=0.85 v(vctrl)=0.85",
         ".option method=trap",
         ".tran 20p 300n 0 20p",
         ".control",
         "run",
         f"wrdata {tmp_path / 'fb.txt'} v(fb)",
+        f"wrdata {tmp_path / 'eff.txt'} v(xchain.eff)",
         ".endc",
         ".end",
     ]) + "\n")
@@ -171,6 +177,10 @@ def test_chain_divides_by_its_ratio_and_follows_vctrl(tmp_path):
     assert before[0] == pytest.approx(100e-12, abs=5e-12)
     assert fit.mean_frequency(before) == pytest.approx(4.8e9 / 32, rel=1e-6)
     assert fit.mean_frequency(after) == pytest.approx(4.805e9 / 32, rel=1e-5)
+    # a fifth of the step reaches the tank through the gates' 20 ns lag
+    times, control = measure.read_wrdata(tmp_path / "eff.txt", ["eff"])["eff"]
+    assert numpy.interp(100.5e-9, times, control) == pytest.approx(0.0081, abs=3e-4)
+    assert numpy.interp(120.1e-9, times, control) == pytest.approx(0.01 * (1 - 0.2 * math.exp(-1)), abs=2e-4)
 
 
 def test_admittance_file_is_read_and_garbled_ones_fail(tmp_path):

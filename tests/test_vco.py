@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -103,6 +104,17 @@ def test_pick_code_keeps_the_nearest_neighbour():
     assert tuning.pick_code(bank, 3e9, 0.85) == 15
 
 
+
+def test_search_on_the_middle_frequencies_alone_agrees():
+    bank = linear_bank(step=50e6)
+    middle = tuning.bank_middle(bank, 0.85)
+    for target in (4.81e9, 4.835e9, 4.775e9, 6e9, 3e9):
+        assert tuning.search(middle, target) == tuning.pick_code(bank, target, 0.85)
+    assert tuning.search(middle, 4.81e9) == 8
+    del middle[3]
+    with pytest.raises(MeasureError):
+        tuning.search(middle, 4.8e9)
+
 def test_garbled_curves_fail():
     with pytest.raises(MeasureError):
         tuning.check_curve([(0.4, 4.8e9)])
@@ -167,3 +179,27 @@ def test_unknown_or_missing_subcircuit_fails():
         vco.subcircuit_ports(".subckt vco a b\n.ends\n", "ccmilfd")
     with pytest.raises(vco.BenchError):
         vco.instance("xilfd", "ccmilfd", ".subckt ccmilfd tank_p tank_n offset0 vdd vss\n.ends\n")
+
+
+def schematic_settings(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    header = tmp_path / "header.spice"
+    header.write_text(f'.include "{root / "netlist" / "coil.spice"}"\n')
+    return {"corner": "tt", "vdd": 1.8, "header": str(header), "netlist": str(root / "netlist" / "vco_core.spice"),
+            "folder": tmp_path, "loads": [root / "netlist" / f"{name}.spice" for name in vco.LOADS]}
+
+
+def test_judged_devices_are_the_whole_vco_and_the_injection_pair(tmp_path):
+    judged = vco.deck_devices(schematic_settings(tmp_path))
+    own = [path for path in judged if path.startswith("xvco.")]
+    assert len(own) == 56
+    assert {"xvco.xcore.xsw3", "xvco.xcore.xpull_up0_n", "xvco.xcore.xvarhi_p0", "xvco.xcore.xcasc", "xvco.xinv_n2"} <= set(own)
+    assert sorted(path for path in judged if not path.startswith("xvco.")) == ["xilfd.xcore.xmja", "xilfd.xcore.xmjb"]
+    assert judged["xvco.xcore.xcore_p"] == {"d": "tank_p", "g": "tank_n", "s": "xvco.xcore.tail", "b": "0"}
+
+
+def test_judged_devices_need_every_netlist(tmp_path):
+    settings = schematic_settings(tmp_path)
+    settings["loads"] = settings["loads"][1:]
+    with pytest.raises(vco.BenchError):
+        vco.deck_devices(settings)

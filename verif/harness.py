@@ -3,7 +3,7 @@
 import heapq
 
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 import cocotb
 
@@ -156,6 +156,8 @@ class Harness:
         capture = self.dut.capture
         while True:
             await RisingEdge(capture.count_valid)
+            # the count sits on a gated clock, whose flops take their values later in the same time step
+            await ReadOnly()
             count = int(capture.count.value)
             end_stamp = int(capture.last_stamp.value)
             if len(self.marks) < 2:

@@ -409,3 +409,35 @@ async def quadrature_failures(dut):
         check(failures, harness.value("quad_fail") == 1, f"{label}: quad_fail not raised")
         harness.stop()
     assert not failures, "; ".join(failures)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def locked_status_single_poll(dut):
+    """A host that waits out the cold-start limit and reads the status once finds the loop locked."""
+    harness = Harness(dut)
+    failures = []
+    await harness.start()
+    await harness.run(COLD_START_LIMIT_S)
+    status = await harness.read(STATUS)
+    check(failures, harness.value("locked") == 1, "the logic is not locked at the cold-start limit")
+    check(failures, status & 0xf == LOCKED, f"status register reads step {status & 0xf}, not locked")
+    check(failures, (status >> 19) & 1 == 1, f"status register reads {status:#x} without the locked bit")
+    finish(harness, failures)
+
+
+@cocotb.test(timeout_time=TIMEOUT_US, timeout_unit="us")
+async def bus_reset_in_lock(dut):
+    """A bus reset in lock leaves the loop locked, and the first read after it finds the locked status."""
+    harness = Harness(dut)
+    failures = []
+    await harness.start()
+    await lock_and_hold(harness, failures, "cold start", hold_windows=1)
+    dut.presetn.value = 0
+    await harness.run(0.1e-6)
+    dut.presetn.value = 1
+    await harness.run(0.3e-6)
+    status = await harness.read(STATUS)
+    check(failures, harness.value("locked") == 1, "the bus reset unlocked the logic")
+    check(failures, status & 0xf == LOCKED, f"status register reads step {status & 0xf} after the bus reset")
+    check(failures, (status >> 19) & 1 == 1, f"status register reads {status:#x} without the locked bit")
+    finish(harness, failures)

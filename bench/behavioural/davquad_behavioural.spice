@@ -1,8 +1,8 @@
 * davquad with the behavioural oscillator chain behind the transistor bias, reference buffer, pfd, pump and filter
 .subckt davquad_behavioural ref_in iref band0 band1 band2 band3 trim0 trim1 trim2 vco_en loop_open vpreset
 + out_en_i out_en_q outi_p outi_n outq_p outq_n fb c600 c300 clk75 quad_flag rotation vdd vss
-+ vlock=0.85 k0=0 k1=5e8 k2=0 k3=0 vlow=0.4 vhigh=1.3 fast=0.83 cfast=0.5p cslow=0.1p tau=45n delay=0 slope=0
-+ edge=50p rout=100
++ vlock=0.85 k0=0 k1=5e8 k2=0 k3=0 vlow=0.4 vhigh=1.3 gate_share=0.15 gate_tau=12n bias_share=0.01 bias_tau=500n
++ cfast=0.5p cslow=0.1p tau=45n delay=0 slope=0 edge=50p rout=100
 
 * bias, reference, phase detector, pump and filter as in the top
 xbias iref ib_vco ib_ilfd ib_div1 ib_div2 ib_dummy ib_c2c ib_drvi ib_drvq ib_xori ib_xorq ib_cmp ib_cp ib_rot vdd vss bias
@@ -13,7 +13,8 @@ xlpf vcp vctrl vss lpf
 
 * vco, ccmilfd and divider chain fitted at the corner
 xchain vctrl fb vdd vss oscillator_chain vlock={vlock} k0={k0} k1={k1} k2={k2} k3={k3} vlow={vlow} vhigh={vhigh}
-+ fast={fast} cfast={cfast} cslow={cslow} tau={tau} delay={delay} slope={slope} edge={edge} rout={rout}
++ gate_share={gate_share} gate_tau={gate_tau} bias_share={bias_share} bias_tau={bias_tau} cfast={cfast}
++ cslow={cslow} tau={tau} delay={delay} slope={slope} edge={edge} rout={rout}
 
 * the last divider stage as on fb in the top
 xdiv75 fb clk75 clk75b vdd vss tspc_div2
