@@ -25,52 +25,50 @@ is 1.8 V within 5%, over -40 to 125 C, on the SKY130 PDK.
 Performance
 -----------
 
-Every figure in this table comes from one clean-clone run of ``.ci/run`` on commit 7e0d9b1 (8 cores,
-empty HOME), which ran ``signoff run`` on ``signoff/davquad.toml`` and on ``signoff/ccmilfd_core.toml``,
-and was printed from their ``spec/values.csv`` by ``python3 doc/results.py --rst``. Source says where
-each figure comes from: the schematic, the schematic with the extracted CCMILFD core (every bench that
-holds the CCMILFD), the extracted core alone, the settling run, the loop model fitted to block runs of
-the same corner, the logic's RTL, or the routed logic. The jitter figures are estimates from ``.noise``
-and the impulse sensitivity function. Stretch rows are marked and gate nothing. n/a marks a corner that
-a row does not name. A row ending in _slow_cold is shown under ss_hot and one ending in _fast_hot under
-ff_cold, the corners that their crossings start from (see Corners and crossings). The tables and plots in
-the sections below come from the same run unless they name another.
+Every figure in this table comes from one clean-clone run of ``.ci/run`` on commit 66dc993 (8 cores,
+empty HOME), which ran ``signoff run`` on ``signoff/ccmilfd_core.toml``, ``signoff/vco_core.toml`` and
+``signoff/davquad.toml``, and was printed from their ``spec/values.csv`` by ``python3 doc/results.py
+--rst``. Source says where each figure comes from: the schematic, the schematic with the extracted
+cores (every bench that holds the CCMILFD or the VCO simulates its drawn core's extraction), an
+extracted core alone, the settling run, the loop model fitted to block runs of the same corner, the
+logic's RTL, or the routed logic. The jitter figures are estimates from ``.noise`` and the impulse
+sensitivity function. Stretch rows are marked and gate nothing. n/a marks a corner that a row does not
+name. A row ending in _slow_cold is shown under ss_hot and one ending in _fast_hot under ff_cold, the
+corners that their crossings start from (see Corners and crossings). The tables and plots in the
+sections below come from the same run unless they name another.
 
-Two rows are not met in that run, and both stand on ``signoff/pending``. quadrature_error_trimmed is
-not measured because the quadrature trim is not built yet, so the quad bench prints no trimmed error,
-and its stretch row quadrature_error_trimmed_stretch is not measured for the same reason. logic_power
-reads not measured because the run came before the clock gating of the parts that idle in lock. With
-the gating, ``signoff sim signoff/davquad.toml flow --corner tt`` on 7afc009 plus the working tree puts
-the logic at 1.078 mW in lock at tt against the limit of 1.5 mW (see Logic implementation).
+One row is not met in that run, and it stands on ``signoff/pending``. quadrature_error_trimmed is not
+measured because the quadrature trim is not built yet, so the quad bench prints no trimmed error, and
+its stretch row quadrature_error_trimmed_stretch is not measured for the same reason.
 
 .. csv-table::
    :header: "Row", "Limit", "Unit", "tt", "ss_hot", "ff_cold", "Bench", "Source"
 
-   "vco_covers_4g80", "at least 0", "MHz", "213.8", "199.2", "182.5", "vco", "schematic, extracted ccmilfd_core"
-   "vco_band_4g68_4g92", "at least 120", "MHz", "213.8", "199.2", "182.5", "vco", "schematic, extracted ccmilfd_core"
-   "vco_bank_overlap", "at least 30", "%", "713.8", "687", "649.2", "vco", "schematic, extracted ccmilfd_core"
+   "vco_covers_4g80", "at least 0", "MHz", "193.4", "152.2", "139.2", "vco", "schematic, extracted ccmilfd_core, vco_core"
+   "vco_band_4g68_4g92", "at least 120", "MHz", "193.4", "152.2", "139.2", "vco", "schematic, extracted ccmilfd_core, vco_core"
+   "vco_bank_overlap", "at least 30", "%", "619.2", "557.8", "588.1", "vco", "schematic, extracted ccmilfd_core, vco_core"
    "ilfd_lock_low", "at most 4.7", "GHz", "4.589", "4.639", "4.551", "ilfd", "schematic, extracted ccmilfd_core"
    "ilfd_lock_high", "at least 4.9", "GHz", "5.031", "4.963", "5.09", "ilfd", "schematic, extracted ccmilfd_core"
    "quadrature_error", "at least -3, at most 3 (3sigma of 30 samples)", "deg", "-1.178 to 1.04", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core"
    "quadrature_error_stretch (stretch)", "at least -1.5, at most 1.5 (3sigma of 30 samples)", "deg", "-1.178 to 1.04", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core"
-   "reference_spur", "at most -42", "dBc", "-79.29", "-73.32", "-79.14", "pump", "schematic"
-   "jitter", "at most 1.5", "ps", "0.3125", "0.4002", "0.2578", "model", "model, estimate from .noise and the ISF"
-   "jitter_stretch (stretch)", "at most 1.2", "ps", "0.3125", "0.4002", "0.2578", "model", "model, estimate from .noise and the ISF"
-   "cold_start", "at most 30", "us", "14.1", "14.12", "14.92", "model", "model"
-   "loss_of_reference_flag", "at most 16", "periods", "9.168", "11.23", "11.44", "model", "model"
+   "reference_spur", "at most -42", "dBc", "-81.28", "-74.5", "-81.17", "pump", "schematic, extracted vco_core"
+   "jitter", "at most 1.5", "ps", "0.3135", "0.3991", "0.252", "model", "model, estimate from .noise and the ISF"
+   "jitter_stretch (stretch)", "at most 1.2", "ps", "0.3135", "0.3991", "0.252", "model", "model, estimate from .noise and the ISF"
+   "cold_start", "at most 30", "us", "14.36", "14.37", "14.39", "model", "model"
+   "loss_of_reference_flag", "at most 16", "periods", "11.2", "9.206", "11.39", "model", "model"
    "gated_output_pulse", "at least 45", "%", "49.48", "48.45", "49.7", "gate", "schematic"
-   "power", "at most 40", "mW", "37.32", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core"
-   "lock_count_typical", "320", "cycles", "320", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core"
-   "lock_correction_typical", "at most 0.8", "ratio", "0.286", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core"
-   "lock_count", "320", "cycles", "320", "320", "320", "loop", "schematic, extracted ccmilfd_core"
-   "lock_correction", "at most 0.8", "ratio", "0.286", "0.1691", "0.397", "loop", "schematic, extracted ccmilfd_core"
-   "settled_lock", "at most 50", "ps", "8.435", "19.33", "10.83", "loop", "settling run"
-   "model_agreement", "at most 20", "%", "8.66", "5.23", "11.1", "loop", "model against settling run"
+   "power", "at most 40", "mW", "37.32", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core, vco_core"
+   "lock_count_typical", "320", "cycles", "320", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core, vco_core"
+   "lock_correction_typical", "at most 0.8", "ratio", "0.1084", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core, vco_core"
+   "lock_count", "320", "cycles", "320", "320", "320", "loop", "schematic, extracted ccmilfd_core, vco_core"
+   "lock_correction", "at most 0.8", "ratio", "0.1084", "0.0992", "0.328", "loop", "schematic, extracted ccmilfd_core, vco_core"
+   "settled_lock", "at most 50", "ps", "10.13", "22.44", "11.04", "loop", "settling run"
+   "model_agreement", "at most 20", "%", "14.54", "13.28", "1.94", "loop", "model against settling run"
    "logic_bench", "at most 0", "failures", "0", "n/a", "n/a", "logic", "RTL"
    "logic_reset", "at most 0", "outputs", "0", "n/a", "n/a", "logic", "RTL"
    "flow_routing", "at most 0", "violations", "0", "n/a", "n/a", "flow", "RTL through the flow"
-   "flow_setup_slack", "at least 0", "ns", "0.0737", "n/a", "n/a", "flow", "RTL through the flow"
-   "flow_hold_slack", "at least 0", "ns", "0.0954", "n/a", "n/a", "flow", "RTL through the flow"
+   "flow_setup_slack", "at least 0", "ns", "0.166", "n/a", "n/a", "flow", "RTL through the flow"
+   "flow_hold_slack", "at least 0", "ns", "0.0542", "n/a", "n/a", "flow", "RTL through the flow"
    "ilfd_quadrature", "at least 87, at most 93", "deg", "89.89", "89.75", "89.93", "ilfd", "schematic, extracted ccmilfd_core"
    "ilfd_lock_low_slow_cold", "at most 4.7", "GHz", "n/a", "4.588", "n/a", "ilfd", "schematic, extracted ccmilfd_core"
    "ilfd_lock_high_slow_cold", "at least 4.9", "GHz", "n/a", "5.045", "n/a", "ilfd", "schematic, extracted ccmilfd_core"
@@ -80,12 +78,12 @@ the logic at 1.078 mW in lock at tt against the limit of 1.5 mW (see Logic imple
    "ilfd_quadrature_fast_hot", "at least 87, at most 93", "deg", "n/a", "n/a", "89.92", "ilfd", "schematic, extracted ccmilfd_core"
    "quadrature_error_trimmed", "at least -0.75, at most 0.75 (3sigma of 30 samples)", "deg", "not measured", "not measured", "not measured", "quad", "schematic, extracted ccmilfd_core"
    "quadrature_error_trimmed_stretch (stretch)", "at least -0.4, at most 0.4 (3sigma of 30 samples)", "deg", "not measured", "not measured", "not measured", "quad", "schematic, extracted ccmilfd_core"
-   "logic_power", "at most 1.5", "mW", "not measured", "n/a", "n/a", "flow", "RTL through the flow"
+   "logic_power", "at most 1.5", "mW", "1.078", "n/a", "n/a", "flow", "RTL through the flow"
    "gated_output_notch", "at least 75", "mV", "123.4", "112.5", "119.2", "gate", "schematic"
    "gated_output_notch_slow_cold", "at least 75", "mV", "n/a", "131.3", "n/a", "gate", "schematic"
    "gated_output_notch_fast_hot", "at least 75", "mV", "n/a", "n/a", "110", "gate", "schematic"
-   "model_phase_margin", "at least 45", "deg", "63.44", "58.86", "64.74", "model", "model"
-   "model_phase_margin_typical", "at least 45", "deg", "63.44", "n/a", "n/a", "model", "model"
+   "model_phase_margin", "at least 45", "deg", "61.48", "56.59", "62.29", "model", "model"
+   "model_phase_margin_typical", "at least 45", "deg", "61.48", "n/a", "n/a", "model", "model"
    "ilfd_swing", "at least 0.5", "V", "0.7198", "0.7081", "0.681", "ilfd", "schematic, extracted ccmilfd_core"
    "divider_points", "at most 0", "points", "0", "0", "0", "dividers", "schematic"
    "divider_points_typical", "at most 0", "points", "0", "n/a", "n/a", "dividers", "schematic"
@@ -93,14 +91,16 @@ the logic at 1.078 mW in lock at tt against the limit of 1.5 mW (see Logic imple
    "driver_swing", "at least 300", "mV", "370.2", "338.8", "353.4", "gate", "schematic"
    "monitor_flag", "at most 0", "decisions", "0", "0", "0", "monitor", "schematic"
    "monitor_rotation", "at most 0", "samples", "0", "0", "0", "monitor", "schematic"
-   "pump_closing", "at least 1", "flag", "1", "1", "1", "pump", "schematic"
-   "pump_closing_lag", "at most 100", "ps", "8.719", "1.539", "6.608", "pump", "schematic"
-   "pump_closing_lead", "at least 1", "flag", "1", "1", "1", "pump", "schematic"
+   "pump_closing", "at least 1", "flag", "1", "1", "1", "pump", "schematic, extracted vco_core"
+   "pump_closing_lag", "at most 100", "ps", "9.582", "1.881", "6.881", "pump", "schematic, extracted vco_core"
+   "pump_closing_lead", "at least 1", "flag", "1", "1", "1", "pump", "schematic, extracted vco_core"
    "gated_output_pulse_typical", "at least 45", "%", "49.48", "n/a", "n/a", "gate", "schematic"
    "driver_swing_fast_hot", "at least 300", "mV", "n/a", "n/a", "307.8", "gate", "schematic"
    "gated_output_pulse_slow_cold", "at least 45", "%", "n/a", "49.44", "n/a", "gate", "schematic"
    "ilfd_device_voltage", "at most 1.95", "V", "1.812", "1.72", "1.908", "ilfd", "schematic, extracted ccmilfd_core"
+   "vco_device_voltage", "at most 1.95", "V", "1.855", "1.801", "1.928", "vco", "schematic, extracted ccmilfd_core, vco_core"
    "locked_swing", "at least 0.5", "V", "0.7198", "0.7081", "0.681", "core", "extracted"
+   "core_band", "at least 120", "MHz", "209", "175.8", "151.9", "core", "extracted"
 
 Analog pins
 -----------
@@ -219,7 +219,7 @@ at the levels named, and the logic bench runs the sequence against the loop mode
 5. Locked: the drivers are enabled and the monitors armed.
 
 The model bench runs this sequence in the RTL against the loop model fitted at each corner. Cold
-start to lock takes 14.1 us at tt and ss_hot and 14.9 us at ff_cold (see Performance).
+start to lock takes 14.36, 14.37 and 14.39 us at tt, ss_hot and ff_cold (see Performance).
 
 The logic's out_en drives both driver enables, and each driver times the enable on its own clock. The
 enable passes a CML synchroniser and then a CML retiming flip-flop, both clocked by the driver's
@@ -328,7 +328,7 @@ The reference of 150 MHz is compared at the PFD with the feedback, which is the 
 the CCMILFD's I output (2.4 GHz), two CML dividers (1.2 GHz and 600 MHz), the CML-to-CMOS converter
 (c600) and two TSPC stages (c300, then fb at 150 MHz). A third TSPC stage makes clk75. The PFD drives
 a 300 uA cascoded pump into a passive third-order filter (R1 4 kohm, C1 100 pF, C2 2.5 pF, R3 2 kohm,
-C3 0.2 pF), to which the VCO's varactor wells add about 0.6 pF on vctrl.
+C3 0.2 pF), to which the VCO's varactor wells add 0.67 to 0.85 pF on vctrl (vco bench).
 
 .. list-table:: Loop figures, model bench, fitted to block runs of each corner
    :header-rows: 1
@@ -338,41 +338,45 @@ C3 0.2 pF), to which the VCO's varactor wells add about 0.6 pF on vctrl.
      - ss_hot
      - ff_cold
    * - VCO band at 4.80 GHz, vctrl
-     - 7, 0.842 V
-     - 5, 0.807 V
-     - 10, 0.882 V
-   * - VCO gain at the lock point (MHz/V)
-     - 591
-     - 550
-     - 540
+     - 8, 0.885 V
+     - 7, 0.851 V
+     - 10, 0.874 V
+   * - VCO gain at the lock point, static (MHz/V)
+     - 572
+     - 532
+     - 509
+   * - VCO gain at the crossover, with the varactor bias lags (MHz/V)
+     - 555
+     - 520
+     - 491
    * - pump charge gain over the first 150 ps (uA)
-     - 263
+     - 258
      - 248
-     - 278
+     - 279
    * - net pump charge at zero error (fC)
-     - -0.5
-     - +1.9
-     - -0.1
+     - -1.2
+     - +1.1
+     - -0.3
    * - bandwidth (MHz)
-     - 2.92
-     - 2.95
-     - 2.44
+     - 2.69
+     - 2.77
+     - 2.23
    * - phase margin (deg)
-     - 63.4
-     - 58.9
-     - 64.7
+     - 61.5
+     - 56.6
+     - 62.3
    * - cold start to lock (us)
-     - 14.1
-     - 14.1
-     - 14.9
+     - 14.4
+     - 14.4
+     - 14.4
 
 Lock is shown on transistors in two runs of the ``loop`` bench at each corner. The ten-cycle run holds
-the whole top netlist as transistors, with the extracted CCMILFD core, both drivers ungated into 100
-ohm and the monitor on, and starts from the band and trim codes that the block benches pick with
-vctrl preset from two open-loop runs of the same deck and the reference ahead of the feedback. The
-settling run keeps the transistor bias, reference buffer, PFD, pump and filter, and replaces the VCO,
-CCMILFD and feedback divider by a behavioural chain fitted in the same bench from block runs at the
-corner. It starts 250 ps late and runs 160 reference periods. The loop model, fitted from the same
+the whole top netlist as transistors, with both extracted cores, both drivers ungated into 100 ohm and
+the monitor on, and starts from the band code that the bench's own band search finds and the ilfd
+bench's trim code, with vctrl preset from two open-loop runs of the same deck and the reference ahead
+of the feedback. The settling run keeps the transistor bias, reference buffer, PFD, pump and filter,
+and replaces the VCO, CCMILFD and feedback divider by a behavioural chain fitted in the same bench from
+block runs at the corner, with the varactor bias lags that the model carries. It starts 250 ps late and runs 160 reference periods. The loop model, fitted from the same
 block runs, is run on the same phase step. The presets, the ten-cycle run and the settling run are
 solved with KLU, and the ten-cycle run starts as soon as the presets are known, beside the settling
 fit's block runs.
@@ -389,33 +393,47 @@ The bench writes them to ``progress.log`` in its run folder, which the make targ
      - ss_hot
      - ff_cold
    * - ten-cycle run: error at closing, after ten periods (ps)
-     - 250, 71.5
-     - 250, 42.2
-     - 250, 99.3
+     - 250, 27.1
+     - 251, 24.9
+     - 250, 81.9
    * - ten-cycle run: VCO cycles in ten periods
      - 320
      - 320
      - 320
    * - settling run: largest error over the last 20 of 160 periods (ps)
-     - 8.4
-     - 19.3
-     - 10.8
+     - 10.1
+     - 22.4
+     - 11.0
    * - model against the settling run (% of the step)
-     - 8.7
-     - 5.2
-     - 11.1
+     - 14.5
+     - 13.3
+     - 1.9
 
 .. image:: lock_transient.png
 
 VCO
 ---
 
-The VCO is an NMOS cross-coupled pair (nfet_01v8_lvt) on a 2.6 nH coil with a 4-bit binary MIM bank
-and MOS varactors coupled to the tank through MIM capacitors. The band search picks the code nearest
-4.80 GHz with vctrl held at vpreset. The vco bench runs every code across the vctrl window with the
-coil and the CCMILFD as load.
+The VCO is an NMOS cross-coupled pair (nfet_01v8_lvt) on a 2.6 nH coil, fed by a cascoded mirror
+tail of 2.8 mA nominal, with a 4-bit binary MIM bank and twelve pmos varactors coupled to the tank
+through 0.7 pF MIM capacitors and biased through 10 kohm from a divider (bias_hi at 0.71 and bias_lo
+at 0.49 of vdd, each with 10 pF of decoupling). Half the varactors sit at bias_hi with source and drain
+on vctrl, and half at bias_lo with source and drain at vss, which spreads the gain over the window. A
+bank switch that is off has its nodes held at bias_lo, so they swing about that level rather than
+about vdd, and the cascode at bias_hi keeps the tail's drain swing off the mirror device. The band
+search picks the code nearest 4.80 GHz with vctrl held at vpreset. The vco bench runs every code with
+the coil and the CCMILFD as load, at nine vctrl points from 0.4 to 1.3 V at tt and at both ends and the
+middle of that window at ss_hot and ff_cold, and reports the largest voltage across every device on or
+coupled to the tank (row vco_device_voltage, below 1.95 V). That largest voltage is an on bank switch's
+gate at vdd against its drain, which carries about 40 mV of the bank's ripple. Gate to bulk exceeds it
+on the core pair, whose gates sit at vdd plus the swing, and stands on ``signoff/pending``
+(tank_gate_bulk).
 
-.. list-table:: vco bench
+After a step of vctrl the varactor gates first follow it by about a quarter and return to their bias
+through the gate resistors in 8 to 11 ns, and the divider's own share (2 to 3%) returns over 0.6 to
+1.1 us. The model and the settling run carry both lags, fitted at each corner by the model bench.
+
+.. list-table:: vco bench, extracted core
    :header-rows: 1
 
    * - Figure
@@ -423,25 +441,49 @@ coil and the CCMILFD as load.
      - ss_hot
      - ff_cold
    * - code picked, vctrl at 4.80 GHz
-     - 7, 0.852 V
-     - 5, 0.826 V
-     - 10, 0.886 V
+     - 8, 0.902 V
+     - 7, 0.873 V
+     - 9, 0.817 V
    * - margin of the picked code's range beyond 4.68 to 4.92 GHz (MHz)
-     - 214
-     - 199
-     - 182
+     - 193
+     - 152
+     - 139
    * - overlap of adjacent codes (% of a step)
-     - 714
-     - 687
-     - 649
-   * - gain at the lock point (MHz/V)
-     - 574.5
-     - 542.0
-     - 534.1
+     - 619
+     - 558
+     - 588
+   * - gain at the lock point, static (MHz/V)
+     - 562.7
+     - 514.2
+     - 480.3
+   * - gain 4 to 8 ns after a 60 mV step (MHz/V)
+     - 512.8
+     - 452.6
+     - 457.5
+   * - varactor wells on vctrl (pF)
+     - 0.71
+     - 0.67
+     - 0.85
    * - tank swing at the lock point (V differential peak)
-     - 1.31
      - 1.26
-     - 1.30
+     - 1.13
+     - 1.33
+   * - tank swing over the picked code's window (V)
+     - 1.19 to 1.33
+     - 1.06 to 1.19
+     - 1.28 to 1.43
+   * - largest gate-source, gate-drain or drain-source voltage, every code (V)
+     - 1.855
+     - 1.801
+     - 1.928
+   * - largest gate to bulk, every code (V)
+     - 2.60
+     - 2.48
+     - 2.73
+   * - supply current at the lock point (mA)
+     - 2.87
+     - 2.76
+     - 2.96
 
 .. image:: vco_tuning.png
 
@@ -728,7 +770,7 @@ edge jitter is sigma^2 = sum of h^2 S dt / 2. The noise is taken at the output c
 window, where the sensitivity is largest, and the stages inside a block count only through its output
 pins. The reference source is taken as ideal, and the PFD's own gates, the bias block and the supply
 are left out. The VCO's 1/f^3 corner rests on the small even part of its ISF and moves from run to run
-(0.05, 192 and 416 kHz at tt, ss_hot and ff_cold in the run of 7e0d9b1), which moves its share by
+(0.05, 192 and 416 kHz at tt, ss_hot and ff_cold in the run of 7e0d9b1, not repeated), which moves its share by
 about 0.01 ps.
 
 .. list-table:: Jitter estimate by source, model bench (ps rms, 10 kHz to 40 MHz at 2.4 GHz)
@@ -739,37 +781,37 @@ about 0.01 ps.
      - ss_hot
      - ff_cold
    * - total
-     - 0.3125
-     - 0.4002
-     - 0.2578
+     - 0.3135
+     - 0.3991
+     - 0.2520
    * - pump
-     - 0.1840
-     - 0.2441
-     - 0.1391
+     - 0.1833
+     - 0.2410
+     - 0.1352
    * - filter resistors
-     - 0.1502
-     - 0.1695
-     - 0.1211
+     - 0.1528
+     - 0.1692
+     - 0.1204
    * - reference buffer
      - 0.0086
      - 0.0096
      - 0.0085
    * - dividers
-     - 0.1865
-     - 0.2505
-     - 0.1568
+     - 0.1815
+     - 0.2465
+     - 0.1522
    * - VCO
-     - 0.0762
-     - 0.0911
-     - 0.0859
+     - 0.0882
+     - 0.1050
+     - 0.0840
    * - CCMILFD
      - 0.0232
      - 0.0268
      - 0.0207
    * - L at 100 kHz, 1 MHz, 10 MHz (dBc/Hz)
-     - -116.2, -116.5, -128.3
-     - -114.0, -114.6, -126.9
-     - -117.5, -117.1, -130.7
+     - -116.1, -116.2, -129.3
+     - -114.0, -114.4, -127.8
+     - -117.5, -117.0, -131.8
 
 .. image:: phase_noise.png
 
@@ -844,8 +886,7 @@ The logic's power is read from the routed layout with its extracted parasitics a
 library. The power in lock takes the activity of the RTL bench's typical cold start over four windows
 from one window after lock, annotated on every port, flip-flop output and gate enable (599 pins). The
 power with the tool's default activity has every clock running and every other input toggling at a
-tenth of the fastest clock. The figures below come from ``signoff sim signoff/davquad.toml flow
---corner tt`` on 7afc009 plus the working tree.
+tenth of the fastest clock. The figures below come from the flow bench of the clean-clone CI run of 66dc993.
 
 .. list-table:: flow bench, routed layout
    :header-rows: 1
@@ -879,11 +920,11 @@ Power
 
 The power row is measured in the ten-cycle run of the ``loop`` bench, with every analog block as
 transistors, both drivers ungated into 100 ohm, the monitor on and the CCMILFD locked. It reads 37.32 mW
-at tt against the 40 mW limit, and 34.60 mW at ss_hot and 38.93 mW at ff_cold, where the row is not
+at tt against the 40 mW limit, and 34.36 mW at ss_hot and 39.21 mW at ff_cold, where the row is not
 judged. The logic is not in the loop bench. The flow puts it at 1.078 mW in lock at tt in the run named
 under Logic implementation, which brings the whole IP to about 38.4 mW at tt, below the 40 mW limit.
 
-Block currents are from the schematic, with the CCMILFD core extracted, in the block benches named
+Block currents are from the schematic, with the CCMILFD and VCO cores extracted, in the block benches named
 below. Each figure includes the block's own 20 uA bias input where the bench feeds one. No bench of the
 sign-off prints the bias block's current, because no row uses bias_quick and ``signoff run`` skips it.
 Its figure is from ``signoff sim signoff/davquad.toml bias_quick --corner tt`` on commit 6189262, and
@@ -898,9 +939,9 @@ the bias netlist and its deck have not changed since.
      - ff_cold (mA)
      - Bench
    * - vco, at the lock point
+     - 2.87
+     - 2.76
      - 2.96
-     - 2.97
-     - 2.92
      - vco
    * - ccmilfd, locked, with both trims
      - 3.35
@@ -1052,3 +1093,36 @@ MIM for each via3 cut, so the extraction simulates the coupling capacitors about
 value.
 
 .. image:: layout.png
+
+The VCO core (``vco_core``) is drawn by ``layout/vco_core.py`` and checked by ``signoff run
+signoff/vco_core.toml`` in the same way, and that configuration also judges core_band on the extracted
+core alone, with its coil and the CCMILFD as load (core bench). Every bench that holds the VCO (vco,
+pump, model and loop) simulates the extraction. The level above (``netlist/vco.spice``) holds the
+mirror reference, the enable, the varactor bias divider with its 10 pF decoupling and the bank
+drivers, and stays a schematic.
+
+The cell is 74.2 um by 72.3 um (5365 um2). The tail, the cascode, the core pair and the four bank
+switches sit on the axis, and the varactors with their gate resistors, the coupling MIMs and the bank
+bits are mirrored either side. One met4 sheet joins every MIM top plate of a side to its tank node.
+Fingers are as wide as each device's role allows, so the extraction holds 120 MOS devices (design
+notes, Finger widths of the drawn core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted wiring (fF)
+   * - tank_p, tank_n
+     - 126.7, 126.5
+   * - vctrl
+     - 121.8
+   * - varactor gates (upper, lower)
+     - 63.2, 62.9
+   * - tail, foot (cascode source)
+     - 66.5, 106.6
+
+These figures are from the extraction of the clean-clone ``signoff run signoff/vco_core.toml`` of
+66dc993, 702.5 fF in all. About half of each varactor gate's figure is the met3 to met4 overlap that
+Magic counts over a MIM's plates beside the MIM device.
+
+.. image:: vco_layout.png

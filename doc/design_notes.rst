@@ -144,11 +144,11 @@ VCO bench carries its real load
    band search therefore picks band 7 at tt.
 
 Varactor bias recovers slowly
-   The varactor gates are biased through 50 kohm with about 0.9 pF on each gate node. A change of
-   vctrl pulls the gates along, and they recover with a time constant near 45 ns. Between 4 and 8 ns
-   after a 60 mV step the VCO gain is 83 to 84% of the static gain at every corner. By calculation
-   this pole-zero pair near 3.5 MHz costs about 5 degrees of phase margin at a 3 MHz crossover. The
-   vco bench reports both gains.
+   The varactor gates were biased through 50 kohm with about 0.9 pF on each gate node. A change of
+   vctrl pulls the gates along, and between 4 and 8 ns after a 60 mV step the VCO gain was 83 to 84% of
+   the static gain at every corner. The gate resistors went to 10 kohm, which left that gain at 75% on
+   the schematic core, because the slow part was the bias divider behind them. The divider now holds
+   10 pF at each tap, and the model carries both lags (see VCO gain in the loop).
 
 Tank swing across the whole bank
    Over all 16 codes and the whole window the tank swing ran from 0.90 V (code 15, 0.4 V, ss_hot) to
@@ -174,7 +174,9 @@ Voltages across the bank, the tail and the varactors
    the gate's trough stays about 0.6 V short of inversion and the curves keep falling monotonically
    (schematic core). The bits' off levels carried 66 mV of ripple above vdd from the pull devices'
    channels, and each now holds 50 fF. The largest voltage is then an on switch's gate at vdd against
-   its drain, which carries the bank's ripple of about 40 mV.
+   its drain, which carries the bank's ripple of about 40 mV: 1.855, 1.801 and 1.928 V at tt, ss_hot
+   and ff_cold in the CI run of 66dc993 (extracted core), 22 mV inside the limit at ff_cold. A larger
+   switch would lower that ripple at the cost of more off capacitance, and was not tried.
 
 Mirror ratio with wide tail fingers
    The drawn tail has fingers of 28 um where the schematic's had 2 um like the reference device, and
@@ -1318,6 +1320,8 @@ Ten-cycle run against the model
 
 Figures at each corner
    Loop and model benches on the extracted core of each run's time (signoff sim, one corner a run).
+   The clean-clone CI run of 66dc993 read the same lock_correction, model ten-cycle ratios,
+   settle_error_ps, model_error_pct, bandwidth and phase margin at every corner.
 
    ======================================== ================ ================ ================
    Figure                                   tt               ss_hot           ff_cold

@@ -317,15 +317,18 @@ were run again at the crossings of the specification's ranges. The cases below c
        read 604 MHz/V, so the model corrects a phase step faster than the transistors.
      - major
      - Find the cause and fit the gain where the loop lives.
-     - Later work with the drawn VCO core. Until then the loop bench's lock_correction and the
-       model's ten-cycle ratio are both printed at every corner.
+     - The loop bench prints the open-loop gain against the presets and against the VCO's own
+       vctrl, and the model and settling run carry the measured lags of the varactor bias (design
+       notes, VCO gain in the loop). The model's ten-cycle ratio still differs from the transistors'
+       at tt and ss_hot, with the cause open; both are printed at every corner.
    * - P4
      - 35.73 mW of transistors and 5.48 mW of routed logic with the flow's default activity make
        about 41.2 mW.
      - major
      - Clock-gate the parts that idle in lock, measure the logic with the locked state's activity,
        and hold it at 1.5 mW (row logic_power).
-     - Later work. Row logic_power and the item power_with_logic stand on ``signoff/pending``.
+     - Row logic_power (flow bench, locked state's activity from the RTL bench) and the README's
+       power of the whole IP at tt.
    * - P5
      - The jitter estimate has no PFD gates, bias block or supply, and the CCMILFD's ISF deck lacks
        the drivers, XOR detectors and rot_det, so it runs free at 2.48 instead of 2.41 GHz.
@@ -348,8 +351,8 @@ were run again at the crossings of the specification's ranges. The cases below c
      - minor
      - The vco and ilfd benches report the largest voltage across every device on or coupled to a
        tank (see S4).
-     - The ``ilfd`` bench at every corner for the CCMILFD (row ilfd_device_voltage). The VCO's
-       devices come with the drawn VCO core, and vco_swing_bank stands on ``signoff/pending``.
+     - The ``ilfd`` bench at every corner for the CCMILFD (row ilfd_device_voltage) and the ``vco``
+       bench at every corner and code for the VCO (row vco_device_voltage).
    * - P8
      - ``make loop`` prints nothing for six minutes, and CI had 11.5 of its 150 core-minutes left
        before nine new rows.
@@ -425,13 +428,15 @@ specification and the plan. Each fault was checked against the netlists and the 
      - major
      - The vco and ilfd benches report the largest voltage across every device on or coupled to a
        tank, at every code and corner, including the first stage of every load on I and Q.
-     - The CCMILFD's part: the ``ilfd`` bench at every corner (row ilfd_device_voltage). The VCO's
-       part is later work with the drawn VCO core, and vco_swing_bank stands on
-       ``signoff/pending``.
+     - The ``ilfd`` bench (row ilfd_device_voltage) and the ``vco`` bench (row vco_device_voltage) at
+       every corner. The off bank nodes sit at bias_lo and the tail has a cascode (design notes,
+       Voltages across the bank, the tail and the varactors). Gate to bulk is printed on its own and
+       stands on ``signoff/pending`` (tank_gate_bulk).
    * - S5
      - With pclk running only during a transfer, a two-flop synchroniser hands the host the value of
        the previous access, and an activity file cannot remove clock power.
      - major
      - Synchronisers and handshakes on an ungated pclk branch, and gating of the idle clk75 parts and
        of the 600 MHz capture.
-     - Later work. Row logic_power stands on ``signoff/pending``.
+     - Row logic_power, the flow bench's split by clock, and the logic bench's case that polls the
+       status once after cold start (locked_status_single_poll).

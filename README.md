@@ -9,8 +9,9 @@ and Q off the block into 100 ohm, and a monitor of two XOR phase detectors, a co
 detector watches the quadrature. SystemVerilog logic on a 75 MHz clock from the divider chain trims
 the CCMILFD, searches the VCO band, closes the loop and watches lock and the reference. The supply is
 1.8 V within 5%, over -40 to 125 C. Every circuit is a hand-written SPICE subcircuit on the SKY130
-PDK, simulated in ngspice 45. The CCMILFD core is drawn by a gdstk script (`layout/`), passes Magic
-DRC and netgen LVS, and its extracted netlist replaces its schematic in every bench that holds it. The
+PDK, simulated in ngspice 45. The CCMILFD core and the VCO core are drawn by gdstk scripts
+(`layout/`), pass Magic DRC and netgen LVS, and their extracted netlists replace their schematics in
+every bench that holds them. The
 logic goes through the kit's stock OpenROAD flow, and the integrated jitter is an estimate from
 `.noise` and the impulse sensitivity functions of the VCO, the CCMILFD and the dividers. The reference
 manual is `doc/datasheet.rst`.
@@ -29,51 +30,49 @@ manual is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure in the table comes from one run of `.ci/run` on a clean clone of commit 7e0d9b1 (8 cores,
-empty HOME), which ran `signoff run signoff/ccmilfd_core.toml` (the drawn core alone), with the
-verdict SIGNOFF PASS, and `signoff run signoff/davquad.toml`, with the verdict SIGNOFF OPEN: the only
-two rows that fail, quadrature_error_trimmed and logic_power, stand on `signoff/pending`, because the
-quadrature trim and the clock gating of the logic are not built yet. The four planted faults were
-caught. The table was printed from the two runs' `spec/values.csv` by `python3 doc/results.py`. A
-second clean-clone run, of 96cc48f with two sign-off jobs instead of four, gave every value again
-(see CI time).
-Source says where a figure comes from: the schematic, the schematic with the extracted CCMILFD core
-(every bench that holds the CCMILFD), the extracted core alone, the settling run, the loop model
-fitted to block runs of the same corner, the logic's RTL, or the RTL through the stock flow (routed
-layout). The jitter rows are estimates from `.noise` and the impulse sensitivity functions, made by
-the model bench. Stretch rows are printed and gate nothing; quadrature_error_stretch and
-jitter_stretch are met, and quadrature_error_trimmed_stretch is not measured. Rows with `_slow_cold`
-run at ss, 1.71 V, -40 C with slow passives and are printed under ss_hot, and rows with `_fast_hot`
-at ff, 1.71 V, 125 C with fast passives under ff_cold. Open items of the design, which no row of the
-sign-off catches, stand on `signoff/pending` too.
+Every figure in the table comes from one run of `.ci/run` on a clean clone of commit 66dc993 (8 cores,
+empty HOME), which ran `signoff run signoff/ccmilfd_core.toml` and `signoff run signoff/vco_core.toml`
+(each drawn core alone), both with the verdict SIGNOFF PASS, and `signoff run signoff/davquad.toml`,
+with the verdict SIGNOFF OPEN: the only row that fails, quadrature_error_trimmed, stands on
+`signoff/pending`, because the quadrature trim is not built yet. Every planted fault was caught. The
+table was printed from the three runs' `spec/values.csv` by `python3 doc/results.py`.
+Source says where a figure comes from: the schematic, the schematic with the extracted cores (every
+bench that holds the CCMILFD or the VCO simulates its drawn core's extraction), an extracted core
+alone, the settling run, the loop model fitted to block runs of the same corner, the logic's RTL, or
+the RTL through the stock flow (routed layout). The jitter rows are estimates from `.noise` and the
+impulse sensitivity functions, made by the model bench. Stretch rows are printed and gate nothing;
+quadrature_error_stretch and jitter_stretch are met, and quadrature_error_trimmed_stretch is not
+measured. Rows with `_slow_cold` run at ss, 1.71 V, -40 C with slow passives and are printed under
+ss_hot, and rows with `_fast_hot` at ff, 1.71 V, 125 C with fast passives under ff_cold. Open items of
+the design, which no row of the sign-off catches, stand on `signoff/pending` too.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| vco_covers_4g80 | at least 0 | MHz | 213.8 | 199.2 | 182.5 | vco | schematic, extracted ccmilfd_core |
-| vco_band_4g68_4g92 | at least 120 | MHz | 213.8 | 199.2 | 182.5 | vco | schematic, extracted ccmilfd_core |
-| vco_bank_overlap | at least 30 | % | 713.8 | 687 | 649.2 | vco | schematic, extracted ccmilfd_core |
+| vco_covers_4g80 | at least 0 | MHz | 193.4 | 152.2 | 139.2 | vco | schematic, extracted ccmilfd_core, vco_core |
+| vco_band_4g68_4g92 | at least 120 | MHz | 193.4 | 152.2 | 139.2 | vco | schematic, extracted ccmilfd_core, vco_core |
+| vco_bank_overlap | at least 30 | % | 619.2 | 557.8 | 588.1 | vco | schematic, extracted ccmilfd_core, vco_core |
 | ilfd_lock_low | at most 4.7 | GHz | 4.589 | 4.639 | 4.551 | ilfd | schematic, extracted ccmilfd_core |
 | ilfd_lock_high | at least 4.9 | GHz | 5.031 | 4.963 | 5.09 | ilfd | schematic, extracted ccmilfd_core |
 | quadrature_error | at least -3, at most 3 (3sigma of 30 samples) | deg | -1.178 to 1.04 | samples at tt | samples at tt | quad | schematic, extracted ccmilfd_core |
 | quadrature_error_stretch (stretch) | at least -1.5, at most 1.5 (3sigma of 30 samples) | deg | -1.178 to 1.04 | samples at tt | samples at tt | quad | schematic, extracted ccmilfd_core |
-| reference_spur | at most -42 | dBc | -79.29 | -73.32 | -79.14 | pump | schematic |
-| jitter | at most 1.5 | ps | 0.3125 | 0.4002 | 0.2578 | model | model, estimate from .noise and the ISF |
-| jitter_stretch (stretch) | at most 1.2 | ps | 0.3125 | 0.4002 | 0.2578 | model | model, estimate from .noise and the ISF |
-| cold_start | at most 30 | us | 14.1 | 14.12 | 14.92 | model | model |
-| loss_of_reference_flag | at most 16 | periods | 9.168 | 11.23 | 11.44 | model | model |
+| reference_spur | at most -42 | dBc | -81.28 | -74.5 | -81.17 | pump | schematic, extracted vco_core |
+| jitter | at most 1.5 | ps | 0.3135 | 0.3991 | 0.252 | model | model, estimate from .noise and the ISF |
+| jitter_stretch (stretch) | at most 1.2 | ps | 0.3135 | 0.3991 | 0.252 | model | model, estimate from .noise and the ISF |
+| cold_start | at most 30 | us | 14.36 | 14.37 | 14.39 | model | model |
+| loss_of_reference_flag | at most 16 | periods | 11.2 | 9.206 | 11.39 | model | model |
 | gated_output_pulse | at least 45 | % | 49.48 | 48.45 | 49.7 | gate | schematic |
-| power | at most 40 | mW | 37.32 | n/a | n/a | loop | schematic, extracted ccmilfd_core |
-| lock_count_typical | 320 | cycles | 320 | n/a | n/a | loop | schematic, extracted ccmilfd_core |
-| lock_correction_typical | at most 0.8 | ratio | 0.286 | n/a | n/a | loop | schematic, extracted ccmilfd_core |
-| lock_count | 320 | cycles | 320 | 320 | 320 | loop | schematic, extracted ccmilfd_core |
-| lock_correction | at most 0.8 | ratio | 0.286 | 0.1691 | 0.397 | loop | schematic, extracted ccmilfd_core |
-| settled_lock | at most 50 | ps | 8.435 | 19.33 | 10.83 | loop | settling run |
-| model_agreement | at most 20 | % | 8.66 | 5.23 | 11.1 | loop | model against settling run |
+| power | at most 40 | mW | 37.32 | n/a | n/a | loop | schematic, extracted ccmilfd_core, vco_core |
+| lock_count_typical | 320 | cycles | 320 | n/a | n/a | loop | schematic, extracted ccmilfd_core, vco_core |
+| lock_correction_typical | at most 0.8 | ratio | 0.1084 | n/a | n/a | loop | schematic, extracted ccmilfd_core, vco_core |
+| lock_count | 320 | cycles | 320 | 320 | 320 | loop | schematic, extracted ccmilfd_core, vco_core |
+| lock_correction | at most 0.8 | ratio | 0.1084 | 0.0992 | 0.328 | loop | schematic, extracted ccmilfd_core, vco_core |
+| settled_lock | at most 50 | ps | 10.13 | 22.44 | 11.04 | loop | settling run |
+| model_agreement | at most 20 | % | 14.54 | 13.28 | 1.94 | loop | model against settling run |
 | logic_bench | at most 0 | failures | 0 | n/a | n/a | logic | RTL |
 | logic_reset | at most 0 | outputs | 0 | n/a | n/a | logic | RTL |
 | flow_routing | at most 0 | violations | 0 | n/a | n/a | flow | RTL through the flow |
-| flow_setup_slack | at least 0 | ns | 0.0737 | n/a | n/a | flow | RTL through the flow |
-| flow_hold_slack | at least 0 | ns | 0.0954 | n/a | n/a | flow | RTL through the flow |
+| flow_setup_slack | at least 0 | ns | 0.166 | n/a | n/a | flow | RTL through the flow |
+| flow_hold_slack | at least 0 | ns | 0.0542 | n/a | n/a | flow | RTL through the flow |
 | ilfd_quadrature | at least 87, at most 93 | deg | 89.89 | 89.75 | 89.93 | ilfd | schematic, extracted ccmilfd_core |
 | ilfd_lock_low_slow_cold | at most 4.7 | GHz | n/a | 4.588 | n/a | ilfd | schematic, extracted ccmilfd_core |
 | ilfd_lock_high_slow_cold | at least 4.9 | GHz | n/a | 5.045 | n/a | ilfd | schematic, extracted ccmilfd_core |
@@ -83,12 +82,12 @@ sign-off catches, stand on `signoff/pending` too.
 | ilfd_quadrature_fast_hot | at least 87, at most 93 | deg | n/a | n/a | 89.92 | ilfd | schematic, extracted ccmilfd_core |
 | quadrature_error_trimmed | at least -0.75, at most 0.75 (3sigma of 30 samples) | deg | not measured | not measured | not measured | quad | schematic, extracted ccmilfd_core |
 | quadrature_error_trimmed_stretch (stretch) | at least -0.4, at most 0.4 (3sigma of 30 samples) | deg | not measured | not measured | not measured | quad | schematic, extracted ccmilfd_core |
-| logic_power | at most 1.5 | mW | not measured | n/a | n/a | flow | RTL through the flow |
+| logic_power | at most 1.5 | mW | 1.078 | n/a | n/a | flow | RTL through the flow |
 | gated_output_notch | at least 75 | mV | 123.4 | 112.5 | 119.2 | gate | schematic |
 | gated_output_notch_slow_cold | at least 75 | mV | n/a | 131.3 | n/a | gate | schematic |
 | gated_output_notch_fast_hot | at least 75 | mV | n/a | n/a | 110 | gate | schematic |
-| model_phase_margin | at least 45 | deg | 63.44 | 58.86 | 64.74 | model | model |
-| model_phase_margin_typical | at least 45 | deg | 63.44 | n/a | n/a | model | model |
+| model_phase_margin | at least 45 | deg | 61.48 | 56.59 | 62.29 | model | model |
+| model_phase_margin_typical | at least 45 | deg | 61.48 | n/a | n/a | model | model |
 | ilfd_swing | at least 0.5 | V | 0.7198 | 0.7081 | 0.681 | ilfd | schematic, extracted ccmilfd_core |
 | divider_points | at most 0 | points | 0 | 0 | 0 | dividers | schematic |
 | divider_points_typical | at most 0 | points | 0 | n/a | n/a | dividers | schematic |
@@ -96,43 +95,50 @@ sign-off catches, stand on `signoff/pending` too.
 | driver_swing | at least 300 | mV | 370.2 | 338.8 | 353.4 | gate | schematic |
 | monitor_flag | at most 0 | decisions | 0 | 0 | 0 | monitor | schematic |
 | monitor_rotation | at most 0 | samples | 0 | 0 | 0 | monitor | schematic |
-| pump_closing | at least 1 | flag | 1 | 1 | 1 | pump | schematic |
-| pump_closing_lag | at most 100 | ps | 8.719 | 1.539 | 6.608 | pump | schematic |
-| pump_closing_lead | at least 1 | flag | 1 | 1 | 1 | pump | schematic |
+| pump_closing | at least 1 | flag | 1 | 1 | 1 | pump | schematic, extracted vco_core |
+| pump_closing_lag | at most 100 | ps | 9.582 | 1.881 | 6.881 | pump | schematic, extracted vco_core |
+| pump_closing_lead | at least 1 | flag | 1 | 1 | 1 | pump | schematic, extracted vco_core |
 | gated_output_pulse_typical | at least 45 | % | 49.48 | n/a | n/a | gate | schematic |
 | driver_swing_fast_hot | at least 300 | mV | n/a | n/a | 307.8 | gate | schematic |
 | gated_output_pulse_slow_cold | at least 45 | % | n/a | 49.44 | n/a | gate | schematic |
 | ilfd_device_voltage | at most 1.95 | V | 1.812 | 1.72 | 1.908 | ilfd | schematic, extracted ccmilfd_core |
+| vco_device_voltage | at most 1.95 | V | 1.855 | 1.801 | 1.928 | vco | schematic, extracted ccmilfd_core, vco_core |
 | locked_swing | at least 0.5 | V | 0.7198 | 0.7081 | 0.681 | core | extracted |
+| core_band | at least 120 | MHz | 209 | 175.8 | 151.9 | core | extracted |
 
-The ten-cycle runs (bench `loop`) hold the whole top netlist as transistors, with the extracted
-CCMILFD core, both drivers ungated into 100 ohm and the monitor on. Each starts from the band and trim
-codes that the bench's own block runs pick (the vco and ilfd benches pick band 7, 5 and 10 and trim 4,
-5 and 2 at tt, ss_hot and ff_cold), with vctrl preset from two open-loop runs of the same deck (0.860,
-0.832 and 0.898 V). The reference starts ahead of the feedback by 250.0, 249.8 and 250.0 ps, and the
-error after ten periods was 71.5, 42.2 and 99.3 ps. The settling runs (same bench) keep the
-transistor bias, reference buffer, PFD, pump, filter and last TSPC stage, and replace the VCO,
-CCMILFD and feedback divider by a behavioural chain fitted in the same bench from block runs at the
-corner. They start 250 ps late and run 160 reference periods, and the largest error over the last 20
-periods is the settled_lock figure. The model, fitted from the same block runs, is run on the same
-phase step, and model_agreement is the largest difference between the two, over the periods until
-the settling run is within 10% of its start, as a share of the start error. `doc/lock_transient.png`
-shows both runs at tt.
+The ten-cycle runs (bench `loop`) hold the whole top netlist as transistors, with both extracted
+cores, both drivers ungated into 100 ohm and the monitor on. Each starts from the band code that the
+bench's own band search finds (8, 7 and 10 at tt, ss_hot and ff_cold) and the ilfd bench's trim code
+(4, 5 and 2), with vctrl preset from two open-loop runs of the same deck (0.918, 0.884 and 0.903 V).
+The reference starts ahead of the feedback by 249.9, 250.6 and 249.7 ps, and the error after ten
+periods was 27.1, 24.9 and 81.9 ps. The settling runs (same bench) keep the transistor bias, reference
+buffer, PFD, pump, filter and last TSPC stage, and replace the VCO, CCMILFD and feedback divider by a
+behavioural chain fitted in the same bench from block runs at the corner, with the measured lags of the
+varactor bias. They start 250 ps late and run 160 reference periods, and the largest error over the
+last 20 periods is the settled_lock figure. The model, fitted from the same block runs, is run on the
+same phase step, and model_agreement is the largest difference between the two, over the periods
+until the settling run is within 10% of its start, as a share of the start error.
+`doc/lock_transient.png` shows both runs at tt. The model's ten-cycle ratio (0.272, 0.243 and 0.361)
+is more than twice the transistors' at tt and ss_hot, with the cause open (design notes, Ten-cycle run
+against the model).
 
-The power row holds the analog blocks as transistors: 37.32 mW at tt, with both drivers ungated. The
-flow puts the logic at 5.48 mW at tt with the tool's default activity, which brings the whole IP to
-about 42.8 mW, above the 40 mW of the power row. This stands on `signoff/pending` (power_with_logic)
-until the logic's idle parts are clock-gated.
+The power row holds the analog blocks as transistors: 37.32 mW at tt, with both drivers ungated (loop
+bench). The flow puts the routed logic at 1.078 mW in lock at tt, with the locked state's switching
+activity from the RTL bench and the idle parts clock-gated (flow bench, row logic_power), so the whole
+IP draws about 38.4 mW at tt. Both figures come from the same CI run.
 
-Block figures of the same CI run, from the schematic with the extracted CCMILFD core except the
-model's and the flow's:
+Block figures of the same CI run, from the schematic with the extracted cores except the model's and
+the flow's:
 
 | Block | Figure | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| vco | band picked, vctrl at 4.80 GHz | 7, 0.852 V | 5, 0.826 V | 10, 0.886 V | vco |
-| vco | gain at the lock point | 575 MHz/V | 542 MHz/V | 534 MHz/V | vco |
-| vco | varactor wells on vctrl | 0.50 pF | 0.47 pF | 0.51 pF | vco |
-| vco | tank swing at the lock point | 1.31 V | 1.26 V | 1.30 V | vco |
+| vco | band picked, vctrl at 4.80 GHz | 8, 0.902 V | 7, 0.873 V | 9, 0.817 V | vco |
+| vco | gain at the lock point, static and 4 to 8 ns after a step | 563, 513 MHz/V | 514, 453 MHz/V | 480, 458 MHz/V | vco |
+| vco | varactor wells on vctrl | 0.71 pF | 0.67 pF | 0.85 pF | vco |
+| vco | tank swing at the lock point, and over the picked code's window | 1.26 V, 1.19 to 1.33 V | 1.13 V, 1.06 to 1.19 V | 1.33 V, 1.28 to 1.43 V | vco |
+| vco | largest gate-source, gate-drain or drain-source voltage, all codes | 1.855 V | 1.801 V | 1.928 V | vco |
+| vco | largest gate to bulk | 2.60 V | 2.48 V | 2.73 V | vco |
+| vco | supply current at the lock point | 2.87 mA | 2.76 mA | 2.96 mA | vco |
 | ccmilfd | trim code picked, residual | 4, +0.27% | 5, +0.16% | 2, +0.15% | ilfd |
 | ccmilfd | largest trim step | 0.88% | 1.07% | 0.75% | ilfd |
 | ccmilfd | centre of the locking range against free running | +0.25% | +0.05% | +0.47% | ilfd |
@@ -144,12 +150,12 @@ model's and the flow's:
 | driver | supply ungated and gated, one driver | 5.43, 5.66 mA | 5.16, 5.58 mA | 5.35, 5.52 mA | gate |
 | dividers | delay from the 2.4 GHz input to fb | 0.83 ns | 1.06 ns | 0.66 ns | dividers |
 | cp | up and down mismatch over 0.4 to 1.3 V | 3.2% | 3.0% | 2.9% | pump |
-| cp | net charge over 300 uA times the error, 20 ps to 1 ns | 0.90 to 1.01 | 0.91 to 0.99 | 0.89 to 1.01 | pump |
+| cp | net charge over 300 uA times the error, 20 ps to 1 ns | 0.90 to 1.01 | 0.91 to 0.99 | 0.89 to 1.00 | pump |
 | cp | vpreset, its Thevenin resistance | 0.847 V, 3.9 kohm | 0.805 V, 4.6 kohm | 0.889 V, 3.3 kohm | pump |
-| loop | net charge at zero error, model bench's pump table | -0.5 fC | +1.9 fC | -0.1 fC | model |
-| loop | bandwidth and phase margin at the fitted lock point | 2.92 MHz, 63.4 deg | 2.95 MHz, 58.9 deg | 2.44 MHz, 64.7 deg | model |
-| loop | ten-cycle ratio of the model, against the transistors | 0.212, 0.286 | 0.184, 0.169 | 0.297, 0.397 | model, loop |
-| logic | standard-cell area, power at tt (routed) | 31810 um2, 5.48 mW | n/a | n/a | flow |
+| loop | net charge at zero error, model bench's pump table | -1.2 fC | +1.1 fC | -0.3 fC | model |
+| loop | bandwidth and phase margin at the fitted lock point | 2.69 MHz, 61.5 deg | 2.77 MHz, 56.6 deg | 2.23 MHz, 62.3 deg | model |
+| loop | ten-cycle ratio of the model, against the transistors | 0.269, 0.108 | 0.244, 0.099 | 0.358, 0.328 | model, loop |
+| logic | standard-cell area, power in lock at tt and with the tool's default activity (routed) | 30710 um2, 1.078 mW, 2.96 mW | n/a | n/a | flow |
 
 The CCMILFD holds at every corner and at every crossing of the specification's ranges. The design aims
 at 48 MHz (1%) of margin on each moved lock edge against 4.70 and 4.90 GHz; only the limits gate.
@@ -157,11 +163,11 @@ Margins of the moved edges, low and high, from the ilfd bench (schematic with th
 
 | Condition | Trim code | Moved edges | Margins | Run |
 |---|---|---|---|---|
-| tt | 4 | 4.589, 5.031 GHz | 111, 131 MHz | CI run of 7e0d9b1 |
-| ss_hot | 5 | 4.639, 4.963 GHz | 61, 63 MHz | CI run of 7e0d9b1 |
-| ff_cold | 2 | 4.551, 5.090 GHz | 149, 190 MHz | CI run of 7e0d9b1 |
-| ss, 1.71 V, -40 C, slow passives | 4 | 4.588, 5.045 GHz | 112, 145 MHz | CI run of 7e0d9b1 |
-| ff, 1.71 V, 125 C, fast passives | 2 | 4.612, 4.979 GHz | 88, 79 MHz | CI run of 7e0d9b1 |
+| tt | 4 | 4.589, 5.031 GHz | 111, 131 MHz | CI run of 66dc993 |
+| ss_hot | 5 | 4.639, 4.963 GHz | 61, 63 MHz | CI run of 66dc993 |
+| ff_cold | 2 | 4.551, 5.090 GHz | 149, 190 MHz | CI run of 66dc993 |
+| ss, 1.71 V, -40 C, slow passives | 4 | 4.588, 5.045 GHz | 112, 145 MHz | CI run of 66dc993 |
+| ff, 1.71 V, 125 C, fast passives | 2 | 4.612, 4.979 GHz | 88, 79 MHz | CI run of 66dc993 |
 | ss, 1.71 V, 125 C, fast passives | 3 | 4.633, 4.964 GHz | 67, 64 MHz | make crossings on c3f357d |
 | ff, 1.89 V, -40 C, slow passives | 4 | 4.556, 5.082 GHz | 144, 182 MHz | make crossings on c3f357d |
 
@@ -171,12 +177,12 @@ CCMILFD deck lacks the drivers, XOR detectors and rot_det (jitter_sources on `si
 
 | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| total | 0.313 | 0.400 | 0.258 |
-| pump | 0.184 | 0.244 | 0.139 |
-| filter resistors | 0.150 | 0.170 | 0.121 |
+| total | 0.314 | 0.399 | 0.252 |
+| pump | 0.183 | 0.241 | 0.135 |
+| filter resistors | 0.153 | 0.169 | 0.120 |
 | reference buffer | 0.009 | 0.010 | 0.009 |
-| dividers | 0.187 | 0.251 | 0.157 |
-| VCO | 0.076 | 0.091 | 0.086 |
+| dividers | 0.182 | 0.247 | 0.152 |
+| VCO | 0.088 | 0.105 | 0.084 |
 | CCMILFD | 0.023 | 0.027 | 0.021 |
 
 The drawn core's effect on the CCMILFD was compared against its schematic on 010512d (design notes,
@@ -187,62 +193,61 @@ The crossings of the supply, temperature and process ranges that the sign-off co
 run by `make crossings` (doc/crossings.rst), here on c3f357d with seven ngspice processes at once, and
 its gate runs again on c7c372e after the drivers' steering loads changed, which the other benches
 hold only behind the drivers' input stage. Every run finished and every row was met at the four
-crossings. The CCMILFD's input sensitivity (`make ilfd_sensitivity`, doc/ilfd_sensitivity.rst) was
+crossings. The sweep was not run again with the drawn VCO core, so its vco and pump figures are of
+the schematic VCO of c3f357d. The CCMILFD's input sensitivity (`make ilfd_sensitivity`, doc/ilfd_sensitivity.rst) was
 measured on a2ab6b5, before the change of the CCMILFD's tank capacitors, and is not repeated here:
 the divider then needed 1.7 to 2.7 times the injection ratio that the locking-range equation of its
 paper gives between 4.60 and 5.00 GHz.
 
 Block currents and the reference manual are in `doc/datasheet.rst`. `doc/lock_transient.png` (the tt
-ten-cycle and settling runs), `doc/vco_tuning.png` (the vco bench at tt) and `doc/phase_noise.png` (the
-model bench at ss_hot, the corner with the most jitter) were drawn from the CI run's build folder by
-`make plots`, and `doc/layout.png` from the GDS by `layout/plot.py`.
+ten-cycle and settling runs), `doc/vco_tuning.png` (the vco bench at tt, every code at nine vctrl
+points, with its gain) and `doc/phase_noise.png` (the model bench at ss_hot, the corner with the most
+jitter) were drawn from the CI run's build folder by `make plots`, and `doc/layout.png` and
+`doc/vco_layout.png` from the GDS by `layout/plot.py`.
 
 ### CI time
 
-Sign-off runs two jobs at once (`JOBS` in the Makefile). A second clean-clone run of `.ci/run`, on
-96cc48f, which differs from 7e0d9b1 by that setting, the `make loop` target and documents, gave the
-same verdicts and every row's value unchanged (`spec/values.csv` equal line for line), in 2692 s of
-wall time on 8 cores and 113.0 core-minutes of CPU (user plus system). That meets the 120
-core-minutes aimed at, and the 150 that a machine of 2 cores can finish within CI's 120 minutes, but
-not the 30 minutes of wall time aimed at on 8 cores, by 15 minutes. The run of 7e0d9b1 with four jobs
-took 2142 s but 164.4 core-minutes, because the same benches charged up to 1.7 times the CPU time
-beside each other (the loop bench at tt took 488 s alone, 541 s with two jobs and 838 s with four).
-With two jobs about two to three cores were busy, and signoff started the loop bench and the flow
-about 25 minutes into the run. The benches of the 96cc48f run printed this CPU time of their own
-(`doc/cpu.py`, in seconds):
+The clean-clone run of 66dc993 took 4492 s of wall time on 8 cores and 196.9 core-minutes of CPU
+(user plus system, `times` in `.ci/run`), with two sign-off jobs at once (`JOBS` in the Makefile).
+That misses both the 150 core-minutes that a machine of 2 cores can finish within CI's 120 minutes and
+the 30 minutes of wall time aimed at on 8 cores, and stands on `signoff/pending` (ci_time). The run of
+96cc48f took 113.0 core-minutes and 2692 s. Most of the growth comes with the drawn VCO core, whose
+extraction holds 120 MOS devices where the schematic held 36 instances, in every bench that holds the
+VCO: the loop, model, pump and vco benches charged 6308 s against 2894 s. The vco bench's nine-point
+curves at tt, the vco_core configuration, the locked-state activity run of the flow and a busier
+machine add the rest. The benches printed this CPU time of their own (`doc/cpu.py`, in seconds):
 
 | Bench | tt | ss_hot | ff_cold | Crossing rows |
 |---|---|---|---|---|
-| loop | 541 | 533 | 572 | |
-| ilfd | 239 | 232 | 249 | 248 (ss, -40 C), 322 (ff, 125 C, 1.71 V) |
-| quad, 30 samples | 811 | | | |
-| model | 210 | 216 | 228 | |
-| flow | 569 | | | |
-| vco | 103 | 102 | 120 | |
-| pump | 90 | 88 | 91 | |
-| dividers | 57 | 66 | 71 | |
-| core (ccmilfd_core.toml) | 37 | 38 | 38 | |
-| logic | 79 | | | |
+| loop | 898 | 889 | 975 | |
+| ilfd | 327 | 331 | 358 | 269 (ss, -40 C), 319 (ff, 125 C, 1.71 V) |
+| quad, 30 samples | 1180 | | | |
+| model | 472 | 516 | 468 | |
+| flow | 839 | | | |
+| vco | 722 | 305 | 271 | |
+| pump | 257 | 235 | 300 | |
+| dividers | 76 | 83 | 91 | |
+| core (ccmilfd_core.toml) | 45 | 53 | 46 | |
+| core (vco_core.toml) | 64 | 56 | 64 | |
+| logic | 102 | | | |
 
-They add up to 5950 s (99 core-minutes). The gate, monitor and bias decks print no CPU time; the
-rest (about 14 core-minutes) went to those decks, the four faults' reruns (the model bench at tt,
-the dividers, gate and logic benches), DRC, LVS, extraction, pytest and signoff itself. Most of the
-time goes to the loop bench (27 core-minutes), the ilfd bench's edge searches at five conditions
-(22 core-minutes, 16 to 18 probes of 20 ns a run, each with every load of I and Q), the quad bench's
-30 samples, each with its own trim sweep (14 core-minutes), the model bench (11) and the flow (9.5).
+They add up to 10612 s (177 core-minutes). The gate, monitor and bias decks print no CPU time; the
+rest (about 20 core-minutes) went to those decks, the four faults' reruns (438 s of wall time, the
+model bench at tt among them), DRC, LVS, extraction of both cores, pytest and signoff itself.
 
 ## Set-up and use
 
 The project needs the tools of this machine image: ngspice 45, the SKY130 PDK under `$PDK_ROOT`,
-Magic and netgen (the drawn core's DRC, LVS and extraction), Icarus Verilog, Yosys with its built-in
+Magic and netgen (the drawn cores' DRC, LVS and extraction), Icarus Verilog, Yosys with its built-in
 `read_slang`, OpenROAD with the stock flow scripts in `$FLOW_HOME` (the logic's flow), Python 3 and
 `signoff`, the sign-off command, which judges the benches against the specification's limits in
-`signoff/davquad.limits.toml` and `signoff/ccmilfd_core.limits.toml`. The last line of `signoff run`
+`signoff/davquad.limits.toml`, `signoff/ccmilfd_core.limits.toml` and `signoff/vco_core.limits.toml`.
+The last line of `signoff run`
 is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands
 on `signoff/pending`.
 
 Run the main job, the loop bench at the typical corner (the ten-cycle transistor run, the settling
-run and the model against it), after building the core's GDS:
+run and the model against it), after building the cores' GDS:
 
     make loop
 
@@ -251,15 +256,15 @@ settling fit, settling run, model) with the elapsed time and CPU, followed from 
 the run folder, and at the end the loop's figures and the rows that they feed.
 
 Pass the tests (pytest on the measurement, layout, flow and model code, then `signoff run` whole on
-`signoff/ccmilfd_core.toml` and on `signoff/davquad.toml`):
+`signoff/ccmilfd_core.toml`, `signoff/vco_core.toml` and `signoff/davquad.toml`):
 
     make test
 
-Both install the Python packages they need first (`requirements.txt`; gdstk draws the core, cocotb
+Both install the Python packages they need first (`requirements.txt`; gdstk draws the cores, cocotb
 drives the logic against the loop model). CI runs `.ci/run`, which installs make, Icarus, Magic and
 netgen where they are missing, calls `make test`, prints `signoff/pending`, the CPU time of the whole
 run, each bench's CPU time at each condition (`doc/cpu.py`) and the run times of the ten-cycle runs,
-and fails unless both verdicts are `SIGNOFF PASS` or `SIGNOFF OPEN`.
+and fails unless all three verdicts are `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 Longer sweeps are make targets outside CI, and their results, failures included, are recorded in
 `doc/`: `make crossings` runs every block's shortest bench at the crossings of the supply,
@@ -267,22 +272,22 @@ temperature and process ranges (`doc/crossings.rst`), and `make ilfd_sensitivity
 CCMILFD's input sensitivity against its locking-range equation (`doc/ilfd_sensitivity.rst`). `make
 plots` redraws the datasheet's plots from the last `signoff run` in `build/`.
 
-Sign-off runs two jobs at once (`JOBS` in the Makefile) and the loop and ilfd benches two simulations
-each; CI's time is under Results. `make crossings CROSSING_PROCESSES=N` sets the sweep's number of
+Sign-off runs two jobs at once (`JOBS` in the Makefile), the loop and ilfd benches two simulations
+each and the vco bench three; CI's time is under Results. `make crossings CROSSING_PROCESSES=N` sets the sweep's number of
 ngspice processes (two by default).
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one subcircuit a block, the coil model (`coil.spice`) and the top (`davquad.spice`); the CCMILFD is the drawn `ccmilfd_core` inside `ccmilfd.spice` |
-| `layout/` | the gdstk script of the CCMILFD core and the script that draws its picture |
+| `netlist/` | one subcircuit a block, the coil model (`coil.spice`) and the top (`davquad.spice`); the CCMILFD is the drawn `ccmilfd_core` inside `ccmilfd.spice`, and the VCO the drawn `vco_core` inside `vco.spice` |
+| `layout/` | the gdstk scripts of the CCMILFD and VCO cores and the script that draws their pictures |
 | `bench/` | block benches, the loop bench (`loop.py`), the model bench (`model.py`) and their measurement code |
-| `rtl/` | the calibration and lock logic |
+| `rtl/` | the calibration and lock logic, with its clock gates |
 | `verif/` | the Icarus reset test, the cocotb bench of the logic around the model, and its harness |
 | `model/` | the edge-by-edge loop model, its fitting code and the phase-noise arithmetic of the jitter estimate |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and script for the logic |
 | `sweep/` | the crossings sweep and the configurations of the two sweeps, which add their corners or bench to the project's configurations |
-| `signoff/` | the two configurations (the whole design, and the drawn core alone), the locked limits copies and the pending list |
+| `signoff/` | the three configurations (the whole design, and each drawn core alone), the locked limits copies and the pending list |
 | `tests/` | pytest tests of the measurement, layout, fitting and model code, with `cases/` and the planted faults in `faults/` |
 | `doc/` | datasheet, design review, design notes, the records of the two sweeps, plots and their scripts, the script that prints the results table and the one that prints each bench's CPU time |
