@@ -372,8 +372,9 @@ C3 0.2 pF), to which the VCO's varactor wells add 0.67 to 0.85 pF on vctrl (vco 
 
 Lock is shown on transistors in two runs of the ``loop`` bench at each corner. The ten-cycle run holds
 the whole top netlist as transistors, with both extracted cores, both drivers ungated into 100 ohm and
-the monitor on, and starts from the band code that the bench's own band search finds and the ilfd
-bench's trim code, with vctrl preset from two open-loop runs of the same deck and the reference ahead
+the monitor on, and starts from the band code that the bench's own band search finds and the trim
+code of the bench's own table (4, 4 and 3 at tt, ss_hot and ff_cold, where the ilfd bench now picks 4,
+5 and 2), with vctrl preset from two open-loop runs of the same deck and the reference ahead
 of the feedback. The settling run keeps the transistor bias, reference buffer, PFD, pump and filter,
 and replaces the VCO, CCMILFD and feedback divider by a behavioural chain fitted in the same bench from
 block runs at the corner, with the varactor bias lags that the model carries. It starts 250 ps late and runs 160 reference periods. The loop model, fitted from the same

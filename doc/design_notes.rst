@@ -1282,8 +1282,9 @@ Band code of the loop and pump benches
    The loop bench took band 7 at tt from a table, and the drawn core moves the bank. It now makes the
    band search's own choice: the VCO, loaded by the CCMILFD, is probed at vpreset (0.85 V) from the reset
    code 8 toward 4.80 GHz until two adjacent codes bracket it, and the nearer one is kept (tran_band). A
-   bank that does not reach 4.80 GHz fails the bench. The trim stays the ilfd bench's code of each
-   corner. The pump bench's VCO ran at 4.91 GHz with a stale table. It searches the same way on its own
+   bank that does not reach 4.80 GHz fails the bench. The trim stays a table of the bench, 4, 4 and 3
+   at tt, ss_hot and ff_cold, which the ilfd bench's picks (4, 5 and 2) have left behind at ss_hot and
+   ff_cold (open). The pump bench's VCO ran at 4.91 GHz with a stale table. It searches the same way on its own
    VCO, which carries its coil alone, so its code sits above the loop's, and then puts 4.80 GHz at the
    vctrl found from two runs 40 mV apart (lock_band, lock_vctrl_v and vco_ghz, trapezoid-corrected).
 

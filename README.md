@@ -108,8 +108,9 @@ the design, which no row of the sign-off catches, stand on `signoff/pending` too
 
 The ten-cycle runs (bench `loop`) hold the whole top netlist as transistors, with both extracted
 cores, both drivers ungated into 100 ohm and the monitor on. Each starts from the band code that the
-bench's own band search finds (8, 7 and 10 at tt, ss_hot and ff_cold) and the ilfd bench's trim code
-(4, 5 and 2), with vctrl preset from two open-loop runs of the same deck (0.918, 0.884 and 0.903 V).
+bench's own band search finds (8, 7 and 10 at tt, ss_hot and ff_cold) and the trim code of the bench's
+own table (4, 4 and 3, where the ilfd bench now picks 4, 5 and 2; the CCMILFD locks at either), with
+vctrl preset from two open-loop runs of the same deck (0.918, 0.884 and 0.903 V).
 The reference starts ahead of the feedback by 249.9, 250.6 and 249.7 ps, and the error after ten
 periods was 27.1, 24.9 and 81.9 ps. The settling runs (same bench) keep the transistor bias, reference
 buffer, PFD, pump, filter and last TSPC stage, and replace the VCO, CCMILFD and feedback divider by a
