@@ -18,10 +18,18 @@ loop: deps gds
 	signoff sim $(CONFIG) loop --corner tt --out $(LOOP_OUT) & sim=$$!; \
 	tail -n +1 -F --pid=$$sim $(PROGRESS) 2>/dev/null; wait $$sim
 
-# the drawn ccmilfd and vco cores, built from their scripts and never committed
+# the drawn ccmilfd and vco cores, built from their scripts and never committed, and the netlists that every
+# configuration simulates (their extracted keys): Magic's extraction through signoff extract, read from a copy of
+# the configuration without those keys, with each core's parallel fingers as one instance (layout/merge_fingers.py),
+# which signoff matches against the schematic and Magic's capacitance
+DRAWN := ccmilfd_core vco_core
 gds: deps
 	$(PYTHON) layout/ccmilfd_core.py build/gds/ccmilfd_core.gds
 	$(PYTHON) layout/vco_core.py build/gds/vco_core.gds
+	mkdir -p build/extract
+	sed '/^extracted = /d' $(CONFIG) > build/extract/davquad.toml
+	signoff extract build/extract/davquad.toml $(DRAWN) --to build/extracted
+	for cell in $(DRAWN); do $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 test: deps gds pytest signoff
 

@@ -264,7 +264,9 @@ def ten_cycle_figures(settings, waves, closed):
     reference, feedback, errors = closed_errors(waves, settings, closed["close_at"], CYCLES)
     ratio = measure.error_ratio(errors, CYCLES)
     paired = [min(feedback, key=lambda edge: abs(edge - one)) for one in reference]
-    cycles = measure.count_in(edges(waves, "vco", 0.0), paired[0], paired[-1])
+    # read as the VCO's phase: the CCMILFD's delay moves with the VCO's frequency (+0.32 ps/MHz at tt), and a
+    # feedback edge that sits within a picosecond of a VCO edge would flip a plain edge count by one
+    exact, cycles = measure.cycles_between(edges(waves, "vco", 0.0), paired[0], paired[-1])
     times, supply = waves["supply"]
     start, end = reference[0], reference[CYCLES]
     window = [(t, i) for t, i in zip(times, supply) if start <= t <= end]
@@ -274,6 +276,7 @@ def ten_cycle_figures(settings, waves, closed):
     print(f"tran_start_error_ps = {errors[0] * 1e12:.3f}")
     print(f"tran_end_error_ps = {errors[CYCLES] * 1e12:.3f}")
     print(f"tran_vco_cycles = {cycles}")
+    print(f"tran_vco_phase_cycles = {exact:.3f}")
     print(f"tran_error_ratio = {ratio:.4f}")
     print(f"tran_power_mw = {power * 1e3:.3f}")
     offset = early_frequency(waves) - settings["early_hz"]

@@ -3,6 +3,8 @@
 import math
 from pathlib import Path
 
+import numpy as np
+
 
 class MeasureError(ValueError):
     pass
@@ -75,6 +77,25 @@ def count_in(edges, start, stop):
     if stop <= start:
         raise MeasureError(f"empty window {start:g} to {stop:g}")
     return sum(start <= edge < stop for edge in edges)
+
+
+def cycles_between(edges, start, stop):
+    """Cycles of an edge train from start to stop: its edge count read as a phase, interpolated between edges.
+
+    Counting edges inside [start, stop) flips by one when an end sits within a picosecond of an edge, as a
+    feedback edge does whose divider delay drifts across a VCO edge; the phase difference does not. Returns
+    (cycles, whole), whole the nearest integer, which a miscount of the divider moves by whole cycles.
+    """
+    if stop <= start:
+        raise MeasureError(f"empty window {start:g} to {stop:g}")
+    if len(edges) < 2 or not edges[0] <= start or not stop <= edges[-1]:
+        raise MeasureError(f"the edges do not span {start:g} to {stop:g}")
+    edges = np.asarray(edges, dtype=float)
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("the edges are not in time order")
+    first, last = np.interp([start, stop], edges, np.arange(len(edges)))
+    cycles = float(last - first)
+    return cycles, round(cycles)
 
 
 def mean_frequency(edges):

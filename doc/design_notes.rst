@@ -738,6 +738,28 @@ CI time with the crossing rows
    CI took 113.0 core-minutes and 2692 s, and every row's value was unchanged, so sign-off now runs
    two jobs and the wall time stays open.
 
+Every finger of a drawn core a transistor
+   Magic writes each gate finger of a drawn core as a transistor of its own, so the extracted VCO
+   core held 120 of them (60 of them varactor fingers) where its schematic held 36 instances, and the
+   loop, model, pump and vco benches charged 6308 s of CPU in the clean-clone run of 66dc993 against
+   2894 s in that of 96cc48f. Fingers with the same four nets, model, width and length are one
+   transistor drawn N times. ``layout/merge_fingers.py`` writes each such group as one instance with
+   m=N, ngspice's multiplier on the kit's device, which scales every part of it (the body resistance
+   too) as N instances in parallel would, and mult=N, the kit's own factor in its mismatch term
+   (1/sqrt(l*w*mult)), so that the group's mismatch is that of N fingers. Drain and source areas are
+   the fingers' means, so their sums stay Magic's. Every configuration simulates that netlist through
+   its ``extracted`` key, which signoff matches against the schematic (an instance of m=5 where six
+   fingers were drawn was refused) and against Magic's capacitance; ``make gds`` writes it from
+   ``signoff extract`` on a copy of signoff/davquad.toml without those keys. The VCO core's 120
+   fingers became 28 instances and the CCMILFD core's 69 became 14. In ``signoff sim`` runs of the
+   configuration at tt, with five benches at once on the 8 cores, the loop bench took 519 s of CPU
+   against 898 s in the CI run of 66dc993, the model bench 199 against 472 s, the vco bench 223
+   against 722 s, the pump bench 112 against 257 s and the ilfd bench 241 against 327 s. The tuning
+   curves moved by 1 to 2.4 MHz (code 8 at 0.85 V: 4.7686 against 4.7707 GHz), and the band search
+   at tt picked code 7 where it had picked 8 (cover margin 175.2 against 193.4 MHz). A single
+   instance of the summed width would not do: the kit's models put a fixed body resistance in each
+   instance, and their model bins are chosen by width.
+
 Progress of make loop
    ``signoff sim`` keeps a bench's output in its command.log and prints the figures only at the end,
    so ``make loop`` showed nothing for six minutes. The loop bench writes each stage with its elapsed
@@ -1021,6 +1043,16 @@ Two open-loop runs
    on a different CCMILFD cycle, so the line put the reference 138 ps ahead at tt where 250 ps was
    aimed, against 295 ps from the parabola. The ten-cycle rows are ratios of the measured errors, and
    both runs start in lock with a phase error of the right sign.
+
+Lock count flipped on a feedback edge at a VCO edge
+   With the merged cores, a ``signoff sim`` run of the loop bench at tt read 321 VCO cycles in the ten
+   reference periods, where the divider chain gives 320. From the fourth period on, each feedback
+   edge sat within 0.1 to 1.8 ps of a VCO rising crossing, 23 ps later than in the first period,
+   because the CCMILFD's delay follows the VCO's frequency (+0.32 ps/MHz at tt) as the loop pulls it,
+   and a count of the edges inside the window flips by one on a picosecond. The bench now reads the
+   count as the VCO's phase from the first feedback edge to the last, interpolated between VCO edges,
+   and rounds it (``measure.cycles_between``): 320.108 cycles on the same waveform. A divider that
+   counts 31 or 33 moves it by whole cycles, and ``tran_vco_phase_cycles`` prints the unrounded value.
 
 Release run
 -----------

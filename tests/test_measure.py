@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from measure import (MeasureError, count_in, crossings, error_ratio, largest_error, line_at, line_root, mean_frequency,
+from measure import (MeasureError, count_in, crossings, cycles_between, error_ratio, largest_error, line_at, line_root, mean_frequency,
                      parabola_at, parabola_root, phase_errors, read_wrdata)
 
 
@@ -33,6 +33,33 @@ def test_count_and_frequency():
     assert count_in(edges, 0.1e-9, 0.1e-9 + 32 / 4.8e9) == 32
     assert mean_frequency(edges) == pytest.approx(4.8e9, rel=1e-6)
     assert mean_frequency(crossings(*sine(2.4e9, stop=20e-9), 0.0)) == pytest.approx(2.4e9, rel=1e-6)
+
+
+def test_cycles_between_ends_on_edges_and_drifting():
+    times, values = sine(4.8e9, stop=70e-9)
+    edges = crossings(times, values, 0.0)
+    period = 1 / 4.8e9
+    # an end 1 ps after an edge and the other 1 ps before one: the edge count reads 321, the phase 320
+    start, stop = edges[3] + 1e-12, edges[3] + 320 * period + 1e-12
+    assert count_in(edges, start - 2e-12, stop) == 321
+    cycles, whole = cycles_between(edges, start - 2e-12, stop)
+    assert whole == 320 and cycles == pytest.approx(320 + 2e-12 / period, abs=1e-3)
+    assert cycles_between(edges, start, start + 32 * period)[1] == 32
+    assert cycles_between(edges, start, start + 16 * period + 0.3 * period)[0] == pytest.approx(16.3, abs=1e-3)
+    # a divider that counts 33 where 32 are due moves the count by whole cycles
+    assert cycles_between(edges, start, start + 330 * period)[1] == 330
+
+
+@pytest.mark.parametrize("edges, start, stop", [
+    ([0.0, 1.0, 2.0], 0.5, 0.5),     # empty window
+    ([0.0, 1.0, 2.0], -0.5, 1.5),    # before the first edge
+    ([0.0, 1.0, 2.0], 0.5, 2.5),     # after the last edge
+    ([0.0, 2.0, 1.0, 3.0], 0.5, 2.5),  # out of order
+    ([], 0.0, 1.0),
+])
+def test_cycles_between_refuses_bad_input(edges, start, stop):
+    with pytest.raises(MeasureError):
+        cycles_between(edges, start, stop)
 
 
 def test_phase_error_sign_and_size():
