@@ -25,17 +25,17 @@ is 1.8 V within 5%, over -40 to 125 C, on the SKY130 PDK.
 Performance
 -----------
 
-Every figure in this table comes from one clean-clone run of ``.ci/run`` on commit 66dc993 (8 cores,
+Every figure in this table comes from one clean-clone run of ``.ci/run`` on commit 92cc12e (8 cores,
 empty HOME), which ran ``signoff run`` on ``signoff/ccmilfd_core.toml``, ``signoff/vco_core.toml`` and
 ``signoff/davquad.toml``, and was printed from their ``spec/values.csv`` by ``python3 doc/results.py
---rst``. Source says where each figure comes from: the schematic, the schematic with the extracted
-cores (every bench that holds the CCMILFD or the VCO simulates its drawn core's extraction), an
-extracted core alone, the settling run, the loop model fitted to block runs of the same corner, the
-logic's RTL, or the routed logic. The jitter figures are estimates from ``.noise`` and the impulse
-sensitivity function. Stretch rows are marked and gate nothing. n/a marks a corner that a row does not
-name. A row ending in _slow_cold is shown under ss_hot and one ending in _fast_hot under ff_cold, the
-corners that their crossings start from (see Corners and crossings). The tables and plots in the
-sections below come from the same run unless they name another.
+--rst``. Source says where each figure comes from: the schematic, the schematic with the extracted cores
+(every bench that holds the CCMILFD or the VCO simulates its drawn core's extraction, with each group of
+parallel fingers as one instance), an extracted core alone, the settling run, the loop model fitted to
+block runs of the same corner, the logic's RTL, or the routed logic. The jitter figures are estimates
+from ``.noise`` and the impulse sensitivity function. Stretch rows are marked and gate nothing. n/a
+marks a corner that a row does not name. A row ending in _slow_cold is shown under ss_hot and one ending
+in _fast_hot under ff_cold, the corners that their crossings start from (see Corners and crossings). The
+tables and plots in the sections below come from the same run unless they name another.
 
 One row is not met in that run, and it stands on ``signoff/pending``. quadrature_error_trimmed is not
 measured because the quadrature trim is not built yet, so the quad bench prints no trimmed error, and
@@ -44,26 +44,26 @@ its stretch row quadrature_error_trimmed_stretch is not measured for the same re
 .. csv-table::
    :header: "Row", "Limit", "Unit", "tt", "ss_hot", "ff_cold", "Bench", "Source"
 
-   "vco_covers_4g80", "at least 0", "MHz", "193.4", "152.2", "139.2", "vco", "schematic, extracted ccmilfd_core, vco_core"
-   "vco_band_4g68_4g92", "at least 120", "MHz", "193.4", "152.2", "139.2", "vco", "schematic, extracted ccmilfd_core, vco_core"
-   "vco_bank_overlap", "at least 30", "%", "619.2", "557.8", "588.1", "vco", "schematic, extracted ccmilfd_core, vco_core"
+   "vco_covers_4g80", "at least 0", "MHz", "175.2", "151.7", "139.4", "vco", "schematic, extracted ccmilfd_core, vco_core"
+   "vco_band_4g68_4g92", "at least 120", "MHz", "175.2", "151.7", "139.4", "vco", "schematic, extracted ccmilfd_core, vco_core"
+   "vco_bank_overlap", "at least 30", "%", "618.6", "560.3", "584.8", "vco", "schematic, extracted ccmilfd_core, vco_core"
    "ilfd_lock_low", "at most 4.7", "GHz", "4.589", "4.639", "4.551", "ilfd", "schematic, extracted ccmilfd_core"
    "ilfd_lock_high", "at least 4.9", "GHz", "5.031", "4.963", "5.09", "ilfd", "schematic, extracted ccmilfd_core"
-   "quadrature_error", "at least -3, at most 3 (3sigma of 30 samples)", "deg", "-1.178 to 1.04", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core"
-   "quadrature_error_stretch (stretch)", "at least -1.5, at most 1.5 (3sigma of 30 samples)", "deg", "-1.178 to 1.04", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core"
-   "reference_spur", "at most -42", "dBc", "-81.28", "-74.5", "-81.17", "pump", "schematic, extracted vco_core"
-   "jitter", "at most 1.5", "ps", "0.3135", "0.3991", "0.252", "model", "model, estimate from .noise and the ISF"
-   "jitter_stretch (stretch)", "at most 1.2", "ps", "0.3135", "0.3991", "0.252", "model", "model, estimate from .noise and the ISF"
-   "cold_start", "at most 30", "us", "14.36", "14.37", "14.39", "model", "model"
-   "loss_of_reference_flag", "at most 16", "periods", "11.2", "9.206", "11.39", "model", "model"
+   "quadrature_error", "at least -3, at most 3 (3sigma of 30 samples)", "deg", "-1.331 to 1.351", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core"
+   "quadrature_error_stretch (stretch)", "at least -1.5, at most 1.5 (3sigma of 30 samples)", "deg", "-1.331 to 1.351", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core"
+   "reference_spur", "at most -42", "dBc", "-81.71", "-74.15", "-81.92", "pump", "schematic, extracted vco_core"
+   "jitter", "at most 1.5", "ps", "0.3133", "0.399", "0.2521", "model", "model, estimate from .noise and the ISF"
+   "jitter_stretch (stretch)", "at most 1.2", "ps", "0.3133", "0.399", "0.2521", "model", "model, estimate from .noise and the ISF"
+   "cold_start", "at most 30", "us", "14.36", "14.38", "14.37", "model", "model"
+   "loss_of_reference_flag", "at most 16", "periods", "11.2", "7.167", "9.32", "model", "model"
    "gated_output_pulse", "at least 45", "%", "49.48", "48.45", "49.7", "gate", "schematic"
    "power", "at most 40", "mW", "37.32", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core, vco_core"
    "lock_count_typical", "320", "cycles", "320", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core, vco_core"
-   "lock_correction_typical", "at most 0.8", "ratio", "0.1084", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core, vco_core"
+   "lock_correction_typical", "at most 0.8", "ratio", "0.1039", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core, vco_core"
    "lock_count", "320", "cycles", "320", "320", "320", "loop", "schematic, extracted ccmilfd_core, vco_core"
-   "lock_correction", "at most 0.8", "ratio", "0.1084", "0.0992", "0.328", "loop", "schematic, extracted ccmilfd_core, vco_core"
-   "settled_lock", "at most 50", "ps", "10.13", "22.44", "11.04", "loop", "settling run"
-   "model_agreement", "at most 20", "%", "14.54", "13.28", "1.94", "loop", "model against settling run"
+   "lock_correction", "at most 0.8", "ratio", "0.1039", "0.0961", "0.3226", "loop", "schematic, extracted ccmilfd_core, vco_core"
+   "settled_lock", "at most 50", "ps", "10.18", "22.54", "11.07", "loop", "settling run"
+   "model_agreement", "at most 20", "%", "14.88", "13.55", "1.85", "loop", "model against settling run"
    "logic_bench", "at most 0", "failures", "0", "n/a", "n/a", "logic", "RTL"
    "logic_reset", "at most 0", "outputs", "0", "n/a", "n/a", "logic", "RTL"
    "flow_routing", "at most 0", "violations", "0", "n/a", "n/a", "flow", "RTL through the flow"
@@ -82,8 +82,8 @@ its stretch row quadrature_error_trimmed_stretch is not measured for the same re
    "gated_output_notch", "at least 75", "mV", "123.4", "112.5", "119.2", "gate", "schematic"
    "gated_output_notch_slow_cold", "at least 75", "mV", "n/a", "131.3", "n/a", "gate", "schematic"
    "gated_output_notch_fast_hot", "at least 75", "mV", "n/a", "n/a", "110", "gate", "schematic"
-   "model_phase_margin", "at least 45", "deg", "61.48", "56.59", "62.29", "model", "model"
-   "model_phase_margin_typical", "at least 45", "deg", "61.48", "n/a", "n/a", "model", "model"
+   "model_phase_margin", "at least 45", "deg", "61.55", "56.63", "62.32", "model", "model"
+   "model_phase_margin_typical", "at least 45", "deg", "61.55", "n/a", "n/a", "model", "model"
    "ilfd_swing", "at least 0.5", "V", "0.7198", "0.7081", "0.681", "ilfd", "schematic, extracted ccmilfd_core"
    "divider_points", "at most 0", "points", "0", "0", "0", "dividers", "schematic"
    "divider_points_typical", "at most 0", "points", "0", "n/a", "n/a", "dividers", "schematic"
@@ -92,15 +92,15 @@ its stretch row quadrature_error_trimmed_stretch is not measured for the same re
    "monitor_flag", "at most 0", "decisions", "0", "0", "0", "monitor", "schematic"
    "monitor_rotation", "at most 0", "samples", "0", "0", "0", "monitor", "schematic"
    "pump_closing", "at least 1", "flag", "1", "1", "1", "pump", "schematic, extracted vco_core"
-   "pump_closing_lag", "at most 100", "ps", "9.582", "1.881", "6.881", "pump", "schematic, extracted vco_core"
+   "pump_closing_lag", "at most 100", "ps", "9.537", "1.987", "6.805", "pump", "schematic, extracted vco_core"
    "pump_closing_lead", "at least 1", "flag", "1", "1", "1", "pump", "schematic, extracted vco_core"
    "gated_output_pulse_typical", "at least 45", "%", "49.48", "n/a", "n/a", "gate", "schematic"
    "driver_swing_fast_hot", "at least 300", "mV", "n/a", "n/a", "307.8", "gate", "schematic"
    "gated_output_pulse_slow_cold", "at least 45", "%", "n/a", "49.44", "n/a", "gate", "schematic"
    "ilfd_device_voltage", "at most 1.95", "V", "1.812", "1.72", "1.908", "ilfd", "schematic, extracted ccmilfd_core"
-   "vco_device_voltage", "at most 1.95", "V", "1.855", "1.801", "1.928", "vco", "schematic, extracted ccmilfd_core, vco_core"
+   "vco_device_voltage", "at most 1.95", "V", "1.854", "1.8", "1.928", "vco", "schematic, extracted ccmilfd_core, vco_core"
    "locked_swing", "at least 0.5", "V", "0.7198", "0.7081", "0.681", "core", "extracted"
-   "core_band", "at least 120", "MHz", "209", "175.8", "151.9", "core", "extracted"
+   "core_band", "at least 120", "MHz", "209.2", "175.3", "151.9", "core", "extracted"
 
 Analog pins
 -----------
@@ -219,7 +219,7 @@ at the levels named, and the logic bench runs the sequence against the loop mode
 5. Locked: the drivers are enabled and the monitors armed.
 
 The model bench runs this sequence in the RTL against the loop model fitted at each corner. Cold
-start to lock takes 14.36, 14.37 and 14.39 us at tt, ss_hot and ff_cold (see Performance).
+start to lock takes 14.36, 14.38 and 14.37 us at tt, ss_hot and ff_cold (see Performance).
 
 The logic's out_en drives both driver enables, and each driver times the enable on its own clock. The
 enable passes a CML synchroniser and then a CML retiming flip-flop, both clocked by the driver's
@@ -328,7 +328,7 @@ The reference of 150 MHz is compared at the PFD with the feedback, which is the 
 the CCMILFD's I output (2.4 GHz), two CML dividers (1.2 GHz and 600 MHz), the CML-to-CMOS converter
 (c600) and two TSPC stages (c300, then fb at 150 MHz). A third TSPC stage makes clk75. The PFD drives
 a 300 uA cascoded pump into a passive third-order filter (R1 4 kohm, C1 100 pF, C2 2.5 pF, R3 2 kohm,
-C3 0.2 pF), to which the VCO's varactor wells add 0.67 to 0.85 pF on vctrl (vco bench).
+C3 0.2 pF), to which the VCO's varactor wells add 0.67 to 0.84 pF on vctrl (vco bench).
 
 .. list-table:: Loop figures, model bench, fitted to block runs of each corner
    :header-rows: 1
@@ -338,29 +338,29 @@ C3 0.2 pF), to which the VCO's varactor wells add 0.67 to 0.85 pF on vctrl (vco 
      - ss_hot
      - ff_cold
    * - VCO band at 4.80 GHz, vctrl
-     - 8, 0.885 V
-     - 7, 0.851 V
-     - 10, 0.874 V
+     - 8, 0.887 V
+     - 7, 0.852 V
+     - 10, 0.875 V
    * - VCO gain at the lock point, static (MHz/V)
-     - 572
+     - 570
      - 532
-     - 509
+     - 507
    * - VCO gain at the crossover, with the varactor bias lags (MHz/V)
-     - 555
+     - 553
      - 520
-     - 491
+     - 490
    * - pump charge gain over the first 150 ps (uA)
      - 258
      - 248
-     - 279
+     - 278
    * - net pump charge at zero error (fC)
      - -1.2
      - +1.1
      - -0.3
    * - bandwidth (MHz)
-     - 2.69
+     - 2.68
      - 2.77
-     - 2.23
+     - 2.22
    * - phase margin (deg)
      - 61.5
      - 56.6
@@ -394,20 +394,20 @@ The bench writes them to ``progress.log`` in its run folder, which the make targ
      - ss_hot
      - ff_cold
    * - ten-cycle run: error at closing, after ten periods (ps)
-     - 250, 27.1
-     - 251, 24.9
-     - 250, 81.9
-   * - ten-cycle run: VCO cycles in ten periods
-     - 320
-     - 320
-     - 320
+     - 250, 26.0
+     - 251, 24.1
+     - 250, 80.6
+   * - ten-cycle run: VCO cycles in ten periods, from the VCO's phase (rounded, unrounded)
+     - 320, 320.023
+     - 320, 320.035
+     - 320, 320.016
    * - settling run: largest error over the last 20 of 160 periods (ps)
-     - 10.1
-     - 22.4
-     - 11.0
+     - 10.2
+     - 22.5
+     - 11.1
    * - model against the settling run (% of the step)
-     - 14.5
-     - 13.3
+     - 14.9
+     - 13.6
      - 1.9
 
 .. image:: lock_transient.png
@@ -442,48 +442,48 @@ through the gate resistors in 8 to 11 ns, and the divider's own share (2 to 3%) 
      - ss_hot
      - ff_cold
    * - code picked, vctrl at 4.80 GHz
-     - 8, 0.902 V
-     - 7, 0.873 V
-     - 9, 0.817 V
+     - 7, 0.800 V
+     - 7, 0.878 V
+     - 9, 0.820 V
    * - margin of the picked code's range beyond 4.68 to 4.92 GHz (MHz)
-     - 193
+     - 175
      - 152
      - 139
    * - overlap of adjacent codes (% of a step)
      - 619
-     - 558
-     - 588
+     - 560
+     - 585
    * - gain at the lock point, static (MHz/V)
-     - 562.7
-     - 514.2
-     - 480.3
+     - 554.5
+     - 511.3
+     - 478.7
    * - gain 4 to 8 ns after a 60 mV step (MHz/V)
-     - 512.8
-     - 452.6
-     - 457.5
+     - 521.7
+     - 445.8
+     - 453.8
    * - varactor wells on vctrl (pF)
-     - 0.71
+     - 0.78
      - 0.67
-     - 0.85
+     - 0.84
    * - tank swing at the lock point (V differential peak)
-     - 1.26
-     - 1.13
-     - 1.33
+     - 1.28
+     - 1.14
+     - 1.34
    * - tank swing over the picked code's window (V)
-     - 1.19 to 1.33
+     - 1.22 to 1.37
      - 1.06 to 1.19
-     - 1.28 to 1.43
+     - 1.28 to 1.44
    * - largest gate-source, gate-drain or drain-source voltage, every code (V)
-     - 1.855
-     - 1.801
+     - 1.854
+     - 1.800
      - 1.928
    * - largest gate to bulk, every code (V)
-     - 2.60
-     - 2.48
-     - 2.73
+     - 2.61
+     - 2.47
+     - 2.74
    * - supply current at the lock point (mA)
      - 2.87
-     - 2.76
+     - 2.77
      - 2.96
 
 .. image:: vco_tuning.png
@@ -643,11 +643,11 @@ from the operating point to 32 ns. A sample that does not lock gives no error, a
    * - Figure
      - Value
    * - quadrature error, mean less and plus 3 sigma (deg)
-     - -1.178 to +1.04
+     - -1.331 to +1.351
    * - codes picked
      - 3 and 4
    * - lock time (ns)
-     - 7.5 to 10.4
+     - 7.9 to 10.8
    * - samples run to 32 ns
      - 0
 
@@ -782,37 +782,37 @@ about 0.01 ps.
      - ss_hot
      - ff_cold
    * - total
-     - 0.3135
-     - 0.3991
-     - 0.2520
+     - 0.3133
+     - 0.3990
+     - 0.2521
    * - pump
-     - 0.1833
-     - 0.2410
+     - 0.1831
+     - 0.2409
      - 0.1352
    * - filter resistors
-     - 0.1528
-     - 0.1692
-     - 0.1204
+     - 0.1525
+     - 0.1691
+     - 0.1203
    * - reference buffer
      - 0.0086
      - 0.0096
      - 0.0085
    * - dividers
-     - 0.1815
-     - 0.2465
-     - 0.1522
+     - 0.1812
+     - 0.2463
+     - 0.1519
    * - VCO
-     - 0.0882
-     - 0.1050
-     - 0.0840
+     - 0.0889
+     - 0.1053
+     - 0.0851
    * - CCMILFD
      - 0.0232
-     - 0.0268
+     - 0.0269
      - 0.0207
    * - L at 100 kHz, 1 MHz, 10 MHz (dBc/Hz)
-     - -116.1, -116.2, -129.3
+     - -116.0, -116.1, -129.3
      - -114.0, -114.4, -127.8
-     - -117.5, -117.0, -131.8
+     - -117.5, -116.9, -131.8
 
 .. image:: phase_noise.png
 
@@ -887,7 +887,7 @@ The logic's power is read from the routed layout with its extracted parasitics a
 library. The power in lock takes the activity of the RTL bench's typical cold start over four windows
 from one window after lock, annotated on every port, flip-flop output and gate enable (599 pins). The
 power with the tool's default activity has every clock running and every other input toggling at a
-tenth of the fastest clock. The figures below come from the flow bench of the clean-clone CI run of 66dc993.
+tenth of the fastest clock. The figures below come from the flow bench of the clean-clone CI run of 92cc12e.
 
 .. list-table:: flow bench, routed layout
    :header-rows: 1
@@ -941,7 +941,7 @@ the bias netlist and its deck have not changed since.
      - Bench
    * - vco, at the lock point
      - 2.87
-     - 2.76
+     - 2.77
      - 2.96
      - vco
    * - ccmilfd, locked, with both trims
@@ -1064,9 +1064,10 @@ Layout
 The CCMILFD core (``ccmilfd_core``) is the drawn part of davquad. ``layout/ccmilfd_core.py`` writes
 its GDS with gdstk, and ``signoff run signoff/ccmilfd_core.toml`` checks it with Magic's full DRC
 rules, the PDK's KLayout deck and netgen LVS, and extracts its capacitance. Every bench that holds the
-CCMILFD simulates that extraction. The level above (``netlist/ccmilfd.spice``), with the bias and
-injection-load resistors, the gate-oxide tank capacitors and the bias capacitors, stays a schematic, as
-do the coils and the trim banks.
+CCMILFD simulates that extraction, with its 69 transistor fingers written as 14 instances (one for
+each group of parallel fingers, with m and mult set to the group's count). The level above
+(``netlist/ccmilfd.spice``), with the bias and injection-load resistors, the gate-oxide tank
+capacitors and the bias capacitors, stays a schematic, as do the coils and the trim banks.
 
 The cell is 43.85 um by 26.57 um (1165 um2). The I half is drawn and mirrored into the Q half, and the
 only difference between the halves is where the vias land on the shielded met3 bus that carries I and
@@ -1105,8 +1106,8 @@ drivers, and stays a schematic.
 The cell is 74.2 um by 72.3 um (5365 um2). The tail, the cascode, the core pair and the four bank
 switches sit on the axis, and the varactors with their gate resistors, the coupling MIMs and the bank
 bits are mirrored either side. One met4 sheet joins every MIM top plate of a side to its tank node.
-Fingers are as wide as each device's role allows, so the extraction holds 120 MOS devices (design
-notes, Finger widths of the drawn core).
+Fingers are as wide as each device's role allows, so Magic's extraction holds 120 MOS fingers (design
+notes, Finger widths of the drawn core), which the benches simulate as 28 instances in the same way.
 
 .. list-table::
    :header-rows: 1
@@ -1123,7 +1124,7 @@ notes, Finger widths of the drawn core).
      - 66.5, 106.6
 
 These figures are from the extraction of the clean-clone ``signoff run signoff/vco_core.toml`` of
-66dc993, 702.5 fF in all. About half of each varactor gate's figure is the met3 to met4 overlap that
+92cc12e, 702.5 fF in all. About half of each varactor gate's figure is the met3 to met4 overlap that
 Magic counts over a MIM's plates beside the MIM device.
 
 .. image:: vco_layout.png

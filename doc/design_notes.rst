@@ -758,7 +758,11 @@ Every finger of a drawn core a transistor
    curves moved by 1 to 2.4 MHz (code 8 at 0.85 V: 4.7686 against 4.7707 GHz), and the band search
    at tt picked code 7 where it had picked 8 (cover margin 175.2 against 193.4 MHz). A single
    instance of the summed width would not do: the kit's models put a fixed body resistance in each
-   instance, and their model bins are chosen by width.
+   instance, and their model bins are chosen by width. The clean-clone CI run of 92cc12e took 113.1
+   core-minutes of CPU and 2623 s against 196.9 core-minutes and 4492 s for 66dc993, with every row
+   met as before. The quadrature error's 3 sigma over its 30 samples moved from -1.178 to +1.040 to
+   -1.331 to +1.351 degrees, because each merged group takes one mismatch draw where each finger took
+   its own, so every sample is a different one with the same spread in principle.
 
 Progress of make loop
    ``signoff sim`` keeps a bench's output in its command.log and prints the figures only at the end,

@@ -10,8 +10,8 @@ detector watches the quadrature. SystemVerilog logic on a 75 MHz clock from the 
 the CCMILFD, searches the VCO band, closes the loop and watches lock and the reference. The supply is
 1.8 V within 5%, over -40 to 125 C. Every circuit is a hand-written SPICE subcircuit on the SKY130
 PDK, simulated in ngspice 45. The CCMILFD core and the VCO core are drawn by gdstk scripts
-(`layout/`), pass Magic DRC and netgen LVS, and their extracted netlists replace their schematics in
-every bench that holds them. The
+(`layout/`), pass Magic DRC and netgen LVS, and their extracted netlists, with parallel fingers merged,
+replace their schematics in every bench that holds them. The
 logic goes through the kit's stock OpenROAD flow, and the integrated jitter is an estimate from
 `.noise` and the impulse sensitivity functions of the VCO, the CCMILFD and the dividers. The reference
 manual is `doc/datasheet.rst`.
@@ -30,7 +30,7 @@ manual is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure in the table comes from one run of `.ci/run` on a clean clone of commit 66dc993 (8 cores,
+Every figure in the table comes from one run of `.ci/run` on a clean clone of commit 92cc12e (8 cores,
 empty HOME), which ran `signoff run signoff/ccmilfd_core.toml` and `signoff run signoff/vco_core.toml`
 (each drawn core alone), both with the verdict SIGNOFF PASS, and `signoff run signoff/davquad.toml`,
 with the verdict SIGNOFF OPEN: the only row that fails, quadrature_error_trimmed, stands on
@@ -48,26 +48,26 @@ the design, which no row of the sign-off catches, stand on `signoff/pending` too
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| vco_covers_4g80 | at least 0 | MHz | 193.4 | 152.2 | 139.2 | vco | schematic, extracted ccmilfd_core, vco_core |
-| vco_band_4g68_4g92 | at least 120 | MHz | 193.4 | 152.2 | 139.2 | vco | schematic, extracted ccmilfd_core, vco_core |
-| vco_bank_overlap | at least 30 | % | 619.2 | 557.8 | 588.1 | vco | schematic, extracted ccmilfd_core, vco_core |
+| vco_covers_4g80 | at least 0 | MHz | 175.2 | 151.7 | 139.4 | vco | schematic, extracted ccmilfd_core, vco_core |
+| vco_band_4g68_4g92 | at least 120 | MHz | 175.2 | 151.7 | 139.4 | vco | schematic, extracted ccmilfd_core, vco_core |
+| vco_bank_overlap | at least 30 | % | 618.6 | 560.3 | 584.8 | vco | schematic, extracted ccmilfd_core, vco_core |
 | ilfd_lock_low | at most 4.7 | GHz | 4.589 | 4.639 | 4.551 | ilfd | schematic, extracted ccmilfd_core |
 | ilfd_lock_high | at least 4.9 | GHz | 5.031 | 4.963 | 5.09 | ilfd | schematic, extracted ccmilfd_core |
-| quadrature_error | at least -3, at most 3 (3sigma of 30 samples) | deg | -1.178 to 1.04 | samples at tt | samples at tt | quad | schematic, extracted ccmilfd_core |
-| quadrature_error_stretch (stretch) | at least -1.5, at most 1.5 (3sigma of 30 samples) | deg | -1.178 to 1.04 | samples at tt | samples at tt | quad | schematic, extracted ccmilfd_core |
-| reference_spur | at most -42 | dBc | -81.28 | -74.5 | -81.17 | pump | schematic, extracted vco_core |
-| jitter | at most 1.5 | ps | 0.3135 | 0.3991 | 0.252 | model | model, estimate from .noise and the ISF |
-| jitter_stretch (stretch) | at most 1.2 | ps | 0.3135 | 0.3991 | 0.252 | model | model, estimate from .noise and the ISF |
-| cold_start | at most 30 | us | 14.36 | 14.37 | 14.39 | model | model |
-| loss_of_reference_flag | at most 16 | periods | 11.2 | 9.206 | 11.39 | model | model |
+| quadrature_error | at least -3, at most 3 (3sigma of 30 samples) | deg | -1.331 to 1.351 | samples at tt | samples at tt | quad | schematic, extracted ccmilfd_core |
+| quadrature_error_stretch (stretch) | at least -1.5, at most 1.5 (3sigma of 30 samples) | deg | -1.331 to 1.351 | samples at tt | samples at tt | quad | schematic, extracted ccmilfd_core |
+| reference_spur | at most -42 | dBc | -81.71 | -74.15 | -81.92 | pump | schematic, extracted vco_core |
+| jitter | at most 1.5 | ps | 0.3133 | 0.399 | 0.2521 | model | model, estimate from .noise and the ISF |
+| jitter_stretch (stretch) | at most 1.2 | ps | 0.3133 | 0.399 | 0.2521 | model | model, estimate from .noise and the ISF |
+| cold_start | at most 30 | us | 14.36 | 14.38 | 14.37 | model | model |
+| loss_of_reference_flag | at most 16 | periods | 11.2 | 7.167 | 9.32 | model | model |
 | gated_output_pulse | at least 45 | % | 49.48 | 48.45 | 49.7 | gate | schematic |
 | power | at most 40 | mW | 37.32 | n/a | n/a | loop | schematic, extracted ccmilfd_core, vco_core |
 | lock_count_typical | 320 | cycles | 320 | n/a | n/a | loop | schematic, extracted ccmilfd_core, vco_core |
-| lock_correction_typical | at most 0.8 | ratio | 0.1084 | n/a | n/a | loop | schematic, extracted ccmilfd_core, vco_core |
+| lock_correction_typical | at most 0.8 | ratio | 0.1039 | n/a | n/a | loop | schematic, extracted ccmilfd_core, vco_core |
 | lock_count | 320 | cycles | 320 | 320 | 320 | loop | schematic, extracted ccmilfd_core, vco_core |
-| lock_correction | at most 0.8 | ratio | 0.1084 | 0.0992 | 0.328 | loop | schematic, extracted ccmilfd_core, vco_core |
-| settled_lock | at most 50 | ps | 10.13 | 22.44 | 11.04 | loop | settling run |
-| model_agreement | at most 20 | % | 14.54 | 13.28 | 1.94 | loop | model against settling run |
+| lock_correction | at most 0.8 | ratio | 0.1039 | 0.0961 | 0.3226 | loop | schematic, extracted ccmilfd_core, vco_core |
+| settled_lock | at most 50 | ps | 10.18 | 22.54 | 11.07 | loop | settling run |
+| model_agreement | at most 20 | % | 14.88 | 13.55 | 1.85 | loop | model against settling run |
 | logic_bench | at most 0 | failures | 0 | n/a | n/a | logic | RTL |
 | logic_reset | at most 0 | outputs | 0 | n/a | n/a | logic | RTL |
 | flow_routing | at most 0 | violations | 0 | n/a | n/a | flow | RTL through the flow |
@@ -86,8 +86,8 @@ the design, which no row of the sign-off catches, stand on `signoff/pending` too
 | gated_output_notch | at least 75 | mV | 123.4 | 112.5 | 119.2 | gate | schematic |
 | gated_output_notch_slow_cold | at least 75 | mV | n/a | 131.3 | n/a | gate | schematic |
 | gated_output_notch_fast_hot | at least 75 | mV | n/a | n/a | 110 | gate | schematic |
-| model_phase_margin | at least 45 | deg | 61.48 | 56.59 | 62.29 | model | model |
-| model_phase_margin_typical | at least 45 | deg | 61.48 | n/a | n/a | model | model |
+| model_phase_margin | at least 45 | deg | 61.55 | 56.63 | 62.32 | model | model |
+| model_phase_margin_typical | at least 45 | deg | 61.55 | n/a | n/a | model | model |
 | ilfd_swing | at least 0.5 | V | 0.7198 | 0.7081 | 0.681 | ilfd | schematic, extracted ccmilfd_core |
 | divider_points | at most 0 | points | 0 | 0 | 0 | dividers | schematic |
 | divider_points_typical | at most 0 | points | 0 | n/a | n/a | dividers | schematic |
@@ -96,30 +96,30 @@ the design, which no row of the sign-off catches, stand on `signoff/pending` too
 | monitor_flag | at most 0 | decisions | 0 | 0 | 0 | monitor | schematic |
 | monitor_rotation | at most 0 | samples | 0 | 0 | 0 | monitor | schematic |
 | pump_closing | at least 1 | flag | 1 | 1 | 1 | pump | schematic, extracted vco_core |
-| pump_closing_lag | at most 100 | ps | 9.582 | 1.881 | 6.881 | pump | schematic, extracted vco_core |
+| pump_closing_lag | at most 100 | ps | 9.537 | 1.987 | 6.805 | pump | schematic, extracted vco_core |
 | pump_closing_lead | at least 1 | flag | 1 | 1 | 1 | pump | schematic, extracted vco_core |
 | gated_output_pulse_typical | at least 45 | % | 49.48 | n/a | n/a | gate | schematic |
 | driver_swing_fast_hot | at least 300 | mV | n/a | n/a | 307.8 | gate | schematic |
 | gated_output_pulse_slow_cold | at least 45 | % | n/a | 49.44 | n/a | gate | schematic |
 | ilfd_device_voltage | at most 1.95 | V | 1.812 | 1.72 | 1.908 | ilfd | schematic, extracted ccmilfd_core |
-| vco_device_voltage | at most 1.95 | V | 1.855 | 1.801 | 1.928 | vco | schematic, extracted ccmilfd_core, vco_core |
+| vco_device_voltage | at most 1.95 | V | 1.854 | 1.8 | 1.928 | vco | schematic, extracted ccmilfd_core, vco_core |
 | locked_swing | at least 0.5 | V | 0.7198 | 0.7081 | 0.681 | core | extracted |
-| core_band | at least 120 | MHz | 209 | 175.8 | 151.9 | core | extracted |
+| core_band | at least 120 | MHz | 209.2 | 175.3 | 151.9 | core | extracted |
 
 The ten-cycle runs (bench `loop`) hold the whole top netlist as transistors, with both extracted
 cores, both drivers ungated into 100 ohm and the monitor on. Each starts from the band code that the
 bench's own band search finds (8, 7 and 10 at tt, ss_hot and ff_cold) and the trim code of the bench's
 own table (4, 4 and 3, where the ilfd bench now picks 4, 5 and 2; the CCMILFD locks at either), with
-vctrl preset from two open-loop runs of the same deck (0.918, 0.884 and 0.903 V).
-The reference starts ahead of the feedback by 249.9, 250.6 and 249.7 ps, and the error after ten
-periods was 27.1, 24.9 and 81.9 ps. The settling runs (same bench) keep the transistor bias, reference
+vctrl preset from two open-loop runs of the same deck (0.920, 0.886 and 0.905 V).
+The reference starts ahead of the feedback by 249.9, 250.5 and 249.7 ps, and the error after ten
+periods was 26.0, 24.1 and 80.6 ps. The settling runs (same bench) keep the transistor bias, reference
 buffer, PFD, pump, filter and last TSPC stage, and replace the VCO, CCMILFD and feedback divider by a
 behavioural chain fitted in the same bench from block runs at the corner, with the measured lags of the
 varactor bias. They start 250 ps late and run 160 reference periods, and the largest error over the
 last 20 periods is the settled_lock figure. The model, fitted from the same block runs, is run on the
 same phase step, and model_agreement is the largest difference between the two, over the periods
 until the settling run is within 10% of its start, as a share of the start error.
-`doc/lock_transient.png` shows both runs at tt. The model's ten-cycle ratio (0.272, 0.243 and 0.361)
+`doc/lock_transient.png` shows both runs at tt. The model's ten-cycle ratio (0.274, 0.244 and 0.362)
 is more than twice the transistors' at tt and ss_hot, with the cause open (design notes, Ten-cycle run
 against the model).
 
@@ -133,12 +133,12 @@ the flow's:
 
 | Block | Figure | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| vco | band picked, vctrl at 4.80 GHz | 8, 0.902 V | 7, 0.873 V | 9, 0.817 V | vco |
-| vco | gain at the lock point, static and 4 to 8 ns after a step | 563, 513 MHz/V | 514, 453 MHz/V | 480, 458 MHz/V | vco |
-| vco | varactor wells on vctrl | 0.71 pF | 0.67 pF | 0.85 pF | vco |
-| vco | tank swing at the lock point, and over the picked code's window | 1.26 V, 1.19 to 1.33 V | 1.13 V, 1.06 to 1.19 V | 1.33 V, 1.28 to 1.43 V | vco |
-| vco | largest gate-source, gate-drain or drain-source voltage, all codes | 1.855 V | 1.801 V | 1.928 V | vco |
-| vco | largest gate to bulk | 2.60 V | 2.48 V | 2.73 V | vco |
+| vco | band picked, vctrl at 4.80 GHz | 7, 0.800 V | 7, 0.878 V | 9, 0.820 V | vco |
+| vco | gain at the lock point, static and 4 to 8 ns after a step | 555, 522 MHz/V | 511, 446 MHz/V | 479, 454 MHz/V | vco |
+| vco | varactor wells on vctrl | 0.78 pF | 0.67 pF | 0.85 pF | vco |
+| vco | tank swing at the lock point, and over the picked code's window | 1.28 V, 1.22 to 1.37 V | 1.14 V, 1.06 to 1.19 V | 1.34 V, 1.28 to 1.44 V | vco |
+| vco | largest gate-source, gate-drain or drain-source voltage, all codes | 1.854 V | 1.800 V | 1.928 V | vco |
+| vco | largest gate to bulk | 2.61 V | 2.47 V | 2.74 V | vco |
 | vco | supply current at the lock point | 2.87 mA | 2.76 mA | 2.96 mA | vco |
 | ccmilfd | trim code picked, residual | 4, +0.27% | 5, +0.16% | 2, +0.15% | ilfd |
 | ccmilfd | largest trim step | 0.88% | 1.07% | 0.75% | ilfd |
@@ -154,8 +154,8 @@ the flow's:
 | cp | net charge over 300 uA times the error, 20 ps to 1 ns | 0.90 to 1.01 | 0.91 to 0.99 | 0.89 to 1.00 | pump |
 | cp | vpreset, its Thevenin resistance | 0.847 V, 3.9 kohm | 0.805 V, 4.6 kohm | 0.889 V, 3.3 kohm | pump |
 | loop | net charge at zero error, model bench's pump table | -1.2 fC | +1.1 fC | -0.3 fC | model |
-| loop | bandwidth and phase margin at the fitted lock point | 2.69 MHz, 61.5 deg | 2.77 MHz, 56.6 deg | 2.23 MHz, 62.3 deg | model |
-| loop | ten-cycle ratio of the model, against the transistors | 0.269, 0.108 | 0.244, 0.099 | 0.358, 0.328 | model, loop |
+| loop | bandwidth and phase margin at the fitted lock point | 2.68 MHz, 61.5 deg | 2.77 MHz, 56.6 deg | 2.22 MHz, 62.3 deg | model |
+| loop | ten-cycle ratio of the model, against the transistors | 0.271, 0.104 | 0.245, 0.096 | 0.359, 0.323 | model, loop |
 | logic | standard-cell area, power in lock at tt and with the tool's default activity (routed) | 30710 um2, 1.078 mW, 2.96 mW | n/a | n/a | flow |
 
 The CCMILFD holds at every corner and at every crossing of the specification's ranges. The design aims
@@ -164,11 +164,11 @@ Margins of the moved edges, low and high, from the ilfd bench (schematic with th
 
 | Condition | Trim code | Moved edges | Margins | Run |
 |---|---|---|---|---|
-| tt | 4 | 4.589, 5.031 GHz | 111, 131 MHz | CI run of 66dc993 |
-| ss_hot | 5 | 4.639, 4.963 GHz | 61, 63 MHz | CI run of 66dc993 |
-| ff_cold | 2 | 4.551, 5.090 GHz | 149, 190 MHz | CI run of 66dc993 |
-| ss, 1.71 V, -40 C, slow passives | 4 | 4.588, 5.045 GHz | 112, 145 MHz | CI run of 66dc993 |
-| ff, 1.71 V, 125 C, fast passives | 2 | 4.612, 4.979 GHz | 88, 79 MHz | CI run of 66dc993 |
+| tt | 4 | 4.589, 5.031 GHz | 111, 131 MHz | CI run of 92cc12e |
+| ss_hot | 5 | 4.639, 4.963 GHz | 61, 63 MHz | CI run of 92cc12e |
+| ff_cold | 2 | 4.551, 5.090 GHz | 149, 190 MHz | CI run of 92cc12e |
+| ss, 1.71 V, -40 C, slow passives | 4 | 4.588, 5.045 GHz | 112, 145 MHz | CI run of 92cc12e |
+| ff, 1.71 V, 125 C, fast passives | 2 | 4.612, 4.979 GHz | 88, 79 MHz | CI run of 92cc12e |
 | ss, 1.71 V, 125 C, fast passives | 3 | 4.633, 4.964 GHz | 67, 64 MHz | make crossings on c3f357d |
 | ff, 1.89 V, -40 C, slow passives | 4 | 4.556, 5.082 GHz | 144, 182 MHz | make crossings on c3f357d |
 
@@ -178,12 +178,12 @@ CCMILFD deck lacks the drivers, XOR detectors and rot_det (jitter_sources on `si
 
 | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| total | 0.314 | 0.399 | 0.252 |
+| total | 0.313 | 0.399 | 0.252 |
 | pump | 0.183 | 0.241 | 0.135 |
 | filter resistors | 0.153 | 0.169 | 0.120 |
 | reference buffer | 0.009 | 0.010 | 0.009 |
-| dividers | 0.182 | 0.247 | 0.152 |
-| VCO | 0.088 | 0.105 | 0.084 |
+| dividers | 0.181 | 0.246 | 0.152 |
+| VCO | 0.089 | 0.105 | 0.085 |
 | CCMILFD | 0.023 | 0.027 | 0.021 |
 
 The drawn core's effect on the CCMILFD was compared against its schematic on 010512d (design notes,
@@ -208,32 +208,32 @@ jitter) were drawn from the CI run's build folder by `make plots`, and `doc/layo
 
 ### CI time
 
-The clean-clone run of 66dc993 took 4492 s of wall time on 8 cores and 196.9 core-minutes of CPU
-(user plus system, `times` in `.ci/run`), with two sign-off jobs at once (`JOBS` in the Makefile).
-That misses both the 150 core-minutes that a machine of 2 cores can finish within CI's 120 minutes and
-the 30 minutes of wall time aimed at on 8 cores, and stands on `signoff/pending` (ci_time). The run of
-96cc48f took 113.0 core-minutes and 2692 s. Most of the growth comes with the drawn VCO core, whose
-extraction holds 120 MOS devices where the schematic held 36 instances, in every bench that holds the
-VCO: the loop, model, pump and vco benches charged 6308 s against 2894 s. The vco bench's nine-point
-curves at tt, the vco_core configuration, the locked-state activity run of the flow and a busier
-machine add the rest. The benches printed this CPU time of their own (`doc/cpu.py`, in seconds):
+The clean-clone run of 92cc12e took 113.1 core-minutes of CPU (user plus system, `times` in `.ci/run`)
+and 2623 s of wall time on 8 cores, with two sign-off jobs at once (`JOBS` in the Makefile). That is
+inside the 150 core-minutes that a machine of 2 cores can finish within CI's 120 minutes, but over the
+30 minutes of wall time aimed at on 8 cores (ci_time on `signoff/pending`). The run of 66dc993 had
+taken 196.9 core-minutes and 4492 s, because Magic writes every gate finger of a drawn core as a
+transistor of its own. Every configuration now simulates each core's extraction with its parallel
+fingers as one instance each (m and mult of the kit's device, `layout/merge_fingers.py`, design notes,
+Every finger of a drawn core a transistor), 28 instances for the VCO core's 120 fingers and 14 for the
+CCMILFD core's 69. The benches printed this CPU time of their own (`doc/cpu.py`, in seconds):
 
 | Bench | tt | ss_hot | ff_cold | Crossing rows |
 |---|---|---|---|---|
-| loop | 898 | 889 | 975 | |
-| ilfd | 327 | 331 | 358 | 269 (ss, -40 C), 319 (ff, 125 C, 1.71 V) |
-| quad, 30 samples | 1180 | | | |
-| model | 472 | 516 | 468 | |
-| flow | 839 | | | |
-| vco | 722 | 305 | 271 | |
-| pump | 257 | 235 | 300 | |
-| dividers | 76 | 83 | 91 | |
-| core (ccmilfd_core.toml) | 45 | 53 | 46 | |
-| core (vco_core.toml) | 64 | 56 | 64 | |
-| logic | 102 | | | |
+| loop | 570 | 564 | 541 | |
+| ilfd | 206 | 196 | 204 | 244 (ss, -40 C), 203 (ff, 125 C, 1.71 V) |
+| quad, 30 samples | 710 | | | |
+| model | 204 | 215 | 201 | |
+| flow | 826 | | | |
+| vco | 215 | 90 | 88 | |
+| pump | 105 | 107 | 108 | |
+| dividers | 68 | 66 | 62 | |
+| core (ccmilfd_core.toml) | 34 | 30 | 32 | |
+| core (vco_core.toml) | 28 | 25 | 25 | |
+| logic | 82 | | | |
 
-They add up to 10612 s (177 core-minutes). The gate, monitor and bias decks print no CPU time; the
-rest (about 20 core-minutes) went to those decks, the four faults' reruns (438 s of wall time, the
+They add up to 6050 s (101 core-minutes). The gate, monitor and bias decks print no CPU time; the
+rest (about 12 core-minutes) went to those decks, the four faults' reruns (183 s of wall time, the
 model bench at tt among them), DRC, LVS, extraction of both cores, pytest and signoff itself.
 
 ## Set-up and use
