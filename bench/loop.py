@@ -32,8 +32,9 @@ WINDOW = (0.4, 1.3)
 EARLY_WINDOW = (4e-9, 8e-9)
 EARLY_TOLERANCE = 1e6
 
-# trim codes at each corner, a table that lags the ilfd bench's picks (5 at ss_hot and 2 at ff_cold). The band code and the vctrl around which the open-loop runs search
-# come from the bench's own band search, because the bank moves with the drawn core
+# trim codes at each corner, a table that lags the ilfd bench's picks (5 at ss_hot and 2 at ff_cold); the band code
+# and the vctrl around which the open-loop runs search come from the bench's own band search, because the bank moves
+# with the drawn core
 TRIMS = {"tt": 4, "ss_hot": 4, "ff_cold": 3}
 TOPS = {"transistor": ["netlist/vco.spice", "netlist/ccmilfd.spice", "netlist/davquad.spice"],
         "behavioural": ["bench/behavioural/oscillator_chain.spice", "bench/behavioural/davquad_behavioural.spice"]}

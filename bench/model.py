@@ -44,10 +44,10 @@ ILFD_STEP = 5e-12
 # 20 ps steps hold every pulse's charge within about 1 fC of a 10 ps run
 PUMP_STEP = 20e-12
 SMALLEST_SWING = 1.0
-# the gain step: two copies of the VCO on their coils held at the lock point, one of them stepped down by GAIN_DELTA
-# at GAIN_STEP_AT, and a short run held GAIN_DELTA below for the static gain. The two copies start alike, so the
-# start-up drops out of their difference. The step is that of the ten-cycle run, because at 8 ps the trapezoidal
-# rule slows the gates' recovery threefold
+# the gain step: two copies of the VCO on their coils, each loaded by its own CCMILFD, held at the lock point, one of
+# them stepped down by GAIN_DELTA at GAIN_STEP_AT, and a short run held GAIN_DELTA below for the static gain. The two
+# copies start alike, so the start-up drops out of their difference. The step is that of the ten-cycle run, because
+# at 8 ps the trapezoidal rule slows the gates' recovery threefold
 GAIN_DELTA = 0.03
 GAIN_STEP = 4e-12
 GAIN_STATIC = (2.5e-9, 4e-9)
@@ -163,23 +163,36 @@ class Bench:
         lines += [f"cw_tank{tag}_p tank{tag}_p 0 15f", f"cw_tank{tag}_n tank{tag}_n 0 15f"]
         return lines
 
-    def ilfd_lines(self, trim, chain=True, outputs=True):
+    def ilfd_lines(self, trim, chain=True, outputs=True, tag=""):
         """The CCMILFD with its coils and trims, loaded as in the top by the divider chain, the dummy load and, with
-        outputs, both drivers' input stages, both XOR detectors and the rotation detector."""
+        outputs, both drivers' input stages, both XOR detectors and the rotation detector. A tag adds a second copy,
+        loaded by its first divider alone, on the tank of the VCO copy with the same tag."""
+        if tag and (chain or outputs):
+            raise BenchError("a tagged CCMILFD carries its first divider alone")
         lines = []
-        for bit in range(3):
-            lines += self.level(f"trim{bit}", self.vdd * ((trim >> bit) & 1))
+        if not tag:
+            for bit in range(3):
+                lines += self.level(f"trim{bit}", self.vdd * ((trim >> bit) & 1))
         for node in ("ib_ilfd", "ib_div1", "ib_div2", "ib_dummy", "ib_c2c", "ib_drvi", "ib_drvq", "ib_xori", "ib_xorq"):
-            lines.append(self.bias(node))
-        lines.append(self.instance("ilfd", "ccmilfd", {
-            "tank_p": "tank_p", "tank_n": "tank_n", "i_p": "i_p", "i_n": "i_n", "q_p": "q_p",
-            "q_n": "q_n", "ib": "ib_ilfd", "vdd": "vdd", "vss": "0"}))
-        lines += [f"xcoil_i i_p i_n vdd coil {self.coils['xcoil_i']}", f"xcoil_q q_p q_n vdd coil {self.coils['xcoil_q']}"]
-        for side, p, n in (("i", "i_p", "i_n"), ("q", "q_p", "q_n")):
-            lines.append(self.instance(f"trim_{side}", "ilfd_trim", {
+            if not tag or node in ("ib_ilfd", "ib_div1", "ib_dummy"):
+                lines.append(self.bias(node + tag))
+        i_p, i_n, q_p, q_n = (f"{side}{tag}_{pole}" for side in "iq" for pole in "pn")
+        lines.append(self.instance(f"ilfd{tag}", "ccmilfd", {
+            "tank_p": f"tank{tag}_p", "tank_n": f"tank{tag}_n", "i_p": i_p, "i_n": i_n, "q_p": q_p,
+            "q_n": q_n, "ib": f"ib_ilfd{tag}", "vdd": "vdd", "vss": "0"}))
+        lines += [f"xcoil_i{tag} {i_p} {i_n} vdd coil {self.coils['xcoil_i']}",
+                  f"xcoil_q{tag} {q_p} {q_n} vdd coil {self.coils['xcoil_q']}"]
+        for side, p, n in (("i", i_p, i_n), ("q", q_p, q_n)):
+            lines.append(self.instance(f"trim_{side}{tag}", "ilfd_trim", {
                 "trim0": "trim0", "trim1": "trim1", "trim2": "trim2", "p": p, "n": n, "vdd": "vdd", "vss": "0"}))
-        lines += [f"cw_{node} {node} 0 20f" for node in ("i_p", "i_n", "q_p", "q_n")]
-        lines.append(self.instance("dummy", "dummy_load", {"q_p": "q_p", "q_n": "q_n", "ib": "ib_dummy", "vdd": "vdd", "vss": "0"}))
+        lines += [f"cw_{node} {node} 0 20f" for node in (i_p, i_n, q_p, q_n)]
+        lines.append(self.instance(f"dummy{tag}", "dummy_load", {"q_p": q_p, "q_n": q_n, "ib": f"ib_dummy{tag}",
+                                                                 "vdd": "vdd", "vss": "0"}))
+        if tag:
+            lines.append(self.instance(f"div1{tag}", "cml_div2", {"in_p": i_p, "in_n": i_n, "out_p": f"d1{tag}_p",
+                                                                  "out_n": f"d1{tag}_n", "ib": f"ib_div1{tag}",
+                                                                  "vdd": "vdd", "vss": "0"}))
+            return lines
         if outputs:
             lines += self.output_loads()
         if chain:
@@ -271,12 +284,12 @@ class Bench:
         table, step = fit.tuning_table(measured, CENTRE)
         return table, step, sorted(measured)
 
-    def gain_step(self, band, vctrl, name="gain_step"):
+    def gain_step(self, band, trim, vctrl, name="gain_step"):
         """Shares and time constants of the tuning gain's lags behind vctrl at one band and vctrl, and the static
-        gain of the same deck.
+        gain of the same deck. Each VCO copy carries its own CCMILFD with the first divider, as band_run's does.
 
-        Frequencies come from the tank crossings and vctrl is averaged over whole VCO cycles. The decks run with KLU,
-        as the loop bench's do, which cuts the CPU time of the extracted core.
+        Frequencies come from the tank crossings and vctrl is averaged over whole VCO cycles. The decks stay on the
+        default solver, because KLU stops with a segmentation fault on the VCO loaded by the CCMILFD.
         """
         runs = {name: (GAIN_STOP, {"": f"dc {vctrl:.6f}", "_b": f"dc {vctrl:.6f} ac 1"}),
                 f"{name}_static": (GAIN_STATIC[1], {"": f"dc {vctrl - GAIN_DELTA:.6f}"})}
@@ -286,9 +299,11 @@ class Bench:
             for tag, source in sources.items():
                 node = f"vctrl{tag}"
                 lines += self.vco_lines(band, vctrl=node, tag=tag)
+                lines += self.ilfd_lines(trim, chain=False, outputs=False, tag=tag)
                 lines += [f"vtune{tag} tune{tag}_level 0 {source}", f"rtune{tag} tune{tag} {node} 100",
-                          f"cw_{node} {node} 0 15f", f"ikick{tag} 0 tank{tag}_p pwl(0 0 20p 1m 200p 1m 220p 0)"]
-            lines += ["vstep tune tune_level 0", ".option klu"]
+                          f"cw_{node} {node} 0 15f", f"ikick{tag} 0 tank{tag}_p pwl(0 0 20p 1m 200p 1m 220p 0)",
+                          f"ikick_i{tag} 0 i{tag}_p pwl(0 0 20p 1m 170p 1m 190p 0)"]
+            lines.append("vstep tune tune_level 0")
             vectors = ["tank", "vctrl"]
             analysis = [f"tran {GAIN_STEP:.1e} {stop:.4e} 0 {GAIN_STEP:.1e}", "set wr_singlescale",
                         "let tank = v(tank_p) - v(tank_n)"]
@@ -676,7 +691,7 @@ def loop_figures(bench, trim):
     print(f"vco_lock_band = {band}")
     print(f"vco_lock_vctrl_v = {vctrl:.4f}")
     print(f"vco_gain_mhz_per_v = {gain / 1e6:.1f}")
-    response = bench.gain_step(band, vctrl)
+    response = bench.gain_step(band, trim, vctrl)
     lags = response["lags"]
     print(f"vco_gate_share = {response['share']:.4f}")
     print(f"vco_gate_ns = {response['tau'] * 1e9:.2f}")

@@ -272,6 +272,8 @@ def pick_band(bench, trim, report=None):
     if report:
         report(f"band search done, band {chosen} ({probes[chosen] / 1e9:.4f} GHz at {CENTRE} V), vctrl guess {guess:.3f} V")
     return chosen, guess
+
+
 def chain_delay(bench, waves, frequency):
     """Delay from a tank crossing to fb, modulo one VCO period, and fb's rising edge from 10 to 90%."""
     tank = [edge for edge in measure.crossings(*waves["tank"], 0.0) if edge >= CHAIN_START]
@@ -310,7 +312,7 @@ def chain_fit(bench, band, trim, guess):
     lock, coefficients = tuning_curve(points, guess)
     residual = max(abs(fit.evaluate(coefficients, vctrl - lock) + VCO_HZ - frequency) for vctrl, frequency in points)
     fast, slow, tau = input_run(bench, band, lock)
-    response = bench.gain_step(band, lock, "settle_gain_step")
+    response = bench.gain_step(band, trim, lock, "settle_gain_step")
     gate_share, gate_tau, bias_share, bias_tau = (response[key] for key in ("share", "tau", "slow", "bias_tau"))
     (low_hz, low_delay), (chain_hz, chain_delay) = delays
     slope = (chain_delay - near(low_delay, chain_delay, 1 / low_hz)) / (chain_hz - low_hz)

@@ -45,9 +45,9 @@ STOP = 4e-9
 GAIN_DELTA = 0.03
 
 # the capacitance run steps vctrl down by two gain deltas and integrates the charge through the source resistor.
-# the varactor gates first follow the step by about a quarter and return to their bias over some 10 ns, drawing
-# charge through vctrl meanwhile, so the run lasts 30 ns; the frequency 4 to 8 ns after the step gives the gain
-# before the gates have returned
+# the varactor gates first follow the step through the varactors' own capacitance and return to their bias over
+# some 10 ns, drawing charge through vctrl meanwhile, so the run lasts 30 ns; the frequency 4 to 8 ns after the step
+# gives the gain before the gates have returned
 CAPACITANCE_STOP = 30e-9
 GAIN_FAST = (4e-9, 8e-9)
 

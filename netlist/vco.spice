@@ -7,7 +7,8 @@ xcore tank_p tank_n vctrl ib bias_hi bias_lo band0_on band1_on band2_on band3_on
 + band0_b band1_b band2_b band3_b vss vco_core
 
 * mirror reference, 20 uA
-* w = 2.2 against the tail's 280: its 28 um fingers draw about 5% more a um than a 2 um device, so 140:1 would run 3.1 mA
+* w = 2.2 against the tail's 280: with a 2 um reference the vco drew 3.16 mA at tt where 2.66 mA was planned, about
+* 5% of it from the 28 um fingers' narrow-width shift and the rest with the oscillation
 xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xcdec_ib ib vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

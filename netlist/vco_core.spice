@@ -15,9 +15,10 @@ xcore_n tank_n tank_p tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6 ad=6
 * 2.8 mA from the 20 uA reference, about 1.3 V peak at 4.8 GHz
 * 28 um fingers, so the extracted netlist holds 10 devices rather than 140
 xtail foot ib vss vss sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=10 ad=81.2 as=81.2 pd=565.8 ps=565.8
-* the tail node follows the higher gate less a threshold, near vdd + A - 0.6 V; the cascode at bias_hi takes all
-* but about 0.4 V of it (the foot), so both stay inside the vco bench's 1.95 V
-* seven 20 um fingers
+* cascode at bias_hi, seven 20 um fingers at minimum length: 140 um carries the 2.8 mA at about 0.88 V of
+* gate-source, which sets the foot at 0.35 to 0.49 V over the corners. the pair's source rises to 1.1 V at tt and
+* 1.2 V at ff_cold on the swing, so neither tail device sees more than about 0.75 V (vco bench waveforms, CI run
+* of 92cc12e)
 xcasc tail bias_hi foot vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=7 ad=40.6 as=40.6 pd=284.06 ps=284.06
 
 * varactors

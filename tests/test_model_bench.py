@@ -77,3 +77,37 @@ def test_tuning_walks_from_a_stale_guess_either_way(corner, expected):
     _, _, measured = stepped_bench(corner, runs).tuning(4)
     assert runs == expected
     assert {7, 8} <= set(measured)
+
+
+def lines_bench():
+    from pathlib import Path
+
+    from model import Bench, subckt_ports
+
+    root = Path(__file__).resolve().parent.parent
+    bench = object.__new__(Bench)
+    bench.vdd = 1.8
+    bench.ports = {}
+    for name in ("ccmilfd", "vco", "ilfd_trim", "dummy_load", "cml_div2"):
+        bench.ports |= subckt_ports(root / "netlist" / f"{name}.spice")
+    bench.coils = {"xcoil_vco": "l=2.6n", "xcoil_i": "l=15n", "xcoil_q": "l=15n"}
+    return bench
+
+
+def test_tagged_ccmilfd_sits_on_its_own_vco_copy():
+    bench = lines_bench()
+    plain = bench.ilfd_lines(4, chain=False, outputs=False)
+    tagged = bench.ilfd_lines(4, chain=False, outputs=False, tag="_b")
+    [core] = [line for line in tagged if line.startswith("xilfd_b ")]
+    assert core.split()[1:3] == ["tank_b_p", "tank_b_n"] and "i_b_p" in core.split()
+    # the copy shares the trim levels and has a bias current of its own for each block it holds
+    assert not any(line.startswith("vtrim") for line in tagged)
+    assert sum(line.startswith("vtrim") for line in plain) == 3
+    assert {line.split()[0] for line in tagged if line.startswith("i")} == {"iib_ilfd_b", "iib_div1_b", "iib_dummy_b"}
+    names = [line.split()[0] for line in plain + tagged]
+    assert len(names) == len(set(names))
+    assert any(line.startswith("xdiv1_b i_b_p i_b_n") for line in tagged)
+    with pytest.raises(BenchError):
+        bench.ilfd_lines(4, chain=True, outputs=False, tag="_b")
+    with pytest.raises(BenchError):
+        bench.ilfd_lines(4, chain=False, outputs=True, tag="_b")
