@@ -25,7 +25,7 @@ is 1.8 V within 5%, over -40 to 125 C, on the SKY130 PDK.
 Performance
 -----------
 
-Every figure in this table comes from one clean-clone run of ``.ci/run`` on commit 92cc12e (8 cores,
+Every figure in this table comes from one clean-clone run of ``.ci/run`` on commit 78092ce (8 cores,
 empty HOME), which ran ``signoff run`` on ``signoff/ccmilfd_core.toml``, ``signoff/vco_core.toml`` and
 ``signoff/davquad.toml``, and was printed from their ``spec/values.csv`` by ``python3 doc/results.py
 --rst``. Source says where each figure comes from: the schematic, the schematic with the extracted cores
@@ -52,18 +52,18 @@ its stretch row quadrature_error_trimmed_stretch is not measured for the same re
    "quadrature_error", "at least -3, at most 3 (3sigma of 30 samples)", "deg", "-1.331 to 1.351", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core"
    "quadrature_error_stretch (stretch)", "at least -1.5, at most 1.5 (3sigma of 30 samples)", "deg", "-1.331 to 1.351", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core"
    "reference_spur", "at most -42", "dBc", "-81.71", "-74.15", "-81.92", "pump", "schematic, extracted vco_core"
-   "jitter", "at most 1.5", "ps", "0.3133", "0.399", "0.2521", "model", "model, estimate from .noise and the ISF"
-   "jitter_stretch (stretch)", "at most 1.2", "ps", "0.3133", "0.399", "0.2521", "model", "model, estimate from .noise and the ISF"
+   "jitter", "at most 1.5", "ps", "0.3138", "0.3998", "0.2523", "model", "model, estimate from .noise and the ISF"
+   "jitter_stretch (stretch)", "at most 1.2", "ps", "0.3138", "0.3998", "0.2523", "model", "model, estimate from .noise and the ISF"
    "cold_start", "at most 30", "us", "14.36", "14.38", "14.37", "model", "model"
-   "loss_of_reference_flag", "at most 16", "periods", "11.2", "7.167", "9.32", "model", "model"
+   "loss_of_reference_flag", "at most 16", "periods", "11.2", "7.168", "9.32", "model", "model"
    "gated_output_pulse", "at least 45", "%", "49.48", "48.45", "49.7", "gate", "schematic"
    "power", "at most 40", "mW", "37.32", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core, vco_core"
    "lock_count_typical", "320", "cycles", "320", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core, vco_core"
    "lock_correction_typical", "at most 0.8", "ratio", "0.1039", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core, vco_core"
    "lock_count", "320", "cycles", "320", "320", "320", "loop", "schematic, extracted ccmilfd_core, vco_core"
    "lock_correction", "at most 0.8", "ratio", "0.1039", "0.0961", "0.3226", "loop", "schematic, extracted ccmilfd_core, vco_core"
-   "settled_lock", "at most 50", "ps", "10.18", "22.54", "11.07", "loop", "settling run"
-   "model_agreement", "at most 20", "%", "14.88", "13.55", "1.85", "loop", "model against settling run"
+   "settled_lock", "at most 50", "ps", "10.14", "22.51", "11.07", "loop", "settling run"
+   "model_agreement", "at most 20", "%", "14.23", "13.39", "1.86", "loop", "model against settling run"
    "logic_bench", "at most 0", "failures", "0", "n/a", "n/a", "logic", "RTL"
    "logic_reset", "at most 0", "outputs", "0", "n/a", "n/a", "logic", "RTL"
    "flow_routing", "at most 0", "violations", "0", "n/a", "n/a", "flow", "RTL through the flow"
@@ -82,8 +82,8 @@ its stretch row quadrature_error_trimmed_stretch is not measured for the same re
    "gated_output_notch", "at least 75", "mV", "123.4", "112.5", "119.2", "gate", "schematic"
    "gated_output_notch_slow_cold", "at least 75", "mV", "n/a", "131.3", "n/a", "gate", "schematic"
    "gated_output_notch_fast_hot", "at least 75", "mV", "n/a", "n/a", "110", "gate", "schematic"
-   "model_phase_margin", "at least 45", "deg", "61.55", "56.63", "62.32", "model", "model"
-   "model_phase_margin_typical", "at least 45", "deg", "61.55", "n/a", "n/a", "model", "model"
+   "model_phase_margin", "at least 45", "deg", "61.01", "55.64", "62.17", "model", "model"
+   "model_phase_margin_typical", "at least 45", "deg", "61.01", "n/a", "n/a", "model", "model"
    "ilfd_swing", "at least 0.5", "V", "0.7198", "0.7081", "0.681", "ilfd", "schematic, extracted ccmilfd_core"
    "divider_points", "at most 0", "points", "0", "0", "0", "dividers", "schematic"
    "divider_points_typical", "at most 0", "points", "0", "n/a", "n/a", "dividers", "schematic"
@@ -346,8 +346,8 @@ C3 0.2 pF), to which the VCO's varactor wells add 0.67 to 0.84 pF on vctrl (vco 
      - 532
      - 507
    * - VCO gain at the crossover, with the varactor bias lags (MHz/V)
-     - 553
-     - 520
+     - 551
+     - 515
      - 490
    * - pump charge gain over the first 150 ps (uA)
      - 258
@@ -359,12 +359,12 @@ C3 0.2 pF), to which the VCO's varactor wells add 0.67 to 0.84 pF on vctrl (vco 
      - -0.3
    * - bandwidth (MHz)
      - 2.68
-     - 2.77
+     - 2.75
      - 2.22
    * - phase margin (deg)
-     - 61.5
-     - 56.6
-     - 62.3
+     - 61.0
+     - 55.6
+     - 62.2
    * - cold start to lock (us)
      - 14.4
      - 14.4
@@ -402,12 +402,12 @@ The bench writes them to ``progress.log`` in its run folder, which the make targ
      - 320, 320.035
      - 320, 320.016
    * - settling run: largest error over the last 20 of 160 periods (ps)
-     - 10.2
+     - 10.1
      - 22.5
      - 11.1
    * - model against the settling run (% of the step)
-     - 14.9
-     - 13.6
+     - 14.2
+     - 13.4
      - 1.9
 
 .. image:: lock_transient.png
@@ -425,14 +425,17 @@ about vdd, and the cascode at bias_hi keeps the tail's drain swing off the mirro
 search picks the code nearest 4.80 GHz with vctrl held at vpreset. The vco bench runs every code with
 the coil and the CCMILFD as load, at nine vctrl points from 0.4 to 1.3 V at tt and at both ends and the
 middle of that window at ss_hot and ff_cold, and reports the largest voltage across every device on or
-coupled to the tank (row vco_device_voltage, below 1.95 V). That largest voltage is an on bank switch's
-gate at vdd against its drain, which carries about 40 mV of the bank's ripple. Gate to bulk exceeds it
+coupled to the tank (row vco_device_voltage, below 1.95 V). At tt and ss_hot that largest voltage is
+the gate of an on bit's pull-down at vdd against its bank node, which the tank's ripple takes 54 and
+91 mV below ground, and at ff_cold it is a bank buffer's nfet, its gate at vdd against the gate line of
+an off bit 38 mV below ground. Gate to bulk exceeds it
 on the core pair, whose gates sit at vdd plus the swing, and stands on ``signoff/pending``
 (tank_gate_bulk).
 
-After a step of vctrl the varactor gates first follow it by about a quarter and return to their bias
-through the gate resistors in 8 to 11 ns, and the divider's own share (2 to 3%) returns over 0.6 to
-1.1 us. The model and the settling run carry both lags, fitted at each corner by the model bench.
+After a step of vctrl the varactor gates first follow it through the varactors' own capacitance and
+return to their bias through the gate resistors, a share of 0.14 to 0.16 of the static gain over 9 to
+19 ns, and the divider's own share (1.8 to 3.3%) returns over 0.6 to 1.1 us (model bench, each VCO copy
+loaded by its CCMILFD). The model and the settling run carry both lags, fitted at each corner.
 
 .. list-table:: vco bench, extracted core
    :header-rows: 1
@@ -782,36 +785,36 @@ about 0.01 ps.
      - ss_hot
      - ff_cold
    * - total
-     - 0.3133
-     - 0.3990
-     - 0.2521
+     - 0.3138
+     - 0.3998
+     - 0.2523
    * - pump
      - 0.1831
-     - 0.2409
+     - 0.2407
      - 0.1352
    * - filter resistors
-     - 0.1525
-     - 0.1691
-     - 0.1203
+     - 0.1534
+     - 0.1710
+     - 0.1205
    * - reference buffer
      - 0.0086
      - 0.0096
      - 0.0085
    * - dividers
-     - 0.1812
-     - 0.2463
+     - 0.1811
+     - 0.2461
      - 0.1519
    * - VCO
-     - 0.0889
-     - 0.1053
-     - 0.0851
+     - 0.0894
+     - 0.1064
+     - 0.0852
    * - CCMILFD
      - 0.0232
      - 0.0269
      - 0.0207
    * - L at 100 kHz, 1 MHz, 10 MHz (dBc/Hz)
-     - -116.0, -116.1, -129.3
-     - -114.0, -114.4, -127.8
+     - -116.0, -116.1, -129.4
+     - -114.0, -114.4, -128.1
      - -117.5, -116.9, -131.8
 
 .. image:: phase_noise.png
@@ -887,7 +890,7 @@ The logic's power is read from the routed layout with its extracted parasitics a
 library. The power in lock takes the activity of the RTL bench's typical cold start over four windows
 from one window after lock, annotated on every port, flip-flop output and gate enable (599 pins). The
 power with the tool's default activity has every clock running and every other input toggling at a
-tenth of the fastest clock. The figures below come from the flow bench of the clean-clone CI run of 92cc12e.
+tenth of the fastest clock. The figures below come from the flow bench of the clean-clone CI run of 78092ce.
 
 .. list-table:: flow bench, routed layout
    :header-rows: 1
@@ -1124,7 +1127,7 @@ notes, Finger widths of the drawn core), which the benches simulate as 28 instan
      - 66.5, 106.6
 
 These figures are from the extraction of the clean-clone ``signoff run signoff/vco_core.toml`` of
-92cc12e, 702.5 fF in all. About half of each varactor gate's figure is the met3 to met4 overlap that
+78092ce, 702.5 fF in all. About half of each varactor gate's figure is the met3 to met4 overlap that
 Magic counts over a MIM's plates beside the MIM device.
 
 .. image:: vco_layout.png

@@ -1314,6 +1314,19 @@ CPU time of the gain step
    took 891 s and the model bench 431 s, most of the growth over the 541 and 210 s of the CI run of
    96cc48f coming from the extracted VCO core.
 
+Gain step without the CCMILFD
+   The gain step ran both VCO copies on their coils alone, while every other VCO deck of the model
+   bench and the settling fit carries the CCMILFD. Each copy now carries its own CCMILFD with its
+   trims, dummy load and first divider. KLU stopped that deck with a segmentation fault, as it does on
+   the settling fit's VCO decks, so it runs on the default solver, and its CPU time at tt rose from
+   5.7 to 19 to 22 s. Against the clean-clone CI run of 92cc12e, that of 78092ce reads the gates' lag
+   as 0.145 over 13.9 ns at tt (0.137 over 10.0 ns before), 0.136 over 19.5 ns at ss_hot (0.118 over
+   11.2 ns) and 0.157 over 9.0 ns at ff_cold (0.152 over 8.0 ns). The phase margin is 61.0, 55.6 and
+   62.2 deg (61.6, 56.6 and 62.3 before), and the model's ten-cycle ratio 0.278, 0.255 and 0.362
+   against the transistors' 0.104, 0.096 and 0.323. The pump bench's VCO still runs on its coil alone.
+   Its band search finds its own code for that (Band code of the loop and pump benches), but its gain
+   and the spur figure drawn from it are those of the unloaded VCO (open).
+
 Band code of the loop and pump benches
    The loop bench took band 7 at tt from a table, and the drawn core moves the bank. It now makes the
    band search's own choice: the VCO, loaded by the CCMILFD, is probed at vpreset (0.85 V) from the reset

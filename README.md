@@ -30,7 +30,7 @@ manual is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure in the table comes from one run of `.ci/run` on a clean clone of commit 92cc12e (8 cores,
+Every figure in the table comes from one run of `.ci/run` on a clean clone of commit 78092ce (8 cores,
 empty HOME), which ran `signoff run signoff/ccmilfd_core.toml` and `signoff run signoff/vco_core.toml`
 (each drawn core alone), both with the verdict SIGNOFF PASS, and `signoff run signoff/davquad.toml`,
 with the verdict SIGNOFF OPEN: the only row that fails, quadrature_error_trimmed, stands on
@@ -56,18 +56,18 @@ the design, which no row of the sign-off catches, stand on `signoff/pending` too
 | quadrature_error | at least -3, at most 3 (3sigma of 30 samples) | deg | -1.331 to 1.351 | samples at tt | samples at tt | quad | schematic, extracted ccmilfd_core |
 | quadrature_error_stretch (stretch) | at least -1.5, at most 1.5 (3sigma of 30 samples) | deg | -1.331 to 1.351 | samples at tt | samples at tt | quad | schematic, extracted ccmilfd_core |
 | reference_spur | at most -42 | dBc | -81.71 | -74.15 | -81.92 | pump | schematic, extracted vco_core |
-| jitter | at most 1.5 | ps | 0.3133 | 0.399 | 0.2521 | model | model, estimate from .noise and the ISF |
-| jitter_stretch (stretch) | at most 1.2 | ps | 0.3133 | 0.399 | 0.2521 | model | model, estimate from .noise and the ISF |
+| jitter | at most 1.5 | ps | 0.3138 | 0.3998 | 0.2523 | model | model, estimate from .noise and the ISF |
+| jitter_stretch (stretch) | at most 1.2 | ps | 0.3138 | 0.3998 | 0.2523 | model | model, estimate from .noise and the ISF |
 | cold_start | at most 30 | us | 14.36 | 14.38 | 14.37 | model | model |
-| loss_of_reference_flag | at most 16 | periods | 11.2 | 7.167 | 9.32 | model | model |
+| loss_of_reference_flag | at most 16 | periods | 11.2 | 7.168 | 9.32 | model | model |
 | gated_output_pulse | at least 45 | % | 49.48 | 48.45 | 49.7 | gate | schematic |
 | power | at most 40 | mW | 37.32 | n/a | n/a | loop | schematic, extracted ccmilfd_core, vco_core |
 | lock_count_typical | 320 | cycles | 320 | n/a | n/a | loop | schematic, extracted ccmilfd_core, vco_core |
 | lock_correction_typical | at most 0.8 | ratio | 0.1039 | n/a | n/a | loop | schematic, extracted ccmilfd_core, vco_core |
 | lock_count | 320 | cycles | 320 | 320 | 320 | loop | schematic, extracted ccmilfd_core, vco_core |
 | lock_correction | at most 0.8 | ratio | 0.1039 | 0.0961 | 0.3226 | loop | schematic, extracted ccmilfd_core, vco_core |
-| settled_lock | at most 50 | ps | 10.18 | 22.54 | 11.07 | loop | settling run |
-| model_agreement | at most 20 | % | 14.88 | 13.55 | 1.85 | loop | model against settling run |
+| settled_lock | at most 50 | ps | 10.14 | 22.51 | 11.07 | loop | settling run |
+| model_agreement | at most 20 | % | 14.23 | 13.39 | 1.86 | loop | model against settling run |
 | logic_bench | at most 0 | failures | 0 | n/a | n/a | logic | RTL |
 | logic_reset | at most 0 | outputs | 0 | n/a | n/a | logic | RTL |
 | flow_routing | at most 0 | violations | 0 | n/a | n/a | flow | RTL through the flow |
@@ -86,8 +86,8 @@ the design, which no row of the sign-off catches, stand on `signoff/pending` too
 | gated_output_notch | at least 75 | mV | 123.4 | 112.5 | 119.2 | gate | schematic |
 | gated_output_notch_slow_cold | at least 75 | mV | n/a | 131.3 | n/a | gate | schematic |
 | gated_output_notch_fast_hot | at least 75 | mV | n/a | n/a | 110 | gate | schematic |
-| model_phase_margin | at least 45 | deg | 61.55 | 56.63 | 62.32 | model | model |
-| model_phase_margin_typical | at least 45 | deg | 61.55 | n/a | n/a | model | model |
+| model_phase_margin | at least 45 | deg | 61.01 | 55.64 | 62.17 | model | model |
+| model_phase_margin_typical | at least 45 | deg | 61.01 | n/a | n/a | model | model |
 | ilfd_swing | at least 0.5 | V | 0.7198 | 0.7081 | 0.681 | ilfd | schematic, extracted ccmilfd_core |
 | divider_points | at most 0 | points | 0 | 0 | 0 | dividers | schematic |
 | divider_points_typical | at most 0 | points | 0 | n/a | n/a | dividers | schematic |
@@ -119,7 +119,7 @@ varactor bias. They start 250 ps late and run 160 reference periods, and the lar
 last 20 periods is the settled_lock figure. The model, fitted from the same block runs, is run on the
 same phase step, and model_agreement is the largest difference between the two, over the periods
 until the settling run is within 10% of its start, as a share of the start error.
-`doc/lock_transient.png` shows both runs at tt. The model's ten-cycle ratio (0.274, 0.244 and 0.362)
+`doc/lock_transient.png` shows both runs at tt. The model's ten-cycle ratio (0.278, 0.255 and 0.362)
 is more than twice the transistors' at tt and ss_hot, with the cause open (design notes, Ten-cycle run
 against the model).
 
@@ -154,8 +154,8 @@ the flow's:
 | cp | net charge over 300 uA times the error, 20 ps to 1 ns | 0.90 to 1.01 | 0.91 to 0.99 | 0.89 to 1.00 | pump |
 | cp | vpreset, its Thevenin resistance | 0.847 V, 3.9 kohm | 0.805 V, 4.6 kohm | 0.889 V, 3.3 kohm | pump |
 | loop | net charge at zero error, model bench's pump table | -1.2 fC | +1.1 fC | -0.3 fC | model |
-| loop | bandwidth and phase margin at the fitted lock point | 2.68 MHz, 61.5 deg | 2.77 MHz, 56.6 deg | 2.22 MHz, 62.3 deg | model |
-| loop | ten-cycle ratio of the model, against the transistors | 0.271, 0.104 | 0.245, 0.096 | 0.359, 0.323 | model, loop |
+| loop | bandwidth and phase margin at the fitted lock point | 2.68 MHz, 61.0 deg | 2.75 MHz, 55.6 deg | 2.22 MHz, 62.2 deg | model |
+| loop | ten-cycle ratio of the model, against the transistors | 0.276, 0.104 | 0.256, 0.096 | 0.360, 0.323 | model, loop |
 | logic | standard-cell area, power in lock at tt and with the tool's default activity (routed) | 30710 um2, 1.078 mW, 2.96 mW | n/a | n/a | flow |
 
 The CCMILFD holds at every corner and at every crossing of the specification's ranges. The design aims
@@ -164,11 +164,11 @@ Margins of the moved edges, low and high, from the ilfd bench (schematic with th
 
 | Condition | Trim code | Moved edges | Margins | Run |
 |---|---|---|---|---|
-| tt | 4 | 4.589, 5.031 GHz | 111, 131 MHz | CI run of 92cc12e |
-| ss_hot | 5 | 4.639, 4.963 GHz | 61, 63 MHz | CI run of 92cc12e |
-| ff_cold | 2 | 4.551, 5.090 GHz | 149, 190 MHz | CI run of 92cc12e |
-| ss, 1.71 V, -40 C, slow passives | 4 | 4.588, 5.045 GHz | 112, 145 MHz | CI run of 92cc12e |
-| ff, 1.71 V, 125 C, fast passives | 2 | 4.612, 4.979 GHz | 88, 79 MHz | CI run of 92cc12e |
+| tt | 4 | 4.589, 5.031 GHz | 111, 131 MHz | CI run of 78092ce |
+| ss_hot | 5 | 4.639, 4.963 GHz | 61, 63 MHz | CI run of 78092ce |
+| ff_cold | 2 | 4.551, 5.090 GHz | 149, 190 MHz | CI run of 78092ce |
+| ss, 1.71 V, -40 C, slow passives | 4 | 4.588, 5.045 GHz | 112, 145 MHz | CI run of 78092ce |
+| ff, 1.71 V, 125 C, fast passives | 2 | 4.612, 4.979 GHz | 88, 79 MHz | CI run of 78092ce |
 | ss, 1.71 V, 125 C, fast passives | 3 | 4.633, 4.964 GHz | 67, 64 MHz | make crossings on c3f357d |
 | ff, 1.89 V, -40 C, slow passives | 4 | 4.556, 5.082 GHz | 144, 182 MHz | make crossings on c3f357d |
 
@@ -178,12 +178,12 @@ CCMILFD deck lacks the drivers, XOR detectors and rot_det (jitter_sources on `si
 
 | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| total | 0.313 | 0.399 | 0.252 |
+| total | 0.314 | 0.400 | 0.252 |
 | pump | 0.183 | 0.241 | 0.135 |
-| filter resistors | 0.153 | 0.169 | 0.120 |
+| filter resistors | 0.153 | 0.171 | 0.120 |
 | reference buffer | 0.009 | 0.010 | 0.009 |
 | dividers | 0.181 | 0.246 | 0.152 |
-| VCO | 0.089 | 0.105 | 0.085 |
+| VCO | 0.089 | 0.106 | 0.085 |
 | CCMILFD | 0.023 | 0.027 | 0.021 |
 
 The drawn core's effect on the CCMILFD was compared against its schematic on 010512d (design notes,
@@ -208,8 +208,8 @@ jitter) were drawn from the CI run's build folder by `make plots`, and `doc/layo
 
 ### CI time
 
-The clean-clone run of 92cc12e took 113.1 core-minutes of CPU (user plus system, `times` in `.ci/run`)
-and 2623 s of wall time on 8 cores, with two sign-off jobs at once (`JOBS` in the Makefile). That is
+The clean-clone run of 78092ce took 106.8 core-minutes of CPU (user plus system, `times` in `.ci/run`)
+and 2466 s of wall time on 8 cores, with two sign-off jobs at once (`JOBS` in the Makefile). That is
 inside the 150 core-minutes that a machine of 2 cores can finish within CI's 120 minutes, but over the
 30 minutes of wall time aimed at on 8 cores (ci_time on `signoff/pending`). The run of 66dc993 had
 taken 196.9 core-minutes and 4492 s, because Magic writes every gate finger of a drawn core as a
@@ -220,21 +220,24 @@ CCMILFD core's 69. The benches printed this CPU time of their own (`doc/cpu.py`,
 
 | Bench | tt | ss_hot | ff_cold | Crossing rows |
 |---|---|---|---|---|
-| loop | 570 | 564 | 541 | |
-| ilfd | 206 | 196 | 204 | 244 (ss, -40 C), 203 (ff, 125 C, 1.71 V) |
+| loop | 524 | 514 | 501 | |
+| ilfd | 226 | 212 | 216 | 207 (ss, -40 C), 195 (ff, 125 C, 1.71 V) |
 | quad, 30 samples | 710 | | | |
-| model | 204 | 215 | 201 | |
-| flow | 826 | | | |
-| vco | 215 | 90 | 88 | |
-| pump | 105 | 107 | 108 | |
-| dividers | 68 | 66 | 62 | |
-| core (ccmilfd_core.toml) | 34 | 30 | 32 | |
-| core (vco_core.toml) | 28 | 25 | 25 | |
-| logic | 82 | | | |
+| model | 204 | 213 | 201 | |
+| flow | 721 | | | |
+| vco | 214 | 81 | 93 | |
+| pump | 90 | 91 | 110 | |
+| dividers | 51 | 46 | 53 | |
+| core (ccmilfd_core.toml) | 32 | 32 | 29 | |
+| core (vco_core.toml) | 24 | 26 | 29 | |
+| logic | 73 | | | |
 
-They add up to 6050 s (101 core-minutes). The gate, monitor and bias decks print no CPU time; the
-rest (about 12 core-minutes) went to those decks, the four faults' reruns (183 s of wall time, the
-model bench at tt among them), DRC, LVS, extraction of both cores, pytest and signoff itself.
+They add up to 5723 s (95 core-minutes). The gate, monitor and bias decks print no CPU time; the
+rest (about 12 core-minutes) went to those decks, the four faults' reruns (180 s of wall time, the
+model bench at tt among them), DRC, LVS, extraction of both cores, pytest and signoff itself. The run
+of 92cc12e, before the gain step carried the CCMILFD, took 113.1 core-minutes and 2623 s. The flow
+bench, the same in both, took 826 s there and 721 s here, so the same work can differ by a tenth from
+run to run on this machine.
 
 ## Set-up and use
 
