@@ -251,8 +251,10 @@ pair, so the switch never moves current between the legs. out_en may change at a
      - ref_lost rises and calibration restarts from step 1 once the reference returns
    * - reference lost after closing
      - as above
-     - the loop opens, vctrl is preset, the drivers are gated and the VCO keeps running, so the
-       CCMILFD stays locked; step 4 is repeated when the reference returns
+     - until ref_lost rises, the pump pulls vctrl down and the VCO falls below the CCMILFD's
+       locking range, so the CCMILFD stops dividing and the outputs, not yet gated, run off
+       frequency. The loop then opens, vctrl is preset, the drivers are gated and the CCMILFD locks
+       again to the VCO. Step 4 is repeated when the reference returns.
    * - CCMILFD slip
      - the count error accumulated over the windows while locked exceeds two counts
      - slip_flag rises, the drivers are gated and calibration restarts from step 1
