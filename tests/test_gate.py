@@ -1,5 +1,8 @@
 import math
+import re
+import subprocess
 
+import numpy as np
 import pytest
 
 import gate
@@ -180,16 +183,16 @@ def test_too_few_phases_fail():
         gate.figures(waves)
 
 
-def test_missing_and_garbled_waves_fail(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def test_missing_and_garbled_waves_fail(tmp_path):
+    waves = tmp_path / gate.WAVES
     with pytest.raises(MeasureError):
-        gate.main()
-    (tmp_path / gate.WAVES).write_text("0 0.1 0.2 0 4e-3\n2e-12 0.1 nan? 0 4e-3\n")
+        gate.sweep_figures(waves)
+    waves.write_text("0 0.1 0.2 0 4e-3\n2e-12 0.1 nan? 0 4e-3\n")
     with pytest.raises(MeasureError):
-        gate.main()
-    (tmp_path / gate.WAVES).write_text("0 0.1 0.2 0\n2e-12 0.1 0.2 0\n")
+        gate.sweep_figures(waves)
+    waves.write_text("0 0.1 0.2 0\n2e-12 0.1 0.2 0\n")
     with pytest.raises(MeasureError):
-        gate.main()
+        gate.sweep_figures(waves)
 
 
 def gated_wave(notches, step=1e-12):
@@ -264,3 +267,182 @@ def test_notch_at_the_centre_of_a_half_period_pulse():
     centre = (crossings[2] + crossings[3]) / 2
     times, values, _ = gated_wave([(centre, 0.1, 15e-12)])
     assert gate.lowest_level(times, values, 0.5e-9, PERIOD / 4) == pytest.approx(AMPLITUDE - 0.1, abs=1e-3)
+
+
+# edge runs
+
+def test_crossings_of_a_sine():
+    times = np.arange(0, 2001) * 1e-12
+    values = np.sin(2 * np.pi * gate.CLOCK_HZ * times + 0.3)
+    found, rising = gate.zero_crossings(times, values)
+    expected = (np.arange(1, 10) * np.pi - 0.3) / (2 * np.pi * gate.CLOCK_HZ)
+    assert found == pytest.approx(expected, abs=0.05e-12)
+    assert rising.tolist() == [False, True] * 4 + [False]
+
+
+def test_crossings_of_an_uneven_square():
+    times, values = square([1.0e-9, 1.1e-9, 1.35e-9], 0.5e-9, 2e-9, first=-AMPLITUDE)
+    found, rising = gate.zero_crossings(times, values)
+    assert found == pytest.approx([1.0e-9, 1.1e-9, 1.35e-9], abs=1e-12)
+    assert rising.tolist() == [True, False, True]
+    assert gate.zero_crossings(times, [AMPLITUDE] * len(times))[0].size == 0
+    with pytest.raises(MeasureError):
+        gate.zero_crossings(times, values[:-1])
+
+
+def edge_waves(direction, crossings, edge, step=1e-12):
+    """Waves of one edge run: out_en moves 60 ps after the control edge, vd changes sign at each crossing and ends
+    at its parked level when the gate closes."""
+    times = np.arange(0, int(round((edge + gate.EDGE_AFTER) / step)) + 1) * step
+    crossings = np.sort(np.asarray(crossings))
+    count = np.searchsorted(crossings, times, side="right")
+    final = 1.0 if direction == "off" else (-1.0) ** crossings.size
+    vd = AMPLITUDE * final * (-1.0) ** (crossings.size - count)
+    high = times < edge + 60e-12 if direction == "off" else times >= edge + 60e-12
+    enable = np.where(high, 1.8, 0.0)
+    return {"vd": (times.tolist(), vd.tolist()), "out_en": (times.tolist(), enable.tolist())}
+
+
+def ideal_gate(step_at, runt=None, latency=1.1e-9, cycles=1):
+    """Edge runs of a retimed gate that hands over the given cycles later once the offset reaches step_at.
+
+    A (width, window) runt replaces the last pulse before parking, or the first after enabling, whenever the
+    offset lies within window of step_at.
+    """
+    def run(direction, offset, index):
+        edge = gate.EDGE_BASE + offset
+        cycle = math.floor((gate.EDGE_BASE + latency) / PERIOD) + cycles * (offset >= step_at)
+        handover = (cycle + 0.25) * PERIOD
+        near = runt is not None and abs(offset - step_at) < runt[1]
+        half = PERIOD / 2
+        if direction == "off":
+            crossings = list(np.arange(handover, 0.1e-9, -half)[::-1])
+            if near:
+                crossings[-1] = crossings[-2] + runt[0]
+        else:
+            crossings = [handover + index * half for index in range(12)]
+            if near:
+                crossings = [handover, handover + runt[0]] + crossings[2:]
+        return edge_waves(direction, crossings, edge)
+    return run
+
+
+@pytest.mark.parametrize("step_at", [100e-12, 300e-12])
+@pytest.mark.parametrize("direction", ["off", "on"])
+def test_bisection_finds_the_step(direction, step_at):
+    offsets = []
+    run = ideal_gate(step_at)
+    result = gate.edge_search(lambda *args: offsets.append(args[1]) or run(*args), direction)
+    assert result["runs"] == 18 == len(offsets)
+    assert offsets[:3] == pytest.approx([0, PERIOD, PERIOD / 2], abs=1e-18)
+    assert result["decision"] == pytest.approx(step_at, abs=0.01e-12)
+    assert 0 < result["bracket"] <= gate.RESOLUTION
+    assert result["shortest"] == pytest.approx(PERIOD / 2, abs=1e-12)
+    assert result["level"] == pytest.approx(AMPLITUDE)
+
+
+@pytest.mark.parametrize("direction", ["off", "on"])
+def test_runt_at_the_decision_is_found(direction):
+    result = gate.edge_search(ideal_gate(300e-12, runt=(20e-12, 0.2e-12)), direction)
+    assert result["shortest"] == pytest.approx(20e-12, abs=1e-12)
+    assert result["decision"] == pytest.approx(300e-12, abs=0.01e-12)
+
+
+def test_edge_figures_of_both_directions():
+    found = gate.edge_figures(ideal_gate(100e-12, runt=(30e-12, 0.2e-12)))
+    assert found["edge_pulse_off_pct"] == pytest.approx(100 * 30e-12 / PERIOD, abs=0.3)
+    assert found["edge_pulse_on_pct"] == pytest.approx(100 * 30e-12 / PERIOD, abs=0.3)
+    assert found["edge_decision_off_ps"] == pytest.approx(100, abs=0.01)
+    assert found["edge_decision_on_ps"] == pytest.approx(100, abs=0.01)
+    assert found["edge_bracket_on_ps"] <= 0.01
+    assert found["edge_runs"] == 36
+    assert found["edge_lowest_level_mv"] == pytest.approx(1000 * AMPLITUDE)
+
+
+@pytest.mark.parametrize("direction", ["off", "on"])
+def test_bracket_that_does_not_span_a_period_fails(direction):
+    for cycles in (0, 2):
+        with pytest.raises(MeasureError, match="period"):
+            gate.edge_search(ideal_gate(200e-12, cycles=cycles), direction)
+
+
+def test_edge_runs_that_do_not_settle_fail():
+    edge = gate.EDGE_BASE + 100e-12
+    half = PERIOD / 2
+    with pytest.raises(MeasureError, match="does not cross"):
+        gate.edge_measures(edge_waves("off", [1e-9, 1e-9 + half], edge), edge, "off")
+    still_running = list(np.arange(0.1e-9, edge + gate.EDGE_AFTER - 0.5e-9, half))
+    with pytest.raises(MeasureError, match="still crosses"):
+        gate.edge_measures(edge_waves("off", still_running, edge), edge, "off")
+    with pytest.raises(MeasureError, match="2 output pulses"):
+        gate.edge_measures(edge_waves("on", [edge + 1e-9 + index * half for index in range(3)], edge), edge, "on")
+    whole = [edge + 1e-9 + index * half for index in range(6)]
+    assert gate.edge_measures(edge_waves("on", whole, edge), edge, "on")["handover"] == pytest.approx(whole[0], abs=1e-12)
+    with pytest.raises(MeasureError, match="exactly once"):
+        gate.edge_measures(edge_waves("on", whole, edge), edge, "off")
+
+
+def test_pulse_cut_by_the_edge_counts():
+    edge = gate.EDGE_BASE + 100e-12
+    half = PERIOD / 2
+    crossings = list(np.arange(0.1e-9, edge - 20e-12, half))
+    crossings.append(edge + 40e-12)
+    measured = gate.edge_measures(edge_waves("off", crossings, edge), edge, "off")
+    assert measured["shortest"] == pytest.approx(edge + 40e-12 - crossings[-2], abs=1e-12)
+    assert measured["handover"] == pytest.approx(edge + 40e-12, abs=1e-12)
+
+
+def test_missing_and_garbled_edge_waves_fail(tmp_path, monkeypatch):
+    def fake_ngspice(command, cwd, stdout, stderr):
+        stdout.write("Circuit: out_driver enable edge\n")
+        return subprocess.CompletedProcess(command, 0)
+    monkeypatch.setattr(gate.subprocess, "run", fake_ngspice)
+    with pytest.raises(MeasureError):
+        gate.simulate(tmp_path, "edge_off_00", "* deck\n", gate.EDGE_NAMES)
+
+    def garbling_ngspice(command, cwd, stdout, stderr):
+        (tmp_path / "edge_off_00.txt").write_text("0 0.1 1.8\n2e-12 0.1 ?\n")
+        return subprocess.CompletedProcess(command, 0)
+    monkeypatch.setattr(gate.subprocess, "run", garbling_ngspice)
+    with pytest.raises(MeasureError):
+        gate.simulate(tmp_path, "edge_off_00", "* deck\n", gate.EDGE_NAMES)
+
+
+def test_failed_simulation_fails(tmp_path, monkeypatch):
+    def failing_ngspice(command, cwd, stdout, stderr):
+        (tmp_path / "edge_on_03.txt").write_text("0 0.1 1.8\n2e-12 0.1 1.8\n")
+        stdout.write("Error: no such vector vd\n")
+        return subprocess.CompletedProcess(command, 0)
+    monkeypatch.setattr(gate.subprocess, "run", failing_ngspice)
+    with pytest.raises(gate.BenchError, match="edge_on_03"):
+        gate.simulate(tmp_path, "edge_on_03", "* deck\n", gate.EDGE_NAMES)
+
+    def crashing_ngspice(command, cwd, stdout, stderr):
+        return subprocess.CompletedProcess(command, 1)
+    monkeypatch.setattr(gate.subprocess, "run", crashing_ngspice)
+    with pytest.raises(gate.BenchError):
+        gate.simulate(tmp_path, "edge_on_03", "* deck\n", gate.EDGE_NAMES)
+
+
+def test_main_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(gate.BenchError):
+        gate.main()
+
+
+def test_edge_deck_places_the_ramp_to_the_femtosecond():
+    settings = {"corner": "tt", "vdd": 1.8, "header": "header.spice", "netlist": "cells.spice"}
+    ramps = {}
+    for direction in ("off", "on"):
+        for offset in (163.8921e-12, 163.8985e-12):
+            deck = gate.edge_deck(settings, direction, offset, "edge.txt")
+            words = re.search(r"^vctl ctl 0 pwl\((.*)\)$", deck, re.M)[1].split()
+            ramps[direction, offset] = [float(word) for word in words]
+            assert re.search(r"^tran 2\.000e-12 (\S+) 0 2\.000e-12$", deck, re.M)
+            assert '.include "header.spice"' in deck and '.include "cells.spice"' in deck
+    assert ramps["off", 163.8985e-12][2] - ramps["off", 163.8921e-12][2] == pytest.approx(0.0064e-12, abs=1e-18)
+    assert ramps["off", 163.8985e-12][2] == pytest.approx(gate.EDGE_BASE + 163.8985e-12, abs=1e-18)
+    assert ramps["off", 163.8985e-12][4] - ramps["off", 163.8985e-12][2] == pytest.approx(100e-12, abs=1e-18)
+    assert ramps["off", 163.8921e-12][1::2] == [0.0, 0.0, 1.8]
+    assert ramps["on", 163.8921e-12][1::2] == [1.8, 1.8, 0.0]
