@@ -31,7 +31,7 @@ SWEEP_START = 7.8e-9
 # six periods let the deck settle from its operating point before the control edge
 EDGE_BASE = 6 * PERIOD
 EDGE_RISE = 100e-12
-EDGE_AFTER = 2.6e-9
+EDGE_AFTER = 3.2e-9
 EDGE_STEP = 2e-12
 EDGE_NAMES = ["vd", "out_en"]
 RESOLUTION = 0.01e-12
@@ -62,8 +62,9 @@ def pulse_widths(times, values):
     return list(zip(edges[:-1].tolist(), np.diff(edges).tolist()))
 
 
-def lowest_level(times, values, start, guard):
-    """Smallest magnitude of the wave from start on, among samples at least guard away from every zero crossing."""
+def lowest_level(times, values, start, guard, stop=None):
+    """Smallest magnitude of the wave from start on (to stop), among samples at least guard away from every zero
+    crossing."""
     edges, _ = zero_crossings(times, values)
     if not edges.size:
         raise measure.MeasureError("the wave never crosses zero")
@@ -74,6 +75,8 @@ def lowest_level(times, values, start, guard):
     after = edges[np.clip(position, 0, edges.size - 1)]
     nearest = np.minimum(np.abs(times - before), np.abs(times - after))
     kept = (times >= start) & (nearest >= guard)
+    if stop is not None:
+        kept &= times <= stop
     if not kept.any():
         raise measure.MeasureError("no sample lies far enough from the zero crossings")
     return float(np.abs(values[kept]).min())
@@ -201,16 +204,16 @@ def sweep_deck(settings, waves):
         "rsn sn in_n 100",
         "",
         "* enable from the logic, through a minimum inverter",
-        "* gated until 3.9 ns, ungated until 7.9 ns, then toggled every 4 1/32 clock periods,",
-        "* so that 16 rising and 16 falling edges step through the clock period in 1/16 steps",
+        "* gated until 3.9 ns, ungated until 7.9 ns, then toggled every 8 1/32 clock periods, longer than",
+        "* the gate's latency, so that 16 rising and 16 falling edges step through the clock period in 1/16 steps",
         ".param clock_period=416.6667p",
-        ".param hold=4.03125",
+        ".param hold=8.03125",
         "vhold ctl_hold 0 pulse({vdd} 0 3.9n 100p 100p 1 2)",
         "vsweep ctl ctl_hold pulse(0 {vdd} 7.9n 100p 100p {hold*clock_period-100p} {2*hold*clock_period})",
         *enable_and_load(),
         ".control",
         "set wr_singlescale",
-        "tran 2p 63n 0 2p",
+        "tran 2p 117n 0 2p",
         "let vd = v(out_p)-v(out_n)",
         "let vi = v(in_p)-v(in_n)",
         "let supply = -i(vdd)",
@@ -320,7 +323,7 @@ def edge_measures(waves, edge, direction):
     if not widths.size:
         raise measure.MeasureError("no output pulse ends after the enable edge")
     return {"handover": float(handover), "shortest": float(widths.min()),
-            "level": lowest_level(times, vd, edge, PERIOD / 4)}
+            "level": lowest_level(times, vd, edge, PERIOD / 4, times[-1] - PERIOD / 4)}
 
 
 def edge_search(run, direction):

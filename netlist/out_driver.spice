@@ -67,7 +67,7 @@ xmbq nb pm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.5
 xmbn nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * latch clocks from the input stage
-* 55 ff, about four times the clock gates behind it, rebiased at vb below the data pairs
+* 55 ff against 13 um of clock gates on each side, rebiased at vb below the data pairs
 * every 10 ff on xp and xn costs about 9 mv of swing at ff and 125 c
 xccp xp ckp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xccn xn ckn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -76,47 +76,101 @@ xrcn ckn vb vss sky130_fd_pr__res_high_po w=0.35 l=20
 cw_ckp ckp vss 3f
 cw_ckn ckn vss 3f
 
-* common load head of the four latches
+* common load head of the eight latches
 * 0.3 v below vdd, so that the steering driver's pair sits below en and enb
-xrlt vdd lt vss sky130_fd_pr__res_high_po w=1 l=3
+xrlt vdd lt vss sky130_fd_pr__res_high_po w=1 l=1
 
-* synchroniser master, transparent while xp is low
-* 50 ua, 0.35 v swing
+* synchroniser, three master-slave flip-flops
+* an out_en edge at the decision instant leaves a latch near balance, and on the sine clock a latch
+* regenerates only slowly at 125 c, so the second and third flip-flops give it two more periods
+* 50 ua, 0.35 v swing, cross pair twice the data pair for gain in the hold half-period
 * the hold-side clock device is twice the data side, so a master opens late and closes early and
 * never overlaps its slave on the slow sine clock
+* first master, transparent while xp is low
 xrsmp lt sm_p vss sky130_fd_pr__res_high_po w=0.35 l=6
 xrsmn lt sm_n vss sky130_fd_pr__res_high_po w=0.35 l=6
 xmsmdp sm_n out_en smd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsmdn sm_p d0 smd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsmlp sm_n sm_p sml vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsmln sm_p sm_n sml vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsmlp sm_n sm_p sml vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsmln sm_p sm_n sml vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsmcd smd ckn smt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsmcl sml ckp smt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsmt smt nb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 cw_sm_p sm_p vss 2f
 cw_sm_n sm_n vss 2f
 
-* synchroniser slave, transparent while xp is high
-* weighted like the masters, because out_en can change at any phase
+* first slave, transparent while xp is high
 xrssp lt ss_p vss sky130_fd_pr__res_high_po w=0.35 l=6
 xrssn lt ss_n vss sky130_fd_pr__res_high_po w=0.35 l=6
 xmssdp ss_n sm_p ssd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmssdn ss_p sm_n ssd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsslp ss_n ss_p ssl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmssln ss_p ss_n ssl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsslp ss_n ss_p ssl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmssln ss_p ss_n ssl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsscd ssd ckp sst vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsscl ssl ckn sst vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsst sst nb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 cw_ss_p ss_p vss 2f
 cw_ss_n ss_n vss 2f
 
+* second master
+xrtmp lt tm_p vss sky130_fd_pr__res_high_po w=0.35 l=6
+xrtmn lt tm_n vss sky130_fd_pr__res_high_po w=0.35 l=6
+xmtmdp tm_n ss_p tmd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtmdn tm_p ss_n tmd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtmlp tm_n tm_p tml vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtmln tm_p tm_n tml vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtmcd tmd ckn tmt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtmcl tml ckp tmt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtmt tmt nb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+cw_tm_p tm_p vss 2f
+cw_tm_n tm_n vss 2f
+
+* second slave
+xrtsp lt ts_p vss sky130_fd_pr__res_high_po w=0.35 l=6
+xrtsn lt ts_n vss sky130_fd_pr__res_high_po w=0.35 l=6
+xmtsdp ts_n tm_p tsd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtsdn ts_p tm_n tsd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtslp ts_n ts_p tsl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtsln ts_p ts_n tsl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtscd tsd ckp tst vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtscl tsl ckn tst vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtst tst nb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+cw_ts_p ts_p vss 2f
+cw_ts_n ts_n vss 2f
+
+* third master
+xrump lt um_p vss sky130_fd_pr__res_high_po w=0.35 l=6
+xrumn lt um_n vss sky130_fd_pr__res_high_po w=0.35 l=6
+xmumdp um_n ts_p umd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmumdn um_p ts_n umd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmumlp um_n um_p uml vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmumln um_p um_n uml vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmumcd umd ckn umt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmumcl uml ckp umt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmumt umt nb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+cw_um_p um_p vss 2f
+cw_um_n um_n vss 2f
+
+* third slave
+xrusp lt us_p vss sky130_fd_pr__res_high_po w=0.35 l=6
+xrusn lt us_n vss sky130_fd_pr__res_high_po w=0.35 l=6
+xmusdp us_n um_p usd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmusdn us_p um_n usd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuslp us_n us_p usl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmusln us_p us_n usl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmuscd usd ckp ust vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuscl usl ckn ust vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmust ust nb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+cw_us_p us_p vss 2f
+cw_us_n us_n vss 2f
+
 * retiming master, transparent while xp is low
 xrrmp lt rm_p vss sky130_fd_pr__res_high_po w=0.35 l=6
 xrrmn lt rm_n vss sky130_fd_pr__res_high_po w=0.35 l=6
-xmrmdp rm_n ss_p rmd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrmdn rm_p ss_n rmd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrmlp rm_n rm_p rml vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrmln rm_p rm_n rml vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrmdp rm_n us_p rmd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrmdn rm_p us_n rmd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrmlp rm_n rm_p rml vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrmln rm_p rm_n rml vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrmcd rmd ckn rmt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrmcl rml ckp rmt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrmt rmt nb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
@@ -124,17 +178,19 @@ cw_rm_p rm_p vss 2f
 cw_rm_n rm_n vss 2f
 
 * retiming slave, transparent while xp is high
-* 100 ua and an even clock pair, so that it opens at the rising crossing of xp and settles early in
-* the half-period in which the pair already steers to out_n
-xrrsp lt rs_p vss sky130_fd_pr__res_high_po w=0.35 l=3
-xrrsn lt rs_n vss sky130_fd_pr__res_high_po w=0.35 l=3
+* 150 ua into 2 kohm, so that it switches about 70 ps after the rising crossing of xp at ss and
+* 125 c and the handover lands early in the half-period in which the pair already steers to out_n
+* the hold-side clock device is 1.5 times the data side, so that the slave holds against its
+* master while xp is low
+xrrsp lt rs_p vss sky130_fd_pr__res_high_po w=0.35 l=2
+xrrsn lt rs_n vss sky130_fd_pr__res_high_po w=0.35 l=2
 xmrsdp rs_n rm_p rsd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrsdn rs_p rm_n rsd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrslp rs_n rs_p rsl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrsln rs_p rs_n rsl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrscd rsd ckp rst vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrscl rsl ckn rst vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrst rst nb vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xmrscl rsl ckn rst vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrst rst nb vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=8.7 pd=63.48 ps=63.48
 cw_rs_p rs_p vss 2f
 cw_rs_n rs_n vss 2f
 

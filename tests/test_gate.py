@@ -366,6 +366,28 @@ def test_bracket_that_does_not_span_a_period_fails(direction):
             gate.edge_search(ideal_gate(200e-12, cycles=cycles), direction)
 
 
+
+def test_notch_after_the_stop_is_left_out():
+    _, _, crossings = gated_wave([])
+    centre = crossings[5] + 2 * PERIOD
+    times, values, _ = gated_wave([(centre, 0.1, 15e-12)])
+    assert gate.lowest_level(times, values, 0.5e-9, PERIOD / 4, centre - 100e-12) == pytest.approx(AMPLITUDE, abs=1e-3)
+    assert gate.lowest_level(times, values, 0.5e-9, PERIOD / 4, centre + 100e-12) == pytest.approx(AMPLITUDE - 0.1,
+                                                                                             abs=1e-3)
+
+
+def test_edge_level_leaves_out_the_end_of_the_run():
+    edge = gate.EDGE_BASE + 100e-12
+    half = PERIOD / 2
+    stop = edge + gate.EDGE_AFTER
+    # whole pulses to the end, the last one cut by the end of the run a few picoseconds before its crossing
+    crossings = [edge + 1e-9 + index * half for index in range(int((stop - edge - 1e-9) / half) + 2)]
+    waves = edge_waves("on", crossings, edge)
+    times, vd = waves["vd"]
+    ramp = [value * min(1.0, (stop - time) / 20e-12) if time > stop - 20e-12 else value for time, value in zip(times, vd)]
+    waves["vd"] = (times, ramp)
+    assert gate.edge_measures(waves, edge, "on")["level"] > 0.5 * AMPLITUDE
+
 def test_edge_runs_that_do_not_settle_fail():
     edge = gate.EDGE_BASE + 100e-12
     half = PERIOD / 2
