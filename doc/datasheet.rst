@@ -222,16 +222,19 @@ The model bench runs this sequence in the RTL against the loop model fitted at e
 start to lock takes 14.36, 14.38 and 14.37 us at tt, ss_hot and ff_cold (see Performance).
 
 The logic's out_en drives both driver enables, and each driver times the enable on its own clock. The
-enable passes a CML synchroniser and then a CML retiming flip-flop, both clocked by the driver's
-input-stage outputs xp and xn through 55 fF. An out_en edge is taken at a rising crossing of xp and
-moves the tail current after the next one, in the half-period in which the output pair already steers
-the current to out_n, the leg on which a gated driver parks it. The handover lands 96 to 144 ps after
-that crossing of xp, inside the 208 ps half-period, at the five conditions of the gate rows (gate bench
-through ``signoff sim`` on the driver of 1b23535, before its steering loads went to 2.4 kohm,
-schematic), so the first and last pulses are whole half-periods. When the driver is gated, its hold
+enable passes a CML synchroniser of three master-slave flip-flops and then a CML retiming flip-flop,
+all clocked by the driver's input-stage outputs xp and xn through 55 fF. An out_en edge is taken at a
+rising crossing of xp and moves the tail current three periods later, in the half-period in which the
+output pair already steers the current to out_n, the leg on which a gated driver parks it. An edge
+that arrives at the synchroniser's decision instant leaves its first latch near balance. The latches
+regenerate in their hold half-periods, and the second and third flip-flops give the decision two more
+periods before the retiming flip-flop takes it, so the first and last pulses stay whole half-periods
+(gate bench, edge runs within 0.0064 ps of the decision instant). When the driver is gated, its hold
 switch opens straight from out_en, at least a period before the steering pair parks the current. When
 it is enabled, the hold switch closes only after the steering has moved the current back to the output
 pair, so the switch never moves current between the legs. out_en may change at any phase of the clock.
+It must hold each level for at least eight clock periods (3.3 ns), longer than the gate's latency,
+because the hold switch follows it at once. The logic changes it at most once a clk75 cycle.
 
 .. list-table::
    :header-rows: 1
@@ -687,11 +690,15 @@ keeps the enabled tail as high as one wide switch would. A 4 um device that is a
 pair's common source near its working level while gated, so the output does not dip when the pair
 takes the current back.
 
-The gate bench opens and closes the gate at 16 clock phases each way into the far-end 100 ohm. Row
+The gate bench opens and closes the gate at 16 clock phases each way into the far-end 100 ohm,
+holding each level of out_en for 8 1/32 periods. It then places a single out_en edge each way, first
+one clock period apart and then in 16 halvings onto the offset at which the handover moves to the
+next cycle, which leaves the edge within 0.0064 ps of the synchroniser's decision instant. Every
+pulse of those 36 runs counts towards the shortest pulse (row gated_output_pulse). Row
 gated_output_notch takes the smallest magnitude of the far-end output at least a quarter period from
 every zero crossing, which must stay at or above 75 mV at every corner and at ss_cold and ff_hot.
 
-.. list-table:: gate bench, schematic
+.. list-table:: gate bench, schematic, CI run of da540af
    :header-rows: 1
 
    * - Figure
@@ -700,30 +707,42 @@ every zero crossing, which must stay at or above 75 mV at every corner and at ss
      - ff_cold
      - ss_cold
      - ff_hot
-   * - shortest pulse while the gate opens or closes (% of a period)
-     - 49.5
-     - 48.5
+   * - shortest pulse while the gate opens or closes, all runs (% of a period)
      - 49.7
-     - 49.4
-     - 48.6
-   * - lowest level a quarter period from every crossing (mV)
-     - 123.4
-     - 112.5
-     - 119.2
-     - 131.3
-     - 110.0
+     - 49.0
+     - 49.6
+     - 49.6
+     - 49.1
+   * - shortest pulse of the edge runs, opening and closing (% of a period)
+     - 49.8, 49.8
+     - 49.1, 49.8
+     - 49.8, 49.6
+     - 49.8, 49.7
+     - 49.3, 49.5
+   * - lowest level a quarter period from every crossing, sweep (mV)
+     - 127.3
+     - 121.4
+     - 122.0
+     - 139.3
+     - 116.4
+   * - lowest level a quarter period from every crossing, edge runs (mV)
+     - 127.1
+     - 123.0
+     - 121.9
+     - 142.0
+     - 116.9
    * - far-end swing, ungated (mV peak-to-peak)
-     - 370.2
-     - 338.8
-     - 353.4
-     - 412.7
-     - 307.8
+     - 364.4
+     - 351.8
+     - 350.2
+     - 406.0
+     - 311.9
    * - supply, ungated and gated (mA)
-     - 5.43, 5.66
-     - 5.16, 5.58
-     - 5.35, 5.52
-     - 5.49, 5.90
-     - 5.16, 5.28
+     - 5.68, 5.90
+     - 5.49, 5.82
+     - 5.56, 5.77
+     - 5.79, 6.12
+     - 5.37, 5.54
 
 The ss_cold and ff_hot columns are the conditions of the gate rows ending in _slow_cold and _fast_hot
 (see Corners and crossings).

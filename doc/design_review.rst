@@ -382,6 +382,12 @@ were run again at the crossings of the specification's ranges. The cases below c
      - Rows gated_output_notch, gated_output_notch_slow_cold and gated_output_notch_fast_hot of the
        ``gate`` bench. The tail is steered by a differential pair behind CML flip-flops clocked by the
        driver's own input stage (design notes, Notch at the tail handover).
+   * - P11
+     - An out_en edge within 0.24 ps of the synchroniser's decision leaves a last pulse of 2 to 39% at
+       ss_hot.
+     - critical
+     - Regenerating latches, three synchroniser flip-flops.
+     - The ``gate`` bench bisects the edge onto the decision both ways (gated_output_pulse).
 
 Review of the plan for the crossings, the quadrature trim, the drawn VCO core and the logic's power
 ---------------------------------------------------------------------------------------------------
