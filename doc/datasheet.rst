@@ -25,7 +25,7 @@ is 1.8 V within 5%, over -40 to 125 C, on the SKY130 PDK.
 Performance
 -----------
 
-Every figure in this table comes from one clean-clone run of ``.ci/run`` on commit 78092ce (8 cores,
+Every figure in this table comes from one clean-clone run of ``.ci/run`` on commit da540af (8 cores,
 empty HOME), which ran ``signoff run`` on ``signoff/ccmilfd_core.toml``, ``signoff/vco_core.toml`` and
 ``signoff/davquad.toml``, and was printed from their ``spec/values.csv`` by ``python3 doc/results.py
 --rst``. Source says where each figure comes from: the schematic, the schematic with the extracted cores
@@ -49,19 +49,19 @@ its stretch row quadrature_error_trimmed_stretch is not measured for the same re
    "vco_bank_overlap", "at least 30", "%", "618.6", "560.3", "584.8", "vco", "schematic, extracted ccmilfd_core, vco_core"
    "ilfd_lock_low", "at most 4.7", "GHz", "4.589", "4.639", "4.551", "ilfd", "schematic, extracted ccmilfd_core"
    "ilfd_lock_high", "at least 4.9", "GHz", "5.031", "4.963", "5.09", "ilfd", "schematic, extracted ccmilfd_core"
-   "quadrature_error", "at least -3, at most 3 (3sigma of 30 samples)", "deg", "-1.331 to 1.351", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core"
-   "quadrature_error_stretch (stretch)", "at least -1.5, at most 1.5 (3sigma of 30 samples)", "deg", "-1.331 to 1.351", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core"
+   "quadrature_error", "at least -3, at most 3 (3sigma of 30 samples)", "deg", "-1.323 to 1.354", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core"
+   "quadrature_error_stretch (stretch)", "at least -1.5, at most 1.5 (3sigma of 30 samples)", "deg", "-1.323 to 1.354", "samples at tt", "samples at tt", "quad", "schematic, extracted ccmilfd_core"
    "reference_spur", "at most -42", "dBc", "-81.71", "-74.15", "-81.92", "pump", "schematic, extracted vco_core"
-   "jitter", "at most 1.5", "ps", "0.3138", "0.3998", "0.2523", "model", "model, estimate from .noise and the ISF"
-   "jitter_stretch (stretch)", "at most 1.2", "ps", "0.3138", "0.3998", "0.2523", "model", "model, estimate from .noise and the ISF"
-   "cold_start", "at most 30", "us", "14.36", "14.38", "14.37", "model", "model"
-   "loss_of_reference_flag", "at most 16", "periods", "11.2", "7.168", "9.32", "model", "model"
-   "gated_output_pulse", "at least 45", "%", "49.48", "48.45", "49.7", "gate", "schematic"
-   "power", "at most 40", "mW", "37.32", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core, vco_core"
+   "jitter", "at most 1.5", "ps", "0.3138", "0.3999", "0.252", "model", "model, estimate from .noise and the ISF"
+   "jitter_stretch (stretch)", "at most 1.2", "ps", "0.3138", "0.3999", "0.252", "model", "model, estimate from .noise and the ISF"
+   "cold_start", "at most 30", "us", "14.36", "15.21", "14.37", "model", "model"
+   "loss_of_reference_flag", "at most 16", "periods", "11.2", "11.24", "9.32", "model", "model"
+   "gated_output_pulse", "at least 45", "%", "49.67", "49", "49.62", "gate", "schematic"
+   "power", "at most 40", "mW", "38.16", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core, vco_core"
    "lock_count_typical", "320", "cycles", "320", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core, vco_core"
    "lock_correction_typical", "at most 0.8", "ratio", "0.1039", "n/a", "n/a", "loop", "schematic, extracted ccmilfd_core, vco_core"
    "lock_count", "320", "cycles", "320", "320", "320", "loop", "schematic, extracted ccmilfd_core, vco_core"
-   "lock_correction", "at most 0.8", "ratio", "0.1039", "0.0961", "0.3226", "loop", "schematic, extracted ccmilfd_core, vco_core"
+   "lock_correction", "at most 0.8", "ratio", "0.1039", "0.0961", "0.3228", "loop", "schematic, extracted ccmilfd_core, vco_core"
    "settled_lock", "at most 50", "ps", "10.14", "22.51", "11.07", "loop", "settling run"
    "model_agreement", "at most 20", "%", "14.23", "13.39", "1.86", "loop", "model against settling run"
    "logic_bench", "at most 0", "failures", "0", "n/a", "n/a", "logic", "RTL"
@@ -73,33 +73,33 @@ its stretch row quadrature_error_trimmed_stretch is not measured for the same re
    "ilfd_lock_low_slow_cold", "at most 4.7", "GHz", "n/a", "4.588", "n/a", "ilfd", "schematic, extracted ccmilfd_core"
    "ilfd_lock_high_slow_cold", "at least 4.9", "GHz", "n/a", "5.045", "n/a", "ilfd", "schematic, extracted ccmilfd_core"
    "ilfd_quadrature_slow_cold", "at least 87, at most 93", "deg", "n/a", "89.83", "n/a", "ilfd", "schematic, extracted ccmilfd_core"
-   "ilfd_lock_low_fast_hot", "at most 4.7", "GHz", "n/a", "n/a", "4.612", "ilfd", "schematic, extracted ccmilfd_core"
+   "ilfd_lock_low_fast_hot", "at most 4.7", "GHz", "n/a", "n/a", "4.611", "ilfd", "schematic, extracted ccmilfd_core"
    "ilfd_lock_high_fast_hot", "at least 4.9", "GHz", "n/a", "n/a", "4.979", "ilfd", "schematic, extracted ccmilfd_core"
    "ilfd_quadrature_fast_hot", "at least 87, at most 93", "deg", "n/a", "n/a", "89.92", "ilfd", "schematic, extracted ccmilfd_core"
    "quadrature_error_trimmed", "at least -0.75, at most 0.75 (3sigma of 30 samples)", "deg", "not measured", "not measured", "not measured", "quad", "schematic, extracted ccmilfd_core"
    "quadrature_error_trimmed_stretch (stretch)", "at least -0.4, at most 0.4 (3sigma of 30 samples)", "deg", "not measured", "not measured", "not measured", "quad", "schematic, extracted ccmilfd_core"
    "logic_power", "at most 1.5", "mW", "1.078", "n/a", "n/a", "flow", "RTL through the flow"
-   "gated_output_notch", "at least 75", "mV", "123.4", "112.5", "119.2", "gate", "schematic"
-   "gated_output_notch_slow_cold", "at least 75", "mV", "n/a", "131.3", "n/a", "gate", "schematic"
-   "gated_output_notch_fast_hot", "at least 75", "mV", "n/a", "n/a", "110", "gate", "schematic"
+   "gated_output_notch", "at least 75", "mV", "127.3", "121.4", "122", "gate", "schematic"
+   "gated_output_notch_slow_cold", "at least 75", "mV", "n/a", "139.3", "n/a", "gate", "schematic"
+   "gated_output_notch_fast_hot", "at least 75", "mV", "n/a", "n/a", "116.4", "gate", "schematic"
    "model_phase_margin", "at least 45", "deg", "61.01", "55.64", "62.17", "model", "model"
    "model_phase_margin_typical", "at least 45", "deg", "61.01", "n/a", "n/a", "model", "model"
-   "ilfd_swing", "at least 0.5", "V", "0.7198", "0.7081", "0.681", "ilfd", "schematic, extracted ccmilfd_core"
+   "ilfd_swing", "at least 0.5", "V", "0.7201", "0.7084", "0.6812", "ilfd", "schematic, extracted ccmilfd_core"
    "divider_points", "at most 0", "points", "0", "0", "0", "dividers", "schematic"
    "divider_points_typical", "at most 0", "points", "0", "n/a", "n/a", "dividers", "schematic"
    "divider_start", "at most 0", "points", "0", "0", "0", "dividers", "schematic"
-   "driver_swing", "at least 300", "mV", "370.2", "338.8", "353.4", "gate", "schematic"
+   "driver_swing", "at least 300", "mV", "364.4", "351.8", "350.2", "gate", "schematic"
    "monitor_flag", "at most 0", "decisions", "0", "0", "0", "monitor", "schematic"
    "monitor_rotation", "at most 0", "samples", "0", "0", "0", "monitor", "schematic"
    "pump_closing", "at least 1", "flag", "1", "1", "1", "pump", "schematic, extracted vco_core"
    "pump_closing_lag", "at most 100", "ps", "9.537", "1.987", "6.805", "pump", "schematic, extracted vco_core"
    "pump_closing_lead", "at least 1", "flag", "1", "1", "1", "pump", "schematic, extracted vco_core"
-   "gated_output_pulse_typical", "at least 45", "%", "49.48", "n/a", "n/a", "gate", "schematic"
-   "driver_swing_fast_hot", "at least 300", "mV", "n/a", "n/a", "307.8", "gate", "schematic"
-   "gated_output_pulse_slow_cold", "at least 45", "%", "n/a", "49.44", "n/a", "gate", "schematic"
+   "gated_output_pulse_typical", "at least 45", "%", "49.67", "n/a", "n/a", "gate", "schematic"
+   "driver_swing_fast_hot", "at least 300", "mV", "n/a", "n/a", "311.9", "gate", "schematic"
+   "gated_output_pulse_slow_cold", "at least 45", "%", "n/a", "49.61", "n/a", "gate", "schematic"
    "ilfd_device_voltage", "at most 1.95", "V", "1.812", "1.72", "1.908", "ilfd", "schematic, extracted ccmilfd_core"
    "vco_device_voltage", "at most 1.95", "V", "1.854", "1.8", "1.928", "vco", "schematic, extracted ccmilfd_core, vco_core"
-   "locked_swing", "at least 0.5", "V", "0.7198", "0.7081", "0.681", "core", "extracted"
+   "locked_swing", "at least 0.5", "V", "0.7201", "0.7084", "0.6812", "core", "extracted"
    "core_band", "at least 120", "MHz", "209.2", "175.3", "151.9", "core", "extracted"
 
 Analog pins
@@ -219,7 +219,7 @@ at the levels named, and the logic bench runs the sequence against the loop mode
 5. Locked: the drivers are enabled and the monitors armed.
 
 The model bench runs this sequence in the RTL against the loop model fitted at each corner. Cold
-start to lock takes 14.36, 14.38 and 14.37 us at tt, ss_hot and ff_cold (see Performance).
+start to lock takes 14.36, 15.21 and 14.37 us at tt, ss_hot and ff_cold (see Performance).
 
 The logic's out_en drives both driver enables, and each driver times the enable on its own clock. The
 enable passes a CML synchroniser of three master-slave flip-flops and then a CML retiming flip-flop,
@@ -372,7 +372,7 @@ C3 0.2 pF), to which the VCO's varactor wells add 0.67 to 0.84 pF on vctrl (vco 
      - 62.2
    * - cold start to lock (us)
      - 14.4
-     - 14.4
+     - 15.2
      - 14.4
 
 Lock is shown on transistors in two runs of the ``loop`` bench at each corner. The ten-cycle run holds
@@ -575,23 +575,23 @@ gate.
      - 4.53 to 5.06
      - 4.57 to 5.00
    * - centre against twice the free-running frequency (%)
-     - +0.25
+     - +0.24
      - +0.05
      - +0.47
      - +0.39
      - -0.07
    * - moved edges (GHz)
-     - 4.5890, 5.0310
-     - 4.6389, 4.9629
-     - 4.5513, 5.0902
-     - 4.5878, 5.0451
-     - 4.6115, 4.9789
+     - 4.5888, 5.0308
+     - 4.6388, 4.9628
+     - 4.5512, 5.0900
+     - 4.5877, 5.0449
+     - 4.6113, 4.9788
    * - margin to 4.70 and 4.90 GHz (MHz)
-     - 111.0, 131.0
-     - 61.1, 62.9
-     - 148.7, 190.2
-     - 112.2, 145.1
-     - 88.5, 78.9
+     - 111.2, 130.8
+     - 61.2, 62.8
+     - 148.8, 190.0
+     - 112.3, 144.9
+     - 88.7, 78.8
    * - I ahead of Q at 4.80 GHz (deg)
      - 89.89
      - 89.75
@@ -651,7 +651,7 @@ from the operating point to 32 ns. A sample that does not lock gives no error, a
    * - Figure
      - Value
    * - quadrature error, mean less and plus 3 sigma (deg)
-     - -1.331 to +1.351
+     - -1.323 to +1.354
    * - codes picked
      - 3 and 4
    * - lock time (ns)
@@ -807,8 +807,8 @@ about 0.01 ps.
      - ff_cold
    * - total
      - 0.3138
-     - 0.3998
-     - 0.2523
+     - 0.3999
+     - 0.2520
    * - pump
      - 0.1831
      - 0.2407
@@ -822,17 +822,17 @@ about 0.01 ps.
      - 0.0096
      - 0.0085
    * - dividers
-     - 0.1811
+     - 0.1812
      - 0.2461
-     - 0.1519
+     - 0.1514
    * - VCO
      - 0.0894
      - 0.1064
      - 0.0852
    * - CCMILFD
-     - 0.0232
-     - 0.0269
-     - 0.0207
+     - 0.0233
+     - 0.0268
+     - 0.0206
    * - L at 100 kHz, 1 MHz, 10 MHz (dBc/Hz)
      - -116.0, -116.1, -129.4
      - -114.0, -114.4, -128.1
@@ -911,7 +911,7 @@ The logic's power is read from the routed layout with its extracted parasitics a
 library. The power in lock takes the activity of the RTL bench's typical cold start over four windows
 from one window after lock, annotated on every port, flip-flop output and gate enable (599 pins). The
 power with the tool's default activity has every clock running and every other input toggling at a
-tenth of the fastest clock. The figures below come from the flow bench of the clean-clone CI run of 78092ce.
+tenth of the fastest clock. The figures below come from the flow bench of the clean-clone CI run of da540af.
 
 .. list-table:: flow bench, routed layout
    :header-rows: 1
@@ -944,10 +944,10 @@ Power
 -----
 
 The power row is measured in the ten-cycle run of the ``loop`` bench, with every analog block as
-transistors, both drivers ungated into 100 ohm, the monitor on and the CCMILFD locked. It reads 37.32 mW
-at tt against the 40 mW limit, and 34.36 mW at ss_hot and 39.21 mW at ff_cold, where the row is not
+transistors, both drivers ungated into 100 ohm, the monitor on and the CCMILFD locked. It reads 38.16 mW
+at tt against the 40 mW limit, and 35.15 mW at ss_hot and 40.11 mW at ff_cold, where the row is not
 judged. The logic is not in the loop bench. The flow puts it at 1.078 mW in lock at tt in the run named
-under Logic implementation, which brings the whole IP to about 38.4 mW at tt, below the 40 mW limit.
+under Logic implementation, which brings the whole IP to about 39.2 mW at tt, below the 40 mW limit.
 
 Block currents are from the schematic, with the CCMILFD and VCO cores extracted, in the block benches named
 below. Each figure includes the block's own 20 uA bias input where the bench feeds one. No bench of the
@@ -999,14 +999,14 @@ the bias netlist and its deck have not changed since.
      - 0.04
      - dividers
    * - out_driver, each of two, ungated
-     - 5.43
-     - 5.16
-     - 5.35
+     - 5.68
+     - 5.49
+     - 5.56
      - gate
    * - out_driver, each of two, gated
-     - 5.66
-     - 5.58
-     - 5.52
+     - 5.90
+     - 5.82
+     - 5.77
      - gate
    * - xor_pd, each of two
      - 0.50
@@ -1148,7 +1148,7 @@ notes, Finger widths of the drawn core), which the benches simulate as 28 instan
      - 66.5, 106.6
 
 These figures are from the extraction of the clean-clone ``signoff run signoff/vco_core.toml`` of
-78092ce, 702.5 fF in all. About half of each varactor gate's figure is the met3 to met4 overlap that
+da540af, 702.5 fF in all. About half of each varactor gate's figure is the met3 to met4 overlap that
 Magic counts over a MIM's plates beside the MIM device.
 
 .. image:: vco_layout.png

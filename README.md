@@ -30,7 +30,7 @@ manual is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure in the table comes from one run of `.ci/run` on a clean clone of commit 78092ce (8 cores,
+Every figure in the table comes from one run of `.ci/run` on a clean clone of commit da540af (8 cores,
 empty HOME), which ran `signoff run signoff/ccmilfd_core.toml` and `signoff run signoff/vco_core.toml`
 (each drawn core alone), both with the verdict SIGNOFF PASS, and `signoff run signoff/davquad.toml`,
 with the verdict SIGNOFF OPEN: the only row that fails, quadrature_error_trimmed, stands on
@@ -53,19 +53,19 @@ the design, which no row of the sign-off catches, stand on `signoff/pending` too
 | vco_bank_overlap | at least 30 | % | 618.6 | 560.3 | 584.8 | vco | schematic, extracted ccmilfd_core, vco_core |
 | ilfd_lock_low | at most 4.7 | GHz | 4.589 | 4.639 | 4.551 | ilfd | schematic, extracted ccmilfd_core |
 | ilfd_lock_high | at least 4.9 | GHz | 5.031 | 4.963 | 5.09 | ilfd | schematic, extracted ccmilfd_core |
-| quadrature_error | at least -3, at most 3 (3sigma of 30 samples) | deg | -1.331 to 1.351 | samples at tt | samples at tt | quad | schematic, extracted ccmilfd_core |
-| quadrature_error_stretch (stretch) | at least -1.5, at most 1.5 (3sigma of 30 samples) | deg | -1.331 to 1.351 | samples at tt | samples at tt | quad | schematic, extracted ccmilfd_core |
+| quadrature_error | at least -3, at most 3 (3sigma of 30 samples) | deg | -1.323 to 1.354 | samples at tt | samples at tt | quad | schematic, extracted ccmilfd_core |
+| quadrature_error_stretch (stretch) | at least -1.5, at most 1.5 (3sigma of 30 samples) | deg | -1.323 to 1.354 | samples at tt | samples at tt | quad | schematic, extracted ccmilfd_core |
 | reference_spur | at most -42 | dBc | -81.71 | -74.15 | -81.92 | pump | schematic, extracted vco_core |
-| jitter | at most 1.5 | ps | 0.3138 | 0.3998 | 0.2523 | model | model, estimate from .noise and the ISF |
-| jitter_stretch (stretch) | at most 1.2 | ps | 0.3138 | 0.3998 | 0.2523 | model | model, estimate from .noise and the ISF |
-| cold_start | at most 30 | us | 14.36 | 14.38 | 14.37 | model | model |
-| loss_of_reference_flag | at most 16 | periods | 11.2 | 7.168 | 9.32 | model | model |
-| gated_output_pulse | at least 45 | % | 49.48 | 48.45 | 49.7 | gate | schematic |
-| power | at most 40 | mW | 37.32 | n/a | n/a | loop | schematic, extracted ccmilfd_core, vco_core |
+| jitter | at most 1.5 | ps | 0.3138 | 0.3999 | 0.252 | model | model, estimate from .noise and the ISF |
+| jitter_stretch (stretch) | at most 1.2 | ps | 0.3138 | 0.3999 | 0.252 | model | model, estimate from .noise and the ISF |
+| cold_start | at most 30 | us | 14.36 | 15.21 | 14.37 | model | model |
+| loss_of_reference_flag | at most 16 | periods | 11.2 | 11.24 | 9.32 | model | model |
+| gated_output_pulse | at least 45 | % | 49.67 | 49 | 49.62 | gate | schematic |
+| power | at most 40 | mW | 38.16 | n/a | n/a | loop | schematic, extracted ccmilfd_core, vco_core |
 | lock_count_typical | 320 | cycles | 320 | n/a | n/a | loop | schematic, extracted ccmilfd_core, vco_core |
 | lock_correction_typical | at most 0.8 | ratio | 0.1039 | n/a | n/a | loop | schematic, extracted ccmilfd_core, vco_core |
 | lock_count | 320 | cycles | 320 | 320 | 320 | loop | schematic, extracted ccmilfd_core, vco_core |
-| lock_correction | at most 0.8 | ratio | 0.1039 | 0.0961 | 0.3226 | loop | schematic, extracted ccmilfd_core, vco_core |
+| lock_correction | at most 0.8 | ratio | 0.1039 | 0.0961 | 0.3228 | loop | schematic, extracted ccmilfd_core, vco_core |
 | settled_lock | at most 50 | ps | 10.14 | 22.51 | 11.07 | loop | settling run |
 | model_agreement | at most 20 | % | 14.23 | 13.39 | 1.86 | loop | model against settling run |
 | logic_bench | at most 0 | failures | 0 | n/a | n/a | logic | RTL |
@@ -77,33 +77,33 @@ the design, which no row of the sign-off catches, stand on `signoff/pending` too
 | ilfd_lock_low_slow_cold | at most 4.7 | GHz | n/a | 4.588 | n/a | ilfd | schematic, extracted ccmilfd_core |
 | ilfd_lock_high_slow_cold | at least 4.9 | GHz | n/a | 5.045 | n/a | ilfd | schematic, extracted ccmilfd_core |
 | ilfd_quadrature_slow_cold | at least 87, at most 93 | deg | n/a | 89.83 | n/a | ilfd | schematic, extracted ccmilfd_core |
-| ilfd_lock_low_fast_hot | at most 4.7 | GHz | n/a | n/a | 4.612 | ilfd | schematic, extracted ccmilfd_core |
+| ilfd_lock_low_fast_hot | at most 4.7 | GHz | n/a | n/a | 4.611 | ilfd | schematic, extracted ccmilfd_core |
 | ilfd_lock_high_fast_hot | at least 4.9 | GHz | n/a | n/a | 4.979 | ilfd | schematic, extracted ccmilfd_core |
 | ilfd_quadrature_fast_hot | at least 87, at most 93 | deg | n/a | n/a | 89.92 | ilfd | schematic, extracted ccmilfd_core |
 | quadrature_error_trimmed | at least -0.75, at most 0.75 (3sigma of 30 samples) | deg | not measured | not measured | not measured | quad | schematic, extracted ccmilfd_core |
 | quadrature_error_trimmed_stretch (stretch) | at least -0.4, at most 0.4 (3sigma of 30 samples) | deg | not measured | not measured | not measured | quad | schematic, extracted ccmilfd_core |
 | logic_power | at most 1.5 | mW | 1.078 | n/a | n/a | flow | RTL through the flow |
-| gated_output_notch | at least 75 | mV | 123.4 | 112.5 | 119.2 | gate | schematic |
-| gated_output_notch_slow_cold | at least 75 | mV | n/a | 131.3 | n/a | gate | schematic |
-| gated_output_notch_fast_hot | at least 75 | mV | n/a | n/a | 110 | gate | schematic |
+| gated_output_notch | at least 75 | mV | 127.3 | 121.4 | 122 | gate | schematic |
+| gated_output_notch_slow_cold | at least 75 | mV | n/a | 139.3 | n/a | gate | schematic |
+| gated_output_notch_fast_hot | at least 75 | mV | n/a | n/a | 116.4 | gate | schematic |
 | model_phase_margin | at least 45 | deg | 61.01 | 55.64 | 62.17 | model | model |
 | model_phase_margin_typical | at least 45 | deg | 61.01 | n/a | n/a | model | model |
-| ilfd_swing | at least 0.5 | V | 0.7198 | 0.7081 | 0.681 | ilfd | schematic, extracted ccmilfd_core |
+| ilfd_swing | at least 0.5 | V | 0.7201 | 0.7084 | 0.6812 | ilfd | schematic, extracted ccmilfd_core |
 | divider_points | at most 0 | points | 0 | 0 | 0 | dividers | schematic |
 | divider_points_typical | at most 0 | points | 0 | n/a | n/a | dividers | schematic |
 | divider_start | at most 0 | points | 0 | 0 | 0 | dividers | schematic |
-| driver_swing | at least 300 | mV | 370.2 | 338.8 | 353.4 | gate | schematic |
+| driver_swing | at least 300 | mV | 364.4 | 351.8 | 350.2 | gate | schematic |
 | monitor_flag | at most 0 | decisions | 0 | 0 | 0 | monitor | schematic |
 | monitor_rotation | at most 0 | samples | 0 | 0 | 0 | monitor | schematic |
 | pump_closing | at least 1 | flag | 1 | 1 | 1 | pump | schematic, extracted vco_core |
 | pump_closing_lag | at most 100 | ps | 9.537 | 1.987 | 6.805 | pump | schematic, extracted vco_core |
 | pump_closing_lead | at least 1 | flag | 1 | 1 | 1 | pump | schematic, extracted vco_core |
-| gated_output_pulse_typical | at least 45 | % | 49.48 | n/a | n/a | gate | schematic |
-| driver_swing_fast_hot | at least 300 | mV | n/a | n/a | 307.8 | gate | schematic |
-| gated_output_pulse_slow_cold | at least 45 | % | n/a | 49.44 | n/a | gate | schematic |
+| gated_output_pulse_typical | at least 45 | % | 49.67 | n/a | n/a | gate | schematic |
+| driver_swing_fast_hot | at least 300 | mV | n/a | n/a | 311.9 | gate | schematic |
+| gated_output_pulse_slow_cold | at least 45 | % | n/a | 49.61 | n/a | gate | schematic |
 | ilfd_device_voltage | at most 1.95 | V | 1.812 | 1.72 | 1.908 | ilfd | schematic, extracted ccmilfd_core |
 | vco_device_voltage | at most 1.95 | V | 1.854 | 1.8 | 1.928 | vco | schematic, extracted ccmilfd_core, vco_core |
-| locked_swing | at least 0.5 | V | 0.7198 | 0.7081 | 0.681 | core | extracted |
+| locked_swing | at least 0.5 | V | 0.7201 | 0.7084 | 0.6812 | core | extracted |
 | core_band | at least 120 | MHz | 209.2 | 175.3 | 151.9 | core | extracted |
 
 The ten-cycle runs (bench `loop`) hold the whole top netlist as transistors, with both extracted
@@ -123,10 +123,10 @@ until the settling run is within 10% of its start, as a share of the start error
 is more than twice the transistors' at tt and ss_hot, with the cause open (design notes, Ten-cycle run
 against the model).
 
-The power row holds the analog blocks as transistors: 37.32 mW at tt, with both drivers ungated (loop
+The power row holds the analog blocks as transistors: 38.16 mW at tt, with both drivers ungated (loop
 bench). The flow puts the routed logic at 1.078 mW in lock at tt, with the locked state's switching
 activity from the RTL bench and the idle parts clock-gated (flow bench, row logic_power), so the whole
-IP draws about 38.4 mW at tt. Both figures come from the same CI run.
+IP draws about 39.2 mW at tt. Both figures come from the same CI run.
 
 Block figures of the same CI run, from the schematic with the extracted cores except the model's and
 the flow's:
@@ -140,15 +140,15 @@ the flow's:
 | vco | largest gate-source, gate-drain or drain-source voltage, all codes | 1.854 V | 1.800 V | 1.928 V | vco |
 | vco | largest gate to bulk | 2.61 V | 2.47 V | 2.74 V | vco |
 | vco | supply current at the lock point | 2.87 mA | 2.76 mA | 2.96 mA | vco |
-| ccmilfd | trim code picked, residual | 4, +0.27% | 5, +0.16% | 2, +0.15% | ilfd |
+| ccmilfd | trim code picked, residual | 4, +0.28% | 5, +0.16% | 2, +0.16% | ilfd |
 | ccmilfd | largest trim step | 0.88% | 1.07% | 0.75% | ilfd |
-| ccmilfd | centre of the locking range against free running | +0.25% | +0.05% | +0.47% | ilfd |
+| ccmilfd | centre of the locking range against free running | +0.24% | +0.05% | +0.47% | ilfd |
 | ccmilfd | I ahead of Q at 4.80 GHz | 89.89 deg | 89.75 deg | 89.93 deg | ilfd |
 | ccmilfd | largest gate-source, gate-drain or drain-source voltage | 1.81 V | 1.72 V | 1.91 V | ilfd |
 | ccmilfd | largest gate to bulk | 2.15 V | 2.06 V | 2.23 V | ilfd |
 | ccmilfd | supply current, locked at 4.80 GHz | 3.35 mA | 3.22 mA | 3.45 mA | ilfd |
-| driver | shortest pulse, notch level, far-end swing | 49.5%, 123 mV, 370 mV | 48.5%, 113 mV, 339 mV | 49.7%, 119 mV, 353 mV | gate |
-| driver | supply ungated and gated, one driver | 5.43, 5.66 mA | 5.16, 5.58 mA | 5.35, 5.52 mA | gate |
+| driver | shortest pulse, notch level, far-end swing | 49.7%, 127 mV, 364 mV | 49.0%, 121 mV, 352 mV | 49.6%, 122 mV, 350 mV | gate |
+| driver | supply ungated and gated, one driver | 5.68, 5.90 mA | 5.49, 5.82 mA | 5.56, 5.77 mA | gate |
 | dividers | delay from the 2.4 GHz input to fb | 0.83 ns | 1.06 ns | 0.66 ns | dividers |
 | cp | up and down mismatch over 0.4 to 1.3 V | 3.2% | 3.0% | 2.9% | pump |
 | cp | net charge over 300 uA times the error, 20 ps to 1 ns | 0.90 to 1.01 | 0.91 to 0.99 | 0.89 to 1.00 | pump |
@@ -164,11 +164,11 @@ Margins of the moved edges, low and high, from the ilfd bench (schematic with th
 
 | Condition | Trim code | Moved edges | Margins | Run |
 |---|---|---|---|---|
-| tt | 4 | 4.589, 5.031 GHz | 111, 131 MHz | CI run of 78092ce |
-| ss_hot | 5 | 4.639, 4.963 GHz | 61, 63 MHz | CI run of 78092ce |
-| ff_cold | 2 | 4.551, 5.090 GHz | 149, 190 MHz | CI run of 78092ce |
-| ss, 1.71 V, -40 C, slow passives | 4 | 4.588, 5.045 GHz | 112, 145 MHz | CI run of 78092ce |
-| ff, 1.71 V, 125 C, fast passives | 2 | 4.612, 4.979 GHz | 88, 79 MHz | CI run of 78092ce |
+| tt | 4 | 4.589, 5.031 GHz | 111, 131 MHz | CI run of da540af |
+| ss_hot | 5 | 4.639, 4.963 GHz | 61, 63 MHz | CI run of da540af |
+| ff_cold | 2 | 4.551, 5.090 GHz | 149, 190 MHz | CI run of da540af |
+| ss, 1.71 V, -40 C, slow passives | 4 | 4.588, 5.045 GHz | 112, 145 MHz | CI run of da540af |
+| ff, 1.71 V, 125 C, fast passives | 2 | 4.611, 4.979 GHz | 89, 79 MHz | CI run of da540af |
 | ss, 1.71 V, 125 C, fast passives | 3 | 4.633, 4.964 GHz | 67, 64 MHz | make crossings on c3f357d |
 | ff, 1.89 V, -40 C, slow passives | 4 | 4.556, 5.082 GHz | 144, 182 MHz | make crossings on c3f357d |
 
@@ -182,7 +182,7 @@ CCMILFD deck lacks the drivers, XOR detectors and rot_det (jitter_sources on `si
 | pump | 0.183 | 0.241 | 0.135 |
 | filter resistors | 0.153 | 0.171 | 0.120 |
 | reference buffer | 0.009 | 0.010 | 0.009 |
-| dividers | 0.181 | 0.246 | 0.152 |
+| dividers | 0.181 | 0.246 | 0.151 |
 | VCO | 0.089 | 0.106 | 0.085 |
 | CCMILFD | 0.023 | 0.027 | 0.021 |
 
@@ -195,7 +195,8 @@ run by `make crossings` (doc/crossings.rst), here on c3f357d with seven ngspice 
 its gate runs again on c7c372e after the drivers' steering loads changed, which the other benches
 hold only behind the drivers' input stage. Every run finished and every row was met at the four
 crossings. The sweep was not run again with the drawn VCO core, so its vco and pump figures are of
-the schematic VCO of c3f357d. The CCMILFD's input sensitivity (`make ilfd_sensitivity`, doc/ilfd_sensitivity.rst) was
+the schematic VCO of c3f357d. Its gate bench was not run again after the drivers' enable path changed
+on da540af, so the record's gate figures are of the earlier driver. The CCMILFD's input sensitivity (`make ilfd_sensitivity`, doc/ilfd_sensitivity.rst) was
 measured on a2ab6b5, before the change of the CCMILFD's tank capacitors, and is not repeated here:
 the divider then needed 1.7 to 2.7 times the injection ratio that the locking-range equation of its
 paper gives between 4.60 and 5.00 GHz.
@@ -208,8 +209,8 @@ jitter) were drawn from the CI run's build folder by `make plots`, and `doc/layo
 
 ### CI time
 
-The clean-clone run of 78092ce took 106.8 core-minutes of CPU (user plus system, `times` in `.ci/run`)
-and 2466 s of wall time on 8 cores, with two sign-off jobs at once (`JOBS` in the Makefile). That is
+The clean-clone run of da540af took 78.4 core-minutes of CPU (user plus system, `times` in `.ci/run`)
+and 1892 s of wall time on 8 cores, with two sign-off jobs at once (`JOBS` in the Makefile). That is
 inside the 150 core-minutes that a machine of 2 cores can finish within CI's 120 minutes, but over the
 30 minutes of wall time aimed at on 8 cores (ci_time on `signoff/pending`). The run of 66dc993 had
 taken 196.9 core-minutes and 4492 s, because Magic writes every gate finger of a drawn core as a
@@ -220,24 +221,26 @@ CCMILFD core's 69. The benches printed this CPU time of their own (`doc/cpu.py`,
 
 | Bench | tt | ss_hot | ff_cold | Crossing rows |
 |---|---|---|---|---|
-| loop | 524 | 514 | 501 | |
-| ilfd | 226 | 212 | 216 | 207 (ss, -40 C), 195 (ff, 125 C, 1.71 V) |
-| quad, 30 samples | 710 | | | |
-| model | 204 | 213 | 201 | |
-| flow | 721 | | | |
-| vco | 214 | 81 | 93 | |
-| pump | 90 | 91 | 110 | |
-| dividers | 51 | 46 | 53 | |
-| core (ccmilfd_core.toml) | 32 | 32 | 29 | |
-| core (vco_core.toml) | 24 | 26 | 29 | |
-| logic | 73 | | | |
+| loop | 296 | 326 | 294 | |
+| ilfd | 130 | 126 | 161 | 131 (ss, -40 C), 126 (ff, 125 C, 1.71 V) |
+| gate | 119 | 127 | 130 | 111 (ss, -40 C), 109 (ff, 125 C, 1.71 V) |
+| quad, 30 samples | 486 | | | |
+| model | 124 | 124 | 131 | |
+| flow | 450 | | | |
+| vco | 122 | 49 | 50 | |
+| pump | 57 | 55 | 62 | |
+| dividers | 32 | 30 | 37 | |
+| core (ccmilfd_core.toml) | 24 | 31 | 22 | |
+| core (vco_core.toml) | 21 | 20 | 24 | |
+| logic | 39 | | | |
 
-They add up to 5723 s (95 core-minutes). The gate, monitor and bias decks print no CPU time; the
-rest (about 12 core-minutes) went to those decks, the four faults' reruns (180 s of wall time, the
+They add up to 4176 s (70 core-minutes). The monitor and bias decks print no CPU time; the
+rest (about 9 core-minutes) went to those decks, the four faults' reruns (172 s of wall time, the
 model bench at tt among them), DRC, LVS, extraction of both cores, pytest and signoff itself. The run
-of 92cc12e, before the gain step carried the CCMILFD, took 113.1 core-minutes and 2623 s. The flow
-bench, the same in both, took 826 s there and 721 s here, so the same work can differ by a tenth from
-run to run on this machine.
+of 78092ce, with the drivers' earlier enable path, took 106.8 core-minutes and 2466 s. The flow
+bench, the same in both, took 721 s there and 450 s here, and the other benches whose decks did not
+change took less as well, so the same work can differ by more than a third from run to run on this
+machine.
 
 ## Set-up and use
 
