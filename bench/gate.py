@@ -35,6 +35,8 @@ EDGE_AFTER = 3.2e-9
 EDGE_STEP = 2e-12
 EDGE_NAMES = ["vd", "out_en"]
 RESOLUTION = 0.01e-12
+# the notch rows judge every sample farther than an eighth of a period from the nearest zero crossing
+NOTCH_GUARD = PERIOD / 8
 PARKED = 1e-9
 DIRECTIONS = ("off", "on")
 
@@ -175,7 +177,7 @@ def figures(waves):
         "on_phases": on_phases,
         "off_phases": off_phases,
         "swing_mv": 1000 * peak_to_peak(times, vd, *UNGATED),
-        "lowest_level_mv": 1000 * lowest_level(times, vd, GATED[1], PERIOD / 4),
+        "lowest_level_mv": 1000 * lowest_level(times, vd, GATED[1], NOTCH_GUARD),
         "supply_gated_ma": 1000 * mean(times, supply, *GATED),
         "supply_ungated_ma": 1000 * mean(times, supply, *UNGATED),
     }
@@ -189,20 +191,8 @@ def sweep_figures(path):
 
 def sweep_deck(settings, waves):
     lines = [
-        f"* out_driver gate sweep, {settings['corner']}: pulses while out_en moves at swept clock phases",
-        f'.include "{settings["header"]}"',
-        f'.include "{settings["netlist"]}"',
-        ".option method=trap",
-        "",
-        "vdd vdd 0 {vdd}",
-        "iib vdd ib 20u",
-        "",
-        "* i clock at the ccmilfd's smallest swing, 0.5 v differential peak",
-        "vip sp 0 dc {vdd-0.05} sin({vdd-0.05} 0.25 2.4g 0 0 0)",
-        "vin sn 0 dc {vdd-0.05} sin({vdd-0.05} 0.25 2.4g 0 0 180)",
-        "rsp sp in_p 100",
-        "rsn sn in_n 100",
-        "",
+        *supply_and_clock(settings, f"out_driver gate sweep, {settings['corner']}: pulses while out_en moves at "
+                                    "swept clock phases"),
         "* enable from the logic, through a minimum inverter",
         "* gated until 3.9 ns, ungated until 7.9 ns, then toggled every 8 1/32 clock periods, longer than",
         "* the gate's latency, so that 16 rising and 16 falling edges step through the clock period in 1/16 steps",
@@ -222,6 +212,25 @@ def sweep_deck(settings, waves):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def supply_and_clock(settings, title):
+    return [
+        f"* {title}",
+        f'.include "{settings["header"]}"',
+        f'.include "{settings["netlist"]}"',
+        ".option method=trap",
+        "",
+        "vdd vdd 0 {vdd}",
+        "iib vdd ib 20u",
+        "",
+        "* i clock at the ccmilfd's smallest swing, 0.5 v differential peak",
+        "vip sp 0 dc {vdd-0.05} sin({vdd-0.05} 0.25 2.4g 0 0 0)",
+        "vin sn 0 dc {vdd-0.05} sin({vdd-0.05} 0.25 2.4g 0 0 180)",
+        "rsp sp in_p 100",
+        "rsn sn in_n 100",
+        "",
+    ]
 
 
 def enable_and_load():
@@ -248,19 +257,8 @@ def edge_deck(settings, direction, offset, waves):
     # the offset is bisected below a femtosecond, so the ramp's corners keep 15 digits
     ramp = f"pwl(0 {before} {start:.15e} {before} {start + EDGE_RISE:.15e} {after})"
     lines = [
-        f"* out_driver enable edge, {direction}, {settings['corner']}, {offset * 1e12:.4f} ps into the period",
-        f'.include "{settings["header"]}"',
-        f'.include "{settings["netlist"]}"',
-        ".option method=trap",
-        "",
-        "vdd vdd 0 {vdd}",
-        "iib vdd ib 20u",
-        "",
-        "vip sp 0 dc {vdd-0.05} sin({vdd-0.05} 0.25 2.4g 0 0 0)",
-        "vin sn 0 dc {vdd-0.05} sin({vdd-0.05} 0.25 2.4g 0 0 180)",
-        "rsp sp in_p 100",
-        "rsn sn in_n 100",
-        "",
+        *supply_and_clock(settings, f"out_driver enable edge, {direction}, {settings['corner']}, "
+                                    f"{offset * 1e12:.4f} ps into the period"),
         f"vctl ctl 0 {ramp}",
         *enable_and_load(),
         ".control",
@@ -323,7 +321,7 @@ def edge_measures(waves, edge, direction):
     if not widths.size:
         raise measure.MeasureError("no output pulse ends after the enable edge")
     return {"handover": float(handover), "shortest": float(widths.min()),
-            "level": lowest_level(times, vd, edge, PERIOD / 4, times[-1] - PERIOD / 4)}
+            "level": lowest_level(times, vd, edge, NOTCH_GUARD, times[-1] - NOTCH_GUARD)}
 
 
 def edge_search(run, direction):

@@ -112,7 +112,7 @@ xmsst sst nb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 p
 cw_ss_p ss_p vss 2f
 cw_ss_n ss_n vss 2f
 
-* second master
+* second master, sized as the first
 xrtmp lt tm_p vss sky130_fd_pr__res_high_po w=0.35 l=6
 xrtmn lt tm_n vss sky130_fd_pr__res_high_po w=0.35 l=6
 xmtmdp tm_n ss_p tmd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -125,7 +125,7 @@ xmtmt tmt nb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 p
 cw_tm_p tm_p vss 2f
 cw_tm_n tm_n vss 2f
 
-* second slave
+* second slave, sized as the first
 xrtsp lt ts_p vss sky130_fd_pr__res_high_po w=0.35 l=6
 xrtsn lt ts_n vss sky130_fd_pr__res_high_po w=0.35 l=6
 xmtsdp ts_n tm_p tsd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -138,7 +138,7 @@ xmtst tst nb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 p
 cw_ts_p ts_p vss 2f
 cw_ts_n ts_n vss 2f
 
-* third master
+* third master, sized as the first
 xrump lt um_p vss sky130_fd_pr__res_high_po w=0.35 l=6
 xrumn lt um_n vss sky130_fd_pr__res_high_po w=0.35 l=6
 xmumdp um_n ts_p umd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -151,7 +151,7 @@ xmumt umt nb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 p
 cw_um_p um_p vss 2f
 cw_um_n um_n vss 2f
 
-* third slave
+* third slave, sized as the first
 xrusp lt us_p vss sky130_fd_pr__res_high_po w=0.35 l=6
 xrusn lt us_n vss sky130_fd_pr__res_high_po w=0.35 l=6
 xmusdp us_n um_p usd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -164,7 +164,7 @@ xmust ust nb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=2.9 p
 cw_us_p us_p vss 2f
 cw_us_n us_n vss 2f
 
-* retiming master, transparent while xp is low
+* retiming master, transparent while xp is low, sized as the first
 xrrmp lt rm_p vss sky130_fd_pr__res_high_po w=0.35 l=6
 xrrmn lt rm_n vss sky130_fd_pr__res_high_po w=0.35 l=6
 xmrmdp rm_n us_p rmd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -178,8 +178,9 @@ cw_rm_p rm_p vss 2f
 cw_rm_n rm_n vss 2f
 
 * retiming slave, transparent while xp is high
-* 150 ua into 2 kohm, so that it switches about 70 ps after the rising crossing of xp at ss and
-* 125 c and the handover lands early in the half-period in which the pair already steers to out_n
+* 150 ua into 2 kohm, three times the current of the other latches, so that it switches soon after
+* the rising crossing of xp at ss and 125 c and the handover lands early in the half-period in which
+* the pair already steers to out_n
 * the hold-side clock device is 1.5 times the data side, so that the slave holds against its
 * master while xp is low
 xrrsp lt rs_p vss sky130_fd_pr__res_high_po w=0.35 l=2

@@ -260,13 +260,24 @@ def test_lowest_level_of_missing_or_flat_input_fails():
         gate.lowest_level(times, [AMPLITUDE] * len(times), 0.5e-9, PERIOD / 4)
 
 
-@pytest.mark.xfail(strict=True, reason="a whole half-period pulse has no sample a full quarter period from both of "
-                   "its crossings, so a notch at its centre is not judged; the parked level and the handover are")
 def test_notch_at_the_centre_of_a_half_period_pulse():
     _, _, crossings = gated_wave([])
     centre = (crossings[2] + crossings[3]) / 2
     times, values, _ = gated_wave([(centre, 0.1, 15e-12)])
-    assert gate.lowest_level(times, values, 0.5e-9, PERIOD / 4) == pytest.approx(AMPLITUDE - 0.1, abs=1e-3)
+    assert gate.lowest_level(times, values, 0.5e-9, gate.NOTCH_GUARD) == pytest.approx(AMPLITUDE - 0.1, abs=1e-3)
+
+
+def test_notch_guard_is_an_eighth_of_a_period():
+    assert gate.NOTCH_GUARD == pytest.approx(PERIOD / 8)
+    waves, _ = deck_waves(4.03125, retimed=True)
+    times, vd = waves["vd"]
+    # a dip inside an ungated pulse, 70 ps after its crossing: inside a quarter period, outside an eighth
+    edges = [time for time in gate.measure.crossings(times, vd, 0.0, rising=True) if time > gate.UNGATED[0]]
+    centre = edges[0] + 70e-12
+    dipped = [value - math.copysign(0.1, value) * math.exp(-((time - centre) / 15e-12) ** 2)
+              for time, value in zip(times, vd)]
+    waves["vd"] = (times, dipped)
+    assert gate.figures(waves)["lowest_level_mv"] == pytest.approx(1000 * (AMPLITUDE - 0.1), abs=2)
 
 
 # edge runs
