@@ -377,7 +377,6 @@ def test_bracket_that_does_not_span_a_period_fails(direction):
             gate.edge_search(ideal_gate(200e-12, cycles=cycles), direction)
 
 
-
 def test_notch_after_the_stop_is_left_out():
     _, _, crossings = gated_wave([])
     centre = crossings[5] + 2 * PERIOD
@@ -398,6 +397,7 @@ def test_edge_level_leaves_out_the_end_of_the_run():
     ramp = [value * min(1.0, (stop - time) / 20e-12) if time > stop - 20e-12 else value for time, value in zip(times, vd)]
     waves["vd"] = (times, ramp)
     assert gate.edge_measures(waves, edge, "on")["level"] > 0.5 * AMPLITUDE
+
 
 def test_edge_runs_that_do_not_settle_fail():
     edge = gate.EDGE_BASE + 100e-12
