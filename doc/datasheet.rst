@@ -695,8 +695,9 @@ holding each level of out_en for 8 1/32 periods. It then places a single out_en 
 one clock period apart and then in 16 halvings onto the offset at which the handover moves to the
 next cycle, which leaves the edge within 0.0064 ps of the synchroniser's decision instant. Every
 pulse of those 36 runs counts towards the shortest pulse (row gated_output_pulse). Row
-gated_output_notch takes the smallest magnitude of the far-end output at least a quarter period from
-every zero crossing, which must stay at or above 75 mV at every corner and at ss_cold and ff_hot.
+gated_output_notch takes the smallest magnitude of the far-end output at every sample farther than an
+eighth of a period from the nearest zero crossing, ordinary pulses included, which must stay at or
+above 75 mV at every corner and at ss_cold and ff_hot.
 
 .. list-table:: gate bench, schematic, CI run of da540af
    :header-rows: 1
@@ -719,13 +720,13 @@ every zero crossing, which must stay at or above 75 mV at every corner and at ss
      - 49.8, 49.6
      - 49.8, 49.7
      - 49.3, 49.5
-   * - lowest level a quarter period from every crossing, sweep (mV)
+   * - lowest level an eighth of a period from every crossing, sweep (mV)
      - 127.3
      - 121.4
      - 122.0
      - 139.3
      - 116.4
-   * - lowest level a quarter period from every crossing, edge runs (mV)
+   * - lowest level an eighth of a period from every crossing, edge runs (mV)
      - 127.1
      - 123.0
      - 121.9

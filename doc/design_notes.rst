@@ -435,24 +435,25 @@ Parking device leak with fast poly
    46.6% at the same current (gate bench through ``signoff sim``, schematic).
 
 Runt at the synchroniser's decision
-   An out_en edge within about a quarter of a picosecond of the instant at which the synchroniser
-   decides between two clock cycles moved the tail late in the half-period. The latches had cross
-   pairs as wide as their data pairs and 6 kohm loads at 50 uA, and the 0.33 V sine on ckp and ckn
+   An out_en edge close to the instant at which the synchroniser decides between two clock cycles
+   moved the tail late in the half-period. The latches had cross
+   pairs as wide as their data pairs and 6 kohm loads at 50 uA, and the sine on ckp and ckn
    steers their tails only partly, so a latch left near balance followed its input through its hold
    half-period instead of regenerating. The 16 fixed phases of the gate bench never landed in that
    window. With the edge bisected onto the decision both ways, the gate bench read 28.0% at tt, 1.8%
    at ss_hot, 3.3% at tt, 125 C, 1.71 V and 1.6% at ff, 125 C, 1.71 V (``signoff sim`` on 00d4f3c,
    schematic). Wider cross pairs alone, four latches at 100 uA, and three flip-flops in all still
-   left runts at ss_hot or moved the handover past the half-period in trial decks. Every master and
-   slave latch now has a 2 um cross pair over its 1 um data pair, two more flip-flops give an
+   left runts at ss_hot or moved the handover past the half-period in trial decks. Every latch but
+   the retiming slave now has a 2 um cross pair over its 1 um data pair, two more flip-flops give an
    undecided enable two more periods, and the retiming slave runs at 150 uA into 2 kohm with a 3 um
-   hold-side clock device, so it switches about 30 ps sooner at ss_hot and holds against its master
-   while xp is low. The eight latches draw 0.25 mA more than the four did at tt. The shortest pulse, edge
+   hold-side clock device, so it switches sooner after xp rises and holds against its master while
+   xp is low. The eight latches draw 0.25 mA more than the four did at tt. The shortest pulse, edge
    runs included, is now 49.67, 49.00 and 49.62% at tt, ss_hot and ff_cold, 49.61% at ss, -40 C and
    49.12% at ff, 125 C, 1.71 V (``signoff sim`` on da540af, schematic). The bench's sweep now holds
    each level of out_en for 8 1/32 periods. At 4 1/32, shorter than the new latency, the hold switch
    closed while the steering still parked the current, and a trial of the eight latches through
-   ``signoff sim`` left a 40 mV notch at ff, 125 C, 1.71 V.
+   ``signoff sim`` left a 40 mV notch at ff, 125 C, 1.71 V (judged then a quarter period from every
+   crossing).
 
 Supply overridden in block decks
    The first driver, monitor, quad and bias decks set .param vdd=1.8 after the corner's own value,

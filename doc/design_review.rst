@@ -383,8 +383,8 @@ were run again at the crossings of the specification's ranges. The cases below c
        ``gate`` bench. The tail is steered by a differential pair behind CML flip-flops clocked by the
        driver's own input stage (design notes, Notch at the tail handover).
    * - P11
-     - An out_en edge within 0.24 ps of the synchroniser's decision leaves a last pulse of 2 to 39% at
-       ss_hot.
+     - An out_en edge at the synchroniser's decision leaves a 1.8% pulse at ss_hot (gate bench on
+       00d4f3c).
      - critical
      - Regenerating latches, three synchroniser flip-flops.
      - The ``gate`` bench bisects the edge onto the decision both ways (gated_output_pulse).
