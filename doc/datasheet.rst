@@ -25,7 +25,7 @@ is 1.8 V within 5%, over -40 to 125 C, on the SKY130 PDK.
 Performance
 -----------
 
-Every figure in this table comes from one clean-clone run of ``.ci/run`` on commit da540af (8 cores,
+Every figure in this table comes from one clean-clone run of ``.ci/run`` on commit de23fab (8 cores,
 empty HOME), which ran ``signoff run`` on ``signoff/ccmilfd_core.toml``, ``signoff/vco_core.toml`` and
 ``signoff/davquad.toml``, and was printed from their ``spec/values.csv`` by ``python3 doc/results.py
 --rst``. Source says where each figure comes from: the schematic, the schematic with the extracted cores
@@ -37,9 +37,12 @@ marks a corner that a row does not name. A row ending in _slow_cold is shown und
 in _fast_hot under ff_cold, the corners that their crossings start from (see Corners and crossings). The
 tables and plots in the sections below come from the same run unless they name another.
 
-One row is not met in that run, and it stands on ``signoff/pending``. quadrature_error_trimmed is not
-measured because the quadrature trim is not built yet, so the quad bench prints no trimmed error, and
-its stretch row quadrature_error_trimmed_stretch is not measured for the same reason.
+Five rows are not met in that run, and they stand on ``signoff/pending``. quadrature_error_trimmed is
+not measured because the quadrature trim is not built yet, so the quad bench prints no trimmed error,
+and its stretch row quadrature_error_trimmed_stretch is not measured for the same reason. The standby
+rows (standby_current, standby_current_leakage, standby_logic_power and warm_relock) are not measured
+because standby is not built yet: there is no standby bench, and the flow and model benches print no
+standby figure.
 
 .. csv-table::
    :header: "Row", "Limit", "Unit", "tt", "ss_hot", "ff_cold", "Bench", "Source"
@@ -79,9 +82,13 @@ its stretch row quadrature_error_trimmed_stretch is not measured for the same re
    "quadrature_error_trimmed", "at least -0.75, at most 0.75 (3sigma of 30 samples)", "deg", "not measured", "not measured", "not measured", "quad", "schematic, extracted ccmilfd_core"
    "quadrature_error_trimmed_stretch (stretch)", "at least -0.4, at most 0.4 (3sigma of 30 samples)", "deg", "not measured", "not measured", "not measured", "quad", "schematic, extracted ccmilfd_core"
    "logic_power", "at most 1.5", "mW", "1.078", "n/a", "n/a", "flow", "RTL through the flow"
-   "gated_output_notch", "at least 75", "mV", "127.3", "121.4", "122", "gate", "schematic"
-   "gated_output_notch_slow_cold", "at least 75", "mV", "n/a", "139.3", "n/a", "gate", "schematic"
-   "gated_output_notch_fast_hot", "at least 75", "mV", "n/a", "n/a", "116.4", "gate", "schematic"
+   "gated_output_notch", "at least 75", "mV", "123.2", "103.7", "122", "gate", "schematic"
+   "gated_output_notch_slow_cold", "at least 75", "mV", "n/a", "128.2", "n/a", "gate", "schematic"
+   "gated_output_notch_fast_hot", "at least 75", "mV", "n/a", "n/a", "111.3", "gate", "schematic"
+   "standby_current", "at most 100", "uA", "not measured", "n/a", "n/a", "standby", "schematic"
+   "standby_current_leakage", "at most 300", "uA", "n/a", "n/a", "not measured", "standby", "schematic"
+   "standby_logic_power", "at most 0.1", "mW", "not measured", "n/a", "n/a", "flow", "RTL through the flow"
+   "warm_relock", "at most 6", "us", "not measured", "not measured", "not measured", "model", "model"
    "model_phase_margin", "at least 45", "deg", "61.01", "55.64", "62.17", "model", "model"
    "model_phase_margin_typical", "at least 45", "deg", "61.01", "n/a", "n/a", "model", "model"
    "ilfd_swing", "at least 0.5", "V", "0.7201", "0.7084", "0.6812", "ilfd", "schematic, extracted ccmilfd_core"
@@ -699,7 +706,7 @@ gated_output_notch takes the smallest magnitude of the far-end output at every s
 eighth of a period from the nearest zero crossing, ordinary pulses included, which must stay at or
 above 75 mV at every corner and at ss_cold and ff_hot.
 
-.. list-table:: gate bench, schematic, CI run of da540af
+.. list-table:: gate bench, schematic, CI run of de23fab
    :header-rows: 1
 
    * - Figure
@@ -721,17 +728,17 @@ above 75 mV at every corner and at ss_cold and ff_hot.
      - 49.8, 49.7
      - 49.3, 49.5
    * - lowest level an eighth of a period from every crossing, sweep (mV)
-     - 127.3
-     - 121.4
+     - 123.2
+     - 103.7
      - 122.0
-     - 139.3
-     - 116.4
+     - 128.2
+     - 111.3
    * - lowest level an eighth of a period from every crossing, edge runs (mV)
-     - 127.1
-     - 123.0
+     - 122.8
+     - 102.5
      - 121.9
-     - 142.0
-     - 116.9
+     - 128.1
+     - 110.1
    * - far-end swing, ungated (mV peak-to-peak)
      - 364.4
      - 351.8
@@ -912,7 +919,7 @@ The logic's power is read from the routed layout with its extracted parasitics a
 library. The power in lock takes the activity of the RTL bench's typical cold start over four windows
 from one window after lock, annotated on every port, flip-flop output and gate enable (599 pins). The
 power with the tool's default activity has every clock running and every other input toggling at a
-tenth of the fastest clock. The figures below come from the flow bench of the clean-clone CI run of da540af.
+tenth of the fastest clock. The figures below come from the flow bench of the clean-clone CI run of de23fab.
 
 .. list-table:: flow bench, routed layout
    :header-rows: 1

@@ -30,12 +30,13 @@ manual is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure in the table comes from one run of `.ci/run` on a clean clone of commit da540af (8 cores,
+Every figure in the table comes from one run of `.ci/run` on a clean clone of commit de23fab (8 cores,
 empty HOME), which ran `signoff run signoff/ccmilfd_core.toml` and `signoff run signoff/vco_core.toml`
 (each drawn core alone), both with the verdict SIGNOFF PASS, and `signoff run signoff/davquad.toml`,
-with the verdict SIGNOFF OPEN: the only row that fails, quadrature_error_trimmed, stands on
-`signoff/pending`, because the quadrature trim is not built yet. Every planted fault was caught. The
-table was printed from the three runs' `spec/values.csv` by `python3 doc/results.py`.
+with the verdict SIGNOFF OPEN: the rows that fail, quadrature_error_trimmed and the four standby rows
+(standby_current, standby_current_leakage, standby_logic_power and warm_relock), stand on
+`signoff/pending`, because the quadrature trim and standby are not built yet. Every planted fault was
+caught. The table was printed from the three runs' `spec/values.csv` by `python3 doc/results.py`.
 Source says where a figure comes from: the schematic, the schematic with the extracted cores (every
 bench that holds the CCMILFD or the VCO simulates its drawn core's extraction), an extracted core
 alone, the settling run, the loop model fitted to block runs of the same corner, the logic's RTL, or
@@ -83,9 +84,13 @@ the design, which no row of the sign-off catches, stand on `signoff/pending` too
 | quadrature_error_trimmed | at least -0.75, at most 0.75 (3sigma of 30 samples) | deg | not measured | not measured | not measured | quad | schematic, extracted ccmilfd_core |
 | quadrature_error_trimmed_stretch (stretch) | at least -0.4, at most 0.4 (3sigma of 30 samples) | deg | not measured | not measured | not measured | quad | schematic, extracted ccmilfd_core |
 | logic_power | at most 1.5 | mW | 1.078 | n/a | n/a | flow | RTL through the flow |
-| gated_output_notch | at least 75 | mV | 127.3 | 121.4 | 122 | gate | schematic |
-| gated_output_notch_slow_cold | at least 75 | mV | n/a | 139.3 | n/a | gate | schematic |
-| gated_output_notch_fast_hot | at least 75 | mV | n/a | n/a | 116.4 | gate | schematic |
+| gated_output_notch | at least 75 | mV | 123.2 | 103.7 | 122 | gate | schematic |
+| gated_output_notch_slow_cold | at least 75 | mV | n/a | 128.2 | n/a | gate | schematic |
+| gated_output_notch_fast_hot | at least 75 | mV | n/a | n/a | 111.3 | gate | schematic |
+| standby_current | at most 100 | uA | not measured | n/a | n/a | standby | schematic |
+| standby_current_leakage | at most 300 | uA | n/a | n/a | not measured | standby | schematic |
+| standby_logic_power | at most 0.1 | mW | not measured | n/a | n/a | flow | RTL through the flow |
+| warm_relock | at most 6 | us | not measured | not measured | not measured | model | model |
 | model_phase_margin | at least 45 | deg | 61.01 | 55.64 | 62.17 | model | model |
 | model_phase_margin_typical | at least 45 | deg | 61.01 | n/a | n/a | model | model |
 | ilfd_swing | at least 0.5 | V | 0.7201 | 0.7084 | 0.6812 | ilfd | schematic, extracted ccmilfd_core |
@@ -147,7 +152,7 @@ the flow's:
 | ccmilfd | largest gate-source, gate-drain or drain-source voltage | 1.81 V | 1.72 V | 1.91 V | ilfd |
 | ccmilfd | largest gate to bulk | 2.15 V | 2.06 V | 2.23 V | ilfd |
 | ccmilfd | supply current, locked at 4.80 GHz | 3.35 mA | 3.22 mA | 3.45 mA | ilfd |
-| driver | shortest pulse, notch level, far-end swing | 49.7%, 127 mV, 364 mV | 49.0%, 121 mV, 352 mV | 49.6%, 122 mV, 350 mV | gate |
+| driver | shortest pulse, notch level, far-end swing | 49.7%, 123 mV, 364 mV | 49.0%, 104 mV, 352 mV | 49.6%, 122 mV, 350 mV | gate |
 | driver | supply ungated and gated, one driver | 5.68, 5.90 mA | 5.49, 5.82 mA | 5.56, 5.77 mA | gate |
 | dividers | delay from the 2.4 GHz input to fb | 0.83 ns | 1.06 ns | 0.66 ns | dividers |
 | cp | up and down mismatch over 0.4 to 1.3 V | 3.2% | 3.0% | 2.9% | pump |
@@ -164,11 +169,11 @@ Margins of the moved edges, low and high, from the ilfd bench (schematic with th
 
 | Condition | Trim code | Moved edges | Margins | Run |
 |---|---|---|---|---|
-| tt | 4 | 4.589, 5.031 GHz | 111, 131 MHz | CI run of da540af |
-| ss_hot | 5 | 4.639, 4.963 GHz | 61, 63 MHz | CI run of da540af |
-| ff_cold | 2 | 4.551, 5.090 GHz | 149, 190 MHz | CI run of da540af |
-| ss, 1.71 V, -40 C, slow passives | 4 | 4.588, 5.045 GHz | 112, 145 MHz | CI run of da540af |
-| ff, 1.71 V, 125 C, fast passives | 2 | 4.611, 4.979 GHz | 89, 79 MHz | CI run of da540af |
+| tt | 4 | 4.589, 5.031 GHz | 111, 131 MHz | CI run of de23fab |
+| ss_hot | 5 | 4.639, 4.963 GHz | 61, 63 MHz | CI run of de23fab |
+| ff_cold | 2 | 4.551, 5.090 GHz | 149, 190 MHz | CI run of de23fab |
+| ss, 1.71 V, -40 C, slow passives | 4 | 4.588, 5.045 GHz | 112, 145 MHz | CI run of de23fab |
+| ff, 1.71 V, 125 C, fast passives | 2 | 4.611, 4.979 GHz | 89, 79 MHz | CI run of de23fab |
 | ss, 1.71 V, 125 C, fast passives | 3 | 4.633, 4.964 GHz | 67, 64 MHz | make crossings on c3f357d |
 | ff, 1.89 V, -40 C, slow passives | 4 | 4.556, 5.082 GHz | 144, 182 MHz | make crossings on c3f357d |
 
@@ -209,8 +214,8 @@ jitter) were drawn from the CI run's build folder by `make plots`, and `doc/layo
 
 ### CI time
 
-The clean-clone run of da540af took 78.4 core-minutes of CPU (user plus system, `times` in `.ci/run`)
-and 1892 s of wall time on 8 cores, with two sign-off jobs at once (`JOBS` in the Makefile). That is
+The clean-clone run of de23fab took 74.2 core-minutes of CPU (user plus system, `times` in `.ci/run`)
+and 1796 s of wall time on 8 cores, with two sign-off jobs at once (`JOBS` in the Makefile). That is
 inside the 150 core-minutes that a machine of 2 cores can finish within CI's 120 minutes, but over the
 30 minutes of wall time aimed at on 8 cores (ci_time on `signoff/pending`). The run of 66dc993 had
 taken 196.9 core-minutes and 4492 s, because Magic writes every gate finger of a drawn core as a
@@ -221,26 +226,26 @@ CCMILFD core's 69. The benches printed this CPU time of their own (`doc/cpu.py`,
 
 | Bench | tt | ss_hot | ff_cold | Crossing rows |
 |---|---|---|---|---|
-| loop | 296 | 326 | 294 | |
-| ilfd | 130 | 126 | 161 | 131 (ss, -40 C), 126 (ff, 125 C, 1.71 V) |
-| gate | 119 | 127 | 130 | 111 (ss, -40 C), 109 (ff, 125 C, 1.71 V) |
-| quad, 30 samples | 486 | | | |
-| model | 124 | 124 | 131 | |
-| flow | 450 | | | |
-| vco | 122 | 49 | 50 | |
-| pump | 57 | 55 | 62 | |
-| dividers | 32 | 30 | 37 | |
-| core (ccmilfd_core.toml) | 24 | 31 | 22 | |
-| core (vco_core.toml) | 21 | 20 | 24 | |
-| logic | 39 | | | |
+| loop | 245 | 255 | 279 | |
+| ilfd | 128 | 125 | 157 | 128 (ss, -40 C), 124 (ff, 125 C, 1.71 V) |
+| gate | 120 | 111 | 115 | 113 (ss, -40 C), 117 (ff, 125 C, 1.71 V) |
+| quad, 30 samples | 524 | | | |
+| model | 119 | 128 | 123 | |
+| flow | 424 | | | |
+| vco | 121 | 50 | 56 | |
+| pump | 56 | 58 | 60 | |
+| dividers | 29 | 29 | 31 | |
+| core (ccmilfd_core.toml) | 21 | 23 | 21 | |
+| core (vco_core.toml) | 16 | 18 | 16 | |
+| logic | 38 | | | |
 
-They add up to 4176 s (70 core-minutes). The monitor and bias decks print no CPU time; the
-rest (about 9 core-minutes) went to those decks, the four faults' reruns (172 s of wall time, the
+They add up to 3977 s (66 core-minutes). The monitor and bias decks print no CPU time; the
+rest (about 8 core-minutes) went to those decks, the four faults' reruns (154 s of wall time, the
 model bench at tt among them), DRC, LVS, extraction of both cores, pytest and signoff itself. The run
-of 78092ce, with the drivers' earlier enable path, took 106.8 core-minutes and 2466 s. The flow
-bench, the same in both, took 721 s there and 450 s here, and the other benches whose decks did not
-change took less as well, so the same work can differ by more than a third from run to run on this
-machine.
+of da540af, whose benches differ only in the gate bench's notch guard, took 78.4 core-minutes and
+1892 s, and the run of 78092ce, with the drivers' earlier enable path, 106.8 core-minutes and 2466 s.
+The flow bench, the same in all three, took 721 s, 450 s and 424 s, so the same work can differ by
+more than a third from run to run on this machine.
 
 ## Set-up and use
 
@@ -295,6 +300,6 @@ ngspice processes (two by default).
 | `model/` | the edge-by-edge loop model, its fitting code and the phase-noise arithmetic of the jitter estimate |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and script for the logic |
 | `sweep/` | the crossings sweep and the configurations of the two sweeps, which add their corners or bench to the project's configurations |
-| `signoff/` | the three configurations (the whole design, and each drawn core alone), the locked limits copies and the pending list |
+| `signoff/` | the three configurations (the whole design, and each drawn core alone), the locked limits copies and the pending list; the drawn pump's and driver's limits files have no configuration yet (driver_layout and pump_layout on the pending list) |
 | `tests/` | pytest tests of the measurement, layout, fitting and model code, with `cases/` and the planted faults in `faults/` |
 | `doc/` | datasheet, design review, design notes, the records of the two sweeps, plots and their scripts, the script that prints the results table and the one that prints each bench's CPU time |
